@@ -1,0 +1,81 @@
+// Arc transient decks
+#include "char/arc_deck.h"
+
+#include <map>
+#include <sstream>
+
+#include "spice/deck.h"
+
+namespace cevtqa::characterise {
+
+using spice::nodeName;
+using spice::number;
+
+spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Corner& corner,
+                          const liberty::Header& header, const std::vector<ArcDeckPoint>& points,
+                          const std::string& name) {
+    const auto& t = header.thresholds;
+    double vdd = corner.vdd;
+
+    // Side pins in input order
+    std::vector<std::size_t> sides;
+    for (std::size_t k = 0; k < cell.inputs.size(); ++k)
+        if (k != pin) sides.push_back(k);
+
+    // Per-point vectors
+    std::map<std::string, std::vector<double>> vectors;
+    for (const auto& point : points) {
+        vectors["p_ramp"].push_back(fullRamp(point.slew, t.slewLowerRise, t.slewUpperRise, header.slewDerate));
+        vectors["p_rampf"].push_back(fullRamp(point.slew, t.slewLowerFall, t.slewUpperFall, header.slewDerate));
+        vectors["p_load"].push_back(point.load);
+        vectors["p_ta"].push_back(point.window.start);
+        vectors["p_tb"].push_back(point.window.second);
+        vectors["p_tc"].push_back(point.window.stop);
+        vectors["p_step"].push_back(point.window.step);
+        vectors["p_in1"].push_back(t.inputRise * vdd);
+        vectors["p_in2"].push_back(t.inputFall * vdd);
+
+        // Edge 1 falls when the output starts high
+        bool high = point.outputStartsHigh;
+        vectors["p_out1"].push_back((high ? t.outputFall : t.outputRise) * vdd);
+        vectors["p_s1a"].push_back((high ? t.slewUpperFall : t.slewLowerRise) * vdd);
+        vectors["p_s1b"].push_back((high ? t.slewLowerFall : t.slewUpperRise) * vdd);
+        vectors["p_out2"].push_back((high ? t.outputRise : t.outputFall) * vdd);
+        vectors["p_s2a"].push_back((high ? t.slewLowerRise : t.slewUpperFall) * vdd);
+        vectors["p_s2b"].push_back((high ? t.slewUpperRise : t.slewLowerFall) * vdd);
+        for (std::size_t k : sides)
+            vectors["p_" + nodeName(cell.inputs[k])].push_back((point.side >> k) & 1u ? vdd : 0.0);
+    }
+
+    // Side sources, each set per point
+    std::ostringstream params, sources, alter, vectorText;
+    for (std::size_t k : sides) {
+        std::string node = nodeName(cell.inputs[k]);
+        params << ".param lvl_" << node << "=0\n";
+        sources << "vside_" << node << " " << node << " 0 {lvl_" << node << "}\n";
+        alter << "  let c_" << node << " = p_" << node << "[i]\n";
+        alter << "  alterparam lvl_" << node << " = $&c_" << node << "\n";
+    }
+    for (const auto& [vector, values] : vectors) vectorText << spice::vectorLines(vector, values);
+
+    std::string ports;
+    for (const auto& port : cell.ports) ports += (ports.empty() ? "" : " ") + nodeName(port);
+
+    std::string deck = spice::render(spice::loadTemplate("arc"),
+                                     {{"CELL", cell.name},
+                                      {"RELATED", nodeName(cell.inputs.at(pin))},
+                                      {"OUTPUT", nodeName(cell.output)},
+                                      {"CORNER", corner.name},
+                                      {"VDD", number(vdd)},
+                                      {"SIDE_PARAMS", params.str()},
+                                      {"MODELS", corner.models},
+                                      {"SIDE_SOURCES", sources.str()},
+                                      {"PORTS", ports},
+                                      {"VECTORS", vectorText.str()},
+                                      {"COUNT", std::to_string(points.size())},
+                                      {"SIDE_ALTER", alter.str()},
+                                      {"TEMP", number(corner.temperature)}});
+    return spice::Session{name, deck, static_cast<int>(points.size())};
+}
+
+}  // namespace cevtqa::characterise

@@ -1,0 +1,27 @@
+// Characterisation of cells at one corner
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace cevtqa::characterise {
+
+struct Options {
+    std::string corner;
+    std::vector<std::string> cells;
+    std::string libRoot = "build/lib";
+    std::string runRoot = "build/run";
+    std::string pdkRoot;              // empty: PDK_ROOT from the environment
+    std::string pdk = "ihp-sg13g2";
+    std::string shippedLiberty;       // empty: the kit's library of the corner
+    int workers = 1;
+    int pointsPerSession = 60;
+    std::string commandLine;
+};
+
+// Writes LIBROOT/CORNER/header.lib and LIBROOT/CORNER/cells/CELL.lib after removing LIBROOT/CORNER.
+// A cell whose points fail is left out and listed in LIBROOT/CORNER/left_out.txt.
+// Returns 0 when every cell was written, 1 when a cell was left out; throws on a stopped corner.
+int characteriseCorner(const Options& options);
+
+}  // namespace cevtqa::characterise

@@ -1,0 +1,83 @@
+// Operating points
+#include "char/dc.h"
+
+#include <cstdint>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/deck.h"
+
+namespace cevtqa::characterise {
+
+using spice::nodeName;
+using spice::number;
+
+spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner) {
+    std::uint32_t count = 1u << cell.inputs.size();
+    std::ostringstream params, sources, alter, vectors, lets, echo;
+
+    // Sources and per-vector levels of every input
+    for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
+        std::string node = nodeName(cell.inputs[k]);
+        params << ".param lvl_" << node << "=0\n";
+        sources << "vin_" << node << " " << node << " 0 {lvl_" << node << "}\n";
+        std::vector<double> levels;
+        for (std::uint32_t vector = 0; vector < count; ++vector)
+            levels.push_back((vector >> k) & 1u ? corner.vdd : 0.0);
+        vectors << spice::vectorLines("p_" + node, levels);
+        alter << "  let c_" << node << " = p_" << node << "[i]\n";
+        alter << "  alterparam lvl_" << node << " = $&c_" << node << "\n";
+        lets << "  let i_" << node << " = i(vin_" << node << ")\n";
+        echo << " i_" << node << "=$&i_" << node;
+    }
+    std::string out = nodeName(cell.output);
+    lets << "  let o_out = v(" << out << ")\n";
+    lets << "  let i_vdd = i(vdd)";
+
+    std::string ports;
+    for (const auto& port : cell.ports) ports += (ports.empty() ? "" : " ") + nodeName(port);
+
+    std::string deck = spice::render(spice::loadTemplate("dc"),
+                                     {{"CELL", cell.name},
+                                      {"CORNER", corner.name},
+                                      {"VDD", number(corner.vdd)},
+                                      {"INPUT_PARAMS", params.str()},
+                                      {"MODELS", corner.models},
+                                      {"INPUT_SOURCES", sources.str()},
+                                      {"PORTS", ports},
+                                      {"VECTORS", vectors.str()},
+                                      {"COUNT", std::to_string(count)},
+                                      {"INPUT_ALTER", alter.str()},
+                                      {"TEMP", number(corner.temperature)},
+                                      {"OP_LETS", lets.str()},
+                                      {"ECHO", "out=$&o_out i_vdd=$&i_vdd" + echo.str()}});
+    return spice::Session{cell.name + "_" + corner.name + "_dc", deck, static_cast<int>(count)};
+}
+
+DcResult readDc(const CellSetup& cell, const kit::Corner& corner, const spice::SessionResult& result) {
+    if (!result.ok) throw std::runtime_error(cell.name + " operating points failed: " + result.message);
+    DcResult dc;
+    dc.table.inputs = cell.inputs;
+    std::uint32_t count = 1u << cell.inputs.size();
+    for (std::uint32_t vector = 0; vector < count; ++vector) {
+        const auto& point = result.points.at(vector);
+        auto need = [&](const std::string& name) {
+            auto value = point.get(name);
+            if (!value) throw std::runtime_error(cell.name + " operating point " + std::to_string(vector) +
+                                                 " has no " + name);
+            return *value;
+        };
+
+        // Classify the output and add up the power of every source
+        dc.table.outputs.push_back(cell::classify(need("out"), corner.vdd));
+        double power = -corner.vdd * need("i_vdd");
+        for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
+            double level = (vector >> k) & 1u ? corner.vdd : 0.0;
+            power -= level * need("i_" + nodeName(cell.inputs[k]));
+        }
+        dc.leakage.push_back(power);
+    }
+    return dc;
+}
+
+}  // namespace cevtqa::characterise

@@ -1,0 +1,32 @@
+// Operating points: truth table and leakage per full input state
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "cell/logic.h"
+#include "kit/kit.h"
+#include "spice/session.h"
+
+namespace cevtqa::characterise {
+
+// A cell as the decks see it
+struct CellSetup {
+    std::string name;
+    std::vector<std::string> ports;   // subcircuit order
+    std::vector<std::string> inputs;  // truth-table order (bit k is inputs[k])
+    std::string output;
+    double area = 0.0;
+};
+
+struct DcResult {
+    cell::TruthTable table;
+    std::vector<double> leakage;  // watts per input vector, from every source
+};
+
+spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner);
+
+// Throws std::runtime_error when a field is missing or the session failed
+DcResult readDc(const CellSetup& cell, const kit::Corner& corner, const spice::SessionResult& result);
+
+}  // namespace cevtqa::characterise

@@ -1,0 +1,113 @@
+// Arc point figures, settle check and time windows
+#include "char/measure.h"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+
+namespace cevtqa::characterise {
+
+bool settled(double level, double rail, double vdd) { return std::fabs(level - rail) <= kSettleFraction * vdd; }
+
+PointVerdict judgeArcPoint(const spice::PointOutput& point, double vdd, bool outputStartsHigh, double slewDerate) {
+    PointVerdict verdict;
+    double first = outputStartsHigh ? vdd : 0.0;
+    double other = outputStartsHigh ? 0.0 : vdd;
+
+    // Check the output levels before each edge and at the stop time
+    const char* names[] = {"lv1", "lv2", "lv3"};
+    double rails[] = {first, other, first};
+    for (int index = 0; index < 3; ++index) {
+        auto level = point.get(names[index]);
+        if (!level) {
+            verdict.status = PointStatus::NoCrossing;
+            verdict.message = std::string("no output level ") + names[index];
+            for (const auto& line : point.messages) verdict.message += "; " + line;
+            return verdict;
+        }
+        if (!settled(*level, rails[index], vdd)) {
+            std::ostringstream message;
+            message << "output at " << *level << " V for " << names[index] << ", more than "
+                    << kSettleFraction * 100 << "% of vdd from " << rails[index] << " V";
+            verdict.status = PointStatus::Unsettled;
+            verdict.message = message.str();
+            return verdict;
+        }
+    }
+
+    // Take the crossings and charges
+    double* targets[] = {&verdict.figures.delay1, &verdict.figures.slew1, &verdict.figures.delay2,
+                         &verdict.figures.slew2,  &verdict.figures.charge1, &verdict.figures.charge2};
+    const char* fields[] = {"d1", "s1", "d2", "s2", "q1", "q2"};
+    for (int index = 0; index < 6; ++index) {
+        auto value = point.get(fields[index]);
+        if (!value) {
+            verdict.status = PointStatus::NoCrossing;
+            verdict.message = std::string("measure ") + fields[index] + " found no crossing";
+            for (const auto& line : point.messages) verdict.message += "; " + line;
+            return verdict;
+        }
+        *targets[index] = *value;
+    }
+    if (verdict.figures.slew1 <= 0.0 || verdict.figures.slew2 <= 0.0) {
+        verdict.status = PointStatus::NoCrossing;
+        verdict.message = "output slew is not positive";
+        return verdict;
+    }
+    verdict.figures.slew1 /= slewDerate;
+    verdict.figures.slew2 /= slewDerate;
+
+    // ngspice counts source current into the positive node, so delivered charge is its negative
+    verdict.figures.charge1 = -verdict.figures.charge1;
+    verdict.figures.charge2 = -verdict.figures.charge2;
+    return verdict;
+}
+
+double fullRamp(double tableSlew, double lowerFraction, double upperFraction, double slewDerate) {
+    double span = upperFraction - lowerFraction;
+    if (!(span > 0.0) || !(slewDerate > 0.0) || !(tableSlew > 0.0))
+        throw std::invalid_argument("slew thresholds, derate and slew must be positive");
+    return tableSlew * slewDerate / span;
+}
+
+namespace {
+
+// Least step and least settle time, against degenerate estimates
+constexpr double kLeastStep = 0.05e-12;
+constexpr double kLeastSettle = 20e-12;
+
+// Largest step as a share of the faster of the input ramp and the output slew
+constexpr double kStepsPerEdge = 40.0;
+
+}  // namespace
+
+Window windowFor(double rampRise, double rampFall, double delayEstimate, double slewEstimate) {
+    double delay = std::max(delayEstimate, 0.0);
+    double slew = std::max(slewEstimate, 1e-12);
+    double ramp = std::max(rampRise, rampFall);
+
+    // An exponential tail needs about 2.3 slews from 50% to within 2% of the rail
+    Window window;
+    window.settle = std::max(ramp + 2.0 * delay + 4.0 * slew, kLeastSettle);
+    window.step = std::max(std::min(ramp, slew) / kStepsPerEdge, kLeastStep);
+    window.start = std::max(0.1 * rampRise, 1e-12);
+    window.second = window.start + rampRise + window.settle;
+    window.stop = window.second + rampFall + window.settle;
+    return window;
+}
+
+double stepFor(double rampRise, double rampFall, const ArcFigures& figures, double slewDerate) {
+    double fastest = std::min({rampRise, rampFall, figures.slew1 * slewDerate, figures.slew2 * slewDerate});
+    return std::max(fastest / kStepsPerEdge, kLeastStep);
+}
+
+Window doubled(const Window& window, double rampRise, double rampFall) {
+    Window longer = window;
+    longer.settle = 2.0 * window.settle;
+    longer.second = longer.start + rampRise + longer.settle;
+    longer.stop = longer.second + rampFall + longer.settle;
+    return longer;
+}
+
+}  // namespace cevtqa::characterise

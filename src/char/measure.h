@@ -1,0 +1,59 @@
+// Arc point figures, settle check and time windows
+#pragma once
+
+#include <string>
+
+#include "liberty/header.h"
+#include "spice/output.h"
+
+namespace cevtqa::characterise {
+
+// A point whose output sits further than this share of vdd from its rail is not settled
+inline constexpr double kSettleFraction = 0.02;
+
+bool settled(double level, double rail, double vdd);
+
+// Figures of one transient: edge 1 follows the rising input, edge 2 the falling input.
+// Delays and slews in seconds (slews already divided by the derate), charges in coulombs as
+// delivered by the related pin's source.
+struct ArcFigures {
+    double delay1 = 0.0, slew1 = 0.0, delay2 = 0.0, slew2 = 0.0;
+    double charge1 = 0.0, charge2 = 0.0;
+};
+
+enum class PointStatus { Ok, Unsettled, NoCrossing };
+
+struct PointVerdict {
+    PointStatus status = PointStatus::Ok;
+    std::string message;
+    ArcFigures figures;
+};
+
+// Judges the fields lv1 lv2 lv3 d1 s1 d2 s2 q1 q2 of one point.
+// outputStartsHigh is the output level before the rising input edge.
+PointVerdict judgeArcPoint(const spice::PointOutput& point, double vdd, bool outputStartsHigh, double slewDerate);
+
+// Input ramp from 0 to 100% for a table slew, through the slew thresholds and the derate
+double fullRamp(double tableSlew, double lowerFraction, double upperFraction, double slewDerate);
+
+// Transient times of one point: edges start at start and second, the run stops at stop
+struct Window {
+    double start = 0.0;
+    double second = 0.0;
+    double stop = 0.0;
+    double step = 0.0;
+    double settle = 0.0;  // time left for the output after each edge's ramp
+};
+
+// Window from the point's own time scale: its ramps plus an estimate of its delay and slew
+Window windowFor(double rampRise, double rampFall, double delayEstimate, double slewEstimate);
+
+// Step that the point's own measured edges ask for; a point run with a step more than
+// kStepSlack times larger is run again with this one
+double stepFor(double rampRise, double rampFall, const ArcFigures& figures, double slewDerate);
+inline constexpr double kStepSlack = 1.25;
+
+// Same step, settle time doubled
+Window doubled(const Window& window, double rampRise, double rampFall);
+
+}  // namespace cevtqa::characterise

@@ -1,0 +1,148 @@
+// Grid refinement
+#include "char/refine.h"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <set>
+#include <stdexcept>
+
+namespace cevtqa::characterise {
+
+namespace {
+
+double missSize(double interpolated, double simulated) {
+    return std::fabs(interpolated - simulated) / std::max(std::fabs(simulated), kRefineSeconds / kRefineFraction);
+}
+
+void checkShared(const std::vector<liberty::Table>& tables) {
+    if (tables.empty()) throw std::invalid_argument("refinement needs at least one table");
+    const auto& first = tables.front();
+    if (first.index1.size() < 2 || first.index2.size() < 2)
+        throw std::invalid_argument("refinement needs two points per index");
+    for (const auto& table : tables) {
+        if (table.index1 != first.index1 || table.index2 != first.index2)
+            throw std::invalid_argument("refined tables must share their indices");
+        if (table.values.size() != table.index1.size() * table.index2.size())
+            throw std::invalid_argument("table value count does not match its indices");
+    }
+}
+
+}  // namespace
+
+bool missesMidpoint(double interpolated, double simulated) {
+    double bound = std::max(kRefineFraction * std::fabs(simulated), kRefineSeconds);
+    return std::fabs(interpolated - simulated) > bound;
+}
+
+std::vector<double> midpoints(const std::vector<double>& index) {
+    std::vector<double> middle;
+    for (std::size_t i = 0; i + 1 < index.size(); ++i) middle.push_back(0.5 * (index[i] + index[i + 1]));
+    return middle;
+}
+
+std::vector<double> merged(const std::vector<double>& index, const std::vector<double>& add) {
+    std::vector<double> all(index);
+    all.insert(all.end(), add.begin(), add.end());
+    std::sort(all.begin(), all.end());
+    all.erase(std::unique(all.begin(), all.end()), all.end());
+    return all;
+}
+
+std::vector<Miss> centreMisses(const std::vector<liberty::Table>& tables, const std::vector<std::string>& names,
+                               const Simulated& simulated) {
+    checkShared(tables);
+    if (names.size() != tables.size()) throw std::invalid_argument("refinement needs one name per table");
+    const auto& index1 = tables.front().index1;
+    const auto& index2 = tables.front().index2;
+
+    std::vector<Miss> misses;
+    for (std::size_t t = 0; t < tables.size(); ++t)
+        for (std::size_t i = 0; i + 1 < index1.size(); ++i)
+            for (std::size_t j = 0; j + 1 < index2.size(); ++j) {
+                double x1 = 0.5 * (index1[i] + index1[i + 1]);
+                double x2 = 0.5 * (index2[j] + index2[j + 1]);
+                double interpolated = liberty::interpolate(tables[t], x1, x2).value;
+                double value = simulated(t, x1, x2);
+                if (missesMidpoint(interpolated, value)) misses.push_back({names[t], i, j, interpolated, value});
+            }
+    return misses;
+}
+
+std::vector<std::pair<double, double>> edgeMidpoints(const liberty::Table& grid, const std::vector<Miss>& misses) {
+    std::set<std::pair<double, double>> points;
+    for (const auto& miss : misses) {
+        std::size_t i = miss.interval1, j = miss.interval2;
+        double middle1 = 0.5 * (grid.index1[i] + grid.index1[i + 1]);
+        double middle2 = 0.5 * (grid.index2[j] + grid.index2[j + 1]);
+        points.insert({middle1, grid.index2[j]});
+        points.insert({middle1, grid.index2[j + 1]});
+        points.insert({grid.index1[i], middle2});
+        points.insert({grid.index1[i + 1], middle2});
+    }
+    return {points.begin(), points.end()};
+}
+
+std::size_t roundRoom(std::size_t size, int round, int rounds) {
+    std::size_t left = size >= kMostIndexPoints ? 0 : kMostIndexPoints - size;
+    if (round >= rounds) return left;
+    return (left + 1) / 2;
+}
+
+Refinement refine(const std::vector<liberty::Table>& tables, const std::vector<Miss>& misses,
+                  const Simulated& simulated, std::size_t room1, std::size_t room2) {
+    checkShared(tables);
+    const auto& index1 = tables.front().index1;
+    const auto& index2 = tables.front().index2;
+
+    // Find the axis that bends at each missed cell, from its edge midpoints in every table
+    std::map<std::size_t, double> worst1, worst2;
+    for (const auto& miss : misses) {
+        std::size_t i = miss.interval1, j = miss.interval2;
+        double middle1 = 0.5 * (index1[i] + index1[i + 1]);
+        double middle2 = 0.5 * (index2[j] + index2[j + 1]);
+        double along1 = 0.0, along2 = 0.0;
+        bool bends1 = false, bends2 = false;
+        for (std::size_t t = 0; t < tables.size(); ++t) {
+            const auto& table = tables[t];
+            for (std::size_t r : {j, j + 1}) {
+                double linear = 0.5 * (table.at(i, r) + table.at(i + 1, r));
+                double value = simulated(t, middle1, index2[r]);
+                bends1 = bends1 || missesMidpoint(linear, value);
+                along1 = std::max(along1, missSize(linear, value));
+            }
+            for (std::size_t r : {i, i + 1}) {
+                double linear = 0.5 * (table.at(r, j) + table.at(r, j + 1));
+                double value = simulated(t, index1[r], middle2);
+                bends2 = bends2 || missesMidpoint(linear, value);
+                along2 = std::max(along2, missSize(linear, value));
+            }
+        }
+        double size = missSize(miss.interpolated, miss.simulated);
+        if (bends1 || !bends2) worst1[i] = std::max(worst1[i], std::max(size, along1));
+        if (bends2 || !bends1) worst2[j] = std::max(worst2[j], std::max(size, along2));
+    }
+
+    // Add midpoints, worst interval first, while the index has room
+    auto choose = [](const std::map<std::size_t, double>& worst, const std::vector<double>& index, std::size_t room,
+                     std::vector<double>& add, std::set<std::size_t>& chosen) {
+        std::vector<std::pair<double, std::size_t>> order;
+        for (const auto& [interval, size] : worst) order.push_back({-size, interval});
+        std::sort(order.begin(), order.end());
+        for (const auto& entry : order) {
+            if (index.size() + add.size() >= kMostIndexPoints || add.size() >= room) break;
+            add.push_back(0.5 * (index[entry.second] + index[entry.second + 1]));
+            chosen.insert(entry.second);
+        }
+        std::sort(add.begin(), add.end());
+    };
+    Refinement refinement;
+    std::set<std::size_t> chosen1, chosen2;
+    choose(worst1, index1, room1, refinement.add1, chosen1);
+    choose(worst2, index2, room2, refinement.add2, chosen2);
+    for (const auto& miss : misses)
+        if (!chosen1.count(miss.interval1) && !chosen2.count(miss.interval2)) refinement.unresolved.push_back(miss);
+    return refinement;
+}
+
+}  // namespace cevtqa::characterise

@@ -1,0 +1,26 @@
+// Deck templates and rendering
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace cevtqa::spice {
+
+// Folder of the deck templates: CEVTQA_DECKS from the environment, else the source tree's decks/
+std::string decksFolder();
+std::string loadTemplate(const std::string& name);  // decks/NAME.sp.in; throws when missing
+
+// Replaces every @KEY@; a key left in the text or a value never used throws std::runtime_error
+std::string render(const std::string& text, const std::map<std::string, std::string>& values);
+
+// "let NAME = vector(N)" followed by one assignment per element
+std::string vectorLines(const std::string& name, const std::vector<double>& values);
+
+// Number text that ngspice reads back exactly enough (9 significant digits)
+std::string number(double value);
+
+// Node name of a cell port in the decks: supplies to vdd and 0, signals lower-cased
+std::string nodeName(const std::string& port);
+
+}  // namespace cevtqa::spice

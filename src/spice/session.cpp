@@ -1,0 +1,133 @@
+// ngspice sessions and the worker pool
+#include "spice/session.h"
+
+#include <atomic>
+#include <chrono>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <mutex>
+#include <sstream>
+#include <sys/wait.h>
+#include <thread>
+#include <unistd.h>
+
+namespace fs = std::filesystem;
+
+namespace cevtqa::spice {
+
+namespace {
+
+std::string readText(const fs::path& path) {
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void writeText(const fs::path& path, const std::string& text) {
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
+}  // namespace
+
+SessionResult runSession(const kit::Kit& kit, const std::string& runFolder, const Session& session) {
+    SessionResult result;
+    auto start = std::chrono::steady_clock::now();
+    fs::create_directories(runFolder);
+
+    // Place the deck and the kit's set-up beside it
+    fs::path folder(runFolder);
+    writeText(folder / "session.sp", session.deck);
+    fs::copy_file(kit.spiceinit, folder / ".spiceinit", fs::copy_options::overwrite_existing);
+    fs::remove(folder / "session.log");
+
+    // Run ngspice with one thread
+    pid_t child = fork();
+    if (child < 0) {
+        result.message = "cannot start ngspice";
+        return result;
+    }
+    if (child == 0) {
+        if (chdir(runFolder.c_str()) != 0) _exit(126);
+        FILE* log = std::freopen("session.log", "w", stdout);
+        if (!log || dup2(fileno(stdout), STDERR_FILENO) < 0) _exit(126);
+        std::FILE* input = std::freopen("/dev/null", "r", stdin);
+        (void)input;
+        setenv("OMP_NUM_THREADS", "1", 1);
+        setenv("PDK_ROOT", kit.pdkRoot.c_str(), 1);
+        setenv("PDK", kit.pdk.c_str(), 1);
+        execlp("ngspice", "ngspice", "-b", "session.sp", static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    int status = 0;
+    while (waitpid(child, &status, 0) < 0) {
+        if (errno != EINTR) break;
+    }
+    result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+    result.log = (folder / "session.log").string();
+    std::string log = readText(folder / "session.log");
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+        result.message = "ngspice exited with status " + std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1) +
+                         " in " + runFolder;
+        return result;
+    }
+
+    // Parse the point lines
+    try {
+        result.points = parseOutput(log, session.points);
+        result.ok = true;
+    } catch (const OutputError& error) {
+        result.message = std::string(error.what()) + " in " + runFolder + "/session.log";
+    }
+    return result;
+}
+
+std::vector<SessionResult> runSessions(const kit::Kit& kit, const std::string& runRoot,
+                                       const std::vector<Session>& sessions, int workers) {
+    std::vector<SessionResult> results(sessions.size());
+    std::atomic<std::size_t> next{0};
+    if (workers < 1) workers = 1;
+
+    auto work = [&](int worker) {
+        char name[16];
+        std::snprintf(name, sizeof name, "w%02d", worker);
+        std::string folder = (fs::path(runRoot) / name).string();
+        for (std::size_t index = next++; index < sessions.size(); index = next++) {
+            try {
+                results[index] = runSession(kit, folder, sessions[index]);
+            } catch (const std::exception& error) {
+                results[index].ok = false;
+                results[index].message = error.what();
+            }
+        }
+    };
+
+    std::vector<std::thread> threads;
+    int count = std::min<int>(workers, static_cast<int>(sessions.size()));
+    for (int worker = 0; worker < count; ++worker) threads.emplace_back(work, worker);
+    for (auto& thread : threads) thread.join();
+    return results;
+}
+
+std::string ngspiceVersion() {
+    FILE* pipe = popen("ngspice -v 2>&1", "r");
+    if (!pipe) return {};
+    char buffer[512];
+    std::string line;
+    while (std::fgets(buffer, sizeof buffer, pipe)) {
+        std::string text(buffer);
+        if (text.find("ngspice") != std::string::npos) {
+            while (!text.empty() && (text.back() == '\n' || text.back() == '\r')) text.pop_back();
+            line = text;
+            break;
+        }
+    }
+    pclose(pipe);
+    return line;
+}
+
+}  // namespace cevtqa::spice

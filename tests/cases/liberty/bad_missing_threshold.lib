@@ -1,0 +1,29 @@
+/* Hand-written garbled input: no slew_upper_threshold_pct_fall */
+library (bad_missing_threshold) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 30;
+  slew_upper_threshold_pct_rise : 70;
+  slew_lower_threshold_pct_fall : 30;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  operating_conditions (only) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  lu_table_template (t2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 1");
+    index_2 ("0.01, 0.1");
+  }
+}

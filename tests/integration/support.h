@@ -1,0 +1,26 @@
+// Shared set-up of the integration tests
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "char/arc_deck.h"
+#include "char/dc.h"
+#include "kit/kit.h"
+#include "liberty/header.h"
+
+namespace testing_support {
+
+cevtqa::kit::Kit openKit();
+cevtqa::characterise::CellSetup nand3(const cevtqa::kit::Kit& kit);
+cevtqa::characterise::CellSetup inv8(const cevtqa::kit::Kit& kit);
+cevtqa::liberty::Header shippedHeader(const cevtqa::kit::Kit& kit, const std::string& corner);
+
+// One point with a generous window
+std::vector<cevtqa::characterise::ArcDeckPoint> onePoint(const cevtqa::liberty::Header& header, double slew,
+                                                         double load, std::uint32_t side, bool outputStartsHigh);
+
+// Fresh folder under the build tree
+std::string runFolder(const std::string& name);
+
+}  // namespace testing_support
