@@ -36,7 +36,8 @@ double fallDelay(const kit::Kit& kit, const std::string& folder, const std::stri
 TEST(Temperature, LoopedPointMatchesDotTemp) {
     auto kit = testing_support::openKit();
     auto cell = testing_support::nand3(kit);
-    kit::Corner cold{"typ_1p20V_25C", "mos_tt", 1.2, -40.0};
+    // At 1.2 V this arc barely moves between -40 C and 27 C, so the test runs at 0.7 V
+    kit::Corner cold{"typ_1p20V_25C", "mos_tt", 0.7, -40.0};
     auto header = testing_support::shippedHeader(kit, "typ_1p20V_25C");
     auto points = testing_support::onePoint(header, 0.0966e-9, 23.4e-15, 0b110, true);
 

@@ -24,7 +24,7 @@ Table grid() {
     return t;
 }
 
-// The bilinear formula written out by hand for one cell of the grid
+// The bilinear formula written out for one cell of the grid
 double bilinear(double xa, double xb, double ya, double yb, double vaa, double vab, double vba, double vbb,
                 double x, double y) {
     const double tx = (x - xa) / (xb - xa);
@@ -54,7 +54,7 @@ TEST(TableInterpolate, OffGridFirstIntervalUnevenFractions) {
     const Lookup r = interpolate(t, 1.25, 17.0);
     EXPECT_DOUBLE_EQ(r.value, expected);
     EXPECT_FALSE(r.outside);
-    // by hand: tx = 0.25, ty = 0.7 -> 0.75*0.3*1 + 0.75*0.7*3 + 0.25*0.3*2 + 0.25*0.7*7 = 3.175
+    // hand calculation: tx = 0.25, ty = 0.7 -> 0.75*0.3*1 + 0.75*0.7*3 + 0.25*0.3*2 + 0.25*0.7*7 = 3.175
     EXPECT_NEAR(r.value, 3.175, 1e-12);
 }
 

@@ -1,4 +1,4 @@
-/* Hand-written garbled input: one '}' too many after the library */
+/* Garbled input: one '}' too many after the library */
 library (bad_extra_brace) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

@@ -1,4 +1,4 @@
-/* Hand-written garbled input: a template index holds a word */
+/* Garbled input: a template index holds a word */
 library (bad_index_number) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

@@ -1,4 +1,4 @@
-/* Hand-written garbled input: no slew_upper_threshold_pct_fall */
+/* Garbled input: no slew_upper_threshold_pct_fall */
 library (bad_missing_threshold) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

@@ -1,4 +1,4 @@
-/* Hand-written garbled input: no voltage_unit */
+/* Garbled input: no voltage_unit */
 library (bad_missing_unit) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

@@ -1,4 +1,4 @@
-/* Hand-written garbled input: nom_voltage is not a number */
+/* Garbled input: nom_voltage is not a number */
 library (bad_number) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

@@ -1,4 +1,4 @@
-/* Hand-written garbled input: a template variable that is not known */
+/* Garbled input: a template variable that is not known */
 library (bad_template_variable) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

@@ -1,4 +1,4 @@
-/* Hand-written garbled input: the file ends inside pin (Y) */
+/* Garbled input: the file ends inside pin (Y) */
 library (bad_unclosed_brace) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

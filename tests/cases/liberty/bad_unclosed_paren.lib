@@ -1,4 +1,4 @@
-/* Hand-written garbled input: index_1 misses its ')' */
+/* Garbled input: index_1 misses its ')' */
 library (bad_unclosed_paren) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

@@ -1,4 +1,4 @@
-/* Hand-written garbled input: an attribute without its colon */
+/* Garbled input: an attribute without its colon */
 library (bad_unexpected_token) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

@@ -1,4 +1,4 @@
-/* Hand-written garbled input: a time unit not written as 1, 10 or 100 and a unit */
+/* Garbled input: a time unit not written as 1, 10 or 100 and a unit */
 library (bad_unit_form) {
   time_unit : "1.0ns";
   capacitive_load_unit (1, pf);

@@ -1,4 +1,4 @@
-/* Hand-written garbled input: a time unit that is not Liberty */
+/* Garbled input: a time unit that is not Liberty */
 library (bad_unknown_unit) {
   time_unit : "1min";
   capacitive_load_unit (1, pf);

@@ -1,4 +1,4 @@
-/* Hand-written garbled input: a string that never ends */
+/* Garbled input: a string that never ends */
 library (bad_unterminated_string) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

@@ -1,4 +1,4 @@
-/* Hand-written garbled input: cell_rise has 5 values for a 2 x 3 table */
+/* Garbled input: cell_rise has 5 values for a 2 x 3 table */
 library (bad_values_count) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

@@ -1,4 +1,4 @@
-/* Hand-written garbled input: cell_fall has 3 values for a 2 x 2 table */
+/* Garbled input: cell_fall has 3 values for a 2 x 2 table */
 library (bad_values_total) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

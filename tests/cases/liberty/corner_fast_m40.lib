@@ -1,4 +1,4 @@
-/* Hand-written input: a fast corner at -40 C */
+/* Input: a fast corner at -40 C */
 library (corner_fast_m40) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

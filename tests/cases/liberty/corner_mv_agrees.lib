@@ -1,4 +1,4 @@
-/* Hand-written input: voltage_unit 1mV with voltages written in mV */
+/* Input: voltage_unit 1mV with voltages written in mV */
 library (corner_mv_agrees) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

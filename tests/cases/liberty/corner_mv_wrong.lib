@@ -1,4 +1,4 @@
-/* Hand-written garbled input: voltage_unit 1mV but operating voltage written in volts (0.0012 V) */
+/* Garbled input: voltage_unit 1mV but operating voltage written in volts (0.0012 V) */
 library (corner_mv_wrong) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

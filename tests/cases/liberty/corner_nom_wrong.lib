@@ -1,4 +1,4 @@
-/* Hand-written garbled input: nom_voltage written in volts under voltage_unit 1mV */
+/* Garbled input: nom_voltage written in volts under voltage_unit 1mV */
 library (corner_nom_wrong) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

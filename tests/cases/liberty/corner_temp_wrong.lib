@@ -1,4 +1,4 @@
-/* Hand-written garbled input: operating temperature 30 C under a 25C corner */
+/* Garbled input: operating temperature 30 C under a 25C corner */
 library (corner_temp_wrong) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

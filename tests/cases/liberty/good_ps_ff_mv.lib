@@ -1,4 +1,4 @@
-/* Hand-written test library for the Liberty reader.
+/* Test library for the Liberty reader.
    Units: ps, ff, mV, 100uA, 10nW, 10ohm. Values are invented. */
 library (good_ps_ff_mv) {
   delay_model : table_lookup;

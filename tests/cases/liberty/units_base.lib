@@ -1,4 +1,4 @@
-/* Hand-written header used by the unit conversion tests; the tests swap unit lines. */
+/* Header used by the unit conversion tests; the tests swap unit lines. */
 library (units_base) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

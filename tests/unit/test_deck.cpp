@@ -1,0 +1,39 @@
+// Deck rendering
+#include <gtest/gtest.h>
+
+#include "spice/deck.h"
+
+using namespace cevtqa::spice;
+
+TEST(Deck, RendersEveryKey) {
+    EXPECT_EQ(render("x @A@ y @B_2@ z", {{"A", "1"}, {"B_2", "two"}}), "x 1 y two z");
+    EXPECT_EQ(render("mail a@b.c", {}), "mail a@b.c");
+}
+
+TEST(Deck, KeyWithoutValueFails) { EXPECT_THROW(render("x @A@", {}), std::runtime_error); }
+
+TEST(Deck, ValueWithoutKeyFails) { EXPECT_THROW(render("x", {{"A", "1"}}), std::runtime_error); }
+
+TEST(Deck, OneValueVectorHasTwoElements) {
+    EXPECT_EQ(vectorLines("p", {1.5e-12}), "let p = vector(2)\nlet p[0] = 1.5e-12\n");
+    EXPECT_EQ(vectorLines("p", {1, 2, 3}), "let p = vector(3)\nlet p[0] = 1\nlet p[1] = 2\nlet p[2] = 3\n");
+}
+
+TEST(Deck, NodeNames) {
+    EXPECT_EQ(nodeName("VDD"), "vdd");
+    EXPECT_EQ(nodeName("VSS"), "0");
+    EXPECT_EQ(nodeName("A1"), "a1");
+}
+
+TEST(Deck, TemplatesExistAndSetTemperatureAfterReset) {
+    for (const char* name : {"arc", "dc"}) {
+        std::string text = loadTemplate(name);
+        auto reset = text.find("  reset\n");
+        ASSERT_NE(reset, std::string::npos) << name;
+        EXPECT_EQ(text.find("option temp"), text.find("  option temp=@TEMP@", reset) + 2) << name;
+        EXPECT_NE(text.find("set num_threads=1"), std::string::npos) << name;
+        EXPECT_NE(text.find(".lib cornerMOSlv.lib @MODELS@"), std::string::npos) << name;
+        EXPECT_NE(text.find(".include sg13g2_stdcell.spice"), std::string::npos) << name;
+    }
+    EXPECT_THROW(loadTemplate("nodeck"), std::runtime_error);
+}

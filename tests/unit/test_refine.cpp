@@ -1,0 +1,128 @@
+// Grid refinement
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <functional>
+
+#include "char/refine.h"
+
+using namespace cevtqa::characterise;
+using cevtqa::liberty::Table;
+
+namespace {
+
+// A table sampled from f on a 3 by 3 grid, with its simulated values from f too
+Table sampled(const std::function<double(double, double)>& f) {
+    Table table{{1.0, 2.0, 3.0}, {10.0, 20.0, 30.0}, {}};
+    for (double x1 : table.index1)
+        for (double x2 : table.index2) table.values.push_back(f(x1, x2));
+    return table;
+}
+
+Simulated from(const std::function<double(double, double)>& f) {
+    return [f](std::size_t, double x1, double x2) { return f(x1, x2); };
+}
+
+}  // namespace
+
+TEST(Refine, MissBound) {
+    // 2.5% of 100 ps is 2.5 ps; below 40 ps the 1 ps floor holds
+    EXPECT_FALSE(missesMidpoint(102.4e-12, 100e-12));
+    EXPECT_TRUE(missesMidpoint(102.6e-12, 100e-12));
+    EXPECT_TRUE(missesMidpoint(97.4e-12, 100e-12));
+    EXPECT_FALSE(missesMidpoint(20.9e-12, 20e-12));
+    EXPECT_TRUE(missesMidpoint(21.1e-12, 20e-12));
+}
+
+TEST(Refine, BilinearSurfaceNeedsNothing) {
+    auto f = [](double x1, double x2) { return 1e-10 * (1 + x1 + 0.1 * x2 + 0.05 * x1 * x2); };
+    std::vector<Table> tables{sampled(f)};
+    EXPECT_TRUE(centreMisses(tables, {"cell_rise"}, from(f)).empty());
+}
+
+TEST(Refine, BendAlongLoadAddsLoadOnly) {
+    auto f = [](double x1, double x2) { return 1e-10 * (x1 + 0.02 * x2 * x2); };
+    std::vector<Table> tables{sampled(f)};
+    auto misses = centreMisses(tables, {"cell_rise"}, from(f));
+    ASSERT_FALSE(misses.empty());
+    auto refinement = refine(tables, misses, from(f));
+    EXPECT_TRUE(refinement.add1.empty());
+    EXPECT_EQ(refinement.add2, (std::vector<double>{15.0, 25.0}));
+}
+
+TEST(Refine, BendAlongSlewAddsSlewOnly) {
+    auto f = [](double x1, double x2) { return 1e-10 * (x1 * x1 * x1 + 0.01 * x2); };
+    std::vector<Table> tables{sampled(f)};
+    auto misses = centreMisses(tables, {"cell_rise"}, from(f));
+    ASSERT_FALSE(misses.empty());
+    auto refinement = refine(tables, misses, from(f));
+    EXPECT_EQ(refinement.add1, (std::vector<double>{1.5, 2.5}));
+    EXPECT_TRUE(refinement.add2.empty());
+}
+
+TEST(Refine, TwistAtTheCentreAddsBoth) {
+    // Bilinear on every edge, but the centre alone is off
+    auto f = [](double x1, double x2) {
+        double base = 1e-10 * (1 + x1 + 0.1 * x2);
+        bool centre = std::fabs(x1 - 1.5) < 1e-9 && std::fabs(x2 - 15.0) < 1e-9;
+        return centre ? base * 1.1 : base;
+    };
+    std::vector<Table> tables{sampled(f)};
+    auto misses = centreMisses(tables, {"cell_rise"}, from(f));
+    ASSERT_EQ(misses.size(), 1u);
+    auto refinement = refine(tables, misses, from(f));
+    EXPECT_EQ(refinement.add1, std::vector<double>{1.5});
+    EXPECT_EQ(refinement.add2, std::vector<double>{15.0});
+}
+
+TEST(Refine, WorstIntervalFirstWhenRoomIsShort) {
+    // Load bends more in the upper interval, then in the lower one (slope continuous at 20)
+    auto bend = [](double lower, double upper) {
+        return [lower, upper](double x1, double x2) {
+            double g = x2 <= 20 ? lower * (x2 - 10) * (x2 - 10)
+                                : lower * 100 + 20 * lower * (x2 - 20) + upper * (x2 - 20) * (x2 - 20);
+            return 1e-10 * (x1 + g);
+        };
+    };
+    auto upper = bend(0.01, 0.03);
+    auto lower = bend(0.03, 0.005);
+    std::vector<std::pair<std::function<double(double, double)>, double>> cases{{upper, 25.0}, {lower, 15.0}};
+    for (const auto& [f, expected] : cases) {
+        std::vector<Table> tables{sampled(f)};
+        auto misses = centreMisses(tables, {"cell_rise"}, from(f));
+        auto refinement = refine(tables, misses, from(f), 12, 1);
+        EXPECT_EQ(refinement.add2, std::vector<double>(1, expected));
+    }
+}
+
+TEST(Refine, FullIndexLeavesMissesUnresolved) {
+    auto f = [](double x1, double x2) { return 1e-10 * (x1 + 0.02 * x2 * x2); };
+    std::vector<Table> tables{sampled(f)};
+    auto misses = centreMisses(tables, {"cell_rise"}, from(f));
+    auto refinement = refine(tables, misses, from(f), 0, 0);
+    EXPECT_TRUE(refinement.add2.empty());
+    EXPECT_EQ(refinement.unresolved.size(), misses.size());
+}
+
+TEST(Refine, RoomPerRound) {
+    EXPECT_EQ(roundRoom(7, 1, 2), 3u);
+    EXPECT_EQ(roundRoom(7, 2, 2), 5u);
+    EXPECT_EQ(roundRoom(11, 1, 2), 1u);
+    EXPECT_EQ(roundRoom(12, 1, 2), 0u);
+    EXPECT_EQ(roundRoom(13, 2, 2), 0u);
+}
+
+TEST(Refine, MismatchedTablesFail) {
+    Table a{{1, 2}, {1, 2}, {1, 2, 3, 4}};
+    Table b{{1, 3}, {1, 2}, {1, 2, 3, 4}};
+    Table garbled{{1, 2}, {1, 2}, {1, 2, 3}};
+    auto f = from([](double, double) { return 1.0; });
+    EXPECT_THROW(centreMisses({a, b}, {"a", "b"}, f), std::invalid_argument);
+    EXPECT_THROW(centreMisses({garbled}, {"a"}, f), std::invalid_argument);
+    EXPECT_THROW(centreMisses({a}, {}, f), std::invalid_argument);
+}
+
+TEST(Refine, MergedAndMidpoints) {
+    EXPECT_EQ(merged({1, 3}, {2, 3}), (std::vector<double>{1, 2, 3}));
+    EXPECT_EQ(midpoints({1, 3, 7}), (std::vector<double>{2, 5}));
+}
