@@ -34,12 +34,15 @@ merge:
 # Main job: the corners that this release characterises
 qa: lib
 
-# Unit and integration tests, the sample characterisation and sign-off
-test: build
-	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
-	$(MAKE) lib
-	$(MAKE) signoff
-	$(MAKE) pending
+# Unit and integration tests, the sample characterisation and sign-off, each stage timed
+test:
+	@$(call timed,build,$(MAKE) --no-print-directory build)
+	@$(call timed,ctest,cd $(BUILD) && ctest --output-on-failure -j $(JOBS))
+	@$(call timed,lib,$(MAKE) --no-print-directory lib)
+	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	@$(MAKE) --no-print-directory pending
+
+timed = start=$$(date +%s); $(2) || exit 1; echo "make: stage $(1) took $$(( $$(date +%s) - start )) s"
 
 signoff:
 	signoff run signoff/cevtqa.toml
