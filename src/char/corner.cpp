@@ -297,10 +297,36 @@ std::vector<liberty::Table> gridTables(const Run& run, std::size_t arcIndex, con
     return tables;
 }
 
+// Every simulated point of an arc off the final grid, where all its candidate states ran
+std::vector<OffGridPoint> offGridPoints(const Run& run, std::size_t arcIndex, const std::vector<double>& index1,
+                                        const std::vector<double>& index2) {
+    std::set<std::pair<double, double>> seen;
+    std::vector<OffGridPoint> points;
+    for (const auto& [key, point] : run.points) {
+        auto [arc, state, slew, load] = key;
+        if (arc != arcIndex || !point.ok) continue;
+        bool onGrid = std::binary_search(index1.begin(), index1.end(), slew) &&
+                      std::binary_search(index2.begin(), index2.end(), load);
+        if (onGrid || !seen.insert({slew, load}).second) continue;
+        try {
+            points.push_back({slew, load, tableValuesAt(run, arcIndex, slew, load)});
+        } catch (const PointFailed&) {
+            // A state of the envelope did not run here
+        }
+    }
+    return points;
+}
+
 Simulated simulatedOf(const Run& run, std::size_t arcIndex) {
     return [&run, arcIndex](std::size_t table, double x1, double x2) {
         return tableValuesAt(run, arcIndex, x1, x2).at(table);
     };
+}
+
+std::string listed(const std::vector<double>& values, double unit) {
+    std::ostringstream text;
+    for (std::size_t i = 0; i < values.size(); ++i) text << (i ? " " : "") << values[i] / unit;
+    return text.str();
 }
 
 std::string joined(const std::vector<std::string>& items) {
@@ -465,12 +491,11 @@ int characteriseCorner(const Options& options) {
         for (const auto& [a, grid] : grids) {
             auto keys = gridKeys(a, arcStates(run.arcs[a]), grid.first, grid.second);
             wanted.insert(wanted.end(), keys.begin(), keys.end());
-            if (round < 3) {
-                auto centres = gridKeys(a, arcStates(run.arcs[a]), midpoints(grid.first), midpoints(grid.second));
-                wanted.insert(wanted.end(), centres.begin(), centres.end());
-            }
+            // The last round's centres only check the written tables
+            auto centres = gridKeys(a, arcStates(run.arcs[a]), midpoints(grid.first), midpoints(grid.second));
+            wanted.insert(wanted.end(), centres.begin(), centres.end());
         }
-        simulate(run, wanted, round < 3 ? "grid and centres, round " + std::to_string(round) : "final grid");
+        simulate(run, wanted, round < 3 ? "grid and centres, round " + std::to_string(round) : "final grid and centres");
         if (round == 3) break;
 
         // Find the missed centres, then the edge midpoints that tell which axis bends
@@ -524,6 +549,8 @@ int characteriseCorner(const Options& options) {
         out << liberty::writeHeader(run.header, libraryName, comment);
     }
     std::vector<std::string> leftOut;
+    std::ofstream residualLog(folder / "residuals.csv");
+    residualLog << "cell,related_pin,pin,table,off_grid_points,slew_s,load_f,table_s,simulated_s,error_pct,bound\n";
     for (std::size_t c = 0; c < run.cells.size(); ++c) {
         Cell& cell = run.cells[c];
         liberty::CellOut out;
@@ -586,11 +613,31 @@ int characteriseCorner(const Options& options) {
                 cell.leftOut.push_back("arc " + arc.related + " to " + arc.output + ": " + failed.what());
                 continue;
             }
-            timing.tables = tables;
-            output.timings.push_back(timing);
+            // Check the written tables against every simulated point off their grid
+            std::vector<liberty::Table> written;
+            for (const auto& table : tables) written.push_back(table.table);
             std::cout << "cevtqa: " << cell.setup.name << " " << arc.related << " to " << arc.output << ": "
                       << index1.size() << " by " << index2.size() << " after refinement (" << added[a]
-                      << " points added), " << timing.timingSense << std::endl;
+                      << " points added), " << timing.timingSense << "; slews " << listed(index1, 1e-12)
+                      << " ps; loads " << listed(index2, 1e-15) << " fF" << std::endl;
+            auto worst = residuals(written, names, offGridPoints(run, a, index1, index2));
+            bool misses = false;
+            for (const auto& residual : worst) {
+                residualLog << cell.setup.name << "," << arc.related << "," << arc.output << "," << residual.table << ","
+                            << residual.points << "," << residual.x1 << "," << residual.x2 << ","
+                            << residual.interpolated << "," << residual.simulated << "," << 100.0 * residual.error
+                            << "," << (residual.exceeds ? "exceeds" : "within") << "\n";
+                if (!residual.exceeds) continue;
+                misses = true;
+                std::ostringstream message;
+                message << "arc " << arc.related << " to " << arc.output << " " << residual.table << " misses "
+                        << 100.0 * residual.error << "% at slew " << residual.x1 << " s, load " << residual.x2 << " F ("
+                        << residual.interpolated << " s in the table, " << residual.simulated << " s simulated)";
+                cell.leftOut.push_back(message.str());
+            }
+            if (misses) continue;
+            timing.tables = tables;
+            output.timings.push_back(timing);
         }
         out.pins.push_back(output);
 

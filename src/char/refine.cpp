@@ -11,8 +11,9 @@ namespace cevtqa::characterise {
 
 namespace {
 
+// Miss as a multiple of the refinement bound
 double missSize(double interpolated, double simulated) {
-    return std::fabs(interpolated - simulated) / std::max(std::fabs(simulated), kRefineSeconds / kRefineFraction);
+    return std::fabs(interpolated - simulated) / std::max(kRefineFraction * std::fabs(simulated), kRefineSeconds);
 }
 
 void checkShared(const std::vector<liberty::Table>& tables) {
@@ -35,6 +36,16 @@ bool missesMidpoint(double interpolated, double simulated) {
     return std::fabs(interpolated - simulated) > bound;
 }
 
+std::vector<double> splitPoints(double low, double high, std::size_t count) {
+    std::vector<double> points;
+    bool geometric = low > 0.0 && high > kGeometricSpan * low;
+    for (std::size_t k = 1; k <= count; ++k) {
+        double share = static_cast<double>(k) / static_cast<double>(count + 1);
+        points.push_back(geometric ? low * std::pow(high / low, share) : low + share * (high - low));
+    }
+    return points;
+}
+
 std::vector<double> midpoints(const std::vector<double>& index) {
     std::vector<double> middle;
     for (std::size_t i = 0; i + 1 < index.size(); ++i) middle.push_back(0.5 * (index[i] + index[i + 1]));
@@ -47,6 +58,31 @@ std::vector<double> merged(const std::vector<double>& index, const std::vector<d
     std::sort(all.begin(), all.end());
     all.erase(std::unique(all.begin(), all.end()), all.end());
     return all;
+}
+
+std::vector<Residual> residuals(const std::vector<liberty::Table>& tables, const std::vector<std::string>& names,
+                                const std::vector<OffGridPoint>& points) {
+    checkShared(tables);
+    if (names.size() != tables.size()) throw std::invalid_argument("residuals need one name per table");
+    std::vector<Residual> worst(tables.size());
+    for (std::size_t t = 0; t < tables.size(); ++t) worst[t].table = names[t];
+    for (const auto& point : points) {
+        if (point.values.size() != tables.size()) throw std::invalid_argument("off-grid point lacks a table value");
+        for (std::size_t t = 0; t < tables.size(); ++t) {
+            double interpolated = liberty::interpolate(tables[t], point.x1, point.x2).value;
+            double simulated = point.values[t];
+            double error = std::fabs(interpolated - simulated) / std::fabs(simulated);
+            bool exceeds = std::fabs(interpolated - simulated) > std::max(kArcFraction * std::fabs(simulated), kArcSeconds);
+            Residual& residual = worst[t];
+            residual.points++;
+            // Rank past-the-bound points first, then by relative error
+            if ((exceeds && !residual.exceeds) || (exceeds == residual.exceeds && error > residual.error)) {
+                int count = residual.points;
+                residual = {names[t], point.x1, point.x2, interpolated, simulated, error, exceeds, count};
+            }
+        }
+    }
+    return worst;
 }
 
 std::vector<Miss> centreMisses(const std::vector<liberty::Table>& tables, const std::vector<std::string>& names,
@@ -123,16 +159,21 @@ Refinement refine(const std::vector<liberty::Table>& tables, const std::vector<M
         if (bends2 || !bends1) worst2[j] = std::max(worst2[j], std::max(size, along2));
     }
 
-    // Add midpoints, worst interval first, while the index has room
+    // Cut the worst intervals first. Interpolation error falls with the square of the interval, so an
+    // interval that misses by k times the bound is cut into ceil(sqrt(k)) pieces while there is room.
     auto choose = [](const std::map<std::size_t, double>& worst, const std::vector<double>& index, std::size_t room,
                      std::vector<double>& add, std::set<std::size_t>& chosen) {
         std::vector<std::pair<double, std::size_t>> order;
         for (const auto& [interval, size] : worst) order.push_back({-size, interval});
         std::sort(order.begin(), order.end());
-        for (const auto& entry : order) {
-            if (index.size() + add.size() >= kMostIndexPoints || add.size() >= room) break;
-            add.push_back(0.5 * (index[entry.second] + index[entry.second + 1]));
-            chosen.insert(entry.second);
+        for (const auto& [negative, interval] : order) {
+            std::size_t left = std::min(room - std::min(room, add.size()),
+                                        kMostIndexPoints - std::min(kMostIndexPoints, index.size() + add.size()));
+            if (left == 0) break;
+            std::size_t pieces = static_cast<std::size_t>(std::ceil(std::sqrt(std::max(-negative, 1.0))));
+            auto points = splitPoints(index[interval], index[interval + 1], std::min(std::max<std::size_t>(pieces, 2) - 1, left));
+            add.insert(add.end(), points.begin(), points.end());
+            chosen.insert(interval);
         }
         std::sort(add.begin(), add.end());
     };

@@ -36,9 +36,9 @@ std::vector<Miss> centreMisses(const std::vector<liberty::Table>& tables, const 
 // Midpoints of the four edges of every missed cell, which tell the axis that bends
 std::vector<std::pair<double, double>> edgeMidpoints(const liberty::Table& grid, const std::vector<Miss>& misses);
 
-// Points to add to each index. A missed cell adds the midpoint of its interval on every axis
-// along which linear interpolation misses an edge midpoint, and on both axes when neither edge misses.
-// Worst intervals come first, at most room1 and room2 points, and never past kMostIndexPoints.
+// Points to add to each index. A missed cell cuts its interval on every axis along which linear
+// interpolation misses an edge midpoint, and on both axes when neither edge misses. Worst intervals
+// come first, at most room1 and room2 points, and never past kMostIndexPoints.
 struct Refinement {
     std::vector<double> add1;
     std::vector<double> add2;
@@ -50,6 +50,35 @@ Refinement refine(const std::vector<liberty::Table>& tables, const std::vector<M
 
 // Room that round `round` of `rounds` may fill: half of what is left, rounded up, and all of it in the last
 std::size_t roundRoom(std::size_t size, int round, int rounds);
+
+// Sign-off's arc bound: 5% or 2 ps, whichever is larger
+inline constexpr double kArcFraction = 0.05;
+inline constexpr double kArcSeconds = 2e-12;
+
+// A simulated point off the grid, with its value in every table
+struct OffGridPoint {
+    double x1 = 0.0;
+    double x2 = 0.0;
+    std::vector<double> values;
+};
+
+// Worst error of each table against the simulated points off its grid, as a share of the simulated
+// value (0 when no point lies off the grid); exceeds tells whether it is past the arc bound
+struct Residual {
+    std::string table;
+    double x1 = 0.0, x2 = 0.0;
+    double interpolated = 0.0, simulated = 0.0;
+    double error = 0.0;
+    bool exceeds = false;
+    int points = 0;
+};
+std::vector<Residual> residuals(const std::vector<liberty::Table>& tables, const std::vector<std::string>& names,
+                                const std::vector<OffGridPoint>& points);
+
+// count points that cut an interval into equal pieces, equal in ratio where the interval spans more
+// than a factor of kGeometricSpan from a positive start
+inline constexpr double kGeometricSpan = 4.0;
+std::vector<double> splitPoints(double low, double high, std::size_t count);
 
 // Sorted union of an index and the points to add
 std::vector<double> merged(const std::vector<double>& index, const std::vector<double>& add);

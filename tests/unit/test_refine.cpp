@@ -56,8 +56,24 @@ TEST(Refine, BendAlongSlewAddsSlewOnly) {
     auto misses = centreMisses(tables, {"cell_rise"}, from(f));
     ASSERT_FALSE(misses.empty());
     auto refinement = refine(tables, misses, from(f));
-    EXPECT_EQ(refinement.add1, (std::vector<double>{1.5, 2.5}));
+    // [1, 2] misses by 33% and [2, 3] by 12% of the simulated value: 4 and 3 pieces
+    ASSERT_EQ(refinement.add1.size(), 5u);
+    EXPECT_DOUBLE_EQ(refinement.add1[0], 1.25);
+    EXPECT_DOUBLE_EQ(refinement.add1[2], 1.75);
+    EXPECT_DOUBLE_EQ(refinement.add1[3], 7.0 / 3.0);
+    EXPECT_DOUBLE_EQ(refinement.add1[4], 8.0 / 3.0);
     EXPECT_TRUE(refinement.add2.empty());
+}
+
+TEST(Refine, SplitPointsEqualInRatioPastFourTimes) {
+    EXPECT_NEAR(splitPoints(1, 100, 1).at(0), 10.0, 1e-12);
+    auto two = splitPoints(1, 1000, 2);
+    EXPECT_NEAR(two.at(0), 10.0, 1e-9);
+    EXPECT_NEAR(two.at(1), 100.0, 1e-9);
+    EXPECT_DOUBLE_EQ(splitPoints(1, 4, 1).at(0), 2.5);
+    EXPECT_NEAR(splitPoints(1, 4.01, 1).at(0), std::sqrt(4.01), 1e-12);
+    EXPECT_EQ(splitPoints(0, 8, 3), (std::vector<double>{2, 4, 6}));
+    EXPECT_TRUE(splitPoints(1, 2, 0).empty());
 }
 
 TEST(Refine, TwistAtTheCentreAddsBoth) {
@@ -125,4 +141,49 @@ TEST(Refine, MismatchedTablesFail) {
 TEST(Refine, MergedAndMidpoints) {
     EXPECT_EQ(merged({1, 3}, {2, 3}), (std::vector<double>{1, 2, 3}));
     EXPECT_EQ(midpoints({1, 3, 7}), (std::vector<double>{2, 5}));
+}
+
+TEST(Residual, WorstPointInEitherOrder) {
+    Table table{{1.0, 2.0}, {10.0, 20.0}, {100e-12, 200e-12, 300e-12, 400e-12}};
+    // Bilinear gives 250 ps at the centre and 150 ps at (1, 15)
+    OffGridPoint near{1.5, 15.0, {245e-12}};
+    OffGridPoint far{1.0, 15.0, {140e-12}};
+    for (const auto& points : {std::vector<OffGridPoint>{near, far}, std::vector<OffGridPoint>{far, near}}) {
+        auto worst = residuals({table}, {"cell_rise"}, points);
+        ASSERT_EQ(worst.size(), 1u);
+        EXPECT_DOUBLE_EQ(worst[0].x1, 1.0);
+        EXPECT_NEAR(worst[0].error, 10.0 / 140.0, 1e-12);
+        EXPECT_TRUE(worst[0].exceeds);
+        EXPECT_EQ(worst[0].points, 2);
+    }
+}
+
+TEST(Residual, BoundIsFivePercentOrTwoPicoseconds) {
+    Table table{{1.0, 2.0}, {10.0, 20.0}, {100e-12, 200e-12, 300e-12, 400e-12}};
+    // 250 ps in the table at the centre: 5% of 238.2 ps is 11.9 ps, of 238.0 ps is 11.9 ps
+    EXPECT_FALSE(residuals({table}, {"t"}, {{1.5, 15.0, {238.2e-12}}})[0].exceeds);
+    EXPECT_TRUE(residuals({table}, {"t"}, {{1.5, 15.0, {237.9e-12}}})[0].exceeds);
+
+    // Small values: 2 ps holds where 5% is less
+    Table small{{1.0, 2.0}, {10.0, 20.0}, {10e-12, 20e-12, 30e-12, 40e-12}};
+    EXPECT_FALSE(residuals({small}, {"t"}, {{1.5, 15.0, {23.1e-12}}})[0].exceeds);
+    EXPECT_TRUE(residuals({small}, {"t"}, {{1.5, 15.0, {22.9e-12}}})[0].exceeds);
+}
+
+TEST(Residual, PointPastTheBoundRanksFirst) {
+    // 10.3% but within 2 ps at (1, 15), against 6.1% and past the bound at (2, 15)
+    Table table{{1.0, 2.0}, {10.0, 20.0}, {10e-12, 20e-12, 300e-12, 400e-12}};
+    OffGridPoint within{1.0, 15.0, {13.6e-12}};
+    OffGridPoint past{2.0, 15.0, {330e-12}};
+    for (const auto& points : {std::vector<OffGridPoint>{within, past}, std::vector<OffGridPoint>{past, within}}) {
+        auto worst = residuals({table}, {"t"}, points);
+        EXPECT_TRUE(worst[0].exceeds);
+        EXPECT_DOUBLE_EQ(worst[0].x1, 2.0);
+    }
+}
+
+TEST(Residual, GarbledPointFails) {
+    Table table{{1.0, 2.0}, {10.0, 20.0}, {1, 2, 3, 4}};
+    EXPECT_THROW(residuals({table}, {"t"}, {{1.5, 15.0, {}}}), std::invalid_argument);
+    EXPECT_THROW(residuals({table}, {}, {}), std::invalid_argument);
 }

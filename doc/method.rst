@@ -1,0 +1,114 @@
+Characterisation method
+=======================
+
+cevtqa characterises one corner at a time. The corner's name sets the models section (typ, slow and
+fast give mos_tt, mos_ss and mos_ff), the supply and the temperature. The shipped library of the same
+corner gives the units, the delay and slew thresholds, ``slew_derate_from_library``, the templates, the
+arc set and each table's own ``index_1`` and ``index_2``. A shipped header whose operating conditions
+or nominal values disagree with the name stops the corner before anything is simulated, and the
+corner's old library is removed first, so nothing stale is left behind.
+
+Sessions
+--------
+
+A session is one ngspice process on a deck rendered from a template in ``decks/``. The deck loads
+``cornerMOSlv.lib`` and the kit's ``sg13g2_stdcell.spice`` once and then loops over its points in the
+``.control`` block. Each point sets its values with ``alterparam``, then calls ``reset``, then
+``option temp``. Note that ``reset`` restores the deck's options, so a temperature set before it is
+lost and the point runs at 27 C. The integration test ``Temperature.LoopedPointMatchesDotTemp`` shows
+both orders against a deck that states ``.temp``.
+
+Every point prints one line, ``cevtqa point=N name=value ...``. An empty value is a measure that found
+no crossing. A missing, duplicated or garbled line fails the whole session.
+
+Sessions run on a pool of workers (``-j``, default the core count). Each worker has its own folder
+``build/run/wNN`` with the kit's ``.spiceinit`` beside the deck, and runs one ngspice at a time with
+``set num_threads=1`` and ``OMP_NUM_THREADS=1``. A session holds the points of one cell, one related
+pin and one corner, at most 60 of them (``--points-per-session``). The log of a session with a failed
+point is kept in ``build/run/failed``.
+
+Rounds
+------
+
+A corner runs in rounds, and each round reads only the results of the rounds before it.
+
+=====================  ====================================================================
+round                  content
+=====================  ====================================================================
+operating points       every full input state: truth table, function, leakage
+probe                  3 by 3 points (first, middle and last index) per sensitizing state
+grid, round 1          the shipped grid and the middle of every grid cell
+edge midpoints         the four edge midpoints of every grid cell whose middle missed
+grid, round 2          the refined grid and its cell middles
+edge midpoints         as above
+final grid            the points added in round 2
+=====================  ====================================================================
+
+Reruns for settling, crossings and step size run inside each round.
+
+Arc transients
+--------------
+
+One transient carries a rising and a falling edge of the related pin, with the side pins held at a
+sensitizing state. The input is a straight ramp whose 0 to 100% time is the table slew times the
+derate divided by the span of the slew thresholds (18.6 ps between 20% and 80% is a 31 ps ramp). The
+load is an ideal capacitor.
+
+=====================  ====================================================================
+figure                 measured
+=====================  ====================================================================
+delay                  input crossing at ``input_threshold_pct_*`` to the output crossing at
+                       ``output_threshold_pct_*``, after each edge's start
+slew                   time between the slew thresholds, divided by the derate
+pin capacitance        charge from the related pin's source over each edge, divided by vdd,
+                       at the first slew and the smallest load, output switching
+settle                 output level before each input edge and at the stop time
+=====================  ====================================================================
+
+A point whose output is more than 2% of vdd from its rail at any of the three moments, or whose
+measure finds no crossing, is run again with the settle time doubled, at most four times. It is then
+stored as failed with ngspice's messages, and its cell is left out of the library and listed in
+``left_out.txt``. No value is put in its place.
+
+The settle time of a point is its longer ramp plus twice its estimated delay plus four times its
+estimated slew. The largest time step is the faster of the input ramp and the output slew, divided by
+40. The estimates come from the probe of the same side state, by bilinear interpolation. After a point
+has run, the step that its own measured slews ask for is computed, and a point run with a step more
+than 1.25 times larger is run again with the smaller step, at most twice.
+
+The step rule exists because the kit's PSP models are loaded as OSDI devices, and ngspice's
+truncation-error control then has no visible effect. The largest step alone sets the accuracy. With a
+step of (ramp + delay + slew) / 50, sg13g2_nand3_1 transitions at 1 fF came out 10 to 17% high against
+a run with an 8 times finer step. With the rule above, every table entry agreed within 1%.
+
+Side states and arcs
+--------------------
+
+The truth table comes from the operating points: an output within 10% of vdd from a rail is a logic
+level, anything else fails the function. The function is written as a minimal sum of products. For
+each input pin, the sensitizing side states are the states under which toggling the pin toggles the
+output, each with its sense. ``timing_sense`` follows from all of them.
+
+Every sensitizing state is run on the probe. The states are ranked separately for the rising and the
+falling output, by the delay at each probe point. Every state that is slowest at some probe point runs
+on the full grid, and each table entry takes the slowest of them for its edge, with the transition
+from the same state. Pin capacitance uses the state that is slowest for the rising output.
+
+Refinement
+----------
+
+The middle of every grid cell is simulated. Where bilinear interpolation misses it by more than half
+of sign-off's arc bound (2.5% or 1 ps, whichever is larger), the four edge midpoints of that cell are
+simulated as well. An axis whose edge midpoints miss linear interpolation gains the midpoint of that
+interval. A cell whose edges interpolate within the bound but whose middle misses gains both. Worst
+intervals go first. An index holds at most 12 points. Round 1 may fill half of the room that is left,
+rounded up, so that round 2 can still split the worst interval again. The middles of the cells made
+in round 2 are not simulated.
+
+Leakage
+-------
+
+Leakage of each full input state is the power delivered by every source at the operating point: the
+supply and every input. At the state A=1, B=0, C=1 of sg13g2_nand3_1 the inputs deliver about 40% of
+the total (``SecondSimulation.Nand3LeakageAgainstSupplyCurrent``). The ``when`` of each group names
+the inputs only, and ``cell_leakage_power`` is the mean of the states.

@@ -1,0 +1,56 @@
+# cevtqa
+
+cevtqa re-simulates the IHP sg13g2_stdcell library on its transistor netlists with ngspice and writes
+Liberty corners from its own runs. Kit maintainers use it to see, arc by arc, where the shipped Liberty
+corners are off and by how much, and to write corners that the kit lacks. Every number that cevtqa
+writes comes from its own ngspice sessions; the shipped libraries are read for their headers, their
+arc sets and their index grids only.
+
+This release characterises sg13g2_inv_8 and sg13g2_nand3_1 at typ_1p20V_25C. The other cells,
+corners and analyses are listed in `signoff/pending`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make qa` | builds cevtqa, characterises the cells at the corner and merges the corner's library |
+| `make test` | builds, runs the unit and integration tests, characterises the sample, runs sign-off and prints `signoff/pending` |
+
+The library is written to `build/lib/CORNER/cevtqa_CORNER.lib`. You can pick the corner, the cells
+and the worker count with make variables, for example
+`make qa CORNER=typ_1p20V_25C CELLS=sg13g2_inv_8 JOBS=4`.
+
+The program itself can be called directly:
+
+    build/cmake/cevtqa characterise --corner typ_1p20V_25C --cells sg13g2_inv_8,sg13g2_nand3_1 -j 8
+    build/cmake/cevtqa header --corner typ_1p20V_25C
+
+`characterise` removes `build/lib/CORNER` first, writes `header.lib` and `cells/CELL.lib`, and lists
+in `left_out.txt` every cell that it could not write. `header` reads the shipped header of a corner
+and stops with an error when its operating conditions disagree with the corner's name.
+
+## Required tools
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, one thread per session |
+| signoff | the project's sign-off; `make test` runs `signoff run signoff/cevtqa.toml` |
+| OpenSTA (`sta`) and Yosys | read the written libraries inside sign-off |
+| cmake, g++, flex, bison, Eigen 3, GoogleTest | build and unit tests |
+
+The kit is read through `PDK_ROOT` (default `/opt/pdk`) and the kit name ihp-sg13g2. No kit file is
+copied into the repository.
+
+## Sign-off
+
+`signoff` is a required tool. Only a last line of `SIGNOFF PASS` is signed off. A last line of
+`SIGNOFF OPEN` means that everything that fails is on `signoff/pending`, which `make test` prints at
+the end. An accuracy gate (sign-off's arcs and reference checks, the project's held-out and
+timed-path gates) never stands on that list, and a unit test fails when one does.
+
+## Documents
+
+| document | content |
+|---|---|
+| doc/method.rst | decks, time windows, measurements and refinement |
+| doc/design_review.rst | findings of the design reviews and the tests that cover them |
