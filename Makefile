@@ -24,7 +24,7 @@ lib: build
 	$(MAKE) merge CORNER=$(CORNER)
 
 merge:
-	@test -f $(LIB)/header.lib || { echo "make: $(LIB)/header.lib is missing; run make lib"; exit 1; }
+	@test -f $(LIB)/complete || { echo "make: $(LIB) is not complete; run make lib"; exit 1; }
 	{ cat $(LIB)/header.lib; \
 	  echo "/* Merged by make from $(LIB)/header.lib and $(LIB)/cells/*.lib */"; \
 	  for cell in $(LIB)/cells/*.lib; do cat $$cell; done; \

@@ -34,6 +34,8 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
         vectors["p_step"].push_back(point.window.step);
         vectors["p_in1"].push_back(t.inputRise * vdd);
         vectors["p_in2"].push_back(t.inputFall * vdd);
+        vectors["p_r1a"].push_back(t.slewLowerRise * vdd);
+        vectors["p_r1b"].push_back(t.slewUpperRise * vdd);
 
         // Edge 1 falls when the output starts high
         bool high = point.outputStartsHigh;

@@ -35,8 +35,6 @@ namespace {
 // Seed of a probe point's window; shipped-corner delays are below a few ns, and a short seed only costs a retry
 constexpr double kSeedDelay = 1e-9;
 constexpr double kSeedSlew = 0.5e-9;
-constexpr int kMostDoublings = 4;
-constexpr int kMostStepCorrections = 2;
 
 using spice::nodeName;
 using spice::number;
@@ -72,8 +70,9 @@ struct Point {
     std::string message;
     ArcFigures figures;
     Window window;
-    int doublings = 0;
-    int refinedSteps = 0;
+    Attempts attempts;
+    std::size_t sessionLimit = 0;
+    int crashes = 0;
 };
 
 struct Run {
@@ -90,6 +89,13 @@ struct Run {
     double sessionSeconds = 0.0;
     int sessions = 0;
 };
+
+std::set<std::size_t> arcStates(const Arc& arc) {
+    std::set<std::size_t> states = arc.riseStates;
+    states.insert(arc.fallStates.begin(), arc.fallStates.end());
+    states.insert(arc.capacitanceState);
+    return states;
+}
 
 bool outputStartsHigh(const Run& run, const Arc& arc, std::size_t state) {
     const auto& cell = run.cells[arc.cell];
@@ -138,7 +144,37 @@ void keepLog(const Run& run, const spice::SessionResult& result, const spice::Se
     std::ofstream(failed / (session.name + ".sp")) << session.deck;
 }
 
-// Simulates every key not done yet, with doubled windows for points that do not settle
+// Takes the time-scale estimates of an arc's states from its simulated grid, which is finer than the probe
+void updateEstimates(Run& run, std::size_t arcIndex, const std::vector<double>& index1, const std::vector<double>& index2) {
+    for (std::size_t state : arcStates(run.arcs[arcIndex])) {
+        liberty::Table delay{index1, index2, {}}, slew{index1, index2, {}};
+        for (double x1 : index1)
+            for (double x2 : index2) {
+                auto found = run.points.find(Key{arcIndex, state, x1, x2});
+                if (found == run.points.end() || !found->second.ok) return;
+                const auto& f = found->second.figures;
+                delay.values.push_back(std::max(f.delay1, f.delay2));
+                slew.values.push_back(std::max(f.slew1, f.slew2));
+            }
+        run.estimates[{arcIndex, state}] = {delay, slew};
+    }
+}
+
+// Cuts keys into sessions of at most limit points, of nearly equal size
+std::vector<std::vector<Key>> evenChunks(const std::vector<Key>& keys, std::size_t limit) {
+    std::size_t count = (keys.size() + limit - 1) / limit;
+    std::vector<std::vector<Key>> chunks;
+    for (std::size_t c = 0, first = 0; c < count; ++c) {
+        std::size_t size = keys.size() / count + (c < keys.size() % count ? 1 : 0);
+        chunks.emplace_back(keys.begin() + first, keys.begin() + first + size);
+        first += size;
+    }
+    return chunks;
+}
+
+// Simulates every key not done yet. Points rerun with a doubled window or a finer step as nextAction
+// says. The points of a session that dies run again in sessions half as large, down to one point,
+// and a point that kills its own session twice fails.
 void simulate(Run& run, const std::vector<Key>& wanted, const std::string& label) {
     std::vector<Key> todo;
     for (const auto& key : wanted) {
@@ -146,20 +182,20 @@ void simulate(Run& run, const std::vector<Key>& wanted, const std::string& label
         if (point.done) continue;
         if (std::find(todo.begin(), todo.end(), key) != todo.end()) continue;
         point.window = firstWindow(run, key);
+        point.sessionLimit = static_cast<std::size_t>(run.options.pointsPerSession);
         todo.push_back(key);
     }
 
     for (int attempt = 0; !todo.empty(); ++attempt) {
-        // Group by arc and cut into sessions
-        std::map<std::size_t, std::vector<Key>> byArc;
-        for (const auto& key : todo) byArc[std::get<0>(key)].push_back(key);
+        // Group by arc and session size, and cut into sessions
+        std::map<std::pair<std::size_t, std::size_t>, std::vector<Key>> groups;
+        for (const auto& key : todo) groups[{std::get<0>(key), run.points[key].sessionLimit}].push_back(key);
         std::vector<spice::Session> sessions;
         std::vector<std::vector<Key>> members;
-        for (const auto& [arc, keys] : byArc) {
-            for (std::size_t first = 0, part = 0; first < keys.size(); first += run.options.pointsPerSession, ++part) {
-                std::vector<Key> chunk(keys.begin() + first,
-                                       keys.begin() + std::min(keys.size(), first + run.options.pointsPerSession));
-                sessions.push_back(renderSession(run, arc, chunk, static_cast<int>(part)));
+        for (const auto& [group, keys] : groups) {
+            int part = 0;
+            for (const auto& chunk : evenChunks(keys, group.second)) {
+                sessions.push_back(renderSession(run, group.first, chunk, part++));
                 members.push_back(chunk);
             }
         }
@@ -176,42 +212,62 @@ void simulate(Run& run, const std::vector<Key>& wanted, const std::string& label
                 const Key& key = members[s][p];
                 Point& point = run.points[key];
                 const Arc& arc = run.arcs[std::get<0>(key)];
+                double slew = std::get<2>(key);
                 run.transients++;
+
+                // A dead session: smaller sessions, then the point fails
                 if (!results[s].ok) {
                     if (!results[s].log.empty() && fs::exists(results[s].log)) keepLog(run, results[s], sessions[s]);
-                    point.done = true;
-                    point.ok = false;
-                    point.message = "session " + sessions[s].name + " failed: " + results[s].message;
-                    continue;
-                }
-                auto verdict = judgeArcPoint(results[s].points[p], run.corner.vdd,
-                                             outputStartsHigh(run, arc, std::get<1>(key)), run.header.slewDerate);
-                double slew = std::get<2>(key);
-                if (verdict.status == PointStatus::Ok) {
-                    // Run again when the step was coarse for the edges that the point measured
-                    double step = stepFor(rampRise(run, slew), rampFall(run, slew), verdict.figures,
-                                          run.header.slewDerate);
-                    if (point.window.step > kStepSlack * step && point.refinedSteps < kMostStepCorrections) {
-                        point.refinedSteps++;
-                        point.window.step = step;
+                    if (members[s].size() > 1) {
+                        point.sessionLimit = std::max<std::size_t>(1, members[s].size() / 2);
+                        retry.push_back(key);
+                        continue;
+                    }
+                    if (++point.crashes < 2) {
                         retry.push_back(key);
                         continue;
                     }
                     point.done = true;
-                    point.ok = true;
-                    point.figures = verdict.figures;
+                    point.ok = false;
+                    point.message = "session " + sessions[s].name + " failed twice on this point alone: " +
+                                    results[s].message;
                     continue;
                 }
-                if (point.doublings < kMostDoublings) {
-                    point.doublings++;
-                    point.window = doubled(point.window, rampRise(run, slew), rampFall(run, slew));
-                    retry.push_back(key);
-                    continue;
+
+                Planned planned{run.corner.vdd, outputStartsHigh(run, arc, std::get<1>(key)), run.header.slewDerate,
+                                slew * run.header.slewDerate, std::get<3>(key), point.window.stop};
+                auto verdict = judgeArcPoint(results[s].points[p], planned);
+                double needed = verdict.status == PointStatus::Ok
+                                    ? stepFor(rampRise(run, slew), rampFall(run, slew), verdict.figures,
+                                              run.header.slewDerate)
+                                    : point.window.step;
+                switch (nextAction(verdict.status, point.window.step, needed, point.attempts)) {
+                    case Next::Accept:
+                        point.done = true;
+                        point.ok = true;
+                        point.figures = verdict.figures;
+                        break;
+                    case Next::RefineStep:
+                        point.attempts.stepCorrections++;
+                        point.window.step = needed;
+                        retry.push_back(key);
+                        break;
+                    case Next::DoubleWindow:
+                        point.attempts.doublings++;
+                        point.window = doubled(point.window, rampRise(run, slew), rampFall(run, slew));
+                        retry.push_back(key);
+                        break;
+                    case Next::Fail:
+                        point.done = true;
+                        point.ok = false;
+                        point.message = verdict.status == PointStatus::Ok
+                                            ? "step still coarse for the point's own edges after " +
+                                                  std::to_string(kMostStepCorrections) + " corrections"
+                                            : verdict.message + " (after " + std::to_string(point.attempts.doublings) +
+                                                  " doublings)";
+                        keepLog(run, results[s], sessions[s]);
+                        break;
                 }
-                point.done = true;
-                point.ok = false;
-                point.message = verdict.message + " after " + std::to_string(kMostDoublings) + " doublings";
-                keepLog(run, results[s], sessions[s]);
             }
         }
         todo = retry;
@@ -268,12 +324,6 @@ public:
     using std::runtime_error::runtime_error;
 };
 
-std::set<std::size_t> arcStates(const Arc& arc) {
-    std::set<std::size_t> states = arc.riseStates;
-    states.insert(arc.fallStates.begin(), arc.fallStates.end());
-    states.insert(arc.capacitanceState);
-    return states;
-}
 
 // Table values at one point: cell_rise, rise_transition, cell_fall, fall_transition
 std::vector<double> tableValuesAt(const Run& run, std::size_t arcIndex, double slew, double load) {
@@ -321,6 +371,18 @@ Simulated simulatedOf(const Run& run, std::size_t arcIndex) {
     return [&run, arcIndex](std::size_t table, double x1, double x2) {
         return tableValuesAt(run, arcIndex, x1, x2).at(table);
     };
+}
+
+// Writes a file under a temporary name and renames it, so a stopped run leaves no half file
+void writeWhole(const fs::path& path, const std::string& text) {
+    fs::path part = path;
+    part += ".part";
+    {
+        std::ofstream out(part);
+        out << text;
+        if (!out.flush()) throw std::runtime_error("cannot write " + part.string());
+    }
+    fs::rename(part, path);
 }
 
 std::string listed(const std::vector<double>& values, double unit) {
@@ -497,6 +559,7 @@ int characteriseCorner(const Options& options) {
         }
         simulate(run, wanted, round < 3 ? "grid and centres, round " + std::to_string(round) : "final grid and centres");
         if (round == 3) break;
+        for (const auto& [a, grid] : grids) updateEstimates(run, a, grid.first, grid.second);
 
         // Find the missed centres, then the edge midpoints that tell which axis bends
         std::map<std::size_t, std::vector<Miss>> misses;
@@ -545,8 +608,7 @@ int characteriseCorner(const Options& options) {
     std::string comment = "Generated by cevtqa: " + options.commandLine;
     std::string libraryName = "cevtqa_" + options.corner;
     {
-        std::ofstream out(folder / "header.lib");
-        out << liberty::writeHeader(run.header, libraryName, comment);
+        writeWhole(folder / "header.lib", liberty::writeHeader(run.header, libraryName, comment));
     }
     std::vector<std::string> leftOut;
     std::ofstream residualLog(folder / "residuals.csv");
@@ -645,8 +707,7 @@ int characteriseCorner(const Options& options) {
             leftOut.push_back(cell.setup.name + ": " + joined(cell.leftOut));
             continue;
         }
-        std::ofstream file(folder / "cells" / (cell.setup.name + ".lib"));
-        file << liberty::writeCell(out, run.header, comment);
+        writeWhole(folder / "cells" / (cell.setup.name + ".lib"), liberty::writeCell(out, run.header, comment));
     }
 
     // Summarise the run
@@ -659,14 +720,15 @@ int characteriseCorner(const Options& options) {
     for (const auto& line : leftOut) summary << "left_out " << line << "\n";
     std::cout << "cevtqa: " << run.transients << " transients in " << run.sessions << " sessions, "
               << run.sessionSeconds << " s of ngspice" << std::endl;
-    if (!leftOut.empty()) {
-        std::ofstream list(folder / "left_out.txt");
-        for (const auto& line : leftOut) {
-            list << line << "\n";
-            std::cout << "cevtqa: left out " << line << std::endl;
-        }
-        return 1;
+    std::string listing;
+    for (const auto& line : leftOut) {
+        listing += line + "\n";
+        std::cout << "cevtqa: left out " << line << std::endl;
     }
+    if (!leftOut.empty()) writeWhole(folder / "left_out.txt", listing);
+
+    // Mark the corner complete last; make merges only a complete corner
+    writeWhole(folder / "complete", options.commandLine + "\n");
     return 0;
 }
 

@@ -19,9 +19,9 @@ struct Options {
     std::string commandLine;
 };
 
-// Writes LIBROOT/CORNER/header.lib and LIBROOT/CORNER/cells/CELL.lib after removing LIBROOT/CORNER.
-// A cell whose points fail is left out and listed in LIBROOT/CORNER/left_out.txt.
-// Returns 0 when every cell was written, 1 when a cell was left out; throws on a stopped corner.
+// Writes LIBROOT/CORNER/header.lib and LIBROOT/CORNER/cells/CELL.lib after removing LIBROOT/CORNER,
+// and LIBROOT/CORNER/complete last. A cell whose points fail or whose tables miss a simulated point
+// off their grid is left out and listed in LIBROOT/CORNER/left_out.txt. Throws on a stopped corner.
 int characteriseCorner(const Options& options);
 
 }  // namespace cevtqa::characterise

@@ -10,20 +10,35 @@ namespace cevtqa::characterise {
 
 bool settled(double level, double rail, double vdd) { return std::fabs(level - rail) <= kSettleFraction * vdd; }
 
-PointVerdict judgeArcPoint(const spice::PointOutput& point, double vdd, bool outputStartsHigh, double slewDerate) {
+PointVerdict judgeArcPoint(const spice::PointOutput& point, const Planned& planned) {
     PointVerdict verdict;
-    double first = outputStartsHigh ? vdd : 0.0;
-    double other = outputStartsHigh ? 0.0 : vdd;
+    double vdd = planned.vdd;
+    double slewDerate = planned.slewDerate;
+    auto withMessages = [&](std::string text) {
+        for (const auto& line : point.messages) text += "; " + line;
+        return text;
+    };
+
+    // Check that the run reached its stop time; ngspice prints six digits
+    auto end = point.get("tend");
+    if (!end || *end < planned.stop * (1.0 - 1e-4)) {
+        std::ostringstream message;
+        message << "transient stopped at " << (end ? *end : 0.0) << " s before its stop time " << planned.stop << " s";
+        verdict.status = PointStatus::Aborted;
+        verdict.message = withMessages(message.str());
+        return verdict;
+    }
 
     // Check the output levels before each edge and at the stop time
     const char* names[] = {"lv1", "lv2", "lv3"};
+    double first = planned.outputStartsHigh ? vdd : 0.0;
+    double other = planned.outputStartsHigh ? 0.0 : vdd;
     double rails[] = {first, other, first};
     for (int index = 0; index < 3; ++index) {
         auto level = point.get(names[index]);
         if (!level) {
             verdict.status = PointStatus::NoCrossing;
-            verdict.message = std::string("no output level ") + names[index];
-            for (const auto& line : point.messages) verdict.message += "; " + line;
+            verdict.message = withMessages(std::string("no output level ") + names[index]);
             return verdict;
         }
         if (!settled(*level, rails[index], vdd)) {
@@ -44,8 +59,7 @@ PointVerdict judgeArcPoint(const spice::PointOutput& point, double vdd, bool out
         auto value = point.get(fields[index]);
         if (!value) {
             verdict.status = PointStatus::NoCrossing;
-            verdict.message = std::string("measure ") + fields[index] + " found no crossing";
-            for (const auto& line : point.messages) verdict.message += "; " + line;
+            verdict.message = withMessages(std::string("measure ") + fields[index] + " found no crossing");
             return verdict;
         }
         *targets[index] = *value;
@@ -53,6 +67,24 @@ PointVerdict judgeArcPoint(const spice::PointOutput& point, double vdd, bool out
     if (verdict.figures.slew1 <= 0.0 || verdict.figures.slew2 <= 0.0) {
         verdict.status = PointStatus::NoCrossing;
         verdict.message = "output slew is not positive";
+        return verdict;
+    }
+
+    // Check the stimulus as run against the plan
+    auto inputSlew = point.get("rin");
+    auto load = point.get("cl");
+    if (!inputSlew || !load) {
+        verdict.status = PointStatus::Stimulus;
+        verdict.message = withMessages("no input slew or load was read back");
+        return verdict;
+    }
+    if (std::fabs(*inputSlew - planned.inputSlew) > kStimulusFraction * planned.inputSlew ||
+        std::fabs(*load - planned.load) > kStimulusFraction * planned.load) {
+        std::ostringstream message;
+        message << "stimulus ran with input slew " << *inputSlew << " s and load " << *load << " F, planned "
+                << planned.inputSlew << " s and " << planned.load << " F";
+        verdict.status = PointStatus::Stimulus;
+        verdict.message = withMessages(message.str());
         return verdict;
     }
     verdict.figures.slew1 /= slewDerate;
@@ -100,6 +132,22 @@ Window windowFor(double rampRise, double rampFall, double delayEstimate, double 
 double stepFor(double rampRise, double rampFall, const ArcFigures& figures, double slewDerate) {
     double fastest = std::min({rampRise, rampFall, figures.slew1 * slewDerate, figures.slew2 * slewDerate});
     return std::max(fastest / kStepsPerEdge, kLeastStep);
+}
+
+Next nextAction(PointStatus status, double stepUsed, double stepNeeded, const Attempts& attempts) {
+    switch (status) {
+        case PointStatus::Aborted:
+        case PointStatus::Stimulus:
+            return Next::Fail;
+        case PointStatus::Unsettled:
+        case PointStatus::NoCrossing:
+            return attempts.doublings < kMostDoublings ? Next::DoubleWindow : Next::Fail;
+        case PointStatus::Ok:
+            break;
+    }
+    if (stepUsed > kStepSlack * stepNeeded)
+        return attempts.stepCorrections < kMostStepCorrections ? Next::RefineStep : Next::Fail;
+    return Next::Accept;
 }
 
 Window doubled(const Window& window, double rampRise, double rampFall) {

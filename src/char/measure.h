@@ -21,7 +21,22 @@ struct ArcFigures {
     double charge1 = 0.0, charge2 = 0.0;
 };
 
-enum class PointStatus { Ok, Unsettled, NoCrossing };
+// Aborted: the transient stopped short of its stop time; Stimulus: the run's input slew or load is
+// not the planned one
+enum class PointStatus { Ok, Unsettled, NoCrossing, Aborted, Stimulus };
+
+// Largest share by which the run's input slew and load may differ from the plan
+inline constexpr double kStimulusFraction = 0.005;
+
+// What a point was meant to run with
+struct Planned {
+    double vdd = 0.0;
+    bool outputStartsHigh = false;
+    double slewDerate = 1.0;
+    double inputSlew = 0.0;  // between the rising slew thresholds, before the derate
+    double load = 0.0;
+    double stop = 0.0;
+};
 
 struct PointVerdict {
     PointStatus status = PointStatus::Ok;
@@ -29,9 +44,8 @@ struct PointVerdict {
     ArcFigures figures;
 };
 
-// Judges the fields lv1 lv2 lv3 d1 s1 d2 s2 q1 q2 of one point.
-// outputStartsHigh is the output level before the rising input edge.
-PointVerdict judgeArcPoint(const spice::PointOutput& point, double vdd, bool outputStartsHigh, double slewDerate);
+// Judges the fields lv1 lv2 lv3 d1 s1 d2 s2 q1 q2 rin ql tend of one point
+PointVerdict judgeArcPoint(const spice::PointOutput& point, const Planned& planned);
 
 // Input ramp from 0 to 100% for a table slew, through the slew thresholds and the derate
 double fullRamp(double tableSlew, double lowerFraction, double upperFraction, double slewDerate);
@@ -52,6 +66,21 @@ Window windowFor(double rampRise, double rampFall, double delayEstimate, double 
 // kStepSlack times larger is run again with this one
 double stepFor(double rampRise, double rampFall, const ArcFigures& figures, double slewDerate);
 inline constexpr double kStepSlack = 1.25;
+
+// What happens to a point after a run
+enum class Next { Accept, RefineStep, DoubleWindow, Fail };
+inline constexpr int kMostDoublings = 4;
+inline constexpr int kMostStepCorrections = 2;
+
+struct Attempts {
+    int doublings = 0;
+    int stepCorrections = 0;
+};
+
+// An unsettled point or one without a crossing gets a doubled window, a point whose step was coarse
+// for its own edges gets the finer step, each a limited number of times; an aborted run or a
+// stimulus that is not the planned one fails at once. At most 1 + 4 + 2 runs.
+Next nextAction(PointStatus status, double stepUsed, double stepNeeded, const Attempts& attempts);
 
 // Same step, settle time doubled
 Window doubled(const Window& window, double rampRise, double rampFall);

@@ -28,7 +28,9 @@ TEST(SecondSimulation, Inv8PinCapacitanceAgainstGateArea) {
     auto session = characterise::arcSession(cell, 0, corner, header, points, "inv8_capacitance");
     auto result = spice::runSession(kit, testing_support::runFolder("inv8_capacitance"), session);
     ASSERT_TRUE(result.ok) << result.message;
-    auto verdict = characterise::judgeArcPoint(result.points[0], corner.vdd, true, header.slewDerate);
+    characterise::Planned planned{corner.vdd, true, header.slewDerate, 18.6e-12 * header.slewDerate, 1e-15,
+                                  points[0].window.stop};
+    auto verdict = characterise::judgeArcPoint(result.points[0], planned);
     ASSERT_EQ(verdict.status, characterise::PointStatus::Ok) << verdict.message;
     double rise = verdict.figures.charge1 / corner.vdd;
     double fall = -verdict.figures.charge2 / corner.vdd;

@@ -1,6 +1,8 @@
 // Settle check, point judgement and time windows
 #include <gtest/gtest.h>
 
+#include <cstdio>
+
 #include "char/measure.h"
 #include "spice/output.h"
 
@@ -11,7 +13,16 @@ namespace {
 
 cevtqa::spice::PointOutput point(const std::string& fields) { return parseOutput("cevtqa point=0 " + fields + "\n", 1)[0]; }
 
-const std::string kEdges = " d1=5e-11 s1=4e-11 d2=6e-11 s2=3e-11 q1=-4e-15 q2=4.2e-15";
+// Planned: 100 ps input slew, 10 fF, stop at 1 ns
+Planned plan(bool outputStartsHigh, double derate = 1.0) { return {1.2, outputStartsHigh, derate, 1e-10, 1e-14, 1e-9}; }
+
+// Levels, the edges, and a stimulus that ran as planned
+std::string fields(double lv1, double lv2, double lv3, const std::string& edges = "d1=5e-11 s1=4e-11 d2=6e-11 s2=3e-11") {
+    char text[256];
+    std::snprintf(text, sizeof text, "lv1=%g lv2=%g lv3=%g %s q1=-4e-15 q2=4.2e-15 rin=1e-10 cl=1e-14 tend=1e-9", lv1,
+                  lv2, lv3, edges.c_str());
+    return text;
+}
 
 }  // namespace
 
@@ -25,8 +36,8 @@ TEST(Settle, BothSidesOfTheLimit) {
 }
 
 TEST(JudgePoint, SettledOutputGivesFigures) {
-    // Output starts high: levels high, low, high
-    auto verdict = judgeArcPoint(point("lv1=1.2 lv2=0.0228 lv3=1.1772" + kEdges), 1.2, true, 1.0);
+    // Output starts high: levels high, low, high, each 1.9% of vdd from its rail
+    auto verdict = judgeArcPoint(point(fields(1.1772, 0.0228, 1.1772)), plan(true));
     ASSERT_EQ(verdict.status, PointStatus::Ok) << verdict.message;
     EXPECT_DOUBLE_EQ(verdict.figures.delay1, 5e-11);
     EXPECT_DOUBLE_EQ(verdict.figures.slew2, 3e-11);
@@ -34,29 +45,67 @@ TEST(JudgePoint, SettledOutputGivesFigures) {
     EXPECT_DOUBLE_EQ(verdict.figures.charge2, -4.2e-15);
 }
 
-TEST(JudgePoint, UnsettledBeforeTheSecondEdgeFails) {
-    // 2.1% of vdd short of the low rail before the falling input edge
-    auto verdict = judgeArcPoint(point("lv1=1.2 lv2=0.0252 lv3=1.2" + kEdges), 1.2, true, 1.0);
-    EXPECT_EQ(verdict.status, PointStatus::Unsettled);
-    auto atStop = judgeArcPoint(point("lv1=0 lv2=1.2 lv3=0.0252" + kEdges), 1.2, false, 1.0);
-    EXPECT_EQ(atStop.status, PointStatus::Unsettled);
+TEST(JudgePoint, UnsettledOutputFails) {
+    // 2.1% of vdd short of the rail before the falling input edge, and at the stop time
+    EXPECT_EQ(judgeArcPoint(point(fields(1.2, 0.0252, 1.2)), plan(true)).status, PointStatus::Unsettled);
+    EXPECT_EQ(judgeArcPoint(point(fields(0, 1.2, 0.0252)), plan(false)).status, PointStatus::Unsettled);
+    EXPECT_EQ(judgeArcPoint(point(fields(1.1748, 0, 1.2)), plan(true)).status, PointStatus::Unsettled);
 }
 
 TEST(JudgePoint, WrongStartingRailFails) {
-    auto verdict = judgeArcPoint(point("lv1=1.2 lv2=0 lv3=1.2" + kEdges), 1.2, false, 1.0);
-    EXPECT_EQ(verdict.status, PointStatus::Unsettled);
+    EXPECT_EQ(judgeArcPoint(point(fields(1.2, 0, 1.2)), plan(false)).status, PointStatus::Unsettled);
 }
 
 TEST(JudgePoint, MissingCrossingFails) {
-    auto verdict = judgeArcPoint(point("lv1=1.2 lv2=0 lv3=1.2 d1= s1=4e-11 d2=6e-11 s2=3e-11 q1=-4e-15 q2=4e-15"), 1.2,
-                                 true, 1.0);
+    auto verdict = judgeArcPoint(point(fields(1.2, 0, 1.2, "d1= s1=4e-11 d2=6e-11 s2=3e-11")), plan(true));
     EXPECT_EQ(verdict.status, PointStatus::NoCrossing);
 }
 
+TEST(JudgePoint, ShortRunIsAborted) {
+    std::string text = fields(1.2, 0, 1.2);
+    text.replace(text.find("tend=1e-9"), 9, "tend=1.00001e-9");
+    EXPECT_EQ(judgeArcPoint(point(text), plan(true)).status, PointStatus::Ok);
+    text.replace(text.find("tend=1.00001e-9"), 15, "tend=4e-10");
+    EXPECT_EQ(judgeArcPoint(point(text), plan(true)).status, PointStatus::Aborted);
+    text.replace(text.find("tend=4e-10"), 10, "tend=");
+    EXPECT_EQ(judgeArcPoint(point(text), plan(true)).status, PointStatus::Aborted);
+}
+
+TEST(JudgePoint, StimulusOffThePlanFails) {
+    // Input slew and load capacitor each just inside and just past 0.5%
+    std::string text = fields(1.2, 0, 1.2);
+    auto with = [&](const std::string& from, const std::string& to) {
+        std::string changed = text;
+        changed.replace(changed.find(from), from.size(), to);
+        return judgeArcPoint(point(changed), plan(true)).status;
+    };
+    EXPECT_EQ(with("rin=1e-10", "rin=1.004e-10"), PointStatus::Ok);
+    EXPECT_EQ(with("rin=1e-10", "rin=1.006e-10"), PointStatus::Stimulus);
+    EXPECT_EQ(with("rin=1e-10", "rin=0.994e-10"), PointStatus::Stimulus);
+    EXPECT_EQ(with("cl=1e-14", "cl=1.004e-14"), PointStatus::Ok);
+    EXPECT_EQ(with("cl=1e-14", "cl=1.006e-14"), PointStatus::Stimulus);
+    EXPECT_EQ(with("cl=1e-14", "cl=0.994e-14"), PointStatus::Stimulus);
+    EXPECT_EQ(with("rin=1e-10", "rin="), PointStatus::Stimulus);
+}
+
 TEST(JudgePoint, SlewIsDividedByTheDerate) {
-    auto verdict = judgeArcPoint(point("lv1=0 lv2=1.2 lv3=0" + kEdges), 1.2, false, 0.5);
-    ASSERT_EQ(verdict.status, PointStatus::Ok);
+    auto verdict = judgeArcPoint(point(fields(0, 1.2, 0)), {1.2, false, 0.5, 1e-10, 1e-14, 1e-9});
+    ASSERT_EQ(verdict.status, PointStatus::Ok) << verdict.message;
     EXPECT_DOUBLE_EQ(verdict.figures.slew1, 8e-11);
+}
+
+TEST(NextAction, RerunsAndLimits) {
+    Attempts none;
+    Attempts spent{kMostDoublings, kMostStepCorrections};
+    EXPECT_EQ(nextAction(PointStatus::Ok, 1.0, 1.0, none), Next::Accept);
+    EXPECT_EQ(nextAction(PointStatus::Ok, 1.24, 1.0, none), Next::Accept);
+    EXPECT_EQ(nextAction(PointStatus::Ok, 1.26, 1.0, none), Next::RefineStep);
+    EXPECT_EQ(nextAction(PointStatus::Ok, 1.26, 1.0, spent), Next::Fail);
+    EXPECT_EQ(nextAction(PointStatus::Unsettled, 1.0, 1.0, none), Next::DoubleWindow);
+    EXPECT_EQ(nextAction(PointStatus::NoCrossing, 1.0, 1.0, Attempts{kMostDoublings - 1, 0}), Next::DoubleWindow);
+    EXPECT_EQ(nextAction(PointStatus::NoCrossing, 1.0, 1.0, spent), Next::Fail);
+    EXPECT_EQ(nextAction(PointStatus::Aborted, 1.0, 1.0, none), Next::Fail);
+    EXPECT_EQ(nextAction(PointStatus::Stimulus, 1.0, 1.0, none), Next::Fail);
 }
 
 TEST(Window, RampFromThresholdsAndDerate) {
