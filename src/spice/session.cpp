@@ -10,6 +10,7 @@
 #include <sstream>
 #include <sys/wait.h>
 #include <thread>
+#include <fcntl.h>
 #include <unistd.h>
 
 namespace fs = std::filesystem;
@@ -44,6 +45,26 @@ SessionResult runSession(const kit::Kit& kit, const std::string& runFolder, cons
     fs::copy_file(kit.spiceinit, folder / ".spiceinit", fs::copy_options::overwrite_existing);
     fs::remove(folder / "session.log");
 
+    // Build the environment before fork, because only async-signal-safe calls may follow it in a threaded program
+    std::vector<std::string> environment;
+    for (char** entry = environ; *entry; ++entry) {
+        std::string text(*entry);
+        if (text.rfind("OMP_NUM_THREADS=", 0) == 0 || text.rfind("PDK_ROOT=", 0) == 0 || text.rfind("PDK=", 0) == 0)
+            continue;
+        environment.push_back(text);
+    }
+    environment.push_back("OMP_NUM_THREADS=1");
+    environment.push_back("PDK_ROOT=" + kit.pdkRoot);
+    environment.push_back("PDK=" + kit.pdk);
+    std::vector<char*> envp;
+    for (auto& text : environment) envp.push_back(text.data());
+    envp.push_back(nullptr);
+    char program[] = "ngspice";
+    char batch[] = "-b";
+    char deck[] = "session.sp";
+    char* argv[] = {program, batch, deck, nullptr};
+    const char* folderText = runFolder.c_str();
+
     // Run ngspice with one thread
     pid_t child = fork();
     if (child < 0) {
@@ -51,15 +72,14 @@ SessionResult runSession(const kit::Kit& kit, const std::string& runFolder, cons
         return result;
     }
     if (child == 0) {
-        if (chdir(runFolder.c_str()) != 0) _exit(126);
-        FILE* log = std::freopen("session.log", "w", stdout);
-        if (!log || dup2(fileno(stdout), STDERR_FILENO) < 0) _exit(126);
-        std::FILE* input = std::freopen("/dev/null", "r", stdin);
-        (void)input;
-        setenv("OMP_NUM_THREADS", "1", 1);
-        setenv("PDK_ROOT", kit.pdkRoot.c_str(), 1);
-        setenv("PDK", kit.pdk.c_str(), 1);
-        execlp("ngspice", "ngspice", "-b", "session.sp", static_cast<char*>(nullptr));
+        // Redirect with file descriptors only: stdio would flush the parent's copied buffers into the log
+        if (chdir(folderText) != 0) _exit(126);
+        int log = open("session.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        int input = open("/dev/null", O_RDONLY);
+        if (log < 0 || input < 0 || dup2(log, STDOUT_FILENO) < 0 || dup2(log, STDERR_FILENO) < 0 ||
+            dup2(input, STDIN_FILENO) < 0)
+            _exit(126);
+        execvpe(program, argv, envp.data());
         _exit(127);
     }
     int status = 0;
