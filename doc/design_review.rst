@@ -41,3 +41,76 @@ DR11   sweep size counted twice and sized from a fixed-window       medium    me
 DR12   nand3_1 at 125 C misses held-out supplies by 7%, and the     high      end the fit at the swing floor, split on the     step 5 (held-out gate at 125 C in CI)
        residual never triggers a split                                        leave-one-out error above 4%
 =====  ===========================================================  ========  ===============================================  ===========================================================
+
+Cases from the second review of the plan
+-----------------------------------------
+
+=====  ===========================================================  ========  ===============================================  ===========================================================
+id     case                                                         severity  rule                                             state
+=====  ===========================================================  ========  ===============================================  ===========================================================
+P1     a 1 MOhm probe to vdd/2 swamps the cell at low supply.       high      judge driven vectors without the probe; call Z   not built yet (functional floor, step 5; three-state, step
+       Simulated: sg13g2_nand3_1 at 0.25 V and 25 C holds its                 floating when its current with Z held at vdd/2   3). The function of step 1 has no probe resistor. The rule
+       output at 0.250 V (A=0) and 0.0016 V (A=1) alone, and at               is below a stated share of the enabled           stands in the pending rows todo:functional-floor and
+       0.135 V and 0.124 V with the probe                                     driver's current                                 todo:ebufn4-enable-disable
+P2     the energy model counts leakage over the chain delay twice   high      subtract leakage power times the window from     not built yet (step 8); rule in todo:chains-energy
+                                                                              the supply charge; bound total energy
+P3     xnor2_1 chain: OpenSTA and the transient time different      high      a ``when`` group per side state of B; time the   not built yet (steps 2 and 8); rule in the xnor2_1 pending
+       side states, so the 10% timed-path gate fails                          chain with case analysis on its side pins and    row and todo:timed-paths
+                                                                              the transient in the same state
+P4     fit parameters cannot be interpolated in temperature once    high      fit all temperatures of an arc together with     not built yet (step 5); rule in todo:delay-fits
+       one neighbour's fit is split at a knee                                 one split, parameters piecewise linear in T,
+                                                                              alpha fixed in the lower part
+P5     the CI budget sums to 47 minutes against 45                  medium    fewer targets per fault, rows for chains, timed  still open (todo:ci-budget); step 1 measures 0.23 s a
+                                                                              paths and mapping, a margin                      transient against the 0.08 s of the budget (R1)
+P6     one planned session per cell and corner cannot hold points   medium    plan in rounds, each keyed and cached on its     fixed in the flow: a corner runs in rounds (operating
+       that depend on its own results                                         own                                              points, probe, grid, refinement rounds), each reading only
+                                                                                                                               earlier rounds. The session export and cache are not built
+                                                                                                                               (todo:session-export, todo:result-cache)
+=====  ===========================================================  ========  ===============================================  ===========================================================
+
+First review of the step 1 changes
+----------------------------------
+
+The changes are the step rule, refinement by axis, sessions cut by count, rounds and the deck details
+described in the method document. One reviewer, given only the issue, the architecture and the change,
+worked cases through them on paper.
+
+=====  ===========================================================  ========  ===============================================  ===========================================================
+id     failing case                                                 severity  fix                                              covered by
+=====  ===========================================================  ========  ===============================================  ===========================================================
+R1     the step rule and refinement cost 6.8 times the plan per     high      step from output and internal edges with the     still open. Measured for this step: 1740 transients and
+       timing group; at six cells and four CI corners CI would                input ramp resolved by PWL vertices; fewer       393 s of ngspice CPU for 4 groups (0.23 s a transient). Step
+       take about 145 minutes                                                 reruns; a count limit per group                  2 must cut it before it adds cells and corners
+                                                                                                                               (todo:transient-cost)
+R2     misses that refinement knows of, or never looks at, reach    high      judge all four tables after the envelope; check  fixed: a verification round simulates the middle of every
+       the library, and sign-off's one between point rarely hits              the middles of the last round's cells; leave     final grid cell, and every off-grid point is checked
+       them                                                                   out what misses                                  against the written tables (unit ``Residual.*``; run report
+                                                                                                                               residuals.csv). It found inv_8 cell_rise 9.6% off before the
+                                                                                                                               cut rule below
+R3     an aborted transient or a parameter that did not take        high      print the last time point and the stimulus as    fixed: unit ``JudgePoint.ShortRunIsAborted`` and
+       prints plausible numbers                                               run, fail such a point at once                   ``JudgePoint.StimulusOffThePlanFails``. The loop destroys every
+                                                                                                                               plot after its point, so no point reads the one before
+R4     the step rule sees only the input ramp and the output        medium    include internal nodes; fail a point still       a point still coarse after two corrections fails
+       slew, not internal edges of multi-stage cells                          coarse after its reruns                          (``NextAction.RerunsAndLimits``). Internal nodes come with
+                                                                                                                               the multi-stage cells of step 2, with the 8 times finer
+                                                                                                                               comparison repeated for each new cell
+R5     probe windows have no seed, and the settle rule says rail    medium    seed from C V / I; judge settling against the    seeds at the shipped corners cover the probe (1 ns delay and
+       where disable arcs and sweeps need the settled level                   final vector's operating point; one count of     0.5 ns slew give a 4 ns settle time). The settled level of
+                                                                              reruns                                           disable arcs is step 3, seeds at low supply step 5. A point
+                                                                                                                               runs at most 7 times (``NextAction.RerunsAndLimits``)
+R6     sessions cut by count and run in rounds contradict the       medium    amend the architecture; split evenly; pass the   amended here and in the method document. Sessions are split
+       architecture's session, cache key and batch export                     true point count                                 evenly; the loop runs the true count over padded vectors
+                                                                                                                               (``Deck.OneValueVectorHasTwoElements``,
+                                                                                                                               ``Session.LoopedPointsMatchSinglePointSessions``). Cache and
+                                                                                                                               export per round are todo rows
+R7     a session that dies half way loses all its points            medium    rerun in halves down to one point; write files   fixed in the flow: halves down to one point, a point that
+                                                                              whole; merge only a finished corner              kills its own session twice fails; files are written whole
+                                                                                                                               and make merges only a corner with its ``complete`` file. No
+                                                                                                                               test makes ngspice die at a chosen point yet
+R8     leakage and pin capacitance checks could pass while wrong    medium    check the input sources' share; state the        already handled: the inputs deliver 39% of A&!B&C leakage and
+                                                                              capacitance hand figure in parts                 the test checks supply and inputs apart
+                                                                                                                               (``SecondSimulation.Nand3LeakageAgainstSupplyCurrent``); the
+                                                                                                                               capacitance bound (0.6 to 1.0 of the gate-area figure) fails
+                                                                                                                               a factor of 2 and a half swing. Per-edge states for
+                                                                                                                               capacitance come with multi-state pins in step 2
+=====  ===========================================================  ========  ===============================================  ===========================================================

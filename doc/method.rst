@@ -21,6 +21,9 @@ both orders against a deck that states ``.temp``.
 Every point prints one line, ``cevtqa point=N name=value ...``. An empty value is a measure that found
 no crossing. A missing, duplicated or garbled line fails the whole session.
 
+Generated files are written under a temporary name and renamed, and ``complete`` is written last.
+``make merge`` only takes a corner that has it.
+
 Sessions run on a pool of workers (``-j``, default the core count). Each worker has its own folder
 ``build/run/wNN`` with the kit's ``.spiceinit`` beside the deck, and runs one ngspice at a time with
 ``set num_threads=1`` and ``OMP_NUM_THREADS=1``. A session holds the points of one cell, one related
@@ -41,10 +44,11 @@ grid, round 1          the shipped grid and the middle of every grid cell
 edge midpoints         the four edge midpoints of every grid cell whose middle missed
 grid, round 2          the refined grid and its cell middles
 edge midpoints         as above
-final grid            the points added in round 2
+final grid             the points added in round 2, and the middle of every final grid
+                       cell, which only checks the written tables
 =====================  ====================================================================
 
-Reruns for settling, crossings and step size run inside each round.
+Reruns for settling, crossings, step size and dead sessions run inside each round.
 
 Arc transients
 --------------
@@ -65,10 +69,29 @@ pin capacitance        charge from the related pin's source over each edge, divi
 settle                 output level before each input edge and at the stop time
 =====================  ====================================================================
 
-A point whose output is more than 2% of vdd from its rail at any of the three moments, or whose
-measure finds no crossing, is run again with the settle time doubled, at most four times. It is then
-stored as failed with ngspice's messages, and its cell is left out of the library and listed in
-``left_out.txt``. No value is put in its place.
+Each point also prints the input's time between the rising slew thresholds as run, the load
+capacitor's value read back from the instance and the last time point. These guard against a
+parameter that did not take and an analysis that stopped short.
+
+After each run a point is judged as follows.
+
+=====================================================  ======================================================
+outcome                                                next
+=====================================================  ======================================================
+output more than 2% of vdd from its rail before an     run again with the settle time doubled, at most four
+edge or at the stop time, or a measure with no         times, then failed
+crossing
+step more than 1.25 times what the point's own         run again with that step, at most twice, then failed
+measured edges ask for
+last time point short of the stop time                 failed at once
+input slew or load more than 0.5% off the plan         failed at once
+session died                                           its points run again in sessions half as large; a
+                                                       point that kills its own one-point session twice fails
+=====================================================  ======================================================
+
+A failed point is stored with ngspice's messages and its session log is kept in
+``build/run/failed``. Its cell is left out of the library and listed in ``left_out.txt``. No value
+is put in its place.
 
 The settle time of a point is its longer ramp plus twice its estimated delay plus four times its
 estimated slew. The largest time step is the faster of the input ramp and the output slew, divided by
@@ -99,11 +122,21 @@ Refinement
 
 The middle of every grid cell is simulated. Where bilinear interpolation misses it by more than half
 of sign-off's arc bound (2.5% or 1 ps, whichever is larger), the four edge midpoints of that cell are
-simulated as well. An axis whose edge midpoints miss linear interpolation gains the midpoint of that
-interval. A cell whose edges interpolate within the bound but whose middle misses gains both. Worst
-intervals go first. An index holds at most 12 points. Round 1 may fill half of the room that is left,
-rounded up, so that round 2 can still split the worst interval again. The middles of the cells made
-in round 2 are not simulated.
+simulated as well. An axis whose edge midpoints miss linear interpolation gets its interval cut. A
+cell whose edges interpolate within the bound but whose middle misses gets both intervals cut.
+
+Interpolation error falls with the square of the interval, so an interval whose worst middle misses
+by k times the bound is cut into ceil(sqrt(k)) pieces, at least two. The pieces are equal in ratio
+where the interval spans more than a factor of 4 from a positive start (the shipped inv_8 load index
+goes from 1 fF to 187.2 fF), and equal in length otherwise. Worst intervals go first. An index holds
+at most 12 points. Round 1 may fill half of the room that is left, rounded up, so that round 2 can
+still cut the worst interval again.
+
+After round 2, the middle of every cell of the final grid is simulated. Every simulated point off the
+final grid (cell middles of every round and edge midpoints) is then compared with the written tables,
+all four of them, after the slowest-state envelope. A point that misses by more than sign-off's bound
+(5% or 2 ps, whichever is larger) leaves the cell out of the library, named with the table, the error,
+the slew and the load. The worst point of each table is written to ``residuals.csv``.
 
 Leakage
 -------
