@@ -36,6 +36,8 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
         vectors["p_in2"].push_back(t.inputFall * vdd);
         vectors["p_r1a"].push_back(t.slewLowerRise * vdd);
         vectors["p_r1b"].push_back(t.slewUpperRise * vdd);
+        vectors["p_r2a"].push_back(t.slewUpperFall * vdd);
+        vectors["p_r2b"].push_back(t.slewLowerFall * vdd);
 
         // Edge 1 falls when the output starts high
         bool high = point.outputStartsHigh;
@@ -50,9 +52,11 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
     }
 
     // Side sources, each set per point
-    std::ostringstream params, sources, alter, vectorText;
+    std::ostringstream params, sources, alter, vectorText, read, echo;
     for (std::size_t k : sides) {
         std::string node = nodeName(cell.inputs[k]);
+        read << "  let side_" << node << " = v(" << node << ")[0]\n";
+        echo << " side_" << node << "=$&side_" << node;
         params << ".param lvl_" << node << "=0\n";
         sources << "vside_" << node << " " << node << " 0 {lvl_" << node << "}\n";
         alter << "  let c_" << node << " = p_" << node << "[i]\n";
@@ -76,6 +80,8 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
                                       {"VECTORS", vectorText.str()},
                                       {"COUNT", std::to_string(points.size())},
                                       {"SIDE_ALTER", alter.str()},
+                                      {"SIDE_READ", read.str()},
+                                      {"SIDE_ECHO", echo.str()},
                                       {"TEMP", number(corner.temperature)}});
     return spice::Session{name, deck, static_cast<int>(points.size())};
 }

@@ -144,6 +144,16 @@ void keepLog(const Run& run, const spice::SessionResult& result, const spice::Se
     std::ofstream(failed / (session.name + ".sp")) << session.deck;
 }
 
+// Levels that the side pins of a state must hold, as the deck prints them
+std::vector<std::pair<std::string, double>> sideLevels(const Run& run, const Arc& arc, std::size_t state) {
+    const auto& inputs = run.cells[arc.cell].setup.inputs;
+    std::vector<std::pair<std::string, double>> levels;
+    for (std::size_t k = 0; k < inputs.size(); ++k)
+        if (k != arc.pin)
+            levels.push_back({"side_" + nodeName(inputs[k]), (arc.states[state].vector >> k) & 1u ? run.corner.vdd : 0.0});
+    return levels;
+}
+
 // Takes the time-scale estimates of an arc's states from its simulated grid, which is finer than the probe
 void updateEstimates(Run& run, std::size_t arcIndex, const std::vector<double>& index1, const std::vector<double>& index2) {
     for (std::size_t state : arcStates(run.arcs[arcIndex])) {
@@ -203,6 +213,13 @@ void simulate(Run& run, const std::vector<Key>& wanted, const std::string& label
                   << " sessions" << (attempt ? " (retry " + std::to_string(attempt) + ")" : "") << std::endl;
         auto results = spice::runSessions(run.kit, run.options.runRoot, sessions, run.options.workers);
 
+        // Stop the run when the machine, not a point, failed a session; nothing is written then
+        for (std::size_t s = 0; s < sessions.size(); ++s)
+            if (results[s].environment) {
+                if (!results[s].log.empty() && fs::exists(results[s].log)) keepLog(run, results[s], sessions[s]);
+                throw std::runtime_error("session " + sessions[s].name + ": " + results[s].message);
+            }
+
         // Judge every point
         std::vector<Key> retry;
         for (std::size_t s = 0; s < sessions.size(); ++s) {
@@ -235,7 +252,8 @@ void simulate(Run& run, const std::vector<Key>& wanted, const std::string& label
                 }
 
                 Planned planned{run.corner.vdd, outputStartsHigh(run, arc, std::get<1>(key)), run.header.slewDerate,
-                                slew * run.header.slewDerate, std::get<3>(key), point.window.stop};
+                                slew * run.header.slewDerate, std::get<3>(key), point.window.stop,
+                                sideLevels(run, arc, std::get<1>(key))};
                 auto verdict = judgeArcPoint(results[s].points[p], planned);
                 double needed = verdict.status == PointStatus::Ok
                                     ? stepFor(rampRise(run, slew), rampFall(run, slew), verdict.figures,
@@ -250,6 +268,11 @@ void simulate(Run& run, const std::vector<Key>& wanted, const std::string& label
                     case Next::RefineStep:
                         point.attempts.stepCorrections++;
                         point.window.step = needed;
+                        retry.push_back(key);
+                        break;
+                    case Next::HalveStep:
+                        point.attempts.aborts++;
+                        point.window.step *= 0.5;
                         retry.push_back(key);
                         break;
                     case Next::DoubleWindow:
@@ -444,6 +467,8 @@ int characteriseCorner(const Options& options) {
     for (const auto& cell : run.cells) dcSessions.push_back(dcSession(cell.setup, run.corner));
     std::cout << "cevtqa: operating points: " << dcSessions.size() << " sessions" << std::endl;
     auto dcResults = spice::runSessions(run.kit, options.runRoot, dcSessions, options.workers);
+    for (std::size_t c = 0; c < dcResults.size(); ++c)
+        if (dcResults[c].environment) throw std::runtime_error("session " + dcSessions[c].name + ": " + dcResults[c].message);
     for (std::size_t c = 0; c < run.cells.size(); ++c) {
         run.cells[c].dc = readDc(run.cells[c].setup, run.corner, dcResults[c]);
         run.sessions++;
@@ -554,7 +579,7 @@ int characteriseCorner(const Options& options) {
             auto keys = gridKeys(a, arcStates(run.arcs[a]), grid.first, grid.second);
             wanted.insert(wanted.end(), keys.begin(), keys.end());
             // The last round's centres only check the written tables
-            auto centres = gridKeys(a, arcStates(run.arcs[a]), midpoints(grid.first), midpoints(grid.second));
+            auto centres = gridKeys(a, arcStates(run.arcs[a]), checkPoints(grid.first), checkPoints(grid.second));
             wanted.insert(wanted.end(), centres.begin(), centres.end());
         }
         simulate(run, wanted, round < 3 ? "grid and centres, round " + std::to_string(round) : "final grid and centres");
@@ -700,6 +725,11 @@ int characteriseCorner(const Options& options) {
             if (misses) continue;
             timing.tables = tables;
             output.timings.push_back(timing);
+
+            // Limits of the characterised range
+            output.maxCapacitance = std::max(output.maxCapacitance, index2.back());
+            auto& related = out.pins.at(arc.pin);
+            related.maxTransition = std::max(related.maxTransition, index1.back());
         }
         out.pins.push_back(output);
 
@@ -729,7 +759,7 @@ int characteriseCorner(const Options& options) {
 
     // Mark the corner complete last; make merges only a complete corner
     writeWhole(folder / "complete", options.commandLine + "\n");
-    return 0;
+    return leftOut.empty() ? 0 : kLeftOut;
 }
 
 }  // namespace cevtqa::characterise

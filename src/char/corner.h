@@ -21,7 +21,9 @@ struct Options {
 
 // Writes LIBROOT/CORNER/header.lib and LIBROOT/CORNER/cells/CELL.lib after removing LIBROOT/CORNER,
 // and LIBROOT/CORNER/complete last. A cell whose points fail or whose tables miss a simulated point
-// off their grid is left out and listed in LIBROOT/CORNER/left_out.txt. Throws on a stopped corner.
+// off their grid is left out and listed in LIBROOT/CORNER/left_out.txt, and the run returns kLeftOut
+// after writing the rest. Throws on a stopped corner or a failed machine.
+inline constexpr int kLeftOut = 3;
 int characteriseCorner(const Options& options);
 
 }  // namespace cevtqa::characterise

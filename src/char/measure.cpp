@@ -71,20 +71,22 @@ PointVerdict judgeArcPoint(const spice::PointOutput& point, const Planned& plann
     }
 
     // Check the stimulus as run against the plan
-    auto inputSlew = point.get("rin");
-    auto load = point.get("cl");
-    if (!inputSlew || !load) {
+    std::ostringstream off;
+    auto compare = [&](const char* field, double plannedValue, double share) {
+        auto value = point.get(field);
+        if (!value) {
+            off << field << " was not read back; ";
+        } else if (std::fabs(*value - plannedValue) > share) {
+            off << field << " ran at " << *value << " against " << plannedValue << " planned; ";
+        }
+    };
+    compare("rin", planned.inputSlew, kStimulusFraction * planned.inputSlew);
+    compare("rin2", planned.inputSlew, kStimulusFraction * planned.inputSlew);
+    compare("cl", planned.load, kStimulusFraction * planned.load);
+    for (const auto& [field, level] : planned.sides) compare(field.c_str(), level, kStimulusFraction * vdd);
+    if (!off.str().empty()) {
         verdict.status = PointStatus::Stimulus;
-        verdict.message = withMessages("no input slew or load was read back");
-        return verdict;
-    }
-    if (std::fabs(*inputSlew - planned.inputSlew) > kStimulusFraction * planned.inputSlew ||
-        std::fabs(*load - planned.load) > kStimulusFraction * planned.load) {
-        std::ostringstream message;
-        message << "stimulus ran with input slew " << *inputSlew << " s and load " << *load << " F, planned "
-                << planned.inputSlew << " s and " << planned.load << " F";
-        verdict.status = PointStatus::Stimulus;
-        verdict.message = withMessages(message.str());
+        verdict.message = withMessages("stimulus off the plan: " + off.str());
         return verdict;
     }
     verdict.figures.slew1 /= slewDerate;
@@ -137,6 +139,7 @@ double stepFor(double rampRise, double rampFall, const ArcFigures& figures, doub
 Next nextAction(PointStatus status, double stepUsed, double stepNeeded, const Attempts& attempts) {
     switch (status) {
         case PointStatus::Aborted:
+            return attempts.aborts < 1 ? Next::HalveStep : Next::Fail;
         case PointStatus::Stimulus:
             return Next::Fail;
         case PointStatus::Unsettled:

@@ -2,6 +2,8 @@
 #pragma once
 
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "liberty/header.h"
 #include "spice/output.h"
@@ -33,9 +35,10 @@ struct Planned {
     double vdd = 0.0;
     bool outputStartsHigh = false;
     double slewDerate = 1.0;
-    double inputSlew = 0.0;  // between the rising slew thresholds, before the derate
+    double inputSlew = 0.0;  // between the slew thresholds of each input edge, before the derate
     double load = 0.0;
     double stop = 0.0;
+    std::vector<std::pair<std::string, double>> sides;  // printed field side_NODE and its level
 };
 
 struct PointVerdict {
@@ -68,18 +71,20 @@ double stepFor(double rampRise, double rampFall, const ArcFigures& figures, doub
 inline constexpr double kStepSlack = 1.25;
 
 // What happens to a point after a run
-enum class Next { Accept, RefineStep, DoubleWindow, Fail };
+enum class Next { Accept, RefineStep, HalveStep, DoubleWindow, Fail };
 inline constexpr int kMostDoublings = 4;
 inline constexpr int kMostStepCorrections = 2;
 
 struct Attempts {
     int doublings = 0;
     int stepCorrections = 0;
+    int aborts = 0;
 };
 
 // An unsettled point or one without a crossing gets a doubled window, a point whose step was coarse
-// for its own edges gets the finer step, each a limited number of times; an aborted run or a
-// stimulus that is not the planned one fails at once. At most 1 + 4 + 2 runs.
+// for its own edges gets the finer step, and an aborted run gets half its step once, each a limited
+// number of times. A stimulus that is not the planned one fails at once. The window never shrinks
+// and the step never grows across reruns. At most 1 + 4 + 2 + 1 runs.
 Next nextAction(PointStatus status, double stepUsed, double stepNeeded, const Attempts& attempts);
 
 // Same step, settle time doubled

@@ -29,6 +29,19 @@ void checkShared(const std::vector<liberty::Table>& tables) {
     }
 }
 
+// Worst miss of an interval and the check point where it was seen
+struct Cut {
+    double size = 0.0;
+    double at = 0.0;
+
+    void take(double miss, double point) {
+        if (miss > size) {
+            size = miss;
+            at = point;
+        }
+    }
+};
+
 }  // namespace
 
 bool missesMidpoint(double interpolated, double simulated) {
@@ -46,10 +59,22 @@ std::vector<double> splitPoints(double low, double high, std::size_t count) {
     return points;
 }
 
-std::vector<double> midpoints(const std::vector<double>& index) {
-    std::vector<double> middle;
-    for (std::size_t i = 0; i + 1 < index.size(); ++i) middle.push_back(0.5 * (index[i] + index[i + 1]));
-    return middle;
+std::vector<double> checkPoints(double low, double high) {
+    std::vector<double> points{0.5 * (low + high)};
+    if (low > 0.0 && high > kGeometricSpan * low) points.push_back(std::sqrt(low * high));
+    return points;
+}
+
+std::vector<double> checkPoints(const std::vector<double>& index) {
+    std::vector<double> points;
+    for (std::size_t i = 0; i + 1 < index.size(); ++i)
+        for (double point : checkPoints(index[i], index[i + 1])) points.push_back(point);
+    std::sort(points.begin(), points.end());
+    return points;
+}
+
+double residualBound(double simulated) {
+    return std::max(kArcFraction * std::fabs(simulated), kArcSeconds) - kSimulatorSpread * std::fabs(simulated);
 }
 
 std::vector<double> merged(const std::vector<double>& index, const std::vector<double>& add) {
@@ -72,7 +97,7 @@ std::vector<Residual> residuals(const std::vector<liberty::Table>& tables, const
             double interpolated = liberty::interpolate(tables[t], point.x1, point.x2).value;
             double simulated = point.values[t];
             double error = std::fabs(interpolated - simulated) / std::fabs(simulated);
-            bool exceeds = std::fabs(interpolated - simulated) > std::max(kArcFraction * std::fabs(simulated), kArcSeconds);
+            bool exceeds = std::fabs(interpolated - simulated) > residualBound(simulated);
             Residual& residual = worst[t];
             residual.points++;
             // Rank past-the-bound points first, then by relative error
@@ -95,13 +120,14 @@ std::vector<Miss> centreMisses(const std::vector<liberty::Table>& tables, const 
     std::vector<Miss> misses;
     for (std::size_t t = 0; t < tables.size(); ++t)
         for (std::size_t i = 0; i + 1 < index1.size(); ++i)
-            for (std::size_t j = 0; j + 1 < index2.size(); ++j) {
-                double x1 = 0.5 * (index1[i] + index1[i + 1]);
-                double x2 = 0.5 * (index2[j] + index2[j + 1]);
-                double interpolated = liberty::interpolate(tables[t], x1, x2).value;
-                double value = simulated(t, x1, x2);
-                if (missesMidpoint(interpolated, value)) misses.push_back({names[t], i, j, interpolated, value});
-            }
+            for (std::size_t j = 0; j + 1 < index2.size(); ++j)
+                for (double x1 : checkPoints(index1[i], index1[i + 1]))
+                    for (double x2 : checkPoints(index2[j], index2[j + 1])) {
+                        double interpolated = liberty::interpolate(tables[t], x1, x2).value;
+                        double value = simulated(t, x1, x2);
+                        if (missesMidpoint(interpolated, value))
+                            misses.push_back({names[t], i, j, x1, x2, interpolated, value});
+                    }
     return misses;
 }
 
@@ -109,12 +135,10 @@ std::vector<std::pair<double, double>> edgeMidpoints(const liberty::Table& grid,
     std::set<std::pair<double, double>> points;
     for (const auto& miss : misses) {
         std::size_t i = miss.interval1, j = miss.interval2;
-        double middle1 = 0.5 * (grid.index1[i] + grid.index1[i + 1]);
-        double middle2 = 0.5 * (grid.index2[j] + grid.index2[j + 1]);
-        points.insert({middle1, grid.index2[j]});
-        points.insert({middle1, grid.index2[j + 1]});
-        points.insert({grid.index1[i], middle2});
-        points.insert({grid.index1[i + 1], middle2});
+        points.insert({miss.x1, grid.index2[j]});
+        points.insert({miss.x1, grid.index2[j + 1]});
+        points.insert({grid.index1[i], miss.x2});
+        points.insert({grid.index1[i + 1], miss.x2});
     }
     return {points.begin(), points.end()};
 }
@@ -131,48 +155,53 @@ Refinement refine(const std::vector<liberty::Table>& tables, const std::vector<M
     const auto& index1 = tables.front().index1;
     const auto& index2 = tables.front().index2;
 
-    // Find the axis that bends at each missed cell, from its edge midpoints in every table
-    std::map<std::size_t, double> worst1, worst2;
+    // Find the axis that bends at each missed check point, from its edge points in every table
+    std::map<std::size_t, Cut> worst1, worst2;
     for (const auto& miss : misses) {
         std::size_t i = miss.interval1, j = miss.interval2;
-        double middle1 = 0.5 * (index1[i] + index1[i + 1]);
-        double middle2 = 0.5 * (index2[j] + index2[j + 1]);
+        double share1 = (miss.x1 - index1[i]) / (index1[i + 1] - index1[i]);
+        double share2 = (miss.x2 - index2[j]) / (index2[j + 1] - index2[j]);
         double along1 = 0.0, along2 = 0.0;
         bool bends1 = false, bends2 = false;
         for (std::size_t t = 0; t < tables.size(); ++t) {
             const auto& table = tables[t];
             for (std::size_t r : {j, j + 1}) {
-                double linear = 0.5 * (table.at(i, r) + table.at(i + 1, r));
-                double value = simulated(t, middle1, index2[r]);
+                double linear = table.at(i, r) + share1 * (table.at(i + 1, r) - table.at(i, r));
+                double value = simulated(t, miss.x1, index2[r]);
                 bends1 = bends1 || missesMidpoint(linear, value);
                 along1 = std::max(along1, missSize(linear, value));
             }
             for (std::size_t r : {i, i + 1}) {
-                double linear = 0.5 * (table.at(r, j) + table.at(r, j + 1));
-                double value = simulated(t, index1[r], middle2);
+                double linear = table.at(r, j) + share2 * (table.at(r, j + 1) - table.at(r, j));
+                double value = simulated(t, index1[r], miss.x2);
                 bends2 = bends2 || missesMidpoint(linear, value);
                 along2 = std::max(along2, missSize(linear, value));
             }
         }
         double size = missSize(miss.interpolated, miss.simulated);
-        if (bends1 || !bends2) worst1[i] = std::max(worst1[i], std::max(size, along1));
-        if (bends2 || !bends1) worst2[j] = std::max(worst2[j], std::max(size, along2));
+        if (bends1 || !bends2) worst1[i].take(std::max(size, along1), miss.x1);
+        if (bends2 || !bends1) worst2[j].take(std::max(size, along2), miss.x2);
     }
 
     // Cut the worst intervals first. Interpolation error falls with the square of the interval, so an
     // interval that misses by k times the bound is cut into ceil(sqrt(k)) pieces while there is room.
-    auto choose = [](const std::map<std::size_t, double>& worst, const std::vector<double>& index, std::size_t room,
+    auto choose = [](const std::map<std::size_t, Cut>& worst, const std::vector<double>& index, std::size_t room,
                      std::vector<double>& add, std::set<std::size_t>& chosen) {
         std::vector<std::pair<double, std::size_t>> order;
-        for (const auto& [interval, size] : worst) order.push_back({-size, interval});
+        for (const auto& [interval, cut] : worst) order.push_back({-cut.size, interval});
         std::sort(order.begin(), order.end());
         for (const auto& [negative, interval] : order) {
             std::size_t left = std::min(room - std::min(room, add.size()),
                                         kMostIndexPoints - std::min(kMostIndexPoints, index.size() + add.size()));
             if (left == 0) break;
             std::size_t pieces = static_cast<std::size_t>(std::ceil(std::sqrt(std::max(-negative, 1.0))));
-            auto points = splitPoints(index[interval], index[interval + 1], std::min(std::max<std::size_t>(pieces, 2) - 1, left));
-            add.insert(add.end(), points.begin(), points.end());
+            std::size_t count = std::min(std::max<std::size_t>(pieces, 2) - 1, left);
+            if (count == 1) {
+                add.push_back(worst.at(interval).at);
+            } else {
+                auto points = splitPoints(index[interval], index[interval + 1], count);
+                add.insert(add.end(), points.begin(), points.end());
+            }
             chosen.insert(interval);
         }
         std::sort(add.begin(), add.end());

@@ -22,23 +22,36 @@ struct Miss {
     std::string table;
     std::size_t interval1 = 0;
     std::size_t interval2 = 0;
+    double x1 = 0.0;  // the check point that missed
+    double x2 = 0.0;
     double interpolated = 0.0;
     double simulated = 0.0;
 };
 
+// Points of an interval that are simulated to check it: its middle, and its middle in ratio where
+// the interval spans more than a factor of kGeometricSpan from a positive start
+inline constexpr double kGeometricSpan = 4.0;
+std::vector<double> checkPoints(double low, double high);
+
+// Check points of every interval of an index
+std::vector<double> checkPoints(const std::vector<double>& index);
+
 // Simulated value of table t at (x1, x2)
 using Simulated = std::function<double(std::size_t table, double x1, double x2)>;
 
-// Cells whose centre bilinear interpolation misses; the tables must share their indices
+// Check points of grid cells that bilinear interpolation misses; the tables must share their indices
 std::vector<Miss> centreMisses(const std::vector<liberty::Table>& tables, const std::vector<std::string>& names,
                                const Simulated& simulated);
 
-// Midpoints of the four edges of every missed cell, which tell the axis that bends
+// Points on the four edges of every missed cell, level with the missed check point, which tell the
+// axis that bends
 std::vector<std::pair<double, double>> edgeMidpoints(const liberty::Table& grid, const std::vector<Miss>& misses);
 
 // Points to add to each index. A missed cell cuts its interval on every axis along which linear
-// interpolation misses an edge midpoint, and on both axes when neither edge misses. Worst intervals
-// come first, at most room1 and room2 points, and never past kMostIndexPoints.
+// interpolation misses an edge point, and on both axes when neither edge misses. An interval whose
+// worst miss is k times the bound is cut into ceil(sqrt(k)) pieces: one cut goes at the worst
+// missed check point, more cuts make equal pieces. Worst intervals come first, at most room1 and
+// room2 points, and never past kMostIndexPoints.
 struct Refinement {
     std::vector<double> add1;
     std::vector<double> add2;
@@ -51,9 +64,13 @@ Refinement refine(const std::vector<liberty::Table>& tables, const std::vector<M
 // Room that round `round` of `rounds` may fill: half of what is left, rounded up, and all of it in the last
 std::size_t roundRoom(std::size_t size, int round, int rounds);
 
-// Sign-off's arc bound: 5% or 2 ps, whichever is larger
+// Sign-off's arc bound is 5% or 2 ps, whichever is larger. Its own runs differ from cevtqa's by up
+// to 1% (step rule against an 8 times finer step), so a written table must lie within the bound less
+// that spread of cevtqa's simulated points.
 inline constexpr double kArcFraction = 0.05;
 inline constexpr double kArcSeconds = 2e-12;
+inline constexpr double kSimulatorSpread = 0.01;
+double residualBound(double simulated);
 
 // A simulated point off the grid, with its value in every table
 struct OffGridPoint {
@@ -77,13 +94,11 @@ std::vector<Residual> residuals(const std::vector<liberty::Table>& tables, const
 
 // count points that cut an interval into equal pieces, equal in ratio where the interval spans more
 // than a factor of kGeometricSpan from a positive start
-inline constexpr double kGeometricSpan = 4.0;
 std::vector<double> splitPoints(double low, double high, std::size_t count);
 
 // Sorted union of an index and the points to add
 std::vector<double> merged(const std::vector<double>& index, const std::vector<double>& add);
 
-// Midpoints of every interval of an index
-std::vector<double> midpoints(const std::vector<double>& index);
+
 
 }  // namespace cevtqa::characterise

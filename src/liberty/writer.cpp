@@ -124,6 +124,9 @@ std::string writeCell(const CellOut& cell, const Header& header, const std::stri
             out << "      rise_capacitance : " << number(pin.riseCapacitance / header.units.capacitance) << ";\n";
             out << "      fall_capacitance : " << number(pin.fallCapacitance / header.units.capacitance) << ";\n";
         }
+        if (pin.maxTransition > 0.0) out << "      max_transition : " << number(pin.maxTransition / header.units.time) << ";\n";
+        if (pin.maxCapacitance > 0.0)
+            out << "      max_capacitance : " << number(pin.maxCapacitance / header.units.capacitance) << ";\n";
         if (!pin.function.empty()) out << "      function : \"" << pin.function << "\";\n";
         for (const auto& timing : pin.timings) {
             out << "      timing () {\n";

@@ -30,6 +30,8 @@ struct PinOut {
     double capacitance = 0.0;
     double riseCapacitance = 0.0;
     double fallCapacitance = 0.0;
+    double maxTransition = 0.0;   // inputs: the largest characterised slew, 0 for none
+    double maxCapacitance = 0.0;  // outputs: the largest characterised load, 0 for none
     std::vector<TimingOut> timings;
 };
 

@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <mutex>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -18,12 +19,18 @@ std::string decksFolder() {
 }
 
 std::string loadTemplate(const std::string& name) {
+    // Read each template once a run, so an edit during a run cannot mix two versions
+    static std::mutex guard;
+    static std::map<std::string, std::string> loaded;
     std::string path = decksFolder() + "/" + name + ".sp.in";
+    std::lock_guard<std::mutex> lock(guard);
+    auto found = loaded.find(path);
+    if (found != loaded.end()) return found->second;
     std::ifstream in(path);
     if (!in) throw std::runtime_error("cannot open deck template " + path);
     std::ostringstream text;
     text << in.rdbuf();
-    return text.str();
+    return loaded[path] = text.str();
 }
 
 std::string render(const std::string& text, const std::map<std::string, std::string>& values) {

@@ -41,6 +41,7 @@ std::vector<PointOutput> parseOutput(const std::string& text, int count) {
     while (std::getline(stream, line)) {
         ++lineNumber;
         if (!line.empty() && line.back() == '\r') line.pop_back();
+        if (line == "cevtqa ready") continue;
         if (line.rfind("cevtqa ", 0) != 0) {
             if (isErrorLine(line)) pending.push_back(line);
             continue;

@@ -90,6 +90,16 @@ SessionResult runSession(const kit::Kit& kit, const std::string& runFolder, cons
 
     result.log = (folder / "session.log").string();
     std::string log = readText(folder / "session.log");
+    if (WIFSIGNALED(status)) {
+        result.environment = true;
+        result.message = "ngspice was killed by signal " + std::to_string(WTERMSIG(status)) + " in " + runFolder;
+        return result;
+    }
+    if (log.find("\ncevtqa ready") == std::string::npos && log.rfind("cevtqa ready", 0) != 0) {
+        result.environment = true;
+        result.message = "ngspice stopped before its models and netlist loaded in " + runFolder + "/session.log";
+        return result;
+    }
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
         result.message = "ngspice exited with status " + std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1) +
                          " in " + runFolder;

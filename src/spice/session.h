@@ -18,6 +18,8 @@ struct Session {
 
 struct SessionResult {
     bool ok = false;
+    // The session died before its models loaded, or by a signal: the machine, not a point, is at fault
+    bool environment = false;
     std::string message;  // why the session failed
     std::vector<PointOutput> points;
     double seconds = 0.0;

@@ -29,7 +29,7 @@ TEST(SecondSimulation, Inv8PinCapacitanceAgainstGateArea) {
     auto result = spice::runSession(kit, testing_support::runFolder("inv8_capacitance"), session);
     ASSERT_TRUE(result.ok) << result.message;
     characterise::Planned planned{corner.vdd, true, header.slewDerate, 18.6e-12 * header.slewDerate, 1e-15,
-                                  points[0].window.stop};
+                                  points[0].window.stop, {}};
     auto verdict = characterise::judgeArcPoint(result.points[0], planned);
     ASSERT_EQ(verdict.status, characterise::PointStatus::Ok) << verdict.message;
     double rise = verdict.figures.charge1 / corner.vdd;
@@ -67,7 +67,7 @@ TEST(SecondSimulation, Nand3LeakageAgainstSupplyCurrent) {
         ".temp 25\n"
         "vdd vdd 0 1.2\nva a 0 1.2\nvb b 0 0\nvc c 0 1.2\n"
         "xdut y a b c vdd 0 sg13g2_nand3_1\n"
-        ".control\nset num_threads=1\nop\n"
+        ".control\nset num_threads=1\necho \"cevtqa ready\"\nop\n"
         "let supply = -1.2 * i(vdd)\nlet inputs = -1.2 * (i(va) + i(vc))\n"
         "echo \"cevtqa point=0 supply=$&supply inputs=$&inputs\"\nquit\n.endc\n.end\n";
     auto plain = spice::runSession(kit, testing_support::runFolder("nand3_plain"), {"plain", deck, 1});

@@ -33,7 +33,7 @@ TEST(Session, LoopedPointsMatchSinglePointSessions) {
                                         characterise::arcSession(cell, 0, corner, header, {points[p]}, "single"));
         ASSERT_TRUE(single.ok) << single.message;
         ASSERT_EQ(single.points.size(), 1u);
-        for (const char* field : {"d1", "s1", "d2", "s2", "q1", "q2", "rin", "cl"}) {
+        for (const char* field : {"d1", "s1", "d2", "s2", "q1", "q2", "rin", "rin2", "cl", "side_b", "side_c"}) {
             auto inLoop = looped.points[p].get(field);
             auto alone = single.points[0].get(field);
             ASSERT_TRUE(inLoop && alone) << field;

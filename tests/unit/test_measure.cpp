@@ -14,12 +14,14 @@ namespace {
 cevtqa::spice::PointOutput point(const std::string& fields) { return parseOutput("cevtqa point=0 " + fields + "\n", 1)[0]; }
 
 // Planned: 100 ps input slew, 10 fF, stop at 1 ns
-Planned plan(bool outputStartsHigh, double derate = 1.0) { return {1.2, outputStartsHigh, derate, 1e-10, 1e-14, 1e-9}; }
+Planned plan(bool outputStartsHigh, double derate = 1.0) {
+    return {1.2, outputStartsHigh, derate, 1e-10, 1e-14, 1e-9, {{"side_b", 1.2}}};
+}
 
 // Levels, the edges, and a stimulus that ran as planned
 std::string fields(double lv1, double lv2, double lv3, const std::string& edges = "d1=5e-11 s1=4e-11 d2=6e-11 s2=3e-11") {
     char text[256];
-    std::snprintf(text, sizeof text, "lv1=%g lv2=%g lv3=%g %s q1=-4e-15 q2=4.2e-15 rin=1e-10 cl=1e-14 tend=1e-9", lv1,
+    std::snprintf(text, sizeof text, "lv1=%g lv2=%g lv3=%g %s q1=-4e-15 q2=4.2e-15 rin=1e-10 rin2=1e-10 cl=1e-14 side_b=1.2 tend=1e-9", lv1,
                   lv2, lv3, edges.c_str());
     return text;
 }
@@ -86,17 +88,24 @@ TEST(JudgePoint, StimulusOffThePlanFails) {
     EXPECT_EQ(with("cl=1e-14", "cl=1.006e-14"), PointStatus::Stimulus);
     EXPECT_EQ(with("cl=1e-14", "cl=0.994e-14"), PointStatus::Stimulus);
     EXPECT_EQ(with("rin=1e-10", "rin="), PointStatus::Stimulus);
+    EXPECT_EQ(with("rin2=1e-10", "rin2=1.006e-10"), PointStatus::Stimulus);
+    EXPECT_EQ(with("rin2=1e-10", "rin2=1.004e-10"), PointStatus::Ok);
+
+    // Side pin within 0.5% of vdd of its level, and past it
+    EXPECT_EQ(with("side_b=1.2", "side_b=1.1941"), PointStatus::Ok);
+    EXPECT_EQ(with("side_b=1.2", "side_b=1.1939"), PointStatus::Stimulus);
+    EXPECT_EQ(with("side_b=1.2", "side_b=0"), PointStatus::Stimulus);
 }
 
 TEST(JudgePoint, SlewIsDividedByTheDerate) {
-    auto verdict = judgeArcPoint(point(fields(0, 1.2, 0)), {1.2, false, 0.5, 1e-10, 1e-14, 1e-9});
+    auto verdict = judgeArcPoint(point(fields(0, 1.2, 0)), {1.2, false, 0.5, 1e-10, 1e-14, 1e-9, {{"side_b", 1.2}}});
     ASSERT_EQ(verdict.status, PointStatus::Ok) << verdict.message;
     EXPECT_DOUBLE_EQ(verdict.figures.slew1, 8e-11);
 }
 
 TEST(NextAction, RerunsAndLimits) {
     Attempts none;
-    Attempts spent{kMostDoublings, kMostStepCorrections};
+    Attempts spent{kMostDoublings, kMostStepCorrections, 1};
     EXPECT_EQ(nextAction(PointStatus::Ok, 1.0, 1.0, none), Next::Accept);
     EXPECT_EQ(nextAction(PointStatus::Ok, 1.24, 1.0, none), Next::Accept);
     EXPECT_EQ(nextAction(PointStatus::Ok, 1.26, 1.0, none), Next::RefineStep);
@@ -104,7 +113,8 @@ TEST(NextAction, RerunsAndLimits) {
     EXPECT_EQ(nextAction(PointStatus::Unsettled, 1.0, 1.0, none), Next::DoubleWindow);
     EXPECT_EQ(nextAction(PointStatus::NoCrossing, 1.0, 1.0, Attempts{kMostDoublings - 1, 0}), Next::DoubleWindow);
     EXPECT_EQ(nextAction(PointStatus::NoCrossing, 1.0, 1.0, spent), Next::Fail);
-    EXPECT_EQ(nextAction(PointStatus::Aborted, 1.0, 1.0, none), Next::Fail);
+    EXPECT_EQ(nextAction(PointStatus::Aborted, 1.0, 1.0, none), Next::HalveStep);
+    EXPECT_EQ(nextAction(PointStatus::Aborted, 1.0, 1.0, Attempts{0, 0, 1}), Next::Fail);
     EXPECT_EQ(nextAction(PointStatus::Stimulus, 1.0, 1.0, none), Next::Fail);
 }
 

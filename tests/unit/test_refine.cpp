@@ -140,7 +140,12 @@ TEST(Refine, MismatchedTablesFail) {
 
 TEST(Refine, MergedAndMidpoints) {
     EXPECT_EQ(merged({1, 3}, {2, 3}), (std::vector<double>{1, 2, 3}));
-    EXPECT_EQ(midpoints({1, 3, 7}), (std::vector<double>{2, 5}));
+    EXPECT_EQ(checkPoints({1, 3, 7}), (std::vector<double>{2, 5}));
+    EXPECT_EQ(checkPoints({1, 4}), std::vector<double>{2.5});
+    auto wide = checkPoints({1, 4.01});
+    ASSERT_EQ(wide.size(), 2u);
+    EXPECT_NEAR(wide[0], std::sqrt(4.01), 1e-12);
+    EXPECT_EQ(checkPoints({0, 8}), std::vector<double>{4});
 }
 
 TEST(Residual, WorstPointInEitherOrder) {
@@ -158,16 +163,20 @@ TEST(Residual, WorstPointInEitherOrder) {
     }
 }
 
-TEST(Residual, BoundIsFivePercentOrTwoPicoseconds) {
+TEST(Residual, BoundIsSignoffsLessTheSpread) {
+    // 250 ps in the table at the centre: within when 250 - s <= 0.05 s - 0.01 s, so s >= 240.38 ps
     Table table{{1.0, 2.0}, {10.0, 20.0}, {100e-12, 200e-12, 300e-12, 400e-12}};
-    // 250 ps in the table at the centre: 5% of 238.2 ps is 11.9 ps, of 238.0 ps is 11.9 ps
-    EXPECT_FALSE(residuals({table}, {"t"}, {{1.5, 15.0, {238.2e-12}}})[0].exceeds);
-    EXPECT_TRUE(residuals({table}, {"t"}, {{1.5, 15.0, {237.9e-12}}})[0].exceeds);
+    EXPECT_FALSE(residuals({table}, {"t"}, {{1.5, 15.0, {240.5e-12}}})[0].exceeds);
+    EXPECT_TRUE(residuals({table}, {"t"}, {{1.5, 15.0, {240.3e-12}}})[0].exceeds);
+    EXPECT_FALSE(residuals({table}, {"t"}, {{1.5, 15.0, {259.6e-12}}})[0].exceeds);
+    EXPECT_TRUE(residuals({table}, {"t"}, {{1.5, 15.0, {260.5e-12}}})[0].exceeds);
 
-    // Small values: 2 ps holds where 5% is less
+    // 25 ps in the table: 2 ps less 1% holds, so s >= 23.232 ps
     Table small{{1.0, 2.0}, {10.0, 20.0}, {10e-12, 20e-12, 30e-12, 40e-12}};
-    EXPECT_FALSE(residuals({small}, {"t"}, {{1.5, 15.0, {23.1e-12}}})[0].exceeds);
-    EXPECT_TRUE(residuals({small}, {"t"}, {{1.5, 15.0, {22.9e-12}}})[0].exceeds);
+    EXPECT_FALSE(residuals({small}, {"t"}, {{1.5, 15.0, {23.25e-12}}})[0].exceeds);
+    EXPECT_TRUE(residuals({small}, {"t"}, {{1.5, 15.0, {23.2e-12}}})[0].exceeds);
+    EXPECT_NEAR(residualBound(100e-12), 4e-12, 1e-20);
+    EXPECT_NEAR(residualBound(20e-12), 1.8e-12, 1e-20);
 }
 
 TEST(Residual, PointPastTheBoundRanksFirst) {

@@ -26,7 +26,8 @@ The program itself can be called directly:
     build/cmake/cevtqa header --corner typ_1p20V_25C
 
 `characterise` removes `build/lib/CORNER` first, writes `header.lib` and `cells/CELL.lib`, and lists
-in `left_out.txt` every cell that it could not write. `header` reads the shipped header of a corner
+in `left_out.txt` every cell that it could not write, with the measured error or the failed point.
+It exits with status 3 when it left a cell out, 2 on a wrong command line and 1 on any other error. `header` reads the shipped header of a corner
 and stops with an error when its operating conditions disagree with the corner's name.
 
 ## Required tools
