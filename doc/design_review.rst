@@ -114,3 +114,45 @@ R8     leakage and pin capacitance checks could pass while wrong    medium    ch
                                                                                                                                a factor of 2 and a half swing. Per-edge states for
                                                                                                                                capacitance come with multi-state pins in step 2
 =====  ===========================================================  ========  ===============================================  ===========================================================
+
+Second review of the step 1 changes
+-----------------------------------
+
+The follow-up changes (the check of every written table, cuts sized by the miss, per-point checks of
+the run, rerun rules, estimates from the grid, whole-file writes) went to a second reviewer, given only
+the issue, the architecture and both change descriptions.
+
+=====  ===========================================================  ========  ===============================================  ===========================================================
+id     failing case                                                 severity  fix                                              covered by
+=====  ===========================================================  ========  ===============================================  ===========================================================
+S1     a curve that bends near one end of a wide interval misses    high      also check the middle in ratio of wide           fixed: wide intervals (over 4 times) are checked at both
+       2.4% at the middle and 4.9% at the middle in ratio; the                intervals; check against sign-off's bound less   middles, in refinement and in the final check; the bound is
+       check also has no margin for the spread between cevtqa's               the measured spread                              5% or 2 ps less 1% (unit ``Refine.MergedAndCheckPoints``,
+       and sign-off's runs                                                                                                     ``Residual.BoundIsSignoffsLessTheSpread``). Quarter points
+                                                                                                                               are not simulated
+S2     a left-out cell exits 0 and can stand on the pending list    high      exit non-zero; never list a cell that this       cevtqa exits 3 when it leaves a cell out and make prints
+       under the key of a cell not built yet                                  step builds; fix the cause                       left_out.txt before sign-off. A cell of this step that is
+                                                                                                                               left out fails sign-off, because no pending row names it;
+                                                                                                                               the pending check does not tell the two kinds of row apart
+S3     two side states whose winner flips inside a cell: the        high      simulate every state at every check point;       check points run every state of the arc, and the check
+       transition jumps at the flip, 22% off at the middle                    choose between an envelope of transitions and    compares envelope with envelope. The flip itself is step 2
+                                                                              a point pair around the flip                     (first multi-state pins), with a unit case of the two-state
+                                                                                                                               table
+S4     a session that dies for a reason outside its points is       high      mark model loading in the log; stop the run on   fixed: every deck prints ``cevtqa ready`` after loading; a
+       halved down to single points, 5,100 ngspice starts, and                a death before it or by a signal                 session without it, or killed by a signal, stops the whole
+       every point is failed                                                                                                   run with an error and writes no library. No test kills a
+                                                                                                                               session on purpose yet
+S5     ratio cuts put the point in the wrong place for a parabola   medium    cut at the tangent crossing, or at the worst     fixed in part: one cut goes at the worst simulated check
+       on 1 to 23.4 fF, and equal cuts miss a knee                            sample                                           point, more cuts make equal pieces (unit
+                                                                                                                               ``Refine.WideIntervalCutAtItsWorstCheckPoint``)
+S6     six printed digits fail a good stop time; the falling        medium    compare the stop time loosely; check both        the stop time is compared within 1e-4 (unit
+       edge, side pins, vdd and temperature are not checked                   edges, side levels, vdd and temperature          ``JudgePoint.ShortRunIsAborted``); both input slews and every
+                                                                                                                               side level are checked (``JudgePoint.StimulusOffThePlanFails``).
+                                                                                                                               vdd and temperature are not read back; the temperature test
+                                                                                                                               covers the loop order
+S7     make merges a stale or partial corner                        medium    merge only a finished corner, read the cell      already handled: ``lib`` always runs cevtqa, which removes
+                                                                              list at recipe time                              the corner first; the merge lists cells at recipe time and
+                                                                                                                               needs ``complete``
+S8     an aborted point fails at once, and the rerun order is       low       rerun an abort once with half the step; keep     fixed: ``NextAction.RerunsAndLimits``. The window never
+       open                                                                   the window and step across reruns                shrinks and the step never grows
+=====  ===========================================================  ========  ===============================================  ===========================================================

@@ -69,8 +69,9 @@ pin capacitance        charge from the related pin's source over each edge, divi
 settle                 output level before each input edge and at the stop time
 =====================  ====================================================================
 
-Each point also prints the input's time between the rising slew thresholds as run, the load
-capacitor's value read back from the instance and the last time point. These guard against a
+Each point also prints the input's time between the slew thresholds of both edges as run, the level
+of every side pin, the load capacitor's value read back from the instance and the last time point.
+Every deck prints ``cevtqa ready`` once its models and netlist have loaded. These guard against a
 parameter that did not take and an analysis that stopped short.
 
 After each run a point is judged as follows.
@@ -83,11 +84,15 @@ edge or at the stop time, or a measure with no         times, then failed
 crossing
 step more than 1.25 times what the point's own         run again with that step, at most twice, then failed
 measured edges ask for
-last time point short of the stop time                 failed at once
-input slew or load more than 0.5% off the plan         failed at once
-session died                                           its points run again in sessions half as large; a
+last time point short of the stop time                 run again once with half the step, then failed
+input slews, side levels or load more than 0.5% off    failed at once
+the plan
+session died after loading its models                  its points run again in sessions half as large; a
                                                        point that kills its own one-point session twice fails
+session died before loading, or by a signal            the run stops with an error and writes no library
 =====================================================  ======================================================
+
+The window never shrinks and the step never grows across reruns, so a point runs at most eight times.
 
 A failed point is stored with ngspice's messages and its session log is kept in
 ``build/run/failed``. Its cell is left out of the library and listed in ``left_out.txt``. No value
@@ -120,23 +125,26 @@ from the same state. Pin capacitance uses the state that is slowest for the risi
 Refinement
 ----------
 
-The middle of every grid cell is simulated. Where bilinear interpolation misses it by more than half
-of sign-off's arc bound (2.5% or 1 ps, whichever is larger), the four edge midpoints of that cell are
-simulated as well. An axis whose edge midpoints miss linear interpolation gets its interval cut. A
-cell whose edges interpolate within the bound but whose middle misses gets both intervals cut.
+Every grid cell is checked at its middle. An interval that spans more than a factor of 4 from a
+positive start (the shipped inv_8 load index goes from 1 fF to 187.2 fF) is also checked at its
+middle in ratio. Where bilinear interpolation misses a check point by more than half of sign-off's
+arc bound (2.5% or 1 ps, whichever is larger), the four points on the cell's edges level with it are
+simulated as well. An axis whose edge points miss linear interpolation gets its interval cut. A
+cell whose edges interpolate within the bound but whose check point misses gets both intervals cut.
 
-Interpolation error falls with the square of the interval, so an interval whose worst middle misses
-by k times the bound is cut into ceil(sqrt(k)) pieces, at least two. The pieces are equal in ratio
-where the interval spans more than a factor of 4 from a positive start (the shipped inv_8 load index
-goes from 1 fF to 187.2 fF), and equal in length otherwise. Worst intervals go first. An index holds
-at most 12 points. Round 1 may fill half of the room that is left, rounded up, so that round 2 can
-still cut the worst interval again.
+Interpolation error falls with the square of the interval, so an interval whose worst check point
+misses by k times the bound is cut into ceil(sqrt(k)) pieces, at least two. A single cut goes at the
+worst check point, which is already simulated. More cuts make pieces equal in ratio on wide intervals
+and equal in length otherwise. Worst intervals go first. An index holds at most 12 points. Round 1
+may fill half of the room that is left, rounded up, so that round 2 can still cut the worst interval
+again.
 
-After round 2, the middle of every cell of the final grid is simulated. Every simulated point off the
-final grid (cell middles of every round and edge midpoints) is then compared with the written tables,
-all four of them, after the slowest-state envelope. A point that misses by more than sign-off's bound
-(5% or 2 ps, whichever is larger) leaves the cell out of the library, named with the table, the error,
-the slew and the load. The worst point of each table is written to ``residuals.csv``.
+After round 2, the check points of every cell of the final grid are simulated. Every simulated point
+off the final grid is then compared with the written tables, all four of them, after the
+slowest-state envelope. The bound is sign-off's (5% or 2 ps, whichever is larger) less 1% of the
+value, because sign-off's own runs may differ from cevtqa's by that much (the step rule against an 8
+times finer step). A point past it leaves the cell out of the library, named with the table, the
+error, the slew and the load. The worst point of each table is written to ``residuals.csv``.
 
 Leakage
 -------

@@ -76,6 +76,21 @@ TEST(Refine, SplitPointsEqualInRatioPastFourTimes) {
     EXPECT_TRUE(splitPoints(1, 2, 0).empty());
 }
 
+TEST(Refine, WideIntervalCutAtItsWorstCheckPoint) {
+    // On 1 to 100 the middle in ratio (10) misses 8% and the middle (50.5) 6.2%: one cut, at 10
+    auto f = [](double x1, double x2) { return 1e-12 * (100 * x1 + x2 + 8 * std::sqrt(x2)); };
+    Table table{{1.0, 2.0}, {1.0, 100.0}, {}};
+    for (double x1 : table.index1)
+        for (double x2 : table.index2) table.values.push_back(f(x1, x2));
+    std::vector<Table> tables{table};
+    auto misses = centreMisses(tables, {"cell_rise"}, from(f));
+    ASSERT_FALSE(misses.empty());
+    auto refinement = refine(tables, misses, from(f));
+    EXPECT_TRUE(refinement.add1.empty());
+    ASSERT_EQ(refinement.add2.size(), 1u);
+    EXPECT_NEAR(refinement.add2[0], 10.0, 1e-12);
+}
+
 TEST(Refine, TwistAtTheCentreAddsBoth) {
     // Bilinear on every edge, but the centre alone is off
     auto f = [](double x1, double x2) {
@@ -138,7 +153,7 @@ TEST(Refine, MismatchedTablesFail) {
     EXPECT_THROW(centreMisses({a}, {}, f), std::invalid_argument);
 }
 
-TEST(Refine, MergedAndMidpoints) {
+TEST(Refine, MergedAndCheckPoints) {
     EXPECT_EQ(merged({1, 3}, {2, 3}), (std::vector<double>{1, 2, 3}));
     EXPECT_EQ(checkPoints({1, 3, 7}), (std::vector<double>{2, 5}));
     EXPECT_EQ(checkPoints({1, 4}), std::vector<double>{2.5});
