@@ -97,7 +97,7 @@ R4     the step rule sees only the input ramp and the output        medium    in
 R5     probe windows have no seed, and the settle rule says rail    medium    seed from C V / I; judge settling against the    seeds at the shipped corners cover the probe (1 ns delay and
        where disable arcs and sweeps need the settled level                   final vector's operating point; one count of     0.5 ns slew give a 4 ns settle time). The settled level of
                                                                               reruns                                           disable arcs is step 3, seeds at low supply step 5. A point
-                                                                                                                               runs at most 7 times (``NextAction.RerunsAndLimits``)
+                                                                                                                               runs at most 8 times (``NextAction.RerunsAndLimits``)
 R6     sessions cut by count and run in rounds contradict the       medium    amend the architecture; split evenly; pass the   amended here and in the method document. Sessions are split
        architecture's session, cache key and batch export                     true point count                                 evenly; the loop runs the true count over padded vectors
                                                                                                                                (``Deck.OneValueVectorHasTwoElements``,
@@ -105,8 +105,8 @@ R6     sessions cut by count and run in rounds contradict the       medium    am
                                                                                                                                export per round are todo rows
 R7     a session that dies half way loses all its points            medium    rerun in halves down to one point; write files   fixed in the flow: halves down to one point, a point that
                                                                               whole; merge only a finished corner              kills its own session twice fails; files are written whole
-                                                                                                                               and make merges only a corner with its ``complete`` file. No
-                                                                                                                               test makes ngspice die at a chosen point yet
+                                                                                                                               and make merges only a corner with its ``complete`` file
+                                                                                                                               (``DeadSession.PointThatKillsItsSessionFailsAlone``)
 R8     leakage and pin capacitance checks could pass while wrong    medium    check the input sources' share; state the        already handled: the inputs deliver 39% of A&!B&C leakage and
                                                                               capacitance hand figure in parts                 the test checks supply and inputs apart
                                                                                                                                (``SecondSimulation.Nand3LeakageAgainstSupplyCurrent``); the
@@ -140,8 +140,9 @@ S3     two side states whose winner flips inside a cell: the        high      si
                                                                                                                                table
 S4     a session that dies for a reason outside its points is       high      mark model loading in the log; stop the run on   fixed: every deck prints ``cevtqa ready`` after loading; a
        halved down to single points, 5,100 ngspice starts, and                a death before it or by a signal                 session without it, or killed by a signal, stops the whole
-       every point is failed                                                                                                   run with an error and writes no library. No test kills a
-                                                                                                                               session on purpose yet
+       every point is failed                                                                                                   run with an error and writes no library
+                                                                                                                               (``DeadSession.BeforeLoadingIsTheMachine``,
+                                                                                                                               ``DeadSession.KilledBySignalIsTheMachine``)
 S5     ratio cuts put the point in the wrong place for a parabola   medium    cut at the tangent crossing, or at the worst     fixed in part: one cut goes at the worst simulated check
        on 1 to 23.4 fF, and equal cuts miss a knee                            sample                                           point, more cuts make equal pieces (unit
                                                                                                                                ``Refine.WideIntervalCutAtItsWorstCheckPoint``)
