@@ -83,7 +83,7 @@ struct Run {
     std::vector<Cell> cells;
     std::vector<Arc> arcs;
     std::map<Key, Point> points;
-    // Probe estimates per arc and state: delay and slew on the 3 by 3 probe grid
+    // Time-scale estimates per arc and state: delay and slew on the probe grid, later on the arc's grid
     std::map<std::pair<std::size_t, std::size_t>, std::pair<liberty::Table, liberty::Table>> estimates;
     int transients = 0;
     double sessionSeconds = 0.0;
@@ -225,6 +225,8 @@ void simulate(Run& run, const std::vector<Key>& wanted, const std::string& label
         for (std::size_t s = 0; s < sessions.size(); ++s) {
             run.sessions++;
             run.sessionSeconds += results[s].seconds;
+            if (!results[s].ok && !results[s].log.empty() && fs::exists(results[s].log))
+                keepLog(run, results[s], sessions[s]);
             for (std::size_t p = 0; p < members[s].size(); ++p) {
                 const Key& key = members[s][p];
                 Point& point = run.points[key];
@@ -234,7 +236,6 @@ void simulate(Run& run, const std::vector<Key>& wanted, const std::string& label
 
                 // A dead session: smaller sessions, then the point fails
                 if (!results[s].ok) {
-                    if (!results[s].log.empty() && fs::exists(results[s].log)) keepLog(run, results[s], sessions[s]);
                     if (members[s].size() > 1) {
                         point.sessionLimit = std::max<std::size_t>(1, members[s].size() / 2);
                         retry.push_back(key);
