@@ -99,15 +99,16 @@ A failed point is stored with ngspice's messages and its session log is kept in
 is put in its place.
 
 The settle time of a point is its longer ramp plus twice its estimated delay plus four times its
-estimated slew. The largest time step is the faster of the input ramp and the output slew, divided by
-40. The estimates come from the probe of the same side state, by bilinear interpolation. After a point
-has run, the step that its own measured slews ask for is computed, and a point run with a step more
-than 1.25 times larger is run again with the smaller step, at most twice.
+slower estimated output slew. The largest time step is the faster estimated output slew divided by
+40. The input needs no step of its own, because its ramp is straight between PWL corners, which are
+breakpoints. The estimates come from the 3 by 3 probe of the same side state, and from round 1 on from
+the arc's own grid, by bilinear interpolation. After a point has run, the step that its own measured
+slews ask for is computed, and a point run with a step more than 1.25 times larger is run again.
 
 The step rule exists because the kit's PSP models are loaded as OSDI devices, and ngspice's
-truncation-error control then has no visible effect. The largest step alone sets the accuracy. With a
-step of (ramp + delay + slew) / 50, sg13g2_nand3_1 transitions at 1 fF came out 10 to 17% high against
-a run with an 8 times finer step. With the rule above, every table entry agreed within 1%.
+truncation-error control then has no visible effect (``option trtol`` from 7 to 1 left every delay as
+it was). The largest step alone sets the accuracy. With a step of (ramp + delay + slew) / 50,
+sg13g2_nand3_1 transitions at 1 fF came out 10 to 17% high against a run with an 8 times finer step.
 
 Side states and arcs
 --------------------

@@ -27,6 +27,7 @@ $(jq -r '.verdict' "$signoff")).
 | transients, with reruns | $transients |
 | sessions | $sessions |
 | ngspice CPU time | $(printf '%.0f' "$seconds") s |
+$(awk '$1 == "reruns" { $1 = ""; count = $2; $2 = ""; sub(/^ +/, ""); printf "| reruns, %s | %s |\n", $0, count }' "$lib/summary.txt")
 | CPU time a transient | $(echo "$seconds $transients" | awk '{ printf "%.3f", $1 / $2 }') s |
 
 ## Worst simulated point off each table's grid

@@ -75,6 +75,17 @@ struct Point {
     int crashes = 0;
 };
 
+// Delay, slower and faster output edge of a state on a grid, before the derate
+struct Estimate {
+    liberty::Table delay, slow, fast;
+
+    void add(const ArcFigures& figures, double derate) {
+        delay.values.push_back(std::max(figures.delay1, figures.delay2));
+        slow.values.push_back(std::max(figures.slew1, figures.slew2) * derate);
+        fast.values.push_back(std::min(figures.slew1, figures.slew2) * derate);
+    }
+};
+
 struct Run {
     Options options;
     kit::Kit kit;
@@ -84,10 +95,11 @@ struct Run {
     std::vector<Arc> arcs;
     std::map<Key, Point> points;
     // Time-scale estimates per arc and state: delay and slew on the probe grid, later on the arc's grid
-    std::map<std::pair<std::size_t, std::size_t>, std::pair<liberty::Table, liberty::Table>> estimates;
+    std::map<std::pair<std::size_t, std::size_t>, Estimate> estimates;
     int transients = 0;
     double sessionSeconds = 0.0;
     int sessions = 0;
+    std::map<std::string, int> reruns;  // by reason
 };
 
 std::set<std::size_t> arcStates(const Arc& arc) {
@@ -116,10 +128,11 @@ Window firstWindow(const Run& run, const Key& key) {
     auto [arc, state, slew, load] = key;
     double rise = rampRise(run, slew), fall = rampFall(run, slew);
     auto found = run.estimates.find({arc, state});
-    if (found == run.estimates.end()) return windowFor(rise, fall, kSeedDelay, kSeedSlew);
-    double delay = liberty::interpolate(found->second.first, slew, load).value;
-    double slewEstimate = liberty::interpolate(found->second.second, slew, load).value;
-    return windowFor(rise, fall, delay, slewEstimate);
+    if (found == run.estimates.end()) return windowFor(rise, fall, kSeedDelay, kSeedSlew, kSeedSlew);
+    const Estimate& estimate = found->second;
+    return windowFor(rise, fall, liberty::interpolate(estimate.delay, slew, load).value,
+                     liberty::interpolate(estimate.slow, slew, load).value,
+                     liberty::interpolate(estimate.fast, slew, load).value);
 }
 
 // Renders one session of points of one arc
@@ -157,16 +170,14 @@ std::vector<std::pair<std::string, double>> sideLevels(const Run& run, const Arc
 // Takes the time-scale estimates of an arc's states from its simulated grid, which is finer than the probe
 void updateEstimates(Run& run, std::size_t arcIndex, const std::vector<double>& index1, const std::vector<double>& index2) {
     for (std::size_t state : arcStates(run.arcs[arcIndex])) {
-        liberty::Table delay{index1, index2, {}}, slew{index1, index2, {}};
+        Estimate estimate{{index1, index2, {}}, {index1, index2, {}}, {index1, index2, {}}};
         for (double x1 : index1)
             for (double x2 : index2) {
                 auto found = run.points.find(Key{arcIndex, state, x1, x2});
                 if (found == run.points.end() || !found->second.ok) return;
-                const auto& f = found->second.figures;
-                delay.values.push_back(std::max(f.delay1, f.delay2));
-                slew.values.push_back(std::max(f.slew1, f.slew2));
+                estimate.add(found->second.figures, run.header.slewDerate);
             }
-        run.estimates[{arcIndex, state}] = {delay, slew};
+        run.estimates[{arcIndex, state}] = estimate;
     }
 }
 
@@ -236,6 +247,7 @@ void simulate(Run& run, const std::vector<Key>& wanted, const std::string& label
 
                 // A dead session: smaller sessions, then the point fails
                 if (!results[s].ok) {
+                    run.reruns["dead session"]++;
                     if (members[s].size() > 1) {
                         point.sessionLimit = std::max<std::size_t>(1, members[s].size() / 2);
                         retry.push_back(key);
@@ -257,8 +269,7 @@ void simulate(Run& run, const std::vector<Key>& wanted, const std::string& label
                                 sideLevels(run, arc, std::get<1>(key))};
                 auto verdict = judgeArcPoint(results[s].points[p], planned);
                 double needed = verdict.status == PointStatus::Ok
-                                    ? stepFor(rampRise(run, slew), rampFall(run, slew), verdict.figures,
-                                              run.header.slewDerate)
+                                    ? stepFor(verdict.figures, run.header.slewDerate)
                                     : point.window.step;
                 switch (nextAction(verdict.status, point.window.step, needed, point.attempts)) {
                     case Next::Accept:
@@ -267,16 +278,19 @@ void simulate(Run& run, const std::vector<Key>& wanted, const std::string& label
                         point.figures = verdict.figures;
                         break;
                     case Next::RefineStep:
+                        run.reruns["finer step"]++;
                         point.attempts.stepCorrections++;
                         point.window.step = needed;
                         retry.push_back(key);
                         break;
                     case Next::HalveStep:
+                        run.reruns["aborted"]++;
                         point.attempts.aborts++;
                         point.window.step *= 0.5;
                         retry.push_back(key);
                         break;
                     case Next::DoubleWindow:
+                        run.reruns["doubled window"]++;
                         point.attempts.doublings++;
                         point.window = doubled(point.window, rampRise(run, slew), rampFall(run, slew));
                         retry.push_back(key);
@@ -531,22 +545,18 @@ int characteriseCorner(const Options& options) {
         std::vector<double> riseMost(arc.states.size(), 0.0), fallMost(arc.states.size(), 0.0);
         bool complete = true;
         for (std::size_t s = 0; s < arc.states.size(); ++s) {
-            liberty::Table delay{index1, index2, {}}, slew{index1, index2, {}};
+            Estimate estimate{{index1, index2, {}}, {index1, index2, {}}, {index1, index2, {}}};
             for (double x1 : index1)
                 for (double x2 : index2) {
                     const Point& point = run.points.at(Key{a, s, x1, x2});
                     if (!point.ok) {
                         complete = false;
                         run.cells[arc.cell].leftOut.push_back("probe of " + arc.related + " failed: " + point.message);
-                        delay.values.push_back(0.0);
-                        slew.values.push_back(0.0);
                         continue;
                     }
-                    const auto& f = point.figures;
-                    delay.values.push_back(std::max(f.delay1, f.delay2));
-                    slew.values.push_back(std::max(f.slew1, f.slew2));
+                    estimate.add(point.figures, run.header.slewDerate);
                 }
-            if (complete) run.estimates[{a, s}] = {delay, slew};
+            if (complete) run.estimates[{a, s}] = estimate;
         }
         if (!complete) continue;
 
@@ -748,6 +758,7 @@ int characteriseCorner(const Options& options) {
             << "sessions " << run.sessions << "\n"
             << "transients " << run.transients << "\n"
             << "session_seconds " << run.sessionSeconds << "\n";
+    for (const auto& [reason, count] : run.reruns) summary << "reruns " << count << " " << reason << "\n";
     for (const auto& line : leftOut) summary << "left_out " << line << "\n";
     std::cout << "cevtqa: " << run.transients << " transients in " << run.sessions << " sessions, "
               << run.sessionSeconds << " s of ngspice" << std::endl;

@@ -111,28 +111,29 @@ namespace {
 constexpr double kLeastStep = 0.05e-12;
 constexpr double kLeastSettle = 20e-12;
 
-// Largest step as a share of the faster of the input ramp and the output slew
+// Largest step as a share of the faster output edge
 constexpr double kStepsPerEdge = 40.0;
 
 }  // namespace
 
-Window windowFor(double rampRise, double rampFall, double delayEstimate, double slewEstimate) {
+Window windowFor(double rampRise, double rampFall, double delayEstimate, double slowEdge, double fastEdge) {
     double delay = std::max(delayEstimate, 0.0);
-    double slew = std::max(slewEstimate, 1e-12);
+    double slow = std::max(slowEdge, 1e-12);
+    double fast = std::max(std::min(fastEdge, slow), 1e-12);
     double ramp = std::max(rampRise, rampFall);
 
     // An exponential tail needs about 2.3 slews from 50% to within 2% of the rail
     Window window;
-    window.settle = std::max(ramp + 2.0 * delay + 4.0 * slew, kLeastSettle);
-    window.step = std::max(std::min(ramp, slew) / kStepsPerEdge, kLeastStep);
+    window.settle = std::max(ramp + 2.0 * delay + 4.0 * slow, kLeastSettle);
+    window.step = std::max(fast / kStepsPerEdge, kLeastStep);
     window.start = std::max(0.1 * rampRise, 1e-12);
     window.second = window.start + rampRise + window.settle;
     window.stop = window.second + rampFall + window.settle;
     return window;
 }
 
-double stepFor(double rampRise, double rampFall, const ArcFigures& figures, double slewDerate) {
-    double fastest = std::min({rampRise, rampFall, figures.slew1 * slewDerate, figures.slew2 * slewDerate});
+double stepFor(const ArcFigures& figures, double slewDerate) {
+    double fastest = std::min(figures.slew1 * slewDerate, figures.slew2 * slewDerate);
     return std::max(fastest / kStepsPerEdge, kLeastStep);
 }
 

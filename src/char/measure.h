@@ -62,12 +62,15 @@ struct Window {
     double settle = 0.0;  // time left for the output after each edge's ramp
 };
 
-// Window from the point's own time scale: its ramps plus an estimate of its delay and slew
-Window windowFor(double rampRise, double rampFall, double delayEstimate, double slewEstimate);
+// Window from the point's own time scale: its ramps plus estimates of its delay and of its slower and
+// faster output edge (times between the slew thresholds, before the derate). The settle time follows
+// the ramps and the slower edge, the step the faster edge. The input ramps need no step of their own,
+// because the PWL corners are breakpoints and the ramp is straight between them.
+Window windowFor(double rampRise, double rampFall, double delayEstimate, double slowEdge, double fastEdge);
 
 // Step that the point's own measured edges ask for; a point run with a step more than
 // kStepSlack times larger is run again with this one
-double stepFor(double rampRise, double rampFall, const ArcFigures& figures, double slewDerate);
+double stepFor(const ArcFigures& figures, double slewDerate);
 inline constexpr double kStepSlack = 1.25;
 
 // What happens to a point after a run

@@ -46,7 +46,7 @@ std::vector<characterise::ArcDeckPoint> onePoint(const liberty::Header& header, 
     point.load = load;
     point.side = side;
     point.outputStartsHigh = outputStartsHigh;
-    point.window = characterise::windowFor(rise, fall, 1e-9, 0.5e-9);
+    point.window = characterise::windowFor(rise, fall, 1e-9, 0.5e-9, 0.5e-9);
     return {point};
 }
 

@@ -127,16 +127,28 @@ TEST(Window, RampFromThresholdsAndDerate) {
 }
 
 TEST(Window, StepFollowsTheFasterEdge) {
+    // Either edge may be the faster; the input ramps do not set the step
     ArcFigures fastSecond{1e-10, 2e-10, 1e-10, 4e-11, 0, 0};
     ArcFigures fastFirst{1e-10, 4e-11, 1e-10, 2e-10, 0, 0};
-    EXPECT_DOUBLE_EQ(stepFor(1e-9, 1e-9, fastSecond, 1.0), 1e-12);
-    EXPECT_DOUBLE_EQ(stepFor(1e-9, 1e-9, fastFirst, 1.0), 1e-12);
-    EXPECT_DOUBLE_EQ(stepFor(2e-11, 1e-9, fastFirst, 1.0), 0.5e-12);
-    EXPECT_DOUBLE_EQ(stepFor(1e-9, 2e-11, fastFirst, 1.0), 0.5e-12);
+    EXPECT_DOUBLE_EQ(stepFor(fastSecond, 1.0), 1e-12);
+    EXPECT_DOUBLE_EQ(stepFor(fastFirst, 1.0), 1e-12);
+    EXPECT_DOUBLE_EQ(stepFor(fastFirst, 0.5), 0.5e-12);
+}
+
+TEST(Window, SettleFollowsTheSlowerEdgeAndStepTheFaster) {
+    Window window = windowFor(100e-12, 100e-12, 50e-12, 40e-12, 8e-12);
+    EXPECT_NEAR(window.settle, 100e-12 + 100e-12 + 160e-12, 1e-18);
+    EXPECT_NEAR(window.step, 8e-12 / 40.0, 1e-18);
+    // A faster edge estimate above the slower one is taken as the slower, in either order
+    EXPECT_NEAR(windowFor(100e-12, 100e-12, 50e-12, 40e-12, 60e-12).step, 1e-12, 1e-18);
+    EXPECT_NEAR(windowFor(100e-12, 100e-12, 50e-12, 60e-12, 40e-12).step, 1e-12, 1e-18);
+    // A short ramp does not shorten the step, and a long one lengthens the settle time
+    EXPECT_NEAR(windowFor(10e-12, 10e-12, 50e-12, 40e-12, 40e-12).step, 1e-12, 1e-18);
+    EXPECT_NEAR(windowFor(100e-12, 300e-12, 50e-12, 40e-12, 40e-12).settle, 300e-12 + 100e-12 + 160e-12, 1e-18);
 }
 
 TEST(Window, EdgesAndDoubling) {
-    Window window = windowFor(100e-12, 100e-12, 50e-12, 20e-12);
+    Window window = windowFor(100e-12, 100e-12, 50e-12, 20e-12, 20e-12);
     EXPECT_NEAR(window.settle, 100e-12 + 100e-12 + 80e-12, 1e-18);
     EXPECT_NEAR(window.second, window.start + 100e-12 + window.settle, 1e-18);
     EXPECT_NEAR(window.stop, window.second + 100e-12 + window.settle, 1e-18);
