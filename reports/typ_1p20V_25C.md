@@ -8,17 +8,19 @@ OPEN).
 
 | figure | value |
 |---|---|
-| transients, with reruns | 1798 |
-| sessions | 61 |
-| ngspice CPU time | 322 s |
-| CPU time a transient | 0.179 s |
+| transients, with reruns | 1380 |
+| sessions | 42 |
+| ngspice CPU time | 225 s |
+| reruns, doubled window | 6 |
+| reruns, finer step | 21 |
+| CPU time a transient | 0.163 s |
 
 ## Worst simulated point off each table's grid
 
 | cell | pin | table | points | slew (ps) | load (fF) | error (%) |
 |---|---|---|---|---|---|---|
 | sg13g2_inv_8 | A | cell_rise | 218 | 251.7 | 84.76 | 3.47 |
-| sg13g2_inv_8 | A | rise_transition | 218 | 76.19 | 84.76 | 2.71 |
+| sg13g2_inv_8 | A | rise_transition | 218 | 76.19 | 84.76 | 2.70 |
 | sg13g2_inv_8 | A | cell_fall | 218 | 251.7 | 84.76 | 3.30 |
 | sg13g2_inv_8 | A | fall_transition | 218 | 76.19 | 84.76 | 2.96 |
 | sg13g2_nand3_1 | A | cell_rise | 216 | 485.1 | 11.99 | 2.61 |
@@ -26,9 +28,9 @@ OPEN).
 | sg13g2_nand3_1 | A | cell_fall | 216 | 485.1 | 11.99 | 2.11 |
 | sg13g2_nand3_1 | A | fall_transition | 216 | 42.39 | 1 | 1.87 |
 | sg13g2_nand3_1 | B | cell_rise | 211 | 251.7 | 11.99 | 2.18 |
-| sg13g2_nand3_1 | B | rise_transition | 211 | 251.7 | 31.2 | 1.89 |
+| sg13g2_nand3_1 | B | rise_transition | 211 | 251.7 | 31.2 | 1.88 |
 | sg13g2_nand3_1 | B | cell_fall | 211 | 251.7 | 1.93 | 1.42 |
-| sg13g2_nand3_1 | B | fall_transition | 211 | 251.7 | 11.99 | 1.45 |
+| sg13g2_nand3_1 | B | fall_transition | 211 | 251.7 | 11.99 | 1.44 |
 | sg13g2_nand3_1 | C | cell_rise | 176 | 951.9 | 17.02 | 2.87 |
 | sg13g2_nand3_1 | C | rise_transition | 176 | 951.9 | 17.02 | 2.44 |
 | sg13g2_nand3_1 | C | cell_fall | 176 | 951.9 | 2.919 | 2.16 |
@@ -38,6 +40,6 @@ OPEN).
 
 | item | result |
 |---|---|
-| reference typ_1p20V_25C/plain | 4.3726 % (at most 25), the median of 2128 entries; sg13g2_inv_8 is furthest, at 7.61% |
+| reference typ_1p20V_25C/plain | 4.3782 % (at most 25), the median of 2128 entries; sg13g2_inv_8 is furthest, at 7.61% |
 | arcs | 43 of 43 items passed |
-| arcs, largest delay or slew error | 1.5 % |
+| arcs, largest delay or slew error | 1.51 % |
