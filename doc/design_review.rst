@@ -78,10 +78,12 @@ worked cases through them on paper.
 =====  ===========================================================  ========  ===============================================  ===========================================================
 id     failing case                                                 severity  fix                                              covered by
 =====  ===========================================================  ========  ===============================================  ===========================================================
-R1     the step rule and refinement cost 6.8 times the plan per     high      step from output and internal edges with the     still open. Measured for this step: 1740 transients and
-       timing group; at six cells and four CI corners CI would                input ramp resolved by PWL vertices; fewer       393 s of ngspice CPU for 4 groups (0.23 s a transient). Step
-       take about 145 minutes                                                 reruns; a count limit per group                  2 must cut it before it adds cells and corners
-                                                                                                                               (todo:transient-cost)
+R1     the step rule and refinement cost 6.8 times the plan per     high      step from output and internal edges with the     in part: the step now follows the output edges only, the
+       timing group; at six cells and four CI corners CI would                input ramp resolved by PWL vertices; fewer       ramp's PWL corners being breakpoints, and the estimates keep
+       take about 145 minutes                                                 reruns; a count limit per group                  the faster edge, which cut reruns from 439 to 21. Measured
+                                                                                                                               for this step: 1380 transients and 225 s of ngspice CPU for
+                                                                                                                               4 groups (0.16 s a transient). Still open against the plan's
+                                                                                                                               0.08 s (todo:transient-cost)
 R2     misses that refinement knows of, or never looks at, reach    high      judge all four tables after the envelope; check  fixed: a verification round simulates the middle of every
        the library, and sign-off's one between point rarely hits              the middles of the last round's cells; leave     final grid cell, and every off-grid point is checked
        them                                                                   out what misses                                  against the written tables (unit ``Residual.*``; run report
