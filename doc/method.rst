@@ -109,6 +109,9 @@ The step rule exists because the kit's PSP models are loaded as OSDI devices, an
 truncation-error control then has no visible effect (``option trtol`` from 7 to 1 left every delay as
 it was). The largest step alone sets the accuracy. With a step of (ramp + delay + slew) / 50,
 sg13g2_nand3_1 transitions at 1 fF came out 10 to 17% high against a run with an 8 times finer step.
+With the rule above, ``tests/bench/fine_step.sh`` at typ_1p20V_25C (inv_8 and nand3_1; 220 s of
+ngspice CPU for the product, 2028 s for a reference with an 8 times finer step that the input ramps
+limit too) found at most 0.26% between the two at any table entry they share.
 
 Side states and arcs
 --------------------
@@ -143,8 +146,8 @@ again.
 After round 2, the check points of every cell of the final grid are simulated. Every simulated point
 off the final grid is then compared with the written tables, all four of them, after the
 slowest-state envelope. The bound is sign-off's (5% or 2 ps, whichever is larger) less 1% of the
-value, because sign-off's own runs may differ from cevtqa's by that much (the step rule against an 8
-times finer step). A point past it leaves the cell out of the library, named with the table, the
+value, which leaves room for sign-off's own runs to differ from cevtqa's (0.26% was measured against
+an 8 times finer step, and sign-off's solver settings are its own). A point past it leaves the cell out of the library, named with the table, the
 error, the slew and the load. The worst point of each table is written to ``residuals.csv``.
 
 Leakage

@@ -64,9 +64,8 @@ Refinement refine(const std::vector<liberty::Table>& tables, const std::vector<M
 // Room that round `round` of `rounds` may fill: half of what is left, rounded up, and all of it in the last
 std::size_t roundRoom(std::size_t size, int round, int rounds);
 
-// Sign-off's arc bound is 5% or 2 ps, whichever is larger. Its own runs differ from cevtqa's by up
-// to 1% (step rule against an 8 times finer step), so a written table must lie within the bound less
-// that spread of cevtqa's simulated points.
+// Sign-off's arc bound is 5% or 2 ps, whichever is larger. Its own runs may differ from cevtqa's, so
+// a written table must lie within the bound less 1% of cevtqa's simulated points.
 inline constexpr double kArcFraction = 0.05;
 inline constexpr double kArcSeconds = 2e-12;
 inline constexpr double kSimulatorSpread = 0.01;
