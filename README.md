@@ -49,6 +49,14 @@ copied into the repository.
 the end. An accuracy gate (sign-off's arcs and reference checks, the project's held-out and
 timed-path gates) never stands on that list, and a unit test fails when one does.
 
+## Benchmarks
+
+Two scripts measure the method and are not part of `make test`. `tests/bench/transient.sh` times
+bare ngspice on one transient against cevtqa's seconds per transient from the last run's summary.
+`tests/bench/fine_step.sh` characterises the sample on a copy of the project with an 8 times finer
+step and prints the largest difference of every table. `make report` writes `reports/CORNER.md` from
+the last characterisation and sign-off.
+
 ## Documents
 
 | document | content |
