@@ -51,21 +51,16 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
             vectors["p_" + nodeName(cell.inputs[k])].push_back((point.side >> k) & 1u ? vdd : 0.0);
     }
 
-    // Side sources, each set per point
-    std::ostringstream params, sources, alter, vectorText, read, echo;
+    std::ostringstream vectorText, read, echo;
+    std::vector<std::string> sideNodes;
     for (std::size_t k : sides) {
         std::string node = nodeName(cell.inputs[k]);
+        sideNodes.push_back(node);
         read << "  let side_" << node << " = v(" << node << ")[0]\n";
         echo << " side_" << node << "=$&side_" << node;
-        params << ".param lvl_" << node << "=0\n";
-        sources << "vside_" << node << " " << node << " 0 {lvl_" << node << "}\n";
-        alter << "  let c_" << node << " = p_" << node << "[i]\n";
-        alter << "  alterparam lvl_" << node << " = $&c_" << node << "\n";
     }
+    auto sideSources = spice::levelSources(sideNodes, "vside_");
     for (const auto& [vector, values] : vectors) vectorText << spice::vectorLines(vector, values);
-
-    std::string ports;
-    for (const auto& port : cell.ports) ports += (ports.empty() ? "" : " ") + nodeName(port);
 
     std::string deck = spice::render(spice::loadTemplate("arc"),
                                      {{"CELL", cell.name},
@@ -73,13 +68,13 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
                                       {"OUTPUT", nodeName(cell.output)},
                                       {"CORNER", corner.name},
                                       {"VDD", number(vdd)},
-                                      {"SIDE_PARAMS", params.str()},
+                                      {"SIDE_PARAMS", sideSources.params},
                                       {"MODELS", corner.models},
-                                      {"SIDE_SOURCES", sources.str()},
-                                      {"PORTS", ports},
+                                      {"SIDE_SOURCES", sideSources.sources},
+                                      {"PORTS", spice::portNodes(cell.ports)},
                                       {"VECTORS", vectorText.str()},
                                       {"COUNT", std::to_string(points.size())},
-                                      {"SIDE_ALTER", alter.str()},
+                                      {"SIDE_ALTER", sideSources.alter},
                                       {"SIDE_READ", read.str()},
                                       {"SIDE_ECHO", echo.str()},
                                       {"TEMP", number(corner.temperature)}});

@@ -37,7 +37,6 @@ constexpr double kSeedDelay = 1e-9;
 constexpr double kSeedSlew = 0.5e-9;
 
 using spice::nodeName;
-using spice::number;
 
 struct Cell {
     CellSetup setup;

@@ -14,40 +14,35 @@ using spice::number;
 
 spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner) {
     std::uint32_t count = 1u << cell.inputs.size();
-    std::ostringstream params, sources, alter, vectors, lets, echo;
+    std::ostringstream vectors, lets, echo;
+    std::vector<std::string> nodes;
 
-    // Sources and per-vector levels of every input
+    // Per-vector levels and currents of every input
     for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
         std::string node = nodeName(cell.inputs[k]);
-        params << ".param lvl_" << node << "=0\n";
-        sources << "vin_" << node << " " << node << " 0 {lvl_" << node << "}\n";
+        nodes.push_back(node);
         std::vector<double> levels;
         for (std::uint32_t vector = 0; vector < count; ++vector)
             levels.push_back((vector >> k) & 1u ? corner.vdd : 0.0);
         vectors << spice::vectorLines("p_" + node, levels);
-        alter << "  let c_" << node << " = p_" << node << "[i]\n";
-        alter << "  alterparam lvl_" << node << " = $&c_" << node << "\n";
         lets << "  let i_" << node << " = i(vin_" << node << ")\n";
         echo << " i_" << node << "=$&i_" << node;
     }
-    std::string out = nodeName(cell.output);
-    lets << "  let o_out = v(" << out << ")\n";
+    lets << "  let o_out = v(" << nodeName(cell.output) << ")\n";
     lets << "  let i_vdd = i(vdd)";
-
-    std::string ports;
-    for (const auto& port : cell.ports) ports += (ports.empty() ? "" : " ") + nodeName(port);
+    auto inputs = spice::levelSources(nodes, "vin_");
 
     std::string deck = spice::render(spice::loadTemplate("dc"),
                                      {{"CELL", cell.name},
                                       {"CORNER", corner.name},
                                       {"VDD", number(corner.vdd)},
-                                      {"INPUT_PARAMS", params.str()},
+                                      {"INPUT_PARAMS", inputs.params},
                                       {"MODELS", corner.models},
-                                      {"INPUT_SOURCES", sources.str()},
-                                      {"PORTS", ports},
+                                      {"INPUT_SOURCES", inputs.sources},
+                                      {"PORTS", spice::portNodes(cell.ports)},
                                       {"VECTORS", vectors.str()},
                                       {"COUNT", std::to_string(count)},
-                                      {"INPUT_ALTER", alter.str()},
+                                      {"INPUT_ALTER", inputs.alter},
                                       {"TEMP", number(corner.temperature)},
                                       {"OP_LETS", lets.str()},
                                       {"ECHO", "out=$&o_out i_vdd=$&i_vdd" + echo.str()}});

@@ -26,13 +26,8 @@ std::string list(const std::vector<double>& values, double unit) {
     return text;
 }
 
-// Variable names of the shipped templates that cevtqa knows the unit of
 double variableUnit(const std::string& variable, const Header& header) {
-    if (variable == "input_net_transition" || variable == "constrained_pin_transition" ||
-        variable == "related_pin_transition" || variable == "input_transition_time")
-        return header.units.time;
-    if (variable == "total_output_net_capacitance") return header.units.capacitance;
-    throw std::runtime_error("template variable " + variable + " has no known unit");
+    return variableScale(variable, header.units, header.file, 0);
 }
 
 void writeTable(std::ostringstream& out, const TableOut& table, const Header& header) {

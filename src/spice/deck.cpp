@@ -87,4 +87,21 @@ std::string nodeName(const std::string& port) {
     return lower;
 }
 
+std::string portNodes(const std::vector<std::string>& ports) {
+    std::string nodes;
+    for (const auto& port : ports) nodes += (nodes.empty() ? "" : " ") + nodeName(port);
+    return nodes;
+}
+
+LevelSources levelSources(const std::vector<std::string>& nodes, const std::string& prefix) {
+    std::ostringstream params, sources, alter;
+    for (const auto& node : nodes) {
+        params << ".param lvl_" << node << "=0\n";
+        sources << prefix << node << " " << node << " 0 {lvl_" << node << "}\n";
+        alter << "  let c_" << node << " = p_" << node << "[i]\n";
+        alter << "  alterparam lvl_" << node << " = $&c_" << node << "\n";
+    }
+    return {params.str(), sources.str(), alter.str()};
+}
+
 }  // namespace cevtqa::spice

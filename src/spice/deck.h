@@ -23,4 +23,15 @@ std::string number(double value);
 // Node name of a cell port in the decks: supplies to vdd and 0, signals lower-cased
 std::string nodeName(const std::string& port);
 
+// Subcircuit ports as deck nodes, in port order
+std::string portNodes(const std::vector<std::string>& ports);
+
+// A DC source per node whose level is set point by point from the vector p_NODE
+struct LevelSources {
+    std::string params;   // .param lvl_NODE=0
+    std::string sources;  // PREFIXNODE NODE 0 {lvl_NODE}
+    std::string alter;    // loop lines that set lvl_NODE for point i
+};
+LevelSources levelSources(const std::vector<std::string>& nodes, const std::string& prefix);
+
 }  // namespace cevtqa::spice
