@@ -8,12 +8,18 @@
 #include "char/dc.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
+#include "liberty/tree.h"
 
 namespace testing_support {
 
 cevtqa::kit::Kit openKit();
 cevtqa::characterise::CellSetup nand3(const cevtqa::kit::Kit& kit);
 cevtqa::characterise::CellSetup inv8(const cevtqa::kit::Kit& kit);
+
+// Any cell with one output: inputs and output from the shipped pin directions, in netlist port order
+cevtqa::characterise::CellSetup cellSetup(const cevtqa::kit::Kit& kit, const cevtqa::liberty::Group& library,
+                                          const std::string& name);
+
 cevtqa::liberty::Header shippedHeader(const cevtqa::kit::Kit& kit, const std::string& corner);
 
 // One point with a generous window
