@@ -36,15 +36,15 @@ double bilinear(double xa, double xb, double ya, double yb, double vaa, double v
 
 TEST(TableInterpolate, OffGridBothAxesInLastInterval) {
     const Table t = grid();
-    // x1 = 3 lies in [2, 4], x2 = 35 in [20, 50]: the last interval on both axes
+    // x1 = 2.6 lies at 0.3 of [2, 4] and x2 = 44 at 0.8 of [20, 50], the last interval on both axes
     // corners: (2,20) = 7, (2,50) = 11, (4,20) = 9, (4,50) = 30, all different
-    const double tx = (3.0 - 2.0) / (4.0 - 2.0);    // 0.5
-    const double ty = (35.0 - 20.0) / (50.0 - 20.0);  // 0.5
-    const double expected = (1 - tx) * (1 - ty) * 7.0 + (1 - tx) * ty * 11.0 + tx * (1 - ty) * 9.0 + tx * ty * 30.0;
-    EXPECT_DOUBLE_EQ(expected, 14.25);
-    const Lookup r = interpolate(t, 3.0, 35.0);
-    EXPECT_DOUBLE_EQ(r.value, expected);
+    const double expected = bilinear(2, 4, 20, 50, 7.0, 11.0, 9.0, 30.0, 2.6, 44.0);
+    const Lookup r = interpolate(t, 2.6, 44.0);
+    EXPECT_NEAR(r.value, expected, 1e-12);
     EXPECT_FALSE(r.outside);
+    // hand calculation: 0.7*0.2*7 + 0.7*0.8*11 + 0.3*0.2*9 + 0.3*0.8*30 = 0.98 + 6.16 + 0.54 + 7.2 = 14.88;
+    // with the fractions swapped between the axes it would be 13.88
+    EXPECT_NEAR(r.value, 14.88, 1e-12);
 }
 
 TEST(TableInterpolate, OffGridFirstIntervalUnevenFractions) {

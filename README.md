@@ -16,6 +16,11 @@ corners and analyses are listed in `signoff/pending`.
 | `make qa` | builds cevtqa, characterises the cells at the corner and merges the corner's library |
 | `make test` | builds, runs the unit and integration tests, characterises the sample, runs sign-off and prints `signoff/pending` |
 
+Both commands start with `tools/setup.sh qa` or `tools/setup.sh test`, which installs the missing Debian
+packages with apt-get (as root) and stops when ngspice, signoff, sta, yosys or `$PDK_ROOT/ihp-sg13g2` is
+missing. `make qa` builds without the tests and needs no GoogleTest, and `make test` adds the tests in
+the same build folder.
+
 The library is written to `build/lib/CORNER/cevtqa_CORNER.lib`. You can pick the corner, the cells
 and the worker count with make variables, for example
 `make qa CORNER=typ_1p20V_25C CELLS=sg13g2_inv_8 JOBS=4`.
