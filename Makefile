@@ -1,39 +1,67 @@
 # cevtqa build, characterisation and tests
 
 CORNER ?= typ_1p20V_25C
-CELLS ?= sg13g2_inv_8,sg13g2_nand3_1
+# Cells that make lib characterises; CI rebuilds this sample, which covers every arc kind built so far
+CELLS ?= sg13g2_inv_8,sg13g2_nand3_1,sg13g2_xnor2_1
+# Cells that make committed characterises into liberty/CORNER/cells, merged into the corner's library
+COMMITTED_CELLS ?= sg13g2_a221oi_1,sg13g2_mux4_1
+# Transient cap of make lib: about 1.6 times the sample's count, below 20 minutes on 2 cores
+MOST_TRANSIENTS ?= 4000
 JOBS ?= $(shell nproc)
 BUILD := build/cmake
 CEVTQA := $(BUILD)/cevtqa
 LIB := build/lib/$(CORNER)
+COMMITTED := liberty/$(CORNER)/cells
+TESTS ?= ON
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build lib merge sample report qa test signoff pending clean
+.PHONY: all setup build lib merge committed sample report qa test signoff pending clean
 
 all: build
 
+# Install missing packages, check the machine's tools
+setup:
+	tools/setup.sh $(if $(filter OFF,$(TESTS)),qa,test)
+
 # Configure and compile
-build:
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
+build: setup
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo -DCEVTQA_TESTS=$(TESTS)
 	cmake --build $(BUILD) -j $(JOBS)
 
 # Characterise the corner, then merge its header and cells
 # Exit status 3 means that cells were left out; the rest is merged, and sign-off judges what is missing
 lib: build
-	$(CEVTQA) characterise --corner $(CORNER) --cells $(CELLS) -j $(JOBS) || test $$? -eq 3
-	@if [ -f $(LIB)/left_out.txt ]; then echo "make: cells left out of $(CORNER):"; cat $(LIB)/left_out.txt; fi
+	$(CEVTQA) characterise --corner $(CORNER) --cells $(CELLS) -j $(JOBS) --most-transients $(MOST_TRANSIENTS) \
+	  || test $$? -eq 3
+	@if [ -f $(LIB)/left_out.txt ]; then echo "make: left out of $(CORNER):"; cat $(LIB)/left_out.txt; fi
 	$(MAKE) --no-print-directory merge CORNER=$(CORNER)
 
+# Built cells first, then the committed cells that were not built
 merge:
 	@test -f $(LIB)/complete || { echo "make: $(LIB) is not complete; run make lib"; exit 1; }
 	{ cat $(LIB)/header.lib; \
-	  echo "/* Merged by make from $(LIB)/header.lib and $(LIB)/cells/*.lib */"; \
-	  for cell in $(LIB)/cells/*.lib; do cat $$cell; done; \
+	  echo "/* Merged by make from $(LIB)/header.lib, $(LIB)/cells/*.lib and $(COMMITTED)/*.lib */"; \
+	  for cell in $(LIB)/cells/*.lib; do test ! -e $$cell || cat $$cell; done; \
+	  for cell in $(COMMITTED)/*.lib; do \
+	    test ! -e $$cell || test -e $(LIB)/cells/$$(basename $$cell) || cat $$cell; done; \
 	  echo "}"; } > $(LIB)/cevtqa_$(CORNER).lib
 	@echo "make: wrote $(LIB)/cevtqa_$(CORNER).lib"
 
+# Characterise the committed cells and commit their fragments, findings and left-out list
+committed: build
+	$(CEVTQA) characterise --corner $(CORNER) --cells $(COMMITTED_CELLS) -j $(JOBS) \
+	  --lib-root build/committed/lib --run-root build/committed/run || test $$? -eq 3
+	rm -rf $(COMMITTED) && mkdir -p $(COMMITTED)
+	cp build/committed/lib/$(CORNER)/cells/*.lib build/committed/lib/$(CORNER)/arc_findings.csv \
+	  build/committed/lib/$(CORNER)/summary.txt $(COMMITTED)/
+	@if [ -f build/committed/lib/$(CORNER)/left_out.txt ]; then \
+	  cp build/committed/lib/$(CORNER)/left_out.txt $(COMMITTED)/; \
+	  echo "make: left out of $(CORNER):"; cat $(COMMITTED)/left_out.txt; fi
+	@echo "make: wrote $(COMMITTED); run make lib and make sample to merge it"
+
 # Main job: the corners that this release characterises, with their report
+qa: export TESTS = OFF
 qa: lib
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory report
@@ -47,9 +75,13 @@ sample:
 # Short report of the corner from its summary, residuals and sign-off's report
 report:
 	tools/corner_report.sh $(CORNER) > reports/$(CORNER).md
-	@echo "make: wrote reports/$(CORNER).md"
+	{ cat $(LIB)/arc_findings.csv; \
+	  test ! -e $(COMMITTED)/arc_findings.csv || tail -n +2 $(COMMITTED)/arc_findings.csv; } \
+	  > reports/arc_findings_$(CORNER).csv
+	@echo "make: wrote reports/$(CORNER).md and reports/arc_findings_$(CORNER).csv"
 
 # Unit and integration tests, the sample characterisation and sign-off, each stage timed
+test: export TESTS = ON
 test:
 	@$(call timed,build,$(MAKE) --no-print-directory build)
 	@$(call timed,ctest,cd $(BUILD) && ctest --output-on-failure -j $(JOBS))

@@ -20,7 +20,8 @@ struct UsageError : std::runtime_error {
 
 const char* kUsage =
     "usage: cevtqa characterise --corner CORNER --cells CELL[,CELL...] [-j N] [--lib-root DIR]\n"
-    "                           [--run-root DIR] [--points-per-session N] [--pdk NAME] [--liberty FILE]\n"
+    "                           [--run-root DIR] [--points-per-session N] [--most-transients N]\n"
+    "                           [--pdk NAME] [--liberty FILE]\n"
     "       cevtqa header --corner CORNER [--liberty FILE] [--pdk NAME]\n";
 
 std::vector<std::string> split(const std::string& text) {
@@ -74,6 +75,7 @@ int main(int argc, char** argv) {
             else if (arg == "--lib-root") options.libRoot = value();
             else if (arg == "--run-root") options.runRoot = value();
             else if (arg == "--points-per-session") options.pointsPerSession = positive(value(), arg);
+            else if (arg == "--most-transients") options.mostTransients = positive(value(), arg);
             else if (arg == "--pdk") options.pdk = value();
             else if (arg == "--liberty") options.shippedLiberty = value();
             else throw UsageError("unknown option " + arg);

@@ -296,4 +296,16 @@ Ranking rankPerEdge(const std::vector<double>& rise, const std::vector<double>& 
     return ranking;
 }
 
+Winners winnersPerEdge(const std::vector<std::vector<double>>& rise, const std::vector<std::vector<double>>& fall) {
+    if (rise.empty() || rise.size() != fall.size())
+        throw std::invalid_argument("winnersPerEdge needs the same non-empty set of probe points for both edges");
+    Winners winners;
+    for (std::size_t point = 0; point < rise.size(); ++point) {
+        Ranking ranking = rankPerEdge(rise[point], fall[point]);
+        winners.rise.insert(ranking.rise);
+        winners.fall.insert(ranking.fall);
+    }
+    return winners;
+}
+
 }  // namespace cevtqa::cell

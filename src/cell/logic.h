@@ -2,6 +2,7 @@
 #pragma once
 
 #include <cstdint>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -53,5 +54,13 @@ struct Ranking {
     std::size_t fall = 0;
 };
 Ranking rankPerEdge(const std::vector<double>& rise, const std::vector<double>& fall);
+
+// Candidates that are slowest at some probe point, per output edge; rise[p][k] and fall[p][k] are the
+// delays of candidate k at probe point p
+struct Winners {
+    std::set<std::size_t> rise;
+    std::set<std::size_t> fall;
+};
+Winners winnersPerEdge(const std::vector<std::vector<double>>& rise, const std::vector<std::vector<double>>& fall);
 
 }  // namespace cevtqa::cell

@@ -16,6 +16,7 @@ struct Options {
     std::string shippedLiberty;       // empty: the kit's library of the corner
     int workers = 1;
     int pointsPerSession = 60;
+    int mostTransients = 0;  // 0: no cap; otherwise a round that would pass it stops the corner
     std::string commandLine;
 };
 

@@ -120,11 +120,10 @@ Window windowFor(double rampRise, double rampFall, double delayEstimate, double 
     double delay = std::max(delayEstimate, 0.0);
     double slow = std::max(slowEdge, 1e-12);
     double fast = std::max(std::min(fastEdge, slow), 1e-12);
-    double ramp = std::max(rampRise, rampFall);
 
     // An exponential tail needs about 2.3 slews from 50% to within 2% of the rail
     Window window;
-    window.settle = std::max(ramp + 2.0 * delay + 4.0 * slow, kLeastSettle);
+    window.settle = std::max(2.0 * delay + 4.0 * slow, kLeastSettle);
     window.step = std::max(fast / kStepsPerEdge, kLeastStep);
     window.start = std::max(0.1 * rampRise, 1e-12);
     window.second = window.start + rampRise + window.settle;

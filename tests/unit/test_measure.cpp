@@ -137,19 +137,21 @@ TEST(Window, StepFollowsTheFasterEdge) {
 
 TEST(Window, SettleFollowsTheSlowerEdgeAndStepTheFaster) {
     Window window = windowFor(100e-12, 100e-12, 50e-12, 40e-12, 8e-12);
-    EXPECT_NEAR(window.settle, 100e-12 + 100e-12 + 160e-12, 1e-18);
+    EXPECT_NEAR(window.settle, 100e-12 + 160e-12, 1e-18);
     EXPECT_NEAR(window.step, 8e-12 / 40.0, 1e-18);
     // A faster edge estimate above the slower one is taken as the slower, in either order
     EXPECT_NEAR(windowFor(100e-12, 100e-12, 50e-12, 40e-12, 60e-12).step, 1e-12, 1e-18);
     EXPECT_NEAR(windowFor(100e-12, 100e-12, 50e-12, 60e-12, 40e-12).step, 1e-12, 1e-18);
-    // A short ramp does not shorten the step, and a long one lengthens the settle time
+    // The settle time starts after each ramp, so neither ramp changes it or the step
     EXPECT_NEAR(windowFor(10e-12, 10e-12, 50e-12, 40e-12, 40e-12).step, 1e-12, 1e-18);
-    EXPECT_NEAR(windowFor(100e-12, 300e-12, 50e-12, 40e-12, 40e-12).settle, 300e-12 + 100e-12 + 160e-12, 1e-18);
+    EXPECT_NEAR(windowFor(100e-12, 300e-12, 50e-12, 40e-12, 40e-12).settle, 100e-12 + 160e-12, 1e-18);
+    Window slow = windowFor(100e-12, 300e-12, 50e-12, 40e-12, 40e-12);
+    EXPECT_NEAR(slow.stop - slow.second, 300e-12 + slow.settle, 1e-18);
 }
 
 TEST(Window, EdgesAndDoubling) {
     Window window = windowFor(100e-12, 100e-12, 50e-12, 20e-12, 20e-12);
-    EXPECT_NEAR(window.settle, 100e-12 + 100e-12 + 80e-12, 1e-18);
+    EXPECT_NEAR(window.settle, 100e-12 + 80e-12, 1e-18);
     EXPECT_NEAR(window.second, window.start + 100e-12 + window.settle, 1e-18);
     EXPECT_NEAR(window.stop, window.second + 100e-12 + window.settle, 1e-18);
     EXPECT_NEAR(window.step, 20e-12 / 40.0, 1e-18);

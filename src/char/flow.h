@@ -1,0 +1,159 @@
+// Corner flow: shared state and stages
+#pragma once
+
+#include <cstddef>
+#include <cstdint>
+#include <map>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "cell/logic.h"
+#include "char/corner.h"
+#include "char/dc.h"
+#include "char/measure.h"
+#include "kit/kit.h"
+#include "liberty/header.h"
+#include "liberty/shipped.h"
+#include "liberty/table.h"
+#include "spice/session.h"
+
+namespace cevtqa::characterise {
+
+struct Cell {
+    CellSetup setup;
+    liberty::ShippedCell shipped;
+    DcResult dc;
+    std::vector<std::string> leftOut;  // reasons that keep the whole cell out
+};
+
+// Every shipped timing group of one cell, related pin, output and kind shares this arc's transients and grid
+struct PinArc {
+    std::size_t cell = 0;
+    std::size_t pin = 0;  // input index
+    std::string related;
+    std::string output;
+    std::string kind;  // timing_type
+    std::string templateName;
+    std::vector<double> index1;  // shipped slews, seconds
+    std::vector<double> index2;  // shipped loads, farads
+    std::vector<double> grid1;   // after refinement
+    std::vector<double> grid2;
+    std::vector<cell::SideState> states;  // every sensitizing state of the pin
+    std::vector<std::size_t> groups;      // indices into Run::groups
+    std::size_t capacitanceState = 0;
+    bool probed = false;
+    int added = 0;
+};
+
+// One timing group as it will be written
+struct Group {
+    std::size_t arc = 0;
+    std::string when;          // shipped text, empty for an unconditional group
+    std::string shippedSense;  // empty when the shipped group has none
+    bool shipped = true;       // false for a group that simulation adds
+    std::vector<std::size_t> covered;  // states of the arc that the when allows
+    std::set<std::size_t> riseStates;  // covered states that win the rising output somewhere on the probe
+    std::set<std::size_t> fallStates;
+    std::vector<std::string> leftOut;  // reasons that keep this group out
+};
+
+// A transient: arc, side state, table slew and load
+struct PointKey {
+    std::size_t arc = 0;
+    std::uint32_t side = 0;
+    double slew = 0.0;
+    double load = 0.0;
+
+    bool operator<(const PointKey& other) const {
+        if (arc != other.arc) return arc < other.arc;
+        if (side != other.side) return side < other.side;
+        if (slew != other.slew) return slew < other.slew;
+        return load < other.load;
+    }
+    bool operator==(const PointKey& other) const {
+        return arc == other.arc && side == other.side && slew == other.slew && load == other.load;
+    }
+};
+
+struct Point {
+    bool done = false;
+    bool ok = false;
+    std::string message;
+    ArcFigures figures;
+    Window window;
+    Attempts attempts;
+    std::size_t sessionLimit = 0;
+    int crashes = 0;
+};
+
+// Delay, slower and faster output edge of a state on a grid, before the derate
+struct Estimate {
+    liberty::Table delay, slow, fast;
+    void add(const ArcFigures& figures, double derate);
+};
+
+// A place where simulation and the shipped arc set disagree
+struct Finding {
+    std::string cell, relatedPin, when, finding, shipped, simulated;
+};
+
+struct Run {
+    Options options;
+    kit::Kit kit;
+    kit::Corner corner;
+    liberty::Header header;
+    std::vector<Cell> cells;
+    std::vector<PinArc> arcs;
+    std::vector<Group> groups;
+    std::vector<Finding> findings;
+    std::map<PointKey, Point> points;
+    std::map<std::pair<std::size_t, std::uint32_t>, Estimate> estimates;  // by arc and side state
+    int transients = 0;
+    double sessionSeconds = 0.0;
+    int sessions = 0;
+    std::map<std::string, int> reruns;  // by reason
+};
+
+// Output edge figures of one transient
+struct EdgeValue {
+    double delay = 0.0;
+    double slew = 0.0;
+};
+
+class PointFailed : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+inline const std::vector<std::string> kTableNames = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+
+// Stages, in the order the driver calls them
+void readCells(Run& run, const liberty::Group& library);
+void operatingPoints(Run& run);
+void buildArcs(Run& run);
+void probeAndRank(Run& run);
+void rankGroup(Run& run, std::size_t group);
+void gridAndRefine(Run& run);
+std::vector<std::string> assembleCells(Run& run, const std::string& folder, const std::string& comment);
+void writeSummary(const Run& run, const std::string& folder, const std::vector<std::string>& leftOut);
+
+// Shared by the stages
+void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& label);
+bool outputStartsHigh(const Run& run, const PinArc& arc, std::uint32_t side);
+EdgeValue edgeOf(const Run& run, const PinArc& arc, std::uint32_t side, const ArcFigures& figures, bool risingOutput);
+std::set<std::size_t> gridStates(const Run& run, const PinArc& arc);
+std::vector<PointKey> gridKeys(std::size_t arc, const std::vector<cell::SideState>& states,
+                               const std::set<std::size_t>& chosen, const std::vector<double>& index1,
+                               const std::vector<double>& index2);
+
+// cell_rise, rise_transition, cell_fall, fall_transition of a group at one point; throws PointFailed
+std::vector<double> groupValuesAt(const Run& run, std::size_t group, double slew, double load);
+std::vector<liberty::Table> groupTables(const Run& run, std::size_t group, const std::vector<double>& index1,
+                                        const std::vector<double>& index2);
+std::string groupLabel(const Run& run, std::size_t group);
+
+void writeWhole(const std::string& path, const std::string& text);
+
+}  // namespace cevtqa::characterise

@@ -1,0 +1,112 @@
+// Probe and per-edge ranking of side states
+#include <algorithm>
+#include <iostream>
+
+#include "char/flow.h"
+#include "char/kinds.h"
+
+namespace cevtqa::characterise {
+
+namespace {
+
+std::vector<double> probeIndex(const std::vector<double>& index) {
+    if (index.size() < 3) return index;
+    return {index.front(), index[index.size() / 2], index.back()};
+}
+
+std::vector<PointKey> probeKeys(const Run& run, std::size_t a, std::size_t first, std::size_t last) {
+    const PinArc& arc = run.arcs[a];
+    std::vector<PointKey> keys;
+    for (std::size_t s = first; s < std::min(last, arc.states.size()); ++s)
+        for (double slew : probeIndex(arc.index1))
+            for (double load : probeIndex(arc.index2)) keys.push_back({a, arc.states[s].vector, slew, load});
+    return keys;
+}
+
+// Probe of one state as its time-scale estimate; false when a point failed
+bool takeEstimate(Run& run, std::size_t a, std::size_t state) {
+    const PinArc& arc = run.arcs[a];
+    auto index1 = probeIndex(arc.index1), index2 = probeIndex(arc.index2);
+    Estimate estimate{{index1, index2, {}}, {index1, index2, {}}, {index1, index2, {}}};
+    for (double x1 : index1)
+        for (double x2 : index2) {
+            const Point& point = run.points.at({a, arc.states[state].vector, x1, x2});
+            if (!point.ok) {
+                run.cells[arc.cell].leftOut.push_back("probe of " + arc.related + " failed: " + point.message);
+                return false;
+            }
+            estimate.add(point.figures, run.header.slewDerate);
+        }
+    run.estimates[{a, arc.states[state].vector}] = estimate;
+    return true;
+}
+
+}  // namespace
+
+// Winners of one group from the probe: covered states slowest at some probe point, per edge
+void rankGroup(Run& run, std::size_t groupIndex) {
+    Group& group = run.groups[groupIndex];
+    const PinArc& arc = run.arcs[group.arc];
+    const ArcKind* kind = arcKind(arc.kind);
+    std::vector<std::vector<double>> rise, fall;
+    for (double x1 : probeIndex(arc.index1))
+        for (double x2 : probeIndex(arc.index2)) {
+            rise.emplace_back();
+            fall.emplace_back();
+            for (std::size_t s : group.covered) {
+                const auto& figures = run.points.at({group.arc, arc.states[s].vector, x1, x2}).figures;
+                rise.back().push_back(kind->edge(run, arc, arc.states[s].vector, figures, true).delay);
+                fall.back().push_back(kind->edge(run, arc, arc.states[s].vector, figures, false).delay);
+            }
+        }
+    auto winners = cell::winnersPerEdge(rise, fall);
+    for (std::size_t k : winners.rise) group.riseStates.insert(group.covered[k]);
+    for (std::size_t k : winners.fall) group.fallStates.insert(group.covered[k]);
+}
+
+void probeAndRank(Run& run) {
+    // Probe the first state of every arc from the seed, then the others from the first one's estimate
+    std::vector<PointKey> first, others;
+    for (std::size_t a = 0; a < run.arcs.size(); ++a) {
+        if (run.arcs[a].groups.empty()) continue;
+        auto keys = probeKeys(run, a, 0, 1);
+        first.insert(first.end(), keys.begin(), keys.end());
+        keys = probeKeys(run, a, 1, run.arcs[a].states.size());
+        others.insert(others.end(), keys.begin(), keys.end());
+    }
+    simulate(run, first, "probe, first state of each arc");
+    std::vector<bool> seeded(run.arcs.size(), false);
+    for (std::size_t a = 0; a < run.arcs.size(); ++a)
+        if (!run.arcs[a].states.empty() && !run.arcs[a].groups.empty()) seeded[a] = takeEstimate(run, a, 0);
+    others.erase(std::remove_if(others.begin(), others.end(), [&](const PointKey& key) { return !seeded[key.arc]; }),
+                 others.end());
+    simulate(run, others, "probe, other states");
+
+    // Rank every group of a fully probed arc
+    for (std::size_t a = 0; a < run.arcs.size(); ++a) {
+        PinArc& arc = run.arcs[a];
+        if (!seeded[a]) continue;
+        bool complete = true;
+        for (std::size_t s = 1; s < arc.states.size() && complete; ++s) complete = takeEstimate(run, a, s);
+        if (!complete) continue;
+        arc.probed = true;
+        for (std::size_t g : arc.groups) rankGroup(run, g);
+
+        // Pin capacitance from the state slowest for the rising output anywhere on the probe
+        const ArcKind* kind = arcKind(arc.kind);
+        std::vector<double> riseMost(arc.states.size(), 0.0), fallMost(arc.states.size(), 0.0);
+        for (double x1 : probeIndex(arc.index1))
+            for (double x2 : probeIndex(arc.index2))
+                for (std::size_t s = 0; s < arc.states.size(); ++s) {
+                    const auto& figures = run.points.at({a, arc.states[s].vector, x1, x2}).figures;
+                    riseMost[s] = std::max(riseMost[s], kind->edge(run, arc, arc.states[s].vector, figures, true).delay);
+                    fallMost[s] = std::max(fallMost[s], kind->edge(run, arc, arc.states[s].vector, figures, false).delay);
+                }
+        arc.capacitanceState = cell::rankPerEdge(riseMost, fallMost).rise;
+
+        std::cout << "cevtqa: " << run.cells[arc.cell].setup.name << " " << arc.related << ": " << arc.states.size()
+                  << " sensitizing states, " << gridStates(run, arc).size() << " on the grid" << std::endl;
+    }
+}
+
+}  // namespace cevtqa::characterise
