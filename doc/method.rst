@@ -95,11 +95,14 @@ session died before loading, or by a signal            the run stops with an err
 The window never shrinks and the step never grows across reruns, so a point runs at most eight times.
 
 A failed point is stored with ngspice's messages and its session log is kept in
-``build/run/failed``. Its cell is left out of the library and listed in ``left_out.txt``. No value
-is put in its place.
+``build/run/failed``. A failed grid or check point leaves the groups of its pin out of the library,
+and a failed probe point leaves its cell out. Both are listed in ``left_out.txt``, and no value is put
+in the point's place.
 
-The settle time of a point is its longer ramp plus twice its estimated delay plus four times its
-slower estimated output slew. The largest time step is the faster estimated output slew divided by
+The settle time of a point starts at the end of each input ramp and is twice its estimated delay plus
+four times its slower estimated output slew. Step 1 added the longer ramp once more, and the long
+ramps then spent most of their steps on a settled output (7,283 steps for xnor2_1 at a 1.76 ns ramp
+and 1 fF). The largest time step is the faster estimated output slew divided by
 40. The input needs no step of its own, because its ramp is straight between PWL corners, which are
 breakpoints. The estimates come from the 3 by 3 probe of the same side state, and from round 1 on from
 the arc's own grid, by bilinear interpolation. After a point has run, the step that its own measured
@@ -119,17 +122,87 @@ Side states and arcs
 The truth table comes from the operating points: an output within 10% of vdd from a rail is a logic
 level, anything else fails the function. The function is written as a minimal sum of products. For
 each input pin, the sensitizing side states are the states under which toggling the pin toggles the
-output, each with its sense. ``timing_sense`` follows from all of them.
+output, each with its sense.
 
-Every sensitizing state is run on the probe. The states are ranked separately for the rising and the
-falling output, by the delay at each probe point. Every state that is slowest at some probe point runs
-on the full grid, and each table entry takes the slowest of them for its edge, with the transition
-from the same state. Pin capacitance uses the state that is slowest for the rising output.
+The written library keeps the shipped corner's arc set. Every shipped timing group of one related pin
+and output shares one grid and one set of transients, so a transient that serves a ``when`` group also
+serves the unconditional group of the same pin. A group covers the sensitizing states that its
+``when`` allows (all of them without ``when``), and ``timing_sense`` is written from the senses of the
+states it covers.
+
+Every sensitizing state runs on the 3 by 3 probe (first, middle and last index). The first state of
+each pin is probed from a fixed seed window, and the other states of the pin from its estimate. The
+states of each group are then ranked separately for the rising and the falling output, by the delay at
+each probe point, and every state that is slowest at some probe point runs on the pin's grid.
+
+=====================  ====================================================================
+table                  value at each entry
+=====================  ====================================================================
+cell_rise, cell_fall   largest delay of the group's ranked states for that output edge
+rise_transition,       largest transition of the same states. Taking it from the slowest state
+fall_transition        instead makes the table jump where two states' delays cross: xnor2_1 A to
+                       Y jumps from 50 to 84 ps at 7.7 fF, and the written table missed its
+                       off-grid points by 61 to 88%
+=====================  ====================================================================
+
+Sign-off's arcs check accepts a transition anywhere between the smallest and the largest of the states
+that the ``when`` allows, and a delay equal to the slowest of them.
+
+Pin capacitance uses the state that is slowest for the rising output anywhere on the probe.
+
+Arc-set findings
+----------------
+
+Where simulation contradicts a shipped group, simulation wins, and the case is written to
+``build/lib/CORNER/arc_findings.csv`` with the cell, the related pin, the ``when``, the finding, the
+shipped value and the simulated one. ``make report`` copies the corner's findings, with those of the
+committed cells, to ``reports/arc_findings_CORNER.csv``.
+
+=====================  ====================================================================
+finding                rule
+=====================  ====================================================================
+related_pin            no side state sensitizes the related pin; the group is not written
+when                   no state that the ``when`` allows sensitizes the pin, or the ``when``
+                       names its own related pin; the group is not written
+timing_sense           the shipped sense differs from the senses of the covered states
+missing arc            a sensitizing pin has no group that simulation confirms; an
+                       unconditional group is written for it
+unconditional group    the shipped unconditional table equals a shipped ``when`` group's
+                       (every entry within 0.5%), and the written unconditional table is more
+                       than 5% slower than that ``when`` group's at some entry
+=====================  ====================================================================
+
+An unconditional shipped group that equals no ``when`` group is not judged for the last finding.
+
+Stages
+------
+
+``cevtqa characterise`` runs the stages below in order, each reading what the ones before it left in
+the run. A table maps each ``timing_type`` to the code that renders, judges and reads its transients
+(combinational today). A group of a type that is not in the table leaves its cell out.
+
+=====================  ====================================================================
+stage                  content
+=====================  ====================================================================
+cells                  ports, LEF area, shipped pins and groups; every ``function``,
+                       ``three_state`` and ``when`` is parsed first, so a garbled one stops the
+                       corner with the cell, the group and the column
+operating points       truth table, function, leakage
+arcs                   groups, covered states, senses, findings
+probe and ranking      3 by 3 points per state, winners per group and edge
+grid and refinement    three rounds, as below
+assembly               tables, the check against off-grid points, cell files, findings
+summary                ``summary.txt``, ``left_out.txt``
+=====================  ====================================================================
+
+``--most-transients N`` caps the transients of the corner. A round that would pass the cap stops the
+corner with the count in its message, before it runs. ``make lib`` passes ``MOST_TRANSIENTS`` (4,000).
 
 Refinement
 ----------
 
-Every grid cell is checked at its middle. An interval that spans more than a factor of 4 from a
+Refinement works on the pin's grid, with the tables of every group of the pin. Every grid cell is
+checked at its middle, for every state that runs on the grid. An interval that spans more than a factor of 4 from a
 positive start (the shipped inv_8 load index goes from 1 fF to 187.2 fF) is also checked at its
 middle in ratio. Where bilinear interpolation misses a check point by more than half of sign-off's
 arc bound (2.5% or 1 ps, whichever is larger), the four points on the cell's edges level with it are
@@ -147,8 +220,8 @@ After round 2, the check points of every cell of the final grid are simulated. E
 off the final grid is then compared with the written tables, all four of them, after the
 slowest-state envelope. The bound is sign-off's (5% or 2 ps, whichever is larger) less 1% of the
 value, which leaves room for sign-off's own runs to differ from cevtqa's (0.26% was measured against
-an 8 times finer step, and sign-off's solver settings are its own). A point past it leaves the cell out of the library, named with the table, the
-error, the slew and the load. The worst point of each table is written to ``residuals.csv``.
+an 8 times finer step, and sign-off's solver settings are its own). A point past it leaves the group out of the library, named with the table, the
+error, the slew and the load; the cell's other groups are written. The worst point of each table is written to ``residuals.csv``.
 
 Leakage
 -------

@@ -296,16 +296,47 @@ Ranking rankPerEdge(const std::vector<double>& rise, const std::vector<double>& 
     return ranking;
 }
 
-Winners winnersPerEdge(const std::vector<std::vector<double>>& rise, const std::vector<std::vector<double>>& fall) {
+namespace {
+
+std::set<std::size_t> cover(const std::vector<std::vector<double>>& delays, double tolerance) {
+    std::vector<std::size_t> open;
+    for (std::size_t point = 0; point < delays.size(); ++point) {
+        if (delays[point].empty() || delays[point].size() != delays.front().size())
+            throw std::invalid_argument("winnersPerEdge needs the same non-empty candidates at every probe point");
+        for (double delay : delays[point])
+            if (!std::isfinite(delay)) throw std::invalid_argument("winnersPerEdge got a non-finite delay");
+        open.push_back(point);
+    }
+    auto serves = [&](std::size_t candidate, std::size_t point) {
+        double slowest = *std::max_element(delays[point].begin(), delays[point].end());
+        return delays[point][candidate] >= slowest - tolerance * std::fabs(slowest);
+    };
+    std::set<std::size_t> chosen;
+    while (!open.empty()) {
+        std::size_t best = 0, bestCount = 0;
+        for (std::size_t candidate = 0; candidate < delays.front().size(); ++candidate) {
+            std::size_t count = static_cast<std::size_t>(
+                std::count_if(open.begin(), open.end(), [&](std::size_t point) { return serves(candidate, point); }));
+            if (count > bestCount) best = candidate, bestCount = count;
+        }
+        chosen.insert(best);
+        open.erase(std::remove_if(open.begin(), open.end(), [&](std::size_t point) { return serves(best, point); }),
+                   open.end());
+    }
+    return chosen;
+}
+
+}  // namespace
+
+Winners winnersPerEdge(const std::vector<std::vector<double>>& rise, const std::vector<std::vector<double>>& fall,
+                       double tolerance) {
     if (rise.empty() || rise.size() != fall.size())
         throw std::invalid_argument("winnersPerEdge needs the same non-empty set of probe points for both edges");
-    Winners winners;
-    for (std::size_t point = 0; point < rise.size(); ++point) {
-        Ranking ranking = rankPerEdge(rise[point], fall[point]);
-        winners.rise.insert(ranking.rise);
-        winners.fall.insert(ranking.fall);
-    }
-    return winners;
+    if (!(tolerance >= 0.0)) throw std::invalid_argument("winnersPerEdge needs a tolerance of at least 0");
+    for (std::size_t point = 0; point < rise.size(); ++point)
+        if (rise[point].size() != fall[point].size())
+            throw std::invalid_argument("winnersPerEdge needs the same candidates for both edges");
+    return {cover(rise, tolerance), cover(fall, tolerance)};
 }
 
 }  // namespace cevtqa::cell

@@ -55,12 +55,15 @@ struct Ranking {
 };
 Ranking rankPerEdge(const std::vector<double>& rise, const std::vector<double>& fall);
 
-// Candidates that are slowest at some probe point, per output edge; rise[p][k] and fall[p][k] are the
-// delays of candidate k at probe point p
+// Smallest set of candidates, per output edge, that holds at every probe point one candidate within
+// tolerance (a share) of the slowest there; rise[p][k] and fall[p][k] are the delays of candidate k at
+// probe point p. Candidates are taken greedily, the one that serves the most open points first, ties to
+// the earlier one. With no tolerance, every candidate that is slowest somewhere is taken.
 struct Winners {
     std::set<std::size_t> rise;
     std::set<std::size_t> fall;
 };
-Winners winnersPerEdge(const std::vector<std::vector<double>>& rise, const std::vector<std::vector<double>>& fall);
+Winners winnersPerEdge(const std::vector<std::vector<double>>& rise, const std::vector<std::vector<double>>& fall,
+                       double tolerance);
 
 }  // namespace cevtqa::cell

@@ -111,8 +111,9 @@ namespace {
 constexpr double kLeastStep = 0.05e-12;
 constexpr double kLeastSettle = 20e-12;
 
-// Largest step as a share of the faster output edge
-constexpr double kStepsPerEdge = 40.0;
+// Largest step as a share of the faster output edge. Against an 8 times finer step, xnor2_1's final
+// sessions moved by 0.14% at 20 steps an edge and by 0.04% at 40, for 40% less ngspice time.
+constexpr double kStepsPerEdge = 20.0;
 
 }  // namespace
 

@@ -9,6 +9,11 @@ namespace cevtqa::characterise {
 
 namespace {
 
+// States within this share of the slowest at a probe point stand for it. Side states that differ only in
+// pins far from the path (mux4_1 A0 under the levels of A1 to A3) otherwise each win some probe point by
+// a few tenths of a percent and each run the whole grid.
+constexpr double kRankTolerance = 0.005;
+
 std::vector<double> probeIndex(const std::vector<double>& index) {
     if (index.size() < 3) return index;
     return {index.front(), index[index.size() / 2], index.back()};
@@ -59,7 +64,7 @@ void rankGroup(Run& run, std::size_t groupIndex) {
                 fall.back().push_back(kind->edge(run, arc, arc.states[s].vector, figures, false).delay);
             }
         }
-    auto winners = cell::winnersPerEdge(rise, fall);
+    auto winners = cell::winnersPerEdge(rise, fall, kRankTolerance);
     for (std::size_t k : winners.rise) group.riseStates.insert(group.covered[k]);
     for (std::size_t k : winners.fall) group.fallStates.insert(group.covered[k]);
 }

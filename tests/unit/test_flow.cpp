@@ -408,3 +408,68 @@ TEST(Flow, WhenThatDoesNotSensitizeIsAFinding) {
               (std::set<std::uint32_t>{0, 1, 2}));
     EXPECT_NO_THROW(groupOf(run, "B", ""));
 }
+
+TEST(Flow, TransitionIsTheLargestOfTheRankedStates) {
+    std::cout << "flow: xnor2 A with both states ranked for each edge, delays crossing" << std::endl;
+    characterise::Run run = caseRun(kXnor2, "largest_transition");
+    std::size_t g = groupOf(run, "A", "");
+    const PinArc& arc = run.arcs[run.groups[g].arc];
+    ASSERT_EQ(arc.states.size(), 2u);
+    run.groups[g].riseStates = {0, 1};
+    run.groups[g].fallStates = {0, 1};
+    double slew = arc.index1.front(), load = arc.index2.front();
+
+    // State 0 slower with the faster edge, state 1 faster with the slower edge, then the other way round
+    for (bool swapped : {false, true}) {
+        for (std::size_t s = 0; s < 2; ++s) {
+            bool slower = (s == 0) != swapped;
+            Point point;
+            point.done = point.ok = true;
+            double delay = slower ? 100e-12 : 90e-12, edge = slower ? 50e-12 : 84e-12;
+            // Edge 1 follows the rising input, so it is the falling output where the output starts high
+            bool high = outputStartsHigh(run, arc, arc.states[s].vector);
+            point.figures = high ? ArcFigures{delay + 5e-12, edge + 3e-12, delay, edge, 1e-15, -1e-15}
+                                 : ArcFigures{delay, edge, delay + 5e-12, edge + 3e-12, 1e-15, -1e-15};
+            run.points[{run.groups[g].arc, arc.states[s].vector, slew, load}] = point;
+        }
+        auto values = groupValuesAt(run, g, slew, load);
+        EXPECT_DOUBLE_EQ(values[0], 100e-12) << "swapped " << swapped;
+        EXPECT_DOUBLE_EQ(values[1], 84e-12) << "swapped " << swapped;
+        EXPECT_DOUBLE_EQ(values[2], 105e-12) << "swapped " << swapped;
+        EXPECT_DOUBLE_EQ(values[3], 87e-12) << "swapped " << swapped;
+    }
+
+    // A ranked state that did not run fails the entry
+    run.points.erase({run.groups[g].arc, arc.states[1].vector, slew, load});
+    EXPECT_THROW(groupValuesAt(run, g, slew, load), PointFailed);
+}
+
+TEST(Flow, PinWithoutAConfirmedGroupGetsAnUnconditionalOne) {
+    std::cout << "flow: a21o with A's only groups made non-sensitizing" << std::endl;
+    characterise::Run run;
+    {
+        characterise::Run base = caseRun(kAndOr, "missing_arc");
+        run = base;
+    }
+    // Keep only the A group that does not sensitize, then rebuild the arcs
+    run.arcs.clear();
+    run.groups.clear();
+    run.findings.clear();
+    auto& pins = run.cells[0].shipped.pins;
+    for (auto& pin : pins) {
+        auto& timings = pin.timings;
+        timings.erase(std::remove_if(timings.begin(), timings.end(),
+                                     [](const liberty::ShippedTiming& t) { return t.relatedPin == "A" && t.when != "!B"; }),
+                      timings.end());
+    }
+    buildArcs(run);
+    std::vector<std::string> kinds;
+    for (const auto& finding : run.findings) kinds.push_back(finding.finding + " " + finding.relatedPin);
+    EXPECT_EQ(kinds, (std::vector<std::string>{"when A", "missing arc A"}));
+    std::size_t a = groupOf(run, "A", "");
+    EXPECT_FALSE(run.groups[a].shipped);
+    EXPECT_EQ(run.groups[a].covered.size(), 1u);
+    std::size_t arcsOfA = 0;
+    for (const auto& arc : run.arcs) arcsOfA += arc.related == "A";
+    EXPECT_EQ(arcsOfA, 1u);
+}

@@ -290,3 +290,38 @@ TEST(LogicRank, MismatchedOrEmptyThrows) {
 TEST(LogicRank, NonFiniteFigureThrows) {
     EXPECT_THROW(rankPerEdge({1.0, std::nan("")}, {1.0, 2.0}), std::invalid_argument);
 }
+
+TEST(LogicWinners, SlowestAtEveryPointWithoutTolerance) {
+    // Two probe points: state 0 slowest rising at the first, state 2 at the second; state 1 slowest falling
+    const Winners winners = winnersPerEdge({{3.0, 1.0, 2.0}, {1.0, 1.0, 4.0}}, {{1.0, 5.0, 2.0}, {1.0, 6.0, 2.0}}, 0.0);
+    EXPECT_EQ(winners.rise, (std::set<std::size_t>{0, 2}));
+    EXPECT_EQ(winners.fall, (std::set<std::size_t>{1}));
+}
+
+TEST(LogicWinners, ToleranceOnBothSidesOfTheLimit) {
+    // 0.4% below the slowest stands for it at a 0.5% tolerance, 0.6% below does not, in either order
+    EXPECT_EQ(winnersPerEdge({{100.0, 99.6}, {99.6, 100.0}}, {{1.0, 1.0}, {1.0, 1.0}}, 0.005).rise,
+              (std::set<std::size_t>{0}));
+    EXPECT_EQ(winnersPerEdge({{99.6, 100.0}, {100.0, 99.6}}, {{1.0, 1.0}, {1.0, 1.0}}, 0.005).rise,
+              (std::set<std::size_t>{0}));
+    EXPECT_EQ(winnersPerEdge({{100.0, 99.4}, {99.4, 100.0}}, {{1.0, 1.0}, {1.0, 1.0}}, 0.005).rise,
+              (std::set<std::size_t>{0, 1}));
+    EXPECT_EQ(winnersPerEdge({{99.4, 100.0}, {100.0, 99.4}}, {{1.0, 1.0}, {1.0, 1.0}}, 0.005).rise,
+              (std::set<std::size_t>{0, 1}));
+}
+
+TEST(LogicWinners, CandidateServingMostPointsFirst) {
+    // State 1 is within tolerance at all three points, so it alone serves, though state 0 wins two of them
+    const Winners winners =
+        winnersPerEdge({{100.0, 99.8, 90.0}, {100.0, 99.9, 90.0}, {90.0, 100.0, 95.0}}, {{1.0, 1.0, 1.0}, {1.0, 1.0, 1.0}, {1.0, 1.0, 1.0}}, 0.005);
+    EXPECT_EQ(winners.rise, (std::set<std::size_t>{1}));
+    EXPECT_EQ(winners.fall, (std::set<std::size_t>{0}));
+}
+
+TEST(LogicWinners, GarbledInputThrows) {
+    EXPECT_THROW(winnersPerEdge({}, {}, 0.0), std::invalid_argument);
+    EXPECT_THROW(winnersPerEdge({{1.0, 2.0}}, {{1.0}}, 0.0), std::invalid_argument);
+    EXPECT_THROW(winnersPerEdge({{1.0, 2.0}, {1.0}}, {{1.0, 2.0}, {1.0, 2.0}}, 0.0), std::invalid_argument);
+    EXPECT_THROW(winnersPerEdge({{1.0, std::nan("")}}, {{1.0, 2.0}}, 0.0), std::invalid_argument);
+    EXPECT_THROW(winnersPerEdge({{1.0, 2.0}}, {{1.0, 2.0}}, -0.1), std::invalid_argument);
+}

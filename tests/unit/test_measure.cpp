@@ -130,20 +130,20 @@ TEST(Window, StepFollowsTheFasterEdge) {
     // Either edge may be the faster; the input ramps do not set the step
     ArcFigures fastSecond{1e-10, 2e-10, 1e-10, 4e-11, 0, 0};
     ArcFigures fastFirst{1e-10, 4e-11, 1e-10, 2e-10, 0, 0};
-    EXPECT_DOUBLE_EQ(stepFor(fastSecond, 1.0), 1e-12);
-    EXPECT_DOUBLE_EQ(stepFor(fastFirst, 1.0), 1e-12);
-    EXPECT_DOUBLE_EQ(stepFor(fastFirst, 0.5), 0.5e-12);
+    EXPECT_DOUBLE_EQ(stepFor(fastSecond, 1.0), 2e-12);
+    EXPECT_DOUBLE_EQ(stepFor(fastFirst, 1.0), 2e-12);
+    EXPECT_DOUBLE_EQ(stepFor(fastFirst, 0.5), 1e-12);
 }
 
 TEST(Window, SettleFollowsTheSlowerEdgeAndStepTheFaster) {
     Window window = windowFor(100e-12, 100e-12, 50e-12, 40e-12, 8e-12);
     EXPECT_NEAR(window.settle, 100e-12 + 160e-12, 1e-18);
-    EXPECT_NEAR(window.step, 8e-12 / 40.0, 1e-18);
+    EXPECT_NEAR(window.step, 8e-12 / 20.0, 1e-18);
     // A faster edge estimate above the slower one is taken as the slower, in either order
-    EXPECT_NEAR(windowFor(100e-12, 100e-12, 50e-12, 40e-12, 60e-12).step, 1e-12, 1e-18);
-    EXPECT_NEAR(windowFor(100e-12, 100e-12, 50e-12, 60e-12, 40e-12).step, 1e-12, 1e-18);
+    EXPECT_NEAR(windowFor(100e-12, 100e-12, 50e-12, 40e-12, 60e-12).step, 2e-12, 1e-18);
+    EXPECT_NEAR(windowFor(100e-12, 100e-12, 50e-12, 60e-12, 40e-12).step, 2e-12, 1e-18);
     // The settle time starts after each ramp, so neither ramp changes it or the step
-    EXPECT_NEAR(windowFor(10e-12, 10e-12, 50e-12, 40e-12, 40e-12).step, 1e-12, 1e-18);
+    EXPECT_NEAR(windowFor(10e-12, 10e-12, 50e-12, 40e-12, 40e-12).step, 2e-12, 1e-18);
     EXPECT_NEAR(windowFor(100e-12, 300e-12, 50e-12, 40e-12, 40e-12).settle, 100e-12 + 160e-12, 1e-18);
     Window slow = windowFor(100e-12, 300e-12, 50e-12, 40e-12, 40e-12);
     EXPECT_NEAR(slow.stop - slow.second, 300e-12 + slow.settle, 1e-18);
@@ -154,7 +154,7 @@ TEST(Window, EdgesAndDoubling) {
     EXPECT_NEAR(window.settle, 100e-12 + 80e-12, 1e-18);
     EXPECT_NEAR(window.second, window.start + 100e-12 + window.settle, 1e-18);
     EXPECT_NEAR(window.stop, window.second + 100e-12 + window.settle, 1e-18);
-    EXPECT_NEAR(window.step, 20e-12 / 40.0, 1e-18);
+    EXPECT_NEAR(window.step, 20e-12 / 20.0, 1e-18);
     Window longer = doubled(window, 100e-12, 100e-12);
     EXPECT_NEAR(longer.settle, 2 * window.settle, 1e-18);
     EXPECT_DOUBLE_EQ(longer.step, window.step);

@@ -6,8 +6,9 @@ corners are off and by how much, and to write corners that the kit lacks. Every 
 writes comes from its own ngspice sessions; the shipped libraries are read for their headers, their
 arc sets and their index grids only.
 
-This release characterises sg13g2_inv_8 and sg13g2_nand3_1 at typ_1p20V_25C. The other cells,
-corners and analyses are listed in `signoff/pending`.
+This release characterises sg13g2_inv_8, sg13g2_nand3_1, sg13g2_xnor2_1, sg13g2_a221oi_1 and
+sg13g2_mux4_1 at typ_1p20V_25C, with every timing group of the shipped corner, `when` groups included.
+The other cells, corners and analyses are listed in `signoff/pending`.
 
 ## Commands
 
@@ -15,25 +16,32 @@ corners and analyses are listed in `signoff/pending`.
 |---|---|
 | `make qa` | builds cevtqa, characterises the cells at the corner and merges the corner's library |
 | `make test` | builds, runs the unit and integration tests, characterises the sample, runs sign-off and prints `signoff/pending` |
+| `make committed` | characterises sg13g2_a221oi_1 and sg13g2_mux4_1 and copies their cell files to `liberty/CORNER/cells` |
 
 Both commands start with `tools/setup.sh qa` or `tools/setup.sh test`, which installs the missing Debian
 packages with apt-get (as root) and stops when ngspice, signoff, sta, yosys or `$PDK_ROOT/ihp-sg13g2` is
 missing. `make qa` builds without the tests and needs no GoogleTest, and `make test` adds the tests in
 the same build folder.
 
-The library is written to `build/lib/CORNER/cevtqa_CORNER.lib`. You can pick the corner, the cells
-and the worker count with make variables, for example
-`make qa CORNER=typ_1p20V_25C CELLS=sg13g2_inv_8 JOBS=4`.
+The library is written to `build/lib/CORNER/cevtqa_CORNER.lib`. `make lib` characterises the sample
+cells (inv_8, nand3_1 and xnor2_1, which cover every arc kind built so far) and merges them with the
+committed cell files of `liberty/CORNER/cells`, which `make committed` writes and which begin with the
+command that made them. The two larger cells take most of the corner's ngspice time, so CI judges them
+from their committed files. You can pick the corner, the cells, the worker count and the transient cap
+with make variables, for example `make qa CORNER=typ_1p20V_25C CELLS=sg13g2_inv_8 JOBS=4
+MOST_TRANSIENTS=4000`.
 
 The program itself can be called directly:
 
     build/cmake/cevtqa characterise --corner typ_1p20V_25C --cells sg13g2_inv_8,sg13g2_nand3_1 -j 8
     build/cmake/cevtqa header --corner typ_1p20V_25C
 
-`characterise` removes `build/lib/CORNER` first, writes `header.lib` and `cells/CELL.lib`, and lists
-in `left_out.txt` every cell that it could not write, with the measured error or the failed point.
-It exits with status 3 when it left a cell out, 2 on a wrong command line and 1 on any other error. `header` reads the shipped header of a corner
-and stops with an error when its operating conditions disagree with the corner's name.
+`characterise` removes `build/lib/CORNER` first, writes `header.lib`, `cells/CELL.lib` and
+`arc_findings.csv`, and lists in `left_out.txt` every cell or timing group that it could not write,
+with the measured error or the failed point. It exits with status 3 when it left something out, 2 on a
+wrong command line and 1 on any other error, a garbled `function` or `when` and a passed
+`--most-transients` cap included. `header` reads the shipped header of a corner and stops with an error
+when its operating conditions disagree with the corner's name.
 
 ## Required tools
 
