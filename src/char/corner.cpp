@@ -32,6 +32,8 @@ void writeSummary(const Run& run, const std::string& folder, const std::vector<s
             << "transients " << run.transients << "\n"
             << "session_seconds " << run.sessionSeconds << "\n";
     for (const auto& [reason, count] : run.reruns) summary << "reruns " << count << " " << reason << "\n";
+    for (const auto& [cell, cost] : run.cellCost)
+        summary << "cell_cost " << run.cells[cell].setup.name << " " << cost.first << " " << cost.second << "\n";
     for (const auto& arc : run.arcs)
         summary << "grid_states " << run.cells[arc.cell].setup.name << " " << arc.related << " "
                 << gridStates(run, arc).size() << " of " << arc.states.size() << "\n";

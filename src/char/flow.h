@@ -114,6 +114,7 @@ struct Run {
     double sessionSeconds = 0.0;
     int sessions = 0;
     std::map<std::string, int> reruns;  // by reason
+    std::map<std::size_t, std::pair<int, double>> cellCost;  // transients and ngspice seconds by cell
 };
 
 // Output edge figures of one transient

@@ -39,7 +39,8 @@ PointVerdict judgeCombinational(const Run& run, const PointKey& key, const Point
                     key.slew * run.header.slewDerate,
                     key.load,
                     point.window.stop,
-                    sideLevels(run, arc, key.side)};
+                    sideLevels(run, arc, key.side),
+                    point.window.second};
     return judgeArcPoint(output, planned);
 }
 

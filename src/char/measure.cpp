@@ -19,22 +19,24 @@ PointVerdict judgeArcPoint(const spice::PointOutput& point, const Planned& plann
         return text;
     };
 
-    // Check that the run reached its stop time; ngspice prints six digits
-    auto end = point.get("tend");
-    if (!end || *end < planned.stop * (1.0 - 1e-4)) {
-        std::ostringstream message;
-        message << "transient stopped at " << (end ? *end : 0.0) << " s before its stop time " << planned.stop << " s";
-        verdict.status = PointStatus::Aborted;
-        verdict.message = withMessages(message.str());
-        return verdict;
+    // Check that both transients reached their stop times; ngspice prints six digits
+    for (auto [field, stop] : {std::pair<const char*, double>{"tend1", planned.firstStop}, {"tend", planned.stop}}) {
+        auto end = point.get(field);
+        if (!end || *end < stop * (1.0 - 1e-4)) {
+            std::ostringstream message;
+            message << "transient stopped at " << (end ? *end : 0.0) << " s before its stop time " << stop << " s";
+            verdict.status = PointStatus::Aborted;
+            verdict.message = withMessages(message.str());
+            return verdict;
+        }
     }
 
-    // Check the output levels before each edge and at the stop time
-    const char* names[] = {"lv1", "lv2", "lv3"};
+    // Check the output levels before each edge and at each stop time
+    const char* names[] = {"lv1", "lv2", "lv4", "lv3"};
     double first = planned.outputStartsHigh ? vdd : 0.0;
     double other = planned.outputStartsHigh ? 0.0 : vdd;
-    double rails[] = {first, other, first};
-    for (int index = 0; index < 3; ++index) {
+    double rails[] = {first, other, other, first};
+    for (int index = 0; index < 4; ++index) {
         auto level = point.get(names[index]);
         if (!level) {
             verdict.status = PointStatus::NoCrossing;
@@ -128,7 +130,7 @@ Window windowFor(double rampRise, double rampFall, double delayEstimate, double 
     window.step = std::max(fast / kStepsPerEdge, kLeastStep);
     window.start = std::max(0.1 * rampRise, 1e-12);
     window.second = window.start + rampRise + window.settle;
-    window.stop = window.second + rampFall + window.settle;
+    window.stop = window.start + rampFall + window.settle;
     return window;
 }
 
@@ -158,7 +160,7 @@ Window doubled(const Window& window, double rampRise, double rampFall) {
     Window longer = window;
     longer.settle = 2.0 * window.settle;
     longer.second = longer.start + rampRise + longer.settle;
-    longer.stop = longer.second + rampFall + longer.settle;
+    longer.stop = longer.start + rampFall + longer.settle;
     return longer;
 }
 

@@ -37,8 +37,9 @@ struct Planned {
     double slewDerate = 1.0;
     double inputSlew = 0.0;  // between the slew thresholds of each input edge, before the derate
     double load = 0.0;
-    double stop = 0.0;
+    double stop = 0.0;  // of the falling-input transient
     std::vector<std::pair<std::string, double>> sides;  // printed field side_NODE and its level
+    double firstStop = 0.0;  // of the rising-input transient
 };
 
 struct PointVerdict {
@@ -47,13 +48,16 @@ struct PointVerdict {
     ArcFigures figures;
 };
 
-// Judges the fields lv1 lv2 lv3 d1 s1 d2 s2 q1 q2 rin ql tend of one point
+// Judges the fields of one point: lv1 and lv2 before and after the rising input's transient, lv4 and lv3
+// before and after the falling input's, d1 s1 d2 s2 q1 q2, rin rin2 cl, tend1 and tend
 PointVerdict judgeArcPoint(const spice::PointOutput& point, const Planned& planned);
 
 // Input ramp from 0 to 100% for a table slew, through the slew thresholds and the derate
 double fullRamp(double tableSlew, double lowerFraction, double upperFraction, double slewDerate);
 
-// Transient times of one point: edges start at start and second, the run stops at stop
+// Transient times of one point. Each input edge runs in its own transient from the operating point of
+// the vector before it, so that no charge left on an internal node by the other edge moves it. Both edges
+// start at start; the rising input's transient stops at second and the falling input's at stop.
 struct Window {
     double start = 0.0;
     double second = 0.0;

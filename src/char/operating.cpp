@@ -52,6 +52,7 @@ void operatingPoints(Run& run) {
         run.cells[c].dc = readDc(run.cells[c].setup, run.corner, results[c]);
         run.sessions++;
         run.sessionSeconds += results[c].seconds;
+        run.cellCost[c].second += results[c].seconds;
     }
 }
 

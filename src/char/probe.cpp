@@ -94,20 +94,28 @@ void probeAndRank(Run& run) {
         bool complete = true;
         for (std::size_t s = 1; s < arc.states.size() && complete; ++s) complete = takeEstimate(run, a, s);
         if (!complete) continue;
-        arc.probed = true;
         for (std::size_t g : arc.groups) rankGroup(run, g);
 
-        // Pin capacitance from the state slowest for the rising output anywhere on the probe
+        // Pin capacitance from the ranked state slowest for the rising output anywhere on the probe, so that
+        // it needs no grid of its own
         const ArcKind* kind = arcKind(arc.kind);
-        std::vector<double> riseMost(arc.states.size(), 0.0), fallMost(arc.states.size(), 0.0);
+        std::set<std::size_t> ranked;
+        for (std::size_t g : arc.groups) {
+            ranked.insert(run.groups[g].riseStates.begin(), run.groups[g].riseStates.end());
+            ranked.insert(run.groups[g].fallStates.begin(), run.groups[g].fallStates.end());
+        }
+        std::vector<std::size_t> candidates(ranked.begin(), ranked.end());
+        std::vector<double> riseMost(candidates.size(), 0.0), fallMost(candidates.size(), 0.0);
         for (double x1 : probeIndex(arc.index1))
             for (double x2 : probeIndex(arc.index2))
-                for (std::size_t s = 0; s < arc.states.size(); ++s) {
-                    const auto& figures = run.points.at({a, arc.states[s].vector, x1, x2}).figures;
-                    riseMost[s] = std::max(riseMost[s], kind->edge(run, arc, arc.states[s].vector, figures, true).delay);
-                    fallMost[s] = std::max(fallMost[s], kind->edge(run, arc, arc.states[s].vector, figures, false).delay);
+                for (std::size_t k = 0; k < candidates.size(); ++k) {
+                    std::uint32_t side = arc.states[candidates[k]].vector;
+                    const auto& figures = run.points.at({a, side, x1, x2}).figures;
+                    riseMost[k] = std::max(riseMost[k], kind->edge(run, arc, side, figures, true).delay);
+                    fallMost[k] = std::max(fallMost[k], kind->edge(run, arc, side, figures, false).delay);
                 }
-        arc.capacitanceState = cell::rankPerEdge(riseMost, fallMost).rise;
+        arc.capacitanceState = candidates.at(cell::rankPerEdge(riseMost, fallMost).rise);
+        arc.probed = true;
 
         std::cout << "cevtqa: " << run.cells[arc.cell].setup.name << " " << arc.related << ": " << arc.states.size()
                   << " sensitizing states, " << gridStates(run, arc).size() << " on the grid" << std::endl;

@@ -121,6 +121,9 @@ void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& 
         for (std::size_t s = 0; s < sessions.size(); ++s) {
             run.sessions++;
             run.sessionSeconds += results[s].seconds;
+            auto& cost = run.cellCost[run.arcs[members[s].front().arc].cell];
+            cost.first += static_cast<int>(members[s].size());
+            cost.second += results[s].seconds;
             if (!results[s].ok) keepLog(run, results[s], sessions[s]);
             for (std::size_t p = 0; p < members[s].size(); ++p) {
                 const PointKey& key = members[s][p];

@@ -13,16 +13,18 @@ namespace {
 
 cevtqa::spice::PointOutput point(const std::string& fields) { return parseOutput("cevtqa point=0 " + fields + "\n", 1)[0]; }
 
-// Planned: 100 ps input slew, 10 fF, stop at 1 ns
+// Planned: 100 ps input slew, 10 fF, rising input's transient stops at 0.6 ns and the falling one's at 1 ns
 Planned plan(bool outputStartsHigh, double derate = 1.0) {
-    return {1.2, outputStartsHigh, derate, 1e-10, 1e-14, 1e-9, {{"side_b", 1.2}}};
+    return {1.2, outputStartsHigh, derate, 1e-10, 1e-14, 1e-9, {{"side_b", 1.2}}, 6e-10};
 }
 
-// Levels, the edges, and a stimulus that ran as planned
+// Levels, the edges, and a stimulus that ran as planned; the falling input starts where the rising one ended
 std::string fields(double lv1, double lv2, double lv3, const std::string& edges = "d1=5e-11 s1=4e-11 d2=6e-11 s2=3e-11") {
-    char text[256];
-    std::snprintf(text, sizeof text, "lv1=%g lv2=%g lv3=%g %s q1=-4e-15 q2=4.2e-15 rin=1e-10 rin2=1e-10 cl=1e-14 side_b=1.2 tend=1e-9", lv1,
-                  lv2, lv3, edges.c_str());
+    char text[320];
+    std::snprintf(text, sizeof text,
+                  "lv1=%g lv2=%g lv3=%g lv4=%g %s q1=-4e-15 q2=4.2e-15 rin=1e-10 rin2=1e-10 cl=1e-14 side_b=1.2 "
+                  "tend1=6e-10 tend=1e-9",
+                  lv1, lv2, lv3, lv2, edges.c_str());
     return text;
 }
 
@@ -71,6 +73,24 @@ TEST(JudgePoint, ShortRunIsAborted) {
     EXPECT_EQ(judgeArcPoint(point(text), plan(true)).status, PointStatus::Aborted);
     text.replace(text.find("tend=4e-10"), 10, "tend=");
     EXPECT_EQ(judgeArcPoint(point(text), plan(true)).status, PointStatus::Aborted);
+
+    // The rising input's transient is checked against its own stop time
+    text = fields(1.2, 0, 1.2);
+    text.replace(text.find("tend1=6e-10"), 11, "tend1=5.9999e-10");
+    EXPECT_EQ(judgeArcPoint(point(text), plan(true)).status, PointStatus::Ok);
+    text.replace(text.find("tend1=5.9999e-10"), 16, "tend1=5.99e-10");
+    EXPECT_EQ(judgeArcPoint(point(text), plan(true)).status, PointStatus::Aborted);
+}
+
+TEST(JudgePoint, FallingInputStartsFromItsOperatingPoint) {
+    // The operating point before the falling input edge, 1.9% and 2.1% of vdd from its rail
+    std::string text = fields(1.2, 0, 1.2);
+    text.replace(text.find("lv4=0"), 5, "lv4=0.0228");
+    EXPECT_EQ(judgeArcPoint(point(text), plan(true)).status, PointStatus::Ok);
+    text.replace(text.find("lv4=0.0228"), 10, "lv4=0.0252");
+    EXPECT_EQ(judgeArcPoint(point(text), plan(true)).status, PointStatus::Unsettled);
+    text.replace(text.find("lv4=0.0252"), 10, "lv4=");
+    EXPECT_EQ(judgeArcPoint(point(text), plan(true)).status, PointStatus::NoCrossing);
 }
 
 TEST(JudgePoint, StimulusOffThePlanFails) {
@@ -98,7 +118,7 @@ TEST(JudgePoint, StimulusOffThePlanFails) {
 }
 
 TEST(JudgePoint, SlewIsDividedByTheDerate) {
-    auto verdict = judgeArcPoint(point(fields(0, 1.2, 0)), {1.2, false, 0.5, 1e-10, 1e-14, 1e-9, {{"side_b", 1.2}}});
+    auto verdict = judgeArcPoint(point(fields(0, 1.2, 0)), {1.2, false, 0.5, 1e-10, 1e-14, 1e-9, {{"side_b", 1.2}}, 6e-10});
     ASSERT_EQ(verdict.status, PointStatus::Ok) << verdict.message;
     EXPECT_DOUBLE_EQ(verdict.figures.slew1, 8e-11);
 }
@@ -146,17 +166,19 @@ TEST(Window, SettleFollowsTheSlowerEdgeAndStepTheFaster) {
     EXPECT_NEAR(windowFor(10e-12, 10e-12, 50e-12, 40e-12, 40e-12).step, 2e-12, 1e-18);
     EXPECT_NEAR(windowFor(100e-12, 300e-12, 50e-12, 40e-12, 40e-12).settle, 100e-12 + 160e-12, 1e-18);
     Window slow = windowFor(100e-12, 300e-12, 50e-12, 40e-12, 40e-12);
-    EXPECT_NEAR(slow.stop - slow.second, 300e-12 + slow.settle, 1e-18);
+    EXPECT_NEAR(slow.second - slow.start, 100e-12 + slow.settle, 1e-18);
+    EXPECT_NEAR(slow.stop - slow.start, 300e-12 + slow.settle, 1e-18);
 }
 
 TEST(Window, EdgesAndDoubling) {
     Window window = windowFor(100e-12, 100e-12, 50e-12, 20e-12, 20e-12);
     EXPECT_NEAR(window.settle, 100e-12 + 80e-12, 1e-18);
     EXPECT_NEAR(window.second, window.start + 100e-12 + window.settle, 1e-18);
-    EXPECT_NEAR(window.stop, window.second + 100e-12 + window.settle, 1e-18);
+    EXPECT_NEAR(window.stop, window.start + 100e-12 + window.settle, 1e-18);
     EXPECT_NEAR(window.step, 20e-12 / 20.0, 1e-18);
     Window longer = doubled(window, 100e-12, 100e-12);
     EXPECT_NEAR(longer.settle, 2 * window.settle, 1e-18);
     EXPECT_DOUBLE_EQ(longer.step, window.step);
-    EXPECT_NEAR(longer.stop, longer.second + 100e-12 + longer.settle, 1e-18);
+    EXPECT_NEAR(longer.second, longer.start + 100e-12 + longer.settle, 1e-18);
+    EXPECT_NEAR(longer.stop, longer.start + 100e-12 + longer.settle, 1e-18);
 }
