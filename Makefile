@@ -54,7 +54,7 @@ committed: build
 	  --lib-root build/committed/lib --run-root build/committed/run || test $$? -eq 3
 	rm -rf $(COMMITTED) && mkdir -p $(COMMITTED)
 	cp build/committed/lib/$(CORNER)/cells/*.lib build/committed/lib/$(CORNER)/arc_findings.csv \
-	  build/committed/lib/$(CORNER)/summary.txt $(COMMITTED)/
+	  build/committed/lib/$(CORNER)/summary.txt build/committed/lib/$(CORNER)/residuals.csv $(COMMITTED)/
 	@if [ -f build/committed/lib/$(CORNER)/left_out.txt ]; then \
 	  cp build/committed/lib/$(CORNER)/left_out.txt $(COMMITTED)/; \
 	  echo "make: left out of $(CORNER):"; cat $(COMMITTED)/left_out.txt; fi

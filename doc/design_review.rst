@@ -10,10 +10,13 @@ Review of the plan
 =====  ===========================================================  ========  ===============================================  ===========================================================
 id     failing case                                                 severity  fix                                              covered by
 =====  ===========================================================  ========  ===============================================  ===========================================================
-DR1    xnor2_1 A to Y without ``when``: B=0 is slowest for the      high      rank the states per output edge on the probe     unit ``LogicRank.*`` (ranking in both orders); the per-edge
-       rising output and B=1 for the falling one, so one                      and run every winner on the grid                  winners are coded in the corner flow, and step 2 runs them on
-       transient from one state misses the other edge by 14 to                                                                   xnor2_1 and a221oi_1 with sign-off's arcs
-       24%
+DR1    xnor2_1 A to Y without ``when``: B=0 is slowest for the      high      rank the states per output edge on the probe     unit ``LogicWinners.*`` (both orders, just past the 0.5%
+       rising output and B=1 for the falling one, so one transient            and run every winner on the grid                 band), ``Flow.Xnor2WinnersFollowTheirFigures`` (slowest
+       from one state misses the other edge by 14 to 24%                                                                       rise and fall from different states of B, swapped both
+                                                                                                                               ways) and ``Flow.FourStateWhenWinnersFollowTheirFigures``;
+                                                                                                                               integration
+                                                                                                                               ``WrittenLibrary.UnconditionalIsTheSlowestState``; sign-off
+                                                                                                                               arcs on xnor2_1 in CI
 DR2    ebufn_4 rise tables index load from 9.84 fF and fall         high      key transients by slew, load and state, each     step 3 (ebufn_4); the flow stops with an error today when the
        tables from 15.5 fF, so one load for both edges puts                   edge at its own table's load                      tables of one group differ in their indices
        fall_transition 30% off
@@ -40,6 +43,36 @@ DR11   sweep size counted twice and sized from a fixed-window       medium    me
        point                                                                  step and size the sweep from it
 DR12   nand3_1 at 125 C misses held-out supplies by 7%, and the     high      end the fit at the swing floor, split on the     step 5 (held-out gate at 125 C in CI)
        residual never triggers a split                                        leave-one-out error above 4%
+=====  ===========================================================  ========  ===============================================  ===========================================================
+
+Review of the plan changes after step 1
+---------------------------------------
+
+These findings were made on the plan before step 2 and are fixed in the architecture. The steps that
+build their parts name the tests.
+
+=====  ===========================================================  ========  ===============================================  ===========================================================
+id     failing case                                                 severity  fix                                              covered by
+=====  ===========================================================  ========  ===============================================  ===========================================================
+DR13   OpenSTA counts Z's own capacitance in the load of ebufn_4's  high      tables indexed by total net capacitance, the     step 3 (ebufn_4)
+       arcs, while sign-off simulates the index as the external               transient's capacitor the index less Z's
+       capacitor; the kit double counts                                       capacitance; tool: rows for sign-off's items
+DR14   a three_state_disable group without transition tables makes  high      write both transitions from a stated figure of   step 3 (ebufn_4)
+       OpenSTA warn and sign-off fail                                         the same run
+DR15   the disable delay's second measure could pass swapped data   high      a separate deck per data level, timed by the     step 3 and the sweeps
+       levels, and the definition fails at 0.3 V                              gate that switches each stack
+DR16   CI sized at the wrong busy-core figure would take about 63   high      rebuild the whole corner only while it fits 20   CI rebuilds inv_8, nand3_1 and xnor2_1 and judges a221oi_1
+       minutes                                                                minutes on 2 cores, else a fixed sample; a       and mux4_1 from their committed cell files (``make
+                                                                              transient cap that fails CI                      committed``). ``make lib`` passes ``--most-transients
+                                                                                                                               4000``, and ``cli.transient_cap`` shows a round of 9
+                                                                                                                               transients stopping a cap of 8 with its message. Stage
+                                                                                                                               times are in each closing note
+DR17   a221oi_1 C1's slowest state (A1 !A2 B1 !B2) has no when      medium    the unconditional group is the slowest of all    integration
+       group, and the shipped unconditional group equals one when             sensitizing states, and states without a when    ``WrittenLibrary.UnconditionalIsTheSlowestState`` simulates
+       group, 42% below it at 18.6 ps and 1 fF                                group run the grid where they win; the kit's     C1's four states without a when group at every entry of the
+                                                                              shortfall is a finding                           written table; the finding stands in
+                                                                                                                               ``reports/arc_findings_typ_1p20V_25C.csv`` (C1 cell_rise
+                                                                                                                               42% slower than when (!A1 * !A2 * B1 * !B2))
 =====  ===========================================================  ========  ===============================================  ===========================================================
 
 Cases from the second review of the plan
@@ -92,10 +125,12 @@ R2     misses that refinement knows of, or never looks at, reach    high      ju
 R3     an aborted transient or a parameter that did not take        high      print the last time point and the stimulus as    fixed: unit ``JudgePoint.ShortRunIsAborted`` and
        prints plausible numbers                                               run, fail such a point at once                   ``JudgePoint.StimulusOffThePlanFails``. The loop destroys every
                                                                                                                                plot after its point, so no point reads the one before
-R4     the step rule sees only the input ramp and the output        medium    include internal nodes; fail a point still       a point still coarse after two corrections fails
-       slew, not internal edges of multi-stage cells                          coarse after its reruns                          (``NextAction.RerunsAndLimits``). Internal nodes come with
-                                                                                                                               the multi-stage cells of step 2, with the 8 times finer
-                                                                                                                               comparison repeated for each new cell
+R4     the step rule sees only the input ramp and the output slew,  medium    include internal nodes; fail a point still       a point still coarse after two corrections fails
+       not internal edges of multi-stage cells                                coarse after its reruns                          (``NextAction.RerunsAndLimits``). Measured on the cells
+                                                                                                                               with internal nodes with
+                                                                                                                               ``tests/bench/fine_step_points.sh``, which reruns a run's
+                                                                                                                               last sessions with an 8 times finer step: see the step 2
+                                                                                                                               table below for the figures
 R5     probe windows have no seed, and the settle rule says rail    medium    seed from C V / I; judge settling against the    seeds at the shipped corners cover the probe (1 ns delay and
        where disable arcs and sweeps need the settled level                   final vector's operating point; one count of     0.5 ns slew give a 4 ns settle time). The settled level of
                                                                               reruns                                           disable arcs is step 3, seeds at low supply step 5. A point
@@ -136,10 +171,13 @@ S2     a left-out cell exits 0 and can stand on the pending list    high      ex
        under the key of a cell not built yet                                  step builds; fix the cause                       left_out.txt before sign-off. A cell of this step that is
                                                                                                                                left out fails sign-off, because no pending row names it;
                                                                                                                                the pending check does not tell the two kinds of row apart
-S3     two side states whose winner flips inside a cell: the        high      simulate every state at every check point;       check points run every state of the arc, and the check
-       transition jumps at the flip, 22% off at the middle                    choose between an envelope of transitions and    compares envelope with envelope. The flip itself is step 2
-                                                                              a point pair around the flip                     (first multi-state pins), with a unit case of the two-state
-                                                                                                                               table
+S3     two side states whose winner flips inside a cell: the        high      simulate every state at every check point;       check points run every grid state of the pin. Step 2
+       transition jumps at the flip, 22% off at the middle                    choose between an envelope of transitions and a  measured the flip on xnor2_1 A to Y (50 to 84 ps at 7.7 fF,
+                                                                              point pair around the flip                       off-grid misses of 61 to 88%) and chose the envelope: each
+                                                                                                                               transition table is the largest transition of the ranked
+                                                                                                                               states (``Flow.TransitionIsTheLargestOfTheRankedStates``).
+                                                                                                                               Sign-off's arcs check accepts any transition between the
+                                                                                                                               smallest and the largest of the states
 S4     a session that dies for a reason outside its points is       high      mark model loading in the log; stop the run on   fixed: every deck prints ``cevtqa ready`` after loading; a
        halved down to single points, 5,100 ngspice starts, and                a death before it or by a signal                 session without it, or killed by a signal, stops the whole
        every point is failed                                                                                                   run with an error and writes no library
@@ -158,4 +196,75 @@ S7     make merges a stale or partial corner                        medium    me
                                                                                                                                needs ``complete``
 S8     an aborted point fails at once, and the rerun order is       low       rerun an abort once with half the step; keep     fixed: ``NextAction.RerunsAndLimits``. The window never
        open                                                                   the window and step across reruns                shrinks and the step never grows
+=====  ===========================================================  ========  ===============================================  ===========================================================
+
+Review of the step 2 changes
+----------------------------
+
+The changes are transients shared by every group of a pin, ranking per group and per edge, the settle
+time from the end of each ramp, the probe seeded per pin, the table of timing-group kinds and the
+transition rule of groups that cover several states. One reviewer, given only the issue, the
+architecture and the change, worked cases through them with its own ngspice decks. The figures in the
+first two columns were measured in those decks.
+
+=====  ===========================================================  ========  ===============================================  ===========================================================
+id     failing case                                                 severity  fix                                              covered by
+=====  ===========================================================  ========  ===============================================  ===========================================================
+C1     the second edge of a two-edge transient starts from charge   high      start every edge from the operating point of     fixed: each input edge runs in its own transient, in the
+       left by the first: mux4_1 S0 (!A0 A1 !A2 !A3 !S1) at 18.6              its pre-edge vector                              same session (``decks/arc.sp.in``); the judge checks the
+       ps and 1 fF reads X fall 135.4 ps against 140.5 ps from the                                                             level before the falling edge and both stop times (unit
+       operating point (3.7%), and the 2% output check cannot see                                                              ``JudgePoint.FallingInputStartsFromItsOperatingPoint``,
+       it                                                                                                                      ``JudgePoint.ShortRunIsAborted``).
+                                                                                                                               ``SecondSimulation.Mux4S0UnderOneWhenState`` runs each edge
+                                                                                                                               from its own operating point in a deck of its own and meets
+                                                                                                                               the written tables within 0.5%
+C2     a window sized from a low estimate passes the 2% check and   high      remove the history (C1), or tighten the check    fixed with C1: no edge follows another in one transient, so
+       biases the second edge by 0.9 to 2.4%                                                                                   the settle time only decides whether the point is judged
+                                                                                                                               settled
+C3     leaving out an unconditional group that misses removes arcs  high      always write every group that has a sensitizing  the envelope transition (C4) leaves no group out in this
+       that no when group replaces (mux4_1 A0 to A3, a221oi_1 C1's            state                                            step's run. A group that still missed would stay out and be
+       four states)                                                                                                            listed by name with its error, as the project's rules ask
+C4     the transition rule: taking the transition from the slowest  high      the largest transition, continuous and           adopted; sign-off's arcs items give the range of the
+       state jumps where delays cross (xnor2_1 A rise, 22 to 72 ps            consistent with OpenSTA's own slew merge, with   states' transitions and accept the table within it (xnor2_1
+       against 222 to 537 ps); the largest transition differs from            a sign-off that judges it so                     B to Y rise at 42.4 ps and 8.2 fF: table 99.9 ps, ngspice
+       the slowest state's by up to 264%                                                                                       48.5 to 100.1 ps).
+                                                                                                                               ``Flow.TransitionIsTheLargestOfTheRankedStates``
+C5     near ties inflate the grid set: mux4_1 A0's eight states     medium    rank with a tie band                             fixed: states within 0.5% of the slowest at a probe point
+       lie within 0.05% and five ran the grid                                                                                  stand for it
+                                                                                                                               (``LogicWinners.ToleranceOnBothSidesOfTheLimit``); mux4_1
+                                                                                                                               A0 to A3 run one state each. The pin capacitance state is
+                                                                                                                               taken among the ranked states
+C6     the transient cost comes from the step, and the 1,200 s      high      coarser step checked against the fine-step       the step is 1/20 of the faster output edge (was 1/40):
+       target was given up without trying the step rule                       bench                                            xnor2_1's last sessions moved 0.14% against an 8 times
+                                                                                                                               finer step for 40% less ngspice time
+                                                                                                                               (``tests/bench/fine_step_points.sh``). The target is still
+                                                                                                                               missed and stands in ``todo:transient-cost``
+C7     a cap on the transient count does not bound time, because a  medium    cap steps, or CPU weighted per cell              open: the cap counts transients, as the issue asks.
+       transient costs 3.4 times more on one cell than on another                                                              Sessions are cut per pin, so the sample keeps both CI cores
+                                                                                                                               busy. The stage's wall time is in the closing note
+C8     refinement cuts for an unconditional table with a jump       medium    take refinement demand only from tables a grid   fixed with C4: the envelope transition has no jump
+       never converge and use the index room of the when groups               can follow
+C9     the pin's shared grid and the point key break for ebufn_4,   medium    one grid per index set and edge; kind in the     the arc key holds the kind (enable and disable are separate
+       whose rise and fall load indices differ, and whose enable              key                                              arcs). Groups of one pin with different indices stop the
+       and disable transients share pin, state, slew and load                                                                  corner with an error that names the group. Per-edge indices
+                                                                                                                               are step 3
+C10    a retry after a doubled window changes the second edge's     medium    keep the step, count the retry                   fixed with C1; the step never grows across reruns and every
+       history and step                                                                                                        rerun counts as a transient
+C11    a state seeded from another state's probe can run with too   medium    seed the stop time only, check the step after    a point whose step is more than 1.25 times what its own
+       coarse a step, and probe points are table entries                      the run                                          edges ask for runs again with that step
+                                                                                                                               (``NextAction.RerunsAndLimits``), so no coarse point
+                                                                                                                               reaches a table. When the first state's probe fails, the
+                                                                                                                               cell is left out
+C12    a when that covers no sensitizing state, one that covers     low       drop and list, build from the sensitizing        a group with no sensitizing state, or one whose when names
+       only some, and one that names its own related pin                      states, refuse                                   its related pin, is a ``when`` finding and is not written
+                                                                                                                               (``Flow.WhenThatDoesNotSensitizeIsAFinding``); a pin left
+                                                                                                                               without any group gets an unconditional one and a ``missing
+                                                                                                                               arc`` finding
+                                                                                                                               (``Flow.PinWithoutAConfirmedGroupGetsAnUnconditionalOne``);
+                                                                                                                               a partly covering when is built from its sensitizing states
+C13    a state that loses on the probe but wins between grid        low       simulate the non-grid states at cells where the  open in the flow.
+       points is never seen by the own checks                                 winner changes                                   ``WrittenLibrary.UnconditionalIsTheSlowestState`` simulates
+                                                                                                                               every state of a221oi_1 C1 without a when group at every
+                                                                                                                               entry and found the written delay at least 0.9975 of the
+                                                                                                                               slowest
 =====  ===========================================================  ========  ===============================================  ===========================================================

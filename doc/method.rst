@@ -53,8 +53,11 @@ Reruns for settling, crossings, step size and dead sessions run inside each roun
 Arc transients
 --------------
 
-One transient carries a rising and a falling edge of the related pin, with the side pins held at a
-sensitizing state. The input is a straight ramp whose 0 to 100% time is the table slew times the
+Each point runs two transients in its session, one for the rising and one for the falling edge of
+the related pin, with the side pins held at a sensitizing state. Each transient starts from the
+operating point of the vector before its edge. Run back to back in one transient, the second edge
+started from charge that the first had left on internal nodes: mux4_1 S0 read 3.7% fast at 18.6 ps and
+1 fF, with the output itself settled. The input is a straight ramp whose 0 to 100% time is the table slew times the
 derate divided by the span of the slew thresholds (18.6 ps between 20% and 80% is a 31 ps ramp). The
 load is an ideal capacitor.
 
@@ -102,8 +105,8 @@ in the point's place.
 The settle time of a point starts at the end of each input ramp and is twice its estimated delay plus
 four times its slower estimated output slew. Step 1 added the longer ramp once more, and the long
 ramps then spent most of their steps on a settled output (7,283 steps for xnor2_1 at a 1.76 ns ramp
-and 1 fF). The largest time step is the faster estimated output slew divided by
-40. The input needs no step of its own, because its ramp is straight between PWL corners, which are
+and 1 fF). The largest time step is the faster estimated output slew divided by 20. The input needs no
+step of its own, because its ramp is straight between PWL corners, which are
 breakpoints. The estimates come from the 3 by 3 probe of the same side state, and from round 1 on from
 the arc's own grid, by bilinear interpolation. After a point has run, the step that its own measured
 slews ask for is computed, and a point run with a step more than 1.25 times larger is run again.
@@ -112,9 +115,13 @@ The step rule exists because the kit's PSP models are loaded as OSDI devices, an
 truncation-error control then has no visible effect (``option trtol`` from 7 to 1 left every delay as
 it was). The largest step alone sets the accuracy. With a step of (ramp + delay + slew) / 50,
 sg13g2_nand3_1 transitions at 1 fF came out 10 to 17% high against a run with an 8 times finer step.
-With the rule above, ``tests/bench/fine_step.sh`` at typ_1p20V_25C (inv_8 and nand3_1; 220 s of
-ngspice CPU for the product, 2028 s for a reference with an 8 times finer step that the input ramps
-limit too) found at most 0.26% between the two at any table entry they share.
+With step 1's rule of 40 steps an edge, ``tests/bench/fine_step.sh`` at typ_1p20V_25C (inv_8 and
+nand3_1; 220 s of ngspice CPU for the product, 2028 s for a reference with an 8 times finer step that
+the input ramps limit too) found at most 0.26% between the two at any table entry they share.
+``tests/bench/fine_step_points.sh`` reruns the last session of every worker of a run with an 8 times
+finer step and compares every delay and slew. On xnor2_1's last sessions it found 0.04% at 40 steps an
+edge, 0.14% at 20 and 0.32% at 13, at 40% and 57% less ngspice time, so the rule takes 20. The
+figures of this step's runs are in the review table of the design review document.
 
 Side states and arcs
 --------------------
@@ -133,7 +140,10 @@ states it covers.
 Every sensitizing state runs on the 3 by 3 probe (first, middle and last index). The first state of
 each pin is probed from a fixed seed window, and the other states of the pin from its estimate. The
 states of each group are then ranked separately for the rising and the falling output, by the delay at
-each probe point, and every state that is slowest at some probe point runs on the pin's grid.
+each probe point. A state within 0.5% of the slowest at a probe point stands for it, and states are
+taken one by one, the one that stands at the most open probe points first, until every probe point is
+served. Those states run on the pin's grid. Without that band, mux4_1 A0's eight states, which lie within 0.05% of each other,
+each won some probe point and five of them ran the grid.
 
 =====================  ====================================================================
 table                  value at each entry
@@ -148,7 +158,7 @@ fall_transition        instead makes the table jump where two states' delays cro
 Sign-off's arcs check accepts a transition anywhere between the smallest and the largest of the states
 that the ``when`` allows, and a delay equal to the slowest of them.
 
-Pin capacitance uses the state that is slowest for the rising output anywhere on the probe.
+Pin capacitance uses the ranked state that is slowest for the rising output anywhere on the probe.
 
 Arc-set findings
 ----------------
@@ -230,3 +240,163 @@ Leakage of each full input state is the power delivered by every source at the o
 supply and every input. At the state A=1, B=0, C=1 of sg13g2_nand3_1 the inputs deliver about 40% of
 the total (``SecondSimulation.Nand3LeakageAgainstSupplyCurrent``). The ``when`` of each group names
 the inputs only, and ``cell_leakage_power`` is the mean of the states.
+
+Reference
+---------
+
+Output files and exit status
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``cevtqa characterise`` writes into ``LIBROOT/CORNER``, where LIBROOT is ``--lib-root`` (``build/lib``
+by default). You get ``header.lib``, one ``cells/CELL.lib`` for each written cell, ``summary.txt``,
+``residuals.csv``, ``arc_findings.csv``, ``left_out.txt`` when anything was left out, and ``complete``
+last.
+
+The exit status tells you how the corner ended. It is 0 when everything was written and 3 when cells
+or groups were left out and the rest was written. It is 1 when the corner stopped or the machine
+failed a session, and then there is no ``complete``. A usage error exits with 2.
+
+Timing types
+~~~~~~~~~~~~
+
+A shipped group without a ``timing_type`` counts as ``combinational``. A group of a type that has no
+code yet leaves its cell out, and ``left_out.txt`` names the type.
+
+Arcs and their indices
+~~~~~~~~~~~~~~~~~~~~~~
+
+An arc is one cell, related pin, output and ``timing_type``. All tables of one shipped group, and all
+groups of one arc, must have the same ``index_1`` and ``index_2``. If they differ, the corner stops
+with an error. It also stops when a shipped index has fewer than two points, because refinement needs
+at least two.
+
+Sometimes a sensitizing pin has no shipped group at all. The unconditional group that simulation adds
+for it then runs on the template and indices of another arc of the same cell. If the cell has no other
+arc, you get only the ``missing arc`` finding.
+
+Operating points
+~~~~~~~~~~~~~~~~
+
+A failed operating-point session stops the corner, and so does a missing field in one. Leakage is in
+watts, one value per full input state. An output at or below 10% of vdd reads as low and one at or
+above 90% as high. Anything between reads as unknown.
+
+cevtqa handles cells with at most six inputs.
+
+Side states and written expressions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Inputs take the cell's port order, and bit k of a truth-table row is input k. A side state is stored
+as an input vector with the related pin's bit cleared. The sensitizing states of a pin are sorted by
+increasing vector, so the state probed from the seed window is the one with the lowest vector.
+
+The ``function`` is written in Liberty syntax with spaces, for example ``!A | !B | !C``, ``!A`` or
+``(A & B) | C``. Products are sorted by their text, and each is bracketed when there is more than one
+product. A constant output is written as ``0`` or ``1``. Of the covers with the fewest products, the
+one with the fewest literals wins, and a tie between them goes to the first in text order. If any
+row's output is not a driven level, no function is written and the cell is left out.
+
+A full input state, as in a leakage ``when``, is written without spaces in truth-table order, for
+example ``!A&B&C``. A side state is written the same way but names only the side pins (``B&!C``). For
+a one-input cell it is empty.
+
+``timing_sense`` is ``positive_unate``, ``negative_unate`` or ``non_unate``. A pin with no sensitizing
+state has no sense, and you get a ``related_pin`` finding for it.
+
+Ranking rules
+~~~~~~~~~~~~~
+
+At a probe point, a state stands for the slowest when its delay is at least the slowest delay less
+0.5% of that delay. For each output edge, the states are chosen greedily. cevtqa first takes the state
+that stands at the most probe points still open, with ties going to the earlier state. It repeats
+until every probe point is served. With no band and no ties, that is every state that is slowest at
+some probe point.
+
+The capacitance state is the ranked state, across all of the arc's groups, with the largest
+rising-output delay anywhere on the probe. A tie goes to the earlier state.
+
+Figures of a point
+~~~~~~~~~~~~~~~~~~
+
+Edge 1 is the output edge that follows the rising input, and edge 2 follows the falling input. So edge
+1 is a rising output edge when the output starts low. Delays and slews are in seconds, and the slews
+are already divided by the derate.
+
+Charges are in coulombs delivered by the related pin's source. The charge on the rising input is
+positive, and on the falling input it is negative. The rise capacitance is charge 1 divided by vdd,
+the fall capacitance is minus charge 2 divided by vdd, and ``capacitance`` is their mean. If either
+one is not positive, the cell is left out.
+
+A state's time-scale estimate keeps the larger of each point's two delays. It also keeps the slower
+and the faster output edge, as times between the slew thresholds before the derate.
+
+Fields printed by a point
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each point line of an arc session carries the fields below, and the judge reads them by name.
+
+=====================  ====================================================================
+field                  content
+=====================  ====================================================================
+``lv1``, ``lv2``       output level at the rising input's edge start and at the end of that
+                       transient
+``lv4``, ``lv3``       the same for the falling input's transient
+``d1``, ``s1``         delay and output slew of edge 1, the slew before the derate
+``d2``, ``s2``         the same for edge 2
+``q1``, ``q2``         charge through the related pin's source from the edge start to the
+                       end of each transient, with ngspice's sign (current into the positive
+                       node)
+``rin``, ``rin2``      the input's time between the slew thresholds, rising and falling edge
+``cl``                 the load capacitor's value, read back from the instance
+``tend1``, ``tend``    last time point of each transient
+``side_NODE``          level of each side pin
+=====================  ====================================================================
+
+The judge gives each run one of the outcomes below. The outcome table under Arc transients says what
+happens next.
+
+- **Ok**: the point's fields passed every check.
+- **Unsettled**: an output level lies more than 2% of vdd from its rail.
+- **NoCrossing**: a measure found no crossing, a level is missing or an output slew is not
+  positive.
+- **Aborted**: a transient stopped short of its stop time.
+- **Stimulus**: an input slew, side level or load ran off the plan. Slews and the load may be off
+  by 0.5% of their planned values, and side levels by 0.5% of vdd.
+
+Time windows
+~~~~~~~~~~~~
+
+Both transients of a point start their input edge at the window's ``start``. The rising input's
+transient stops at ``second``, which is ``start`` plus the rising ramp plus the settle time. The
+falling input's transient stops at ``stop``, which is ``start`` plus the falling ramp plus the settle
+time.
+
+The window is computed from the 0 to 100% ramps and from estimates of the delay and the slower and
+faster output edge. The edges are taken as times between the slew thresholds, before the derate.
+Doubling a window doubles the settle time and keeps the step.
+
+In each round, the points of one related pin are cut into sessions of nearly equal size. No session
+holds more than ``--points-per-session`` points, or the smaller limit that a dead session gave its
+points.
+
+Refinement limits
+~~~~~~~~~~~~~~~~~
+
+Each round adds at most its room of points to each index, and no index grows past 12 points. The last
+round may use all of the room that is left. A missed check point whose intervals gain no point is
+named on the console with its interpolated and simulated values.
+
+Residuals
+~~~~~~~~~
+
+A table is checked only at off-grid points where every ranked state of its group ran. The error there
+is relative to the simulated value. The worst point of a table is the one with the largest relative
+error among the points past the bound, or among all points when none is past it. A table with no simulated
+point off its grid cannot be checked, and its group is left out.
+
+``residuals.csv`` has one line for each table of every group that reaches this check, with the columns
+``cell``, ``related_pin``, ``when``, ``pin``, ``table``, ``off_grid_points``, ``slew_s``, ``load_f``,
+``table_s``, ``simulated_s``, ``error_pct`` and ``bound``. ``bound`` is ``within`` or ``exceeds``.
+
+A group value at a point is taken from the group's ranked states. If one of them has not run at the
+point, or failed there, the group gets no value at that point and is left out with that reason.

@@ -54,7 +54,7 @@ int main(int argc, char** argv) {
         return 2;
     }
 
-    // Keep the command line for the generated files
+    // Keep the command line
     std::string commandLine = "cevtqa";
     for (const auto& arg : args) commandLine += " " + arg;
 
@@ -63,6 +63,8 @@ int main(int argc, char** argv) {
         options.commandLine = commandLine;
         options.workers = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
         std::string command = args[0];
+
+        // Parse the options
         for (std::size_t i = 1; i < args.size(); ++i) {
             const std::string& arg = args[i];
             auto value = [&]() -> std::string {
@@ -82,7 +84,7 @@ int main(int argc, char** argv) {
         }
         if (options.corner.empty()) throw UsageError("--corner is required");
 
-        // Read and check a corner's header only
+        // Check a header only
         if (command == "header") {
             auto kit = cevtqa::kit::openKitFromEnvironment(options.pdk);
             std::string path = options.shippedLiberty.empty() ? kit.shippedLiberty(options.corner) : options.shippedLiberty;
@@ -92,6 +94,8 @@ int main(int argc, char** argv) {
                       << header.operating.voltage << " V, " << header.operating.temperature << " C)" << std::endl;
             return 0;
         }
+
+        // Characterise the corner
         if (command == "characterise") {
             if (options.cells.empty()) throw UsageError("--cells is required");
             return cevtqa::characterise::characteriseCorner(options);

@@ -4,7 +4,10 @@ set -euo pipefail
 corner=$1
 lib=build/lib/$corner
 signoff=build/signoff/cevtqa/report.json
-for file in "$lib/summary.txt" "$lib/residuals.csv" "$lib/complete" "$signoff"; do
+committed=liberty/$corner/cells
+required=("$lib/summary.txt" "$lib/residuals.csv" "$lib/complete" "$signoff")
+[ -d "$committed" ] && required+=("$committed/summary.txt" "$committed/residuals.csv")
+for file in "${required[@]}"; do
   test -f "$file" || { echo "corner_report: $file is missing" >&2; exit 1; }
 done
 
@@ -30,11 +33,29 @@ $(jq -r '.verdict' "$signoff")).
 $(awk '$1 == "reruns" { $1 = ""; count = $2; $2 = ""; sub(/^ +/, ""); printf "| reruns, %s | %s |\n", $0, count }' "$lib/summary.txt")
 | CPU time a transient | $(echo "$seconds $transients" | awk '{ printf "%.3f", $1 / $2 }') s |
 
+## Cost per cell
+
+The committed cells come from \`make committed\`, whose summary is committed beside their cell files.
+
+| cell | source | transients | ngspice CPU (s) | grid states |
+|---|---|---|---|---|
+$(for summary in "$lib/summary.txt" "$committed/summary.txt"; do
+    test -f "$summary" || continue
+    source=built; [ "$summary" = "$lib/summary.txt" ] || source=committed
+    awk -v source="$source" '
+      $1 == "cell_cost" { cost[$2] = $3 " | " sprintf("%.0f", $4) }
+      $1 == "grid_states" { states[$2] = states[$2] (states[$2] == "" ? "" : ", ") $3 " " $4 " of " $6 }
+      END { for (cell in cost) printf "| %s | %s | %s | %s |\n", cell, source, cost[cell], states[cell] }' "$summary" | sort
+  done)
+
 ## Worst simulated point off each table's grid
 
-| cell | pin | table | points | slew (ps) | load (fF) | error (%) |
-|---|---|---|---|---|---|---|
-$(tail -n +2 "$lib/residuals.csv" | awk -F, '{ printf "| %s | %s | %s | %s | %.4g | %.4g | %.2f |\n", $1, $2, $4, $5, $6 * 1e12, $7 * 1e15, $10 }')
+| cell | pin | when | table | points | slew (ps) | load (fF) | error (%) |
+|---|---|---|---|---|---|---|---|
+$(for residuals in "$lib/residuals.csv" "$committed/residuals.csv"; do
+    test -f "$residuals" || continue
+    tail -n +2 "$residuals" | awk -F, '{ printf "| %s | %s | %s | %s | %s | %.4g | %.4g | %.2f |\n", $1, $2, $3, $5, $6, $7 * 1e12, $8 * 1e15, $11 }'
+  done)
 
 ## Sign-off
 

@@ -14,7 +14,7 @@ namespace {
 
 constexpr std::size_t kMaxInputs = 6;
 
-// A product term: bits set in dashes are absent, the others take their level from value
+// Product term, dash bits absent
 struct Cube {
     std::uint32_t value = 0;
     std::uint32_t dashes = 0;
@@ -66,7 +66,7 @@ std::string productText(const Cube& cube, const std::vector<std::string>& inputs
     return text;
 }
 
-// Order the products by their printed text
+// Print products in text order
 std::string coverText(const std::vector<Cube>& cubes, const std::vector<std::string>& inputs) {
     std::vector<std::string> products;
     for (const Cube& cube : cubes) products.push_back(productText(cube, inputs, cubes.size() > 1));
@@ -79,7 +79,7 @@ std::string coverText(const std::vector<Cube>& cubes, const std::vector<std::str
     return text;
 }
 
-// Merge cubes that differ in one bit until nothing merges; unmerged cubes are prime
+// Merge cubes into primes
 std::vector<Cube> primeImplicants(const std::vector<std::uint32_t>& minterms) {
     std::set<Cube> current;
     for (std::uint32_t minterm : minterms) current.insert({minterm, 0});
@@ -126,7 +126,7 @@ private:
         return literals > best_.literals;
     }
 
-    // Branch on the uncovered minterm with the fewest candidate primes
+    // Branch on the least-covered minterm
     void search(std::vector<std::size_t>& chosen, std::size_t literals) {
         std::size_t pick = minterms_.size();
         std::size_t fewest = primes_.size() + 1;
@@ -206,7 +206,7 @@ Level classify(double volts, double vdd) {
 std::string minimalSop(const TruthTable& table) {
     checkShape(table);
 
-    // Collect the on-set and refuse undriven rows
+    // Collect the on-set
     std::vector<std::uint32_t> minterms;
     for (std::uint32_t vector = 0; vector < table.outputs.size(); ++vector) {
         const Level level = table.outputs[vector];
@@ -298,6 +298,7 @@ Ranking rankPerEdge(const std::vector<double>& rise, const std::vector<double>& 
 
 namespace {
 
+// Greedy cover of probe points
 std::set<std::size_t> cover(const std::vector<std::vector<double>>& delays, double tolerance) {
     std::vector<std::size_t> open;
     for (std::size_t point = 0; point < delays.size(); ++point) {

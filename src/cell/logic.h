@@ -10,10 +10,10 @@ namespace cevtqa::cell {
 
 enum class Level { Low, High, Float, Unknown };
 
-// Level of a driven output: within 10% of vdd from a rail, else Unknown
+// Logic level of an output
 Level classify(double volts, double vdd);
 
-// Row r holds input vector r; bit k of r (LSB k = 0) is inputs[k]
+// Row r is vector r, bit k is inputs[k]
 struct TruthTable {
     std::vector<std::string> inputs;
     std::vector<Level> outputs;  // one output; size is 2^inputs
@@ -21,44 +21,38 @@ struct TruthTable {
     Level at(std::uint32_t vector) const { return outputs.at(vector); }
 };
 
-// Minimal sum of products in Liberty syntax: "!A | !B | !C", "!A", "(A & B) | C", "0", "1".
-// Throws std::invalid_argument when a row is Unknown or Float.
+// Minimal sum of products
 std::string minimalSop(const TruthTable& table);
 
-// Full input state as a Liberty when: "!A&B&C" (inputs in table order)
+// When of a full state
 std::string stateExpression(const std::vector<std::string>& inputs, std::uint32_t vector);
 
 enum class Sense { Positive, Negative };
 
-// A state of the side pins under which toggling pin toggles the output.
-// vector holds the side pins' levels with the related pin's bit cleared.
+// Sensitizing side state
 struct SideState {
     std::size_t pin = 0;
     std::uint32_t vector = 0;
     Sense sense = Sense::Positive;
 };
 
-// Every sensitizing side state of one input pin, in increasing vector order
+// Sensitizing states of a pin
 std::vector<SideState> sensitizingStates(const TruthTable& table, std::size_t pin);
 
-// positive_unate, negative_unate or non_unate; throws on an empty list
+// Timing sense of states
 std::string timingSense(const std::vector<SideState>& states);
 
-// Side-state expression for a when attribute: "B&!C"; empty for a one-input cell
+// When of a side state
 std::string sideExpression(const std::vector<std::string>& inputs, const SideState& state);
 
-// Slowest state per edge pair on probe results; ties go to the earlier state.
-// rise[k] and fall[k] are the probe figures (for example the largest delay over the probe grid) of state k.
+// Slowest state per edge
 struct Ranking {
     std::size_t rise = 0;
     std::size_t fall = 0;
 };
 Ranking rankPerEdge(const std::vector<double>& rise, const std::vector<double>& fall);
 
-// Smallest set of candidates, per output edge, that holds at every probe point one candidate within
-// tolerance (a share) of the slowest there; rise[p][k] and fall[p][k] are the delays of candidate k at
-// probe point p. Candidates are taken greedily, the one that serves the most open points first, ties to
-// the earlier one. With no tolerance, every candidate that is slowest somewhere is taken.
+// Fewest states per edge
 struct Winners {
     std::set<std::size_t> rise;
     std::set<std::size_t> fall;

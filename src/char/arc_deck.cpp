@@ -17,12 +17,12 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
     const auto& t = header.thresholds;
     double vdd = corner.vdd;
 
-    // Side pins in input order
+    // Collect the side pins
     std::vector<std::size_t> sides;
     for (std::size_t k = 0; k < cell.inputs.size(); ++k)
         if (k != pin) sides.push_back(k);
 
-    // Per-point vectors
+    // Fill the per-point vectors
     std::map<std::string, std::vector<double>> vectors;
     for (const auto& point : points) {
         vectors["p_ramp"].push_back(fullRamp(point.slew, t.slewLowerRise, t.slewUpperRise, header.slewDerate));
@@ -51,6 +51,7 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
             vectors["p_" + nodeName(cell.inputs[k])].push_back((point.side >> k) & 1u ? vdd : 0.0);
     }
 
+    // Echo the side levels
     std::ostringstream vectorText, read, echo;
     std::vector<std::string> sideNodes;
     for (std::size_t k : sides) {
@@ -62,6 +63,8 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
     auto sideSources = spice::levelSources(sideNodes, "vside_");
     for (const auto& [vector, values] : vectors) vectorText << spice::vectorLines(vector, values);
 
+
+    // Render the deck
     std::string deck = spice::render(spice::loadTemplate("arc"),
                                      {{"CELL", cell.name},
                                       {"RELATED", nodeName(cell.inputs.at(pin))},

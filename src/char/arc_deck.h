@@ -21,7 +21,7 @@ struct ArcDeckPoint {
     Window window;
 };
 
-// One session of arc points of one related pin
+// Session for one related pin
 spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Corner& corner,
                           const liberty::Header& header, const std::vector<ArcDeckPoint>& points,
                           const std::string& name);

@@ -16,7 +16,7 @@ std::string senseOf(const PinArc& arc, const std::vector<std::size_t>& covered) 
     return cell::timingSense(states);
 }
 
-// The arc of a cell, pin, output and kind, made on first use from the group's own indices
+// Find or make the arc
 std::size_t arcFor(Run& run, std::size_t cellIndex, std::size_t pin, const std::string& output,
                    const std::string& kind, const liberty::ShippedTiming& timing) {
     const Cell& cell = run.cells[cellIndex];
@@ -78,14 +78,14 @@ void buildArcs(Run& run) {
                 std::size_t a = arcFor(run, c, pinIndex, pin.name, kind->timingType, timing);
                 const PinArc& arc = run.arcs[a];
 
-                // Related pin that never reaches the output
+                // Report an unsensitized related pin
                 if (arc.states.empty()) {
                     run.findings.push_back({cell.setup.name, timing.relatedPin, timing.when, "related_pin",
                                             "group to " + pin.name, "no side state sensitizes " + timing.relatedPin});
                     continue;
                 }
 
-                // States that the when allows
+                // Collect the covered states
                 Group group;
                 group.when = timing.when;
                 group.shippedSense = timing.timingSense;
@@ -109,7 +109,7 @@ void buildArcs(Run& run) {
                     }
                 }
 
-                // Sense from the covered states
+                // Compare the shipped sense
                 std::string sense = senseOf(arc, group.covered);
                 if (!timing.timingSense.empty() && timing.timingSense != sense)
                     run.findings.push_back({cell.setup.name, timing.relatedPin, timing.when, "timing_sense",
@@ -118,7 +118,7 @@ void buildArcs(Run& run) {
             }
         }
 
-        // Sensitizing pins with no group left get an unconditional one, on their own arc if they have one
+        // Add missing unconditional groups
         for (std::size_t k = 0; k < inputs.size(); ++k) {
             auto own = [&](const PinArc& arc) { return arc.cell == c && arc.pin == k && arc.kind == "combinational"; };
             auto arc = std::find_if(run.arcs.begin(), run.arcs.end(), own);
@@ -126,6 +126,8 @@ void buildArcs(Run& run) {
             if (cell::sensitizingStates(cell.dc.table, k).empty()) continue;
             run.findings.push_back({cell.setup.name, inputs[k], "", "missing arc", "no group that simulation confirms",
                                     "sensitizes " + cell.setup.output});
+
+            // Borrow another arc's grid
             if (arc == run.arcs.end()) {
                 auto model = std::find_if(run.arcs.begin(), run.arcs.end(), [&](const PinArc& other) {
                     return other.cell == c && other.kind == "combinational";

@@ -16,10 +16,10 @@ namespace cevtqa::characterise {
 
 namespace {
 
-// Shipped tables agree when every entry is within this share
+// Equal-table tolerance
 constexpr double kSameTable = 0.005;
 
-// Every simulated point of an arc off its final grid where all of the group's ranked states ran
+// Collect the off-grid points
 std::vector<OffGridPoint> offGridPoints(const Run& run, std::size_t groupIndex) {
     const PinArc& arc = run.arcs[run.groups[groupIndex].arc];
     std::set<std::pair<double, double>> seen;
@@ -32,7 +32,7 @@ std::vector<OffGridPoint> offGridPoints(const Run& run, std::size_t groupIndex) 
         try {
             points.push_back({key.slew, key.load, groupValuesAt(run, groupIndex, key.slew, key.load)});
         } catch (const PointFailed&) {
-            // A ranked state of the group did not run here
+            // Skip partly run points
         }
     }
     return points;
@@ -51,7 +51,7 @@ bool sameValues(const liberty::ShippedTable* a, const liberty::ShippedTable* b) 
     return true;
 }
 
-// An unconditional shipped group that equals one when group, where simulation finds a slower state outside it
+// Compare unconditional and when groups
 void unconditionalFindings(Run& run, std::size_t c) {
     const Cell& cell = run.cells[c];
     for (const auto& pin : cell.shipped.pins)
@@ -104,7 +104,7 @@ std::vector<std::string> assembleCells(Run& run, const std::string& folder, cons
         out.name = cell.setup.name;
         out.area = cell.setup.area;
 
-        // Leakage per full input state
+        // Add leakage per state
         double sum = 0.0;
         for (std::uint32_t vector = 0; vector < cell.dc.leakage.size(); ++vector) {
             out.leakage.push_back({cell::stateExpression(cell.setup.inputs, vector), cell.dc.leakage[vector]});
@@ -112,7 +112,7 @@ std::vector<std::string> assembleCells(Run& run, const std::string& folder, cons
         }
         out.cellLeakage = sum / cell.dc.leakage.size();
 
-        // Output pin with its function
+        // Build the output pin
         liberty::PinOut output;
         output.name = cell.setup.output;
         output.direction = "output";
@@ -122,7 +122,7 @@ std::vector<std::string> assembleCells(Run& run, const std::string& folder, cons
             cell.leftOut.push_back(std::string("function: ") + error.what());
         }
 
-        // Input pins with the capacitance of their arc's capacitance state
+        // Build the input pins
         for (std::size_t k = 0; k < cell.setup.inputs.size(); ++k) {
             liberty::PinOut input;
             input.name = cell.setup.inputs[k];
@@ -148,7 +148,7 @@ std::vector<std::string> assembleCells(Run& run, const std::string& folder, cons
             out.pins.push_back(input);
         }
 
-        // Timing groups, each checked against every simulated point off its grid
+        // Add the checked timing groups
         for (std::size_t g = 0; g < run.groups.size(); ++g) {
             Group& group = run.groups[g];
             const PinArc& arc = run.arcs[group.arc];
@@ -198,7 +198,7 @@ std::vector<std::string> assembleCells(Run& run, const std::string& folder, cons
             timing.tables = tables;
             output.timings.push_back(timing);
 
-            // Limits of the characterised range
+            // Set limits from the grid
             output.maxCapacitance = std::max(output.maxCapacitance, arc.grid2.back());
             auto& related = out.pins.at(arc.pin);
             related.maxTransition = std::max(related.maxTransition, arc.grid1.back());
@@ -206,6 +206,7 @@ std::vector<std::string> assembleCells(Run& run, const std::string& folder, cons
         out.pins.push_back(output);
         unconditionalFindings(run, c);
 
+        // Write or drop the cell
         if (!cell.leftOut.empty()) {
             std::string reasons;
             for (const auto& reason : cell.leftOut) reasons += (reasons.empty() ? "" : "; ") + reason;
@@ -216,7 +217,7 @@ std::vector<std::string> assembleCells(Run& run, const std::string& folder, cons
                    liberty::writeCell(out, run.header, comment));
     }
 
-    // Findings on the shipped arc set
+    // Write the arc findings
     std::ostringstream findings;
     findings << "cell,related_pin,when,finding,shipped,simulated\n";
     for (const auto& finding : run.findings)

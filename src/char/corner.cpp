@@ -13,7 +13,7 @@ namespace fs = std::filesystem;
 
 namespace cevtqa::characterise {
 
-// Writes under a temporary name and renames, so a stopped run leaves no half file
+// Write through a part file
 void writeWhole(const std::string& path, const std::string& text) {
     std::string part = path + ".part";
     {
@@ -46,11 +46,11 @@ int characteriseCorner(const Options& options) {
     Run run;
     run.options = options;
 
-    // Remove the corner's old library first, so a stopped corner leaves nothing behind
+    // Remove the old library first
     fs::path folder = fs::path(options.libRoot) / options.corner;
     fs::remove_all(folder);
 
-    // Open the kit and check the corner against the shipped header
+    // Check the corner's header
     run.kit = options.pdkRoot.empty() ? kit::openKitFromEnvironment(options.pdk) : kit::openKit(options.pdkRoot, options.pdk);
     run.corner = kit::cornerFromName(options.corner);
     std::string libertyPath = options.shippedLiberty.empty() ? run.kit.shippedLiberty(options.corner) : options.shippedLiberty;
@@ -81,7 +81,7 @@ int characteriseCorner(const Options& options) {
     }
     if (!leftOut.empty()) writeWhole((folder / "left_out.txt").string(), listing);
 
-    // Mark the corner complete last; make merges only a complete corner
+    // Mark the corner complete last
     writeWhole((folder / "complete").string(), options.commandLine + "\n");
     return leftOut.empty() ? 0 : kLeftOut;
 }

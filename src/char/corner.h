@@ -20,10 +20,7 @@ struct Options {
     std::string commandLine;
 };
 
-// Writes LIBROOT/CORNER/header.lib and LIBROOT/CORNER/cells/CELL.lib after removing LIBROOT/CORNER,
-// and LIBROOT/CORNER/complete last. A cell whose points fail or whose tables miss a simulated point
-// off their grid is left out and listed in LIBROOT/CORNER/left_out.txt, and the run returns kLeftOut
-// after writing the rest. Throws on a stopped corner or a failed machine.
+// Characterise one corner
 inline constexpr int kLeftOut = 3;
 int characteriseCorner(const Options& options);
 

@@ -10,7 +10,7 @@
 
 namespace cevtqa::characterise {
 
-// A cell as the decks see it
+// Cell for the decks
 struct CellSetup {
     std::string name;
     std::vector<std::string> ports;   // subcircuit order
@@ -26,7 +26,7 @@ struct DcResult {
 
 spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner);
 
-// Throws std::runtime_error when a field is missing or the session failed
+// Read truth table and leakage
 DcResult readDc(const CellSetup& cell, const kit::Corner& corner, const spice::SessionResult& result);
 
 }  // namespace cevtqa::characterise

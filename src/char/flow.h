@@ -28,7 +28,7 @@ struct Cell {
     std::vector<std::string> leftOut;  // reasons that keep the whole cell out
 };
 
-// Every shipped timing group of one cell, related pin, output and kind shares this arc's transients and grid
+// Shared arc of one pin
 struct PinArc {
     std::size_t cell = 0;
     std::size_t pin = 0;  // input index
@@ -47,7 +47,7 @@ struct PinArc {
     int added = 0;
 };
 
-// One timing group as it will be written
+// Timing group as written
 struct Group {
     std::size_t arc = 0;
     std::string when;          // shipped text, empty for an unconditional group
@@ -59,7 +59,7 @@ struct Group {
     std::vector<std::string> leftOut;  // reasons that keep this group out
 };
 
-// A transient: arc, side state, table slew and load
+// Key of one point
 struct PointKey {
     std::size_t arc = 0;
     std::uint32_t side = 0;
@@ -88,13 +88,13 @@ struct Point {
     int crashes = 0;
 };
 
-// Delay, slower and faster output edge of a state on a grid, before the derate
+// Time-scale estimate of a state
 struct Estimate {
     liberty::Table delay, slow, fast;
     void add(const ArcFigures& figures, double derate);
 };
 
-// A place where simulation and the shipped arc set disagree
+// One arc-set finding
 struct Finding {
     std::string cell, relatedPin, when, finding, shipped, simulated;
 };
@@ -117,7 +117,7 @@ struct Run {
     std::map<std::size_t, std::pair<int, double>> cellCost;  // transients and ngspice seconds by cell
 };
 
-// Output edge figures of one transient
+// Figures of one output edge
 struct EdgeValue {
     double delay = 0.0;
     double slew = 0.0;
@@ -130,7 +130,7 @@ public:
 
 inline const std::vector<std::string> kTableNames = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
 
-// Stages, in the order the driver calls them
+// Stages in run order
 void readCells(Run& run, const liberty::Group& library);
 void operatingPoints(Run& run);
 void buildArcs(Run& run);
@@ -149,7 +149,7 @@ std::vector<PointKey> gridKeys(std::size_t arc, const std::vector<cell::SideStat
                                const std::set<std::size_t>& chosen, const std::vector<double>& index1,
                                const std::vector<double>& index2);
 
-// cell_rise, rise_transition, cell_fall, fall_transition of a group at one point; throws PointFailed
+// Group tables and values
 std::vector<double> groupValuesAt(const Run& run, std::size_t group, double slew, double load);
 std::vector<liberty::Table> groupTables(const Run& run, std::size_t group, const std::vector<double>& index1,
                                         const std::vector<double>& index2);

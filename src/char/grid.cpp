@@ -11,7 +11,7 @@ namespace cevtqa::characterise {
 
 namespace {
 
-// Time-scale estimates of an arc's grid states from their simulated grid, which is finer than the probe
+// Update estimates from the grid
 void updateEstimates(Run& run, std::size_t a) {
     const PinArc& arc = run.arcs[a];
     for (std::size_t state : gridStates(run, arc)) {
@@ -26,7 +26,7 @@ void updateEstimates(Run& run, std::size_t a) {
     }
 }
 
-// Tables of every group of an arc, four each, and the simulated value behind each
+// Tables of an arc's groups
 struct ArcTables {
     std::vector<liberty::Table> tables;
     std::vector<std::string> names;
@@ -89,9 +89,8 @@ std::vector<PointKey> gridKeys(std::size_t a, const std::vector<cell::SideState>
     return keys;
 }
 
-// Largest delay and largest transition of the ranked states of each edge. Taking the transition from the
-// slowest state instead makes the table jump where two states' delays cross (xnor2_1 A to Y: 50 to 84 ps at
-// 7.7 fF), which no grid interpolates.
+// Take the largest transition of the ranked states, not the slowest state's. The slowest state's
+// transition jumps where two states' delays cross, and no grid interpolates that jump.
 std::vector<double> groupValuesAt(const Run& run, std::size_t groupIndex, double slew, double load) {
     const Group& group = run.groups[groupIndex];
     const PinArc& arc = run.arcs[group.arc];
@@ -134,7 +133,7 @@ void gridAndRefine(Run& run) {
         if (run.arcs[a].probed) active.push_back(a);
 
     for (int round = 1; round <= 3; ++round) {
-        // Grid points and check points of every grid state; the last round's check points only judge the tables
+        // Gather grid and check points
         std::vector<PointKey> wanted;
         for (std::size_t a : active) {
             const PinArc& arc = run.arcs[a];
@@ -148,7 +147,7 @@ void gridAndRefine(Run& run) {
         if (round == 3) break;
         for (std::size_t a : active) updateEstimates(run, a);
 
-        // Missed check points, then the edge points that tell which axis bends
+        // Simulate edge points of misses
         std::map<std::size_t, std::vector<Miss>> misses;
         std::vector<PointKey> edges;
         for (std::size_t a : active) {
@@ -165,7 +164,7 @@ void gridAndRefine(Run& run) {
         }
         simulate(run, edges, "edge points, round " + std::to_string(round));
 
-        // Cut the intervals that the misses ask for
+        // Cut the missed intervals
         for (std::size_t a : active) {
             if (!misses.count(a)) continue;
             PinArc& arc = run.arcs[a];
@@ -191,6 +190,7 @@ void gridAndRefine(Run& run) {
         }
     }
 
+    // Report the final grids
     for (std::size_t a : active) {
         const PinArc& arc = run.arcs[a];
         std::cout << "cevtqa: " << run.cells[arc.cell].setup.name << " " << arc.related << " to " << arc.output << ": "

@@ -10,7 +10,7 @@ namespace cevtqa::characterise {
 
 namespace {
 
-// Levels that the side pins of a state must hold, as the deck prints them
+// Planned side-pin levels
 std::vector<std::pair<std::string, double>> sideLevels(const Run& run, const PinArc& arc, std::uint32_t side) {
     const auto& inputs = run.cells[arc.cell].setup.inputs;
     std::vector<std::pair<std::string, double>> levels;
@@ -44,7 +44,7 @@ PointVerdict judgeCombinational(const Run& run, const PointKey& key, const Point
     return judgeArcPoint(output, planned);
 }
 
-// Edge 1 follows the rising input; it is a rising output when the output starts low
+// Edge 1 follows the rising input, so it rises when the output starts low
 EdgeValue edgeCombinational(const Run& run, const PinArc& arc, std::uint32_t side, const ArcFigures& figures,
                             bool risingOutput) {
     bool firstEdge = (risingOutput != outputStartsHigh(run, arc, side));

@@ -17,7 +17,7 @@ struct ArcKind {
     std::function<EdgeValue(const Run&, const PinArc&, std::uint32_t side, const ArcFigures&, bool risingOutput)> edge;
 };
 
-// The kind that measures a timing_type, or nullptr for one that is not characterised yet
+// Look up a timing_type
 const ArcKind* arcKind(const std::string& timingType);
 
 }  // namespace cevtqa::characterise

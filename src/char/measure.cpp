@@ -19,6 +19,9 @@ PointVerdict judgeArcPoint(const spice::PointOutput& point, const Planned& plann
         return text;
     };
 
+    if (!(planned.firstStop > 0.0) || !(planned.stop > 0.0))
+        throw std::invalid_argument("a point needs the stop times of both of its transients");
+
     // Check that both transients reached their stop times; ngspice prints six digits
     for (auto [field, stop] : {std::pair<const char*, double>{"tend1", planned.firstStop}, {"tend", planned.stop}}) {
         auto end = point.get(field);

@@ -16,7 +16,7 @@ void readCells(Run& run, const liberty::Group& library) {
         cell.setup.area = kit::lefArea(run.kit.lef, name);
         cell.shipped = liberty::readCell(library, run.header, name);
 
-        // Inputs in port order; supplies have no shipped pin
+        // Take pins in port order, skipping supplies
         for (const auto& port : cell.setup.ports) {
             auto pin = std::find_if(cell.shipped.pins.begin(), cell.shipped.pins.end(),
                                     [&](const liberty::ShippedPin& p) { return p.name == port; });
@@ -29,7 +29,7 @@ void readCells(Run& run, const liberty::Group& library) {
         }
         if (cell.setup.output.empty()) throw std::runtime_error(name + " has no output pin");
 
-        // Parse every shipped expression before anything runs, so a garbled one stops the corner
+        // Parse every shipped expression first
         for (const auto& pin : cell.shipped.pins) {
             if (!pin.function.empty()) expr::parse(pin.function, name + " pin " + pin.name + " function");
             if (!pin.threeState.empty()) expr::parse(pin.threeState, name + " pin " + pin.name + " three_state");
@@ -42,12 +42,15 @@ void readCells(Run& run, const liberty::Group& library) {
 }
 
 void operatingPoints(Run& run) {
+    // Run one session per cell
     std::vector<spice::Session> sessions;
     for (const auto& cell : run.cells) sessions.push_back(dcSession(cell.setup, run.corner));
     std::cout << "cevtqa: operating points: " << sessions.size() << " sessions" << std::endl;
     auto results = spice::runSessions(run.kit, run.options.runRoot, sessions, run.options.workers);
     for (std::size_t c = 0; c < results.size(); ++c)
         if (results[c].environment) throw std::runtime_error("session " + sessions[c].name + ": " + results[c].message);
+
+    // Read truth tables and leakage
     for (std::size_t c = 0; c < run.cells.size(); ++c) {
         run.cells[c].dc = readDc(run.cells[c].setup, run.corner, results[c]);
         run.sessions++;

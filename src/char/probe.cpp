@@ -9,11 +9,11 @@ namespace cevtqa::characterise {
 
 namespace {
 
-// States within this share of the slowest at a probe point stand for it. Side states that differ only in
-// pins far from the path (mux4_1 A0 under the levels of A1 to A3) otherwise each win some probe point by
-// a few tenths of a percent and each run the whole grid.
+// Lump states within 0.5% of the slowest at a probe point. Otherwise states that differ only in pins
+// far from the path (mux4_1 A0 under A1 to A3) each win some point and each run the whole grid.
 constexpr double kRankTolerance = 0.005;
 
+// Take first, middle and last
 std::vector<double> probeIndex(const std::vector<double>& index) {
     if (index.size() < 3) return index;
     return {index.front(), index[index.size() / 2], index.back()};
@@ -28,7 +28,7 @@ std::vector<PointKey> probeKeys(const Run& run, std::size_t a, std::size_t first
     return keys;
 }
 
-// Probe of one state as its time-scale estimate; false when a point failed
+// Store the probe estimate
 bool takeEstimate(Run& run, std::size_t a, std::size_t state) {
     const PinArc& arc = run.arcs[a];
     auto index1 = probeIndex(arc.index1), index2 = probeIndex(arc.index2);
@@ -48,7 +48,7 @@ bool takeEstimate(Run& run, std::size_t a, std::size_t state) {
 
 }  // namespace
 
-// Winners of one group from the probe: covered states slowest at some probe point, per edge
+// Rank one group per edge
 void rankGroup(Run& run, std::size_t groupIndex) {
     Group& group = run.groups[groupIndex];
     const PinArc& arc = run.arcs[group.arc];
@@ -70,7 +70,7 @@ void rankGroup(Run& run, std::size_t groupIndex) {
 }
 
 void probeAndRank(Run& run) {
-    // Probe the first state of every arc from the seed, then the others from the first one's estimate
+    // Split off the first states
     std::vector<PointKey> first, others;
     for (std::size_t a = 0; a < run.arcs.size(); ++a) {
         if (run.arcs[a].groups.empty()) continue;
@@ -79,15 +79,19 @@ void probeAndRank(Run& run) {
         keys = probeKeys(run, a, 1, run.arcs[a].states.size());
         others.insert(others.end(), keys.begin(), keys.end());
     }
+
+    // Probe the first states from the seed
     simulate(run, first, "probe, first state of each arc");
     std::vector<bool> seeded(run.arcs.size(), false);
     for (std::size_t a = 0; a < run.arcs.size(); ++a)
         if (!run.arcs[a].states.empty() && !run.arcs[a].groups.empty()) seeded[a] = takeEstimate(run, a, 0);
+
+    // Probe the rest from those estimates
     others.erase(std::remove_if(others.begin(), others.end(), [&](const PointKey& key) { return !seeded[key.arc]; }),
                  others.end());
     simulate(run, others, "probe, other states");
 
-    // Rank every group of a fully probed arc
+    // Rank every fully probed arc
     for (std::size_t a = 0; a < run.arcs.size(); ++a) {
         PinArc& arc = run.arcs[a];
         if (!seeded[a]) continue;
@@ -96,8 +100,7 @@ void probeAndRank(Run& run) {
         if (!complete) continue;
         for (std::size_t g : arc.groups) rankGroup(run, g);
 
-        // Pin capacitance from the ranked state slowest for the rising output anywhere on the probe, so that
-        // it needs no grid of its own
+        // Pick the capacitance state among the ranked states, so it needs no grid of its own
         const ArcKind* kind = arcKind(arc.kind);
         std::set<std::size_t> ranked;
         for (std::size_t g : arc.groups) {
@@ -117,6 +120,7 @@ void probeAndRank(Run& run) {
         arc.capacitanceState = candidates.at(cell::rankPerEdge(riseMost, fallMost).rise);
         arc.probed = true;
 
+        // Report the grid states
         std::cout << "cevtqa: " << run.cells[arc.cell].setup.name << " " << arc.related << ": " << arc.states.size()
                   << " sensitizing states, " << gridStates(run, arc).size() << " on the grid" << std::endl;
     }

@@ -11,7 +11,7 @@ namespace cevtqa::characterise {
 
 namespace {
 
-// Miss as a multiple of the refinement bound
+// Miss in refinement bounds
 double missSize(double interpolated, double simulated) {
     return std::fabs(interpolated - simulated) / std::max(kRefineFraction * std::fabs(simulated), kRefineSeconds);
 }
@@ -29,7 +29,7 @@ void checkShared(const std::vector<liberty::Table>& tables) {
     }
 }
 
-// Worst miss of an interval and the check point where it was seen
+// Worst miss of an interval
 struct Cut {
     double size = 0.0;
     double at = 0.0;
@@ -100,7 +100,7 @@ std::vector<Residual> residuals(const std::vector<liberty::Table>& tables, const
             bool exceeds = std::fabs(interpolated - simulated) > residualBound(simulated);
             Residual& residual = worst[t];
             residual.points++;
-            // Rank past-the-bound points first, then by relative error
+            // Prefer points past the bound
             if ((exceeds && !residual.exceeds) || (exceeds == residual.exceeds && error > residual.error)) {
                 int count = residual.points;
                 residual = {names[t], point.x1, point.x2, interpolated, simulated, error, exceeds, count};
@@ -155,7 +155,7 @@ Refinement refine(const std::vector<liberty::Table>& tables, const std::vector<M
     const auto& index1 = tables.front().index1;
     const auto& index2 = tables.front().index2;
 
-    // Find the axis that bends at each missed check point, from its edge points in every table
+    // Find the axis that bends
     std::map<std::size_t, Cut> worst1, worst2;
     for (const auto& miss : misses) {
         std::size_t i = miss.interval1, j = miss.interval2;
@@ -183,8 +183,7 @@ Refinement refine(const std::vector<liberty::Table>& tables, const std::vector<M
         if (bends2 || !bends1) worst2[j].take(std::max(size, along2), miss.x2);
     }
 
-    // Cut the worst intervals first. Interpolation error falls with the square of the interval, so an
-    // interval that misses by k times the bound is cut into ceil(sqrt(k)) pieces while there is room.
+    // Cut the worst intervals first
     auto choose = [](const std::map<std::size_t, Cut>& worst, const std::vector<double>& index, std::size_t room,
                      std::vector<double>& add, std::set<std::size_t>& chosen) {
         std::vector<std::pair<double, std::size_t>> order;
@@ -210,6 +209,8 @@ Refinement refine(const std::vector<liberty::Table>& tables, const std::vector<M
     std::set<std::size_t> chosen1, chosen2;
     choose(worst1, index1, room1, refinement.add1, chosen1);
     choose(worst2, index2, room2, refinement.add2, chosen2);
+
+    // List unresolved misses
     for (const auto& miss : misses)
         if (!chosen1.count(miss.interval1) && !chosen2.count(miss.interval2)) refinement.unresolved.push_back(miss);
     return refinement;

@@ -11,7 +11,7 @@
 
 namespace cevtqa::characterise {
 
-// Half of sign-off's arc bound of 5% or 2 ps, whichever is larger
+// Half of sign-off's bound
 inline constexpr double kRefineFraction = 0.025;
 inline constexpr double kRefineSeconds = 1e-12;
 inline constexpr std::size_t kMostIndexPoints = 12;
@@ -28,30 +28,24 @@ struct Miss {
     double simulated = 0.0;
 };
 
-// Points of an interval that are simulated to check it: its middle, and its middle in ratio where
-// the interval spans more than a factor of kGeometricSpan from a positive start
+// Check points of an interval
 inline constexpr double kGeometricSpan = 4.0;
 std::vector<double> checkPoints(double low, double high);
 
-// Check points of every interval of an index
+// Check points of an index
 std::vector<double> checkPoints(const std::vector<double>& index);
 
-// Simulated value of table t at (x1, x2)
+// Simulated value of a table
 using Simulated = std::function<double(std::size_t table, double x1, double x2)>;
 
-// Check points of grid cells that bilinear interpolation misses; the tables must share their indices
+// Missed check points
 std::vector<Miss> centreMisses(const std::vector<liberty::Table>& tables, const std::vector<std::string>& names,
                                const Simulated& simulated);
 
-// Points on the four edges of every missed cell, level with the missed check point, which tell the
-// axis that bends
+// Edge points of missed cells
 std::vector<std::pair<double, double>> edgeMidpoints(const liberty::Table& grid, const std::vector<Miss>& misses);
 
-// Points to add to each index. A missed cell cuts its interval on every axis along which linear
-// interpolation misses an edge point, and on both axes when neither edge misses. An interval whose
-// worst miss is k times the bound is cut into ceil(sqrt(k)) pieces: one cut goes at the worst
-// missed check point, more cuts make equal pieces. Worst intervals come first, at most room1 and
-// room2 points, and never past kMostIndexPoints.
+// Points to add per index
 struct Refinement {
     std::vector<double> add1;
     std::vector<double> add2;
@@ -61,25 +55,23 @@ Refinement refine(const std::vector<liberty::Table>& tables, const std::vector<M
                   const Simulated& simulated, std::size_t room1 = kMostIndexPoints,
                   std::size_t room2 = kMostIndexPoints);
 
-// Room that round `round` of `rounds` may fill: half of what is left, rounded up, and all of it in the last
+// Room a round may fill
 std::size_t roundRoom(std::size_t size, int round, int rounds);
 
-// Sign-off's arc bound is 5% or 2 ps, whichever is larger. Its own runs may differ from cevtqa's, so
-// a written table must lie within the bound less 1% of cevtqa's simulated points.
+// Bound on a written table
 inline constexpr double kArcFraction = 0.05;
 inline constexpr double kArcSeconds = 2e-12;
 inline constexpr double kSimulatorSpread = 0.01;
 double residualBound(double simulated);
 
-// A simulated point off the grid, with its value in every table
+// Simulated point off the grid
 struct OffGridPoint {
     double x1 = 0.0;
     double x2 = 0.0;
     std::vector<double> values;
 };
 
-// Worst error of each table against the simulated points off its grid, as a share of the simulated
-// value (0 when no point lies off the grid); exceeds tells whether it is past the arc bound
+// Worst off-grid error per table
 struct Residual {
     std::string table;
     double x1 = 0.0, x2 = 0.0;
@@ -91,11 +83,10 @@ struct Residual {
 std::vector<Residual> residuals(const std::vector<liberty::Table>& tables, const std::vector<std::string>& names,
                                 const std::vector<OffGridPoint>& points);
 
-// count points that cut an interval into equal pieces, equal in ratio where the interval spans more
-// than a factor of kGeometricSpan from a positive start
+// Cut an interval evenly
 std::vector<double> splitPoints(double low, double high, std::size_t count);
 
-// Sorted union of an index and the points to add
+// Merge points into an index
 std::vector<double> merged(const std::vector<double>& index, const std::vector<double>& add);
 
 

@@ -13,8 +13,8 @@ namespace cevtqa::characterise {
 
 namespace {
 
-// Seed of a point with no estimate on its arc; shipped-corner delays are below a few ns, and a short seed only
-// costs a retry
+// Seed a point whose arc has no estimate yet. Shipped delays stay below a few ns, and a short seed
+// only costs a retry.
 constexpr double kSeedDelay = 1e-9;
 constexpr double kSeedSlew = 0.5e-9;
 
@@ -28,7 +28,7 @@ double rampFall(const Run& run, double slew) {
     return fullRamp(slew, t.slewLowerFall, t.slewUpperFall, run.header.slewDerate);
 }
 
-// Window from the state's own estimate, else from another state of the same arc, else from the seed
+// Choose the first window
 Window firstWindow(const Run& run, const PointKey& key) {
     double rise = rampRise(run, key.slew), fall = rampFall(run, key.slew);
     auto found = run.estimates.find({key.arc, key.side});
@@ -43,7 +43,7 @@ Window firstWindow(const Run& run, const PointKey& key) {
                      liberty::interpolate(estimate.fast, key.slew, key.load).value);
 }
 
-// Keeps the log of a session with a failed point beside the worker folders
+// Keep a failed session's log
 void keepLog(const Run& run, const spice::SessionResult& result, const spice::Session& session) {
     if (result.log.empty() || !fs::exists(result.log)) return;
     fs::path failed = fs::path(run.options.runRoot) / "failed";
@@ -52,7 +52,7 @@ void keepLog(const Run& run, const spice::SessionResult& result, const spice::Se
     std::ofstream(failed / (session.name + ".sp")) << session.deck;
 }
 
-// Cuts keys into sessions of at most limit points, of nearly equal size
+// Cut into even sessions
 std::vector<std::vector<PointKey>> evenChunks(const std::vector<PointKey>& keys, std::size_t limit) {
     std::size_t count = (keys.size() + limit - 1) / limit;
     std::vector<std::vector<PointKey>> chunks;
@@ -72,8 +72,7 @@ void Estimate::add(const ArcFigures& figures, double derate) {
     fast.values.push_back(std::min(figures.slew1, figures.slew2) * derate);
 }
 
-// The points of a session that dies run again in sessions half as large, down to one point, and a point that
-// kills its own session twice fails
+// Run points with reruns
 void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& label) {
     std::vector<PointKey> todo;
     std::set<PointKey> queued;
@@ -86,13 +85,13 @@ void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& 
     }
 
     for (int attempt = 0; !todo.empty(); ++attempt) {
-        // Stop before the count cap is passed
+        // Stop before passing the cap
         if (run.options.mostTransients > 0 && run.transients + static_cast<int>(todo.size()) > run.options.mostTransients)
             throw std::runtime_error(label + ": " + std::to_string(todo.size()) + " more transients would pass the cap of " +
                                      std::to_string(run.options.mostTransients) + " (" + std::to_string(run.transients) +
                                      " run so far)");
 
-        // Group by arc and session size, and cut into sessions
+        // Cut into sessions per arc
         std::map<std::pair<std::size_t, std::size_t>, std::vector<PointKey>> groups;
         for (const auto& key : todo) groups[{key.arc, run.points[key].sessionLimit}].push_back(key);
         std::vector<spice::Session> sessions;
@@ -109,7 +108,7 @@ void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& 
                   << " sessions" << (attempt ? " (retry " + std::to_string(attempt) + ")" : "") << std::endl;
         auto results = spice::runSessions(run.kit, run.options.runRoot, sessions, run.options.workers);
 
-        // Stop the run when the machine, not a point, failed a session; nothing is written then
+        // Stop on a failed machine
         for (std::size_t s = 0; s < sessions.size(); ++s)
             if (results[s].environment) {
                 keepLog(run, results[s], sessions[s]);
@@ -130,7 +129,7 @@ void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& 
                 Point& point = run.points[key];
                 run.transients++;
 
-                // Dead session: smaller sessions, then the point fails
+                // Split dead sessions, then fail
                 if (!results[s].ok) {
                     run.reruns["dead session"]++;
                     if (members[s].size() > 1) {
@@ -149,6 +148,7 @@ void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& 
                     continue;
                 }
 
+                // Judge the point and act
                 const ArcKind* kind = arcKind(run.arcs[key.arc].kind);
                 auto verdict = kind->judge(run, key, point, results[s].points[p]);
                 double needed = verdict.status == PointStatus::Ok ? stepFor(verdict.figures, run.header.slewDerate)

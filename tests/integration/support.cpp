@@ -1,6 +1,9 @@
 // Shared set-up of the integration tests
 #include "support.h"
 
+#include <sys/resource.h>
+
+#include <cstdlib>
 #include <filesystem>
 #include <stdexcept>
 
@@ -86,6 +89,25 @@ std::string runFolder(const std::string& name) {
     fs::remove_all(folder);
     fs::create_directories(folder);
     return folder.string();
+}
+
+std::string writtenLibrary() {
+    const char* chosen = std::getenv("CEVTQA_WRITTEN_LIBRARY");
+    if (chosen && *chosen) return chosen;
+    return std::string(CEVTQA_SOURCE_DIR) + "/liberty/typ_1p20V_25C/cevtqa_typ_1p20V_25C.lib";
+}
+
+double childSeconds() {
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+const liberty::Table& timingTable(const liberty::ShippedTiming& timing, const std::string& kind) {
+    for (const auto& table : timing.tables)
+        if (table.kind == kind) return table.table;
+    std::string when = timing.when.empty() ? "" : " when " + timing.when;
+    throw std::runtime_error("timing group of " + timing.relatedPin + when + " has no " + kind);
 }
 
 }  // namespace testing_support

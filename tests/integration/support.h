@@ -8,6 +8,7 @@
 #include "char/dc.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
+#include "liberty/shipped.h"
 #include "liberty/tree.h"
 
 namespace testing_support {
@@ -28,5 +29,14 @@ std::vector<cevtqa::characterise::ArcDeckPoint> onePoint(const cevtqa::liberty::
 
 // Fresh folder under the build tree
 std::string runFolder(const std::string& name);
+
+// Written library of typ_1p20V_25C: CEVTQA_WRITTEN_LIBRARY when set, else the committed one
+std::string writtenLibrary();
+
+// CPU seconds of the finished child processes, ngspice's among them
+double childSeconds();
+
+// Table of one kind (cell_rise, rise_transition, ...) of a timing group; throws when it has none
+const cevtqa::liberty::Table& timingTable(const cevtqa::liberty::ShippedTiming& timing, const std::string& kind);
 
 }  // namespace testing_support

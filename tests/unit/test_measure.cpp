@@ -82,6 +82,12 @@ TEST(JudgePoint, ShortRunIsAborted) {
     EXPECT_EQ(judgeArcPoint(point(text), plan(true)).status, PointStatus::Aborted);
 }
 
+TEST(JudgePoint, PlanWithoutStopTimesThrows) {
+    Planned missing = plan(true);
+    missing.firstStop = 0.0;
+    EXPECT_THROW(judgeArcPoint(point(fields(1.2, 0, 1.2)), missing), std::invalid_argument);
+}
+
 TEST(JudgePoint, FallingInputStartsFromItsOperatingPoint) {
     // The operating point before the falling input edge, 1.9% and 2.1% of vdd from its rail
     std::string text = fields(1.2, 0, 1.2);
