@@ -120,6 +120,15 @@ constexpr double kLeastSettle = 20e-12;
 // sessions moved by 0.14% at 20 steps an edge and by 0.04% at 40, for 40% less ngspice time.
 constexpr double kStepsPerEdge = 20.0;
 
+// Largest step as a share of the shorter input ramp. Internal nodes switch with the input, so a step
+// sized from a slow output alone put mux4_1 S1 delays 0.54% off at a 71 ps ramp and 144 fF; a fifth of
+// the ramp brought that to 0.29% for 5% more time.
+constexpr double kStepsPerRamp = 5.0;
+
+double largestStep(double rampRise, double rampFall, double fastEdge) {
+    return std::max(std::min(fastEdge / kStepsPerEdge, std::min(rampRise, rampFall) / kStepsPerRamp), kLeastStep);
+}
+
 }  // namespace
 
 Window windowFor(double rampRise, double rampFall, double delayEstimate, double slowEdge, double fastEdge) {
@@ -130,16 +139,16 @@ Window windowFor(double rampRise, double rampFall, double delayEstimate, double 
     // An exponential tail needs about 2.3 slews from 50% to within 2% of the rail
     Window window;
     window.settle = std::max(2.0 * delay + 4.0 * slow, kLeastSettle);
-    window.step = std::max(fast / kStepsPerEdge, kLeastStep);
+    window.step = largestStep(rampRise, rampFall, fast);
     window.start = std::max(0.1 * rampRise, 1e-12);
     window.second = window.start + rampRise + window.settle;
     window.stop = window.start + rampFall + window.settle;
     return window;
 }
 
-double stepFor(const ArcFigures& figures, double slewDerate) {
+double stepFor(const ArcFigures& figures, double slewDerate, double rampRise, double rampFall) {
     double fastest = std::min(figures.slew1 * slewDerate, figures.slew2 * slewDerate);
-    return std::max(fastest / kStepsPerEdge, kLeastStep);
+    return largestStep(rampRise, rampFall, fastest);
 }
 
 Next nextAction(PointStatus status, double stepUsed, double stepNeeded, const Attempts& attempts) {

@@ -64,7 +64,7 @@ struct Window {
 Window windowFor(double rampRise, double rampFall, double delayEstimate, double slowEdge, double fastEdge);
 
 // Step from measured edges
-double stepFor(const ArcFigures& figures, double slewDerate);
+double stepFor(const ArcFigures& figures, double slewDerate, double rampRise, double rampFall);
 inline constexpr double kStepSlack = 1.25;
 
 // Next action after a run

@@ -151,7 +151,8 @@ void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& 
                 // Judge the point and act
                 const ArcKind* kind = arcKind(run.arcs[key.arc].kind);
                 auto verdict = kind->judge(run, key, point, results[s].points[p]);
-                double needed = verdict.status == PointStatus::Ok ? stepFor(verdict.figures, run.header.slewDerate)
+                double needed = verdict.status == PointStatus::Ok ? stepFor(verdict.figures, run.header.slewDerate,
+                                                                          rampRise(run, key.slew), rampFall(run, key.slew))
                                                                   : point.window.step;
                 switch (nextAction(verdict.status, point.window.step, needed, point.attempts)) {
                     case Next::Accept:

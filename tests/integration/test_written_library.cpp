@@ -177,7 +177,10 @@ std::map<std::size_t, std::vector<EntryFigures>> simulateStates(const PinRuns& r
                                   << " F: " << verdict.message;
                     continue;
                 }
-                double needed = characterise::stepFor(verdict.figures, derate);
+                double needed = characterise::stepFor(
+                    verdict.figures, derate,
+                    characterise::fullRamp(point.slew, thresholds.slewLowerRise, thresholds.slewUpperRise, derate),
+                    characterise::fullRamp(point.slew, thresholds.slewLowerFall, thresholds.slewUpperFall, derate));
                 if (point.window.step > characterise::kStepSlack * needed) {
                     if (attempt < characterise::kMostStepCorrections) {
                         point.window.step = needed;

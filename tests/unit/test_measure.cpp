@@ -156,9 +156,19 @@ TEST(Window, StepFollowsTheFasterEdge) {
     // Either edge may be the faster; the input ramps do not set the step
     ArcFigures fastSecond{1e-10, 2e-10, 1e-10, 4e-11, 0, 0};
     ArcFigures fastFirst{1e-10, 4e-11, 1e-10, 2e-10, 0, 0};
-    EXPECT_DOUBLE_EQ(stepFor(fastSecond, 1.0), 2e-12);
-    EXPECT_DOUBLE_EQ(stepFor(fastFirst, 1.0), 2e-12);
-    EXPECT_DOUBLE_EQ(stepFor(fastFirst, 0.5), 1e-12);
+    EXPECT_DOUBLE_EQ(stepFor(fastSecond, 1.0, 1e-9, 1e-9), 2e-12);
+    EXPECT_DOUBLE_EQ(stepFor(fastFirst, 1.0, 1e-9, 1e-9), 2e-12);
+    EXPECT_DOUBLE_EQ(stepFor(fastFirst, 0.5, 1e-9, 1e-9), 1e-12);
+}
+
+TEST(Window, StepFollowsTheShorterRampWhereTheOutputIsSlow) {
+    // A slow output edge with a fast input: the ramp's fifth, in either order of the ramps
+    ArcFigures slowOutput{5e-10, 8e-10, 5e-10, 9e-10, 0, 0};
+    EXPECT_DOUBLE_EQ(stepFor(slowOutput, 1.0, 50e-12, 70e-12), 10e-12);
+    EXPECT_DOUBLE_EQ(stepFor(slowOutput, 1.0, 70e-12, 50e-12), 10e-12);
+    EXPECT_NEAR(windowFor(50e-12, 70e-12, 5e-10, 9e-10, 8e-10).step, 10e-12, 1e-18);
+    // A slow ramp leaves the output edge in charge
+    EXPECT_NEAR(windowFor(1e-9, 1e-9, 5e-10, 3.9e-12 * 20, 3.9e-12 * 20).step, 3.9e-12, 1e-18);
 }
 
 TEST(Window, SettleFollowsTheSlowerEdgeAndStepTheFaster) {
