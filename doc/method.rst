@@ -105,7 +105,9 @@ in the point's place.
 The settle time of a point starts at the end of each input ramp and is twice its estimated delay plus
 four times its slower estimated output slew. Step 1 added the longer ramp once more, and the long
 ramps then spent most of their steps on a settled output (7,283 steps for xnor2_1 at a 1.76 ns ramp
-and 1 fF). The largest time step is the faster estimated output slew divided by 20. The input needs no
+and 1 fF). The largest time step is the faster estimated output slew divided by 20, and at most a fifth
+of the shorter input ramp, because internal nodes switch with the input: sized from a slow output
+alone, the step put mux4_1 S1 delays 0.54% off at a 71 ps ramp and 144 fF. The input needs no
 step of its own, because its ramp is straight between PWL corners, which are
 breakpoints. The estimates come from the 3 by 3 probe of the same side state, and from round 1 on from
 the arc's own grid, by bilinear interpolation. After a point has run, the step that its own measured
@@ -205,7 +207,8 @@ assembly               tables, the check against off-grid points, cell files, fi
 summary                ``summary.txt``, ``left_out.txt``
 =====================  ====================================================================
 
-``--most-transients N`` caps the transients of the corner. A round that would pass the cap stops the
+A transient in the counts of ``summary.txt``, the cap and the reports is one point, with both of its
+edges. ``--most-transients N`` caps the transients of the corner. A round that would pass the cap stops the
 corner with the count in its message, before it runs. ``make lib`` passes ``MOST_TRANSIENTS`` (4,000).
 
 Refinement

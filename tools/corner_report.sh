@@ -63,5 +63,8 @@ $(for residuals in "$lib/residuals.csv" "$committed/residuals.csv"; do
 |---|---|
 $(jq -r '.checks.reference.items[]? | "| reference \(.name) | \(.text) |"' "$signoff")
 | arcs | $(jq -r '[.checks.arcs.items[]? | select(.status == "pass")] | length' "$signoff") of $(jq -r '[.checks.arcs.items[]?] | length' "$signoff") items passed |
-$(jq -r '[.checks.arcs.items[]? | select(.table_ps != null) | (((.table_ps - .ngspice_ps[0]) / .ngspice_ps[0]) * 100 | fabs)] | max // 0 | "| arcs, largest delay or slew error | \(. * 100 | round / 100) % |"' "$signoff")
+$(jq -r '[.checks.arcs.items[]? | select(.table_ps != null)
+    | .ngspice_ps as $range | ($range | min) as $low | ($range | max) as $high
+    | if .table_ps < $low then ($low - .table_ps) / $low elif .table_ps > $high then (.table_ps - $high) / $high else 0 end
+    | . * 100] | max // 0 | "| arcs, largest delay or slew error outside ngspice'"'"'s range of states | \(. * 100 | round / 100) % |"' "$signoff")
 REPORT

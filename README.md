@@ -64,11 +64,14 @@ timed-path gates) never stands on that list, and a unit test fails when one does
 
 ## Benchmarks
 
-Two scripts measure the method and are not part of `make test`. `tests/bench/transient.sh` times
+Three scripts measure the method and are not part of `make test`. `tests/bench/transient.sh` times
 bare ngspice on one transient against cevtqa's seconds per transient from the last run's summary.
 `tests/bench/fine_step.sh` characterises the sample on a copy of the project with an 8 times finer
-step and prints the largest difference of every table. `make report` writes `reports/CORNER.md` from
-the last characterisation and sign-off.
+step and prints the largest difference of every table. `tests/bench/fine_step_points.sh RUN` reruns the
+last session of every worker of a run folder (for example `build/run`) with an 8 times finer step and
+prints the largest difference of any delay or slew, which is cheap enough for the larger cells. `make
+report` writes `reports/CORNER.md` and `reports/arc_findings_CORNER.csv` from the last characterisation
+and sign-off.
 
 ## Documents
 
