@@ -265,6 +265,6 @@ C12    a when that covers no sensitizing state, one that covers     low       dr
 C13    a state that loses on the probe but wins between grid        low       simulate the non-grid states at cells where the  open in the flow.
        points is never seen by the own checks                                 winner changes                                   ``WrittenLibrary.UnconditionalIsTheSlowestState`` simulates
                                                                                                                                every state of a221oi_1 C1 without a when group at every
-                                                                                                                               entry and found the written delay at least 0.9975 of the
+                                                                                                                               entry and found the written delay at least 0.9977 of the
                                                                                                                                slowest
 =====  ===========================================================  ========  ===============================================  ===========================================================
