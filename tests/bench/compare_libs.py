@@ -4,26 +4,31 @@ import re
 import sys
 
 TABLE = re.compile(
-    r'cell \((\w+)\)|related_pin : "(\w+)";|'
+    r'cell \((\w+)\)|related_pin : "(\w+)";|when : "([^"]*)";|'
     r'(cell_rise|cell_fall|rise_transition|fall_transition) \(\w+\) \{\s*'
     r'index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(([^;]*)\);')
 
 
 def tables(path):
-    """Tables keyed by cell, related pin and kind."""
+    """Tables keyed by cell, related pin, when and kind."""
     with open(path) as handle:
         text = handle.read().replace('\\\n', '')
-    found, cell, pin = {}, None, None
+    found, cell, pin, when = {}, None, None, ''
     for match in TABLE.finditer(text):
         if match.group(1):
             cell = match.group(1)
         elif match.group(2):
-            pin = match.group(2)
+            pin, when = match.group(2), ''
+        elif match.group(3) is not None:
+            when = match.group(3)
         else:
-            index1 = [float(x) for x in match.group(4).split(',')]
-            index2 = [float(x) for x in match.group(5).split(',')]
-            rows = [[float(x) for x in row.split(',')] for row in re.findall(r'"([^"]*)"', match.group(6))]
-            found[(cell, pin, match.group(3))] = (index1, index2, rows)
+            index1 = [float(x) for x in match.group(5).split(',')]
+            index2 = [float(x) for x in match.group(6).split(',')]
+            rows = [[float(x) for x in row.split(',')] for row in re.findall(r'"([^"]*)"', match.group(7))]
+            key = (cell, pin + (' when ' + when if when else ''), match.group(4))
+            if key in found:
+                sys.exit(f'compare_libs: {key} appears twice in {path}')
+            found[key] = (index1, index2, rows)
     if not found:
         sys.exit(f'compare_libs: no tables in {path}')
     return found
