@@ -126,11 +126,17 @@ R3     an aborted transient or a parameter that did not take        high      pr
        prints plausible numbers                                               run, fail such a point at once                   ``JudgePoint.StimulusOffThePlanFails``. The loop destroys every
                                                                                                                                plot after its point, so no point reads the one before
 R4     the step rule sees only the input ramp and the output slew,  medium    include internal nodes; fail a point still       a point still coarse after two corrections fails
-       not internal edges of multi-stage cells                                coarse after its reruns                          (``NextAction.RerunsAndLimits``). Measured on the cells
-                                                                                                                               with internal nodes with
-                                                                                                                               ``tests/bench/fine_step_points.sh``, which reruns a run's
-                                                                                                                               last sessions with an 8 times finer step: see the step 2
-                                                                                                                               table below for the figures
+       not internal edges of multi-stage cells                                coarse after its reruns                          (``NextAction.RerunsAndLimits``). On the cells with
+                                                                                                                               internal nodes a step sized from a slow output alone put
+                                                                                                                               mux4_1 S1 delays 0.54% off at a 71 ps ramp, so the step is
+                                                                                                                               also at most a fifth of the input ramp
+                                                                                                                               (``Window.StepFollowsTheShorterRampWhereTheOutputIsSlow``).
+                                                                                                                               Against an 8 times finer step: ``tests/bench/fine_step.sh``
+                                                                                                                               on xnor2_1, every table of its six groups, 0.38% at most;
+                                                                                                                               ``tests/bench/fine_step_points.sh`` on the last sessions of
+                                                                                                                               the committed run (mux4_1 S0 and S1, 1,344 delays and
+                                                                                                                               slews) 0.29% and of the CI sample run (xnor2_1 B, 464)
+                                                                                                                               0.14%
 R5     probe windows have no seed, and the settle rule says rail    medium    seed from C V / I; judge settling against the    seeds at the shipped corners cover the probe (1 ns delay and
        where disable arcs and sweeps need the settled level                   final vector's operating point; one count of     0.5 ns slew give a 4 ns settle time). The settled level of
                                                                               reruns                                           disable arcs is step 3, seeds at low supply step 5. A point
