@@ -131,12 +131,12 @@ R4     the step rule sees only the input ramp and the output slew,  medium    in
                                                                                                                                mux4_1 S1 delays 0.54% off at a 71 ps ramp, so the step is
                                                                                                                                also at most a fifth of the input ramp
                                                                                                                                (``Window.StepFollowsTheShorterRampWhereTheOutputIsSlow``).
-                                                                                                                               Against an 8 times finer step: ``tests/bench/fine_step.sh``
-                                                                                                                               on xnor2_1, every table of its six groups, 0.38% at most;
-                                                                                                                               ``tests/bench/fine_step_points.sh`` on the last sessions of
-                                                                                                                               the committed run (mux4_1 S0 and S1, 1,344 delays and
-                                                                                                                               slews) 0.29% and of the CI sample run (xnor2_1 B, 464)
-                                                                                                                               0.14%
+                                                                                                                               Against an 8 times finer step, ``tests/bench/fine_step.sh``
+                                                                                                                               found at most 0.38% over every table of xnor2_1's six
+                                                                                                                               groups and 0.35% over every table of mux4_1's fourteen;
+                                                                                                                               ``tests/bench/fine_step_points.sh`` found 0.29% on the last
+                                                                                                                               sessions of the committed run (mux4_1 S0 and S1, 1,344
+                                                                                                                               delays and slews)
 R5     probe windows have no seed, and the settle rule says rail    medium    seed from C V / I; judge settling against the    seeds at the shipped corners cover the probe (1 ns delay and
        where disable arcs and sweeps need the settled level                   final vector's operating point; one count of     0.5 ns slew give a 4 ns settle time). The settled level of
                                                                               reruns                                           disable arcs is step 3, seeds at low supply step 5. A point

@@ -123,10 +123,10 @@ the input ramps limit too) found at most 0.26% between the two at any table entr
 ``tests/bench/fine_step_points.sh`` reruns the last session of every worker of a run with an 8 times
 finer step and compares every delay and slew. On xnor2_1's last sessions it found 0.04% at 40 steps an
 edge, 0.14% at 20 and 0.32% at 13, at 40% and 57% less ngspice time, so the rule takes 20. With the
-rule as it stands, ``tests/bench/fine_step.sh`` on xnor2_1 found at most 0.38% over every table of its
-six groups (397 s of ngspice CPU for the product, 1,759 s for the reference), and
-``tests/bench/fine_step_points.sh`` found 0.29% on the last sessions of ``make committed`` (mux4_1 S0
-and S1, 1,344 delays and slews).
+rule as it stands, ``tests/bench/fine_step.sh`` found at most 0.38% over every table of xnor2_1's six
+groups (397 s of ngspice CPU for the product, 1,759 s for the reference) and 0.35% over every table of
+mux4_1's fourteen (3,173 s and 18,800 s), and ``tests/bench/fine_step_points.sh`` found 0.29% on the
+last sessions of ``make committed`` (mux4_1 S0 and S1, 1,344 delays and slews).
 
 Side states and arcs
 --------------------
