@@ -63,6 +63,7 @@ void unconditionalFindings(Run& run, std::size_t c) {
                 if (arc.cell != c || arc.related != plain.relatedPin || arc.output != pin.name || !mine.when.empty() ||
                     !mine.shipped || !mine.leftOut.empty() || !arc.probed)
                     continue;
+                auto envelopes = groupTables(run, u, arc.grid1, arc.grid2);
                 for (const auto& timing : pin.timings) {
                     if (timing.when.empty() || timing.relatedPin != plain.relatedPin) continue;
                     auto other = std::find_if(arc.groups.begin(), arc.groups.end(),
@@ -70,7 +71,7 @@ void unconditionalFindings(Run& run, std::size_t c) {
                     if (other == arc.groups.end() || !run.groups[*other].leftOut.empty()) continue;
                     for (std::size_t t : {0u, 2u}) {
                         if (!sameValues(shippedTable(plain, kTableNames[t]), shippedTable(timing, kTableNames[t]))) continue;
-                        auto envelope = groupTables(run, u, arc.grid1, arc.grid2)[t];
+                        const auto& envelope = envelopes[t];
                         auto covered = groupTables(run, *other, arc.grid1, arc.grid2)[t];
                         std::size_t worst = 0;
                         for (std::size_t i = 0; i < envelope.values.size(); ++i)

@@ -1,6 +1,7 @@
 // Operating points
 #include "char/dc.h"
 
+#include <algorithm>
 #include <cstdint>
 #include <sstream>
 #include <stdexcept>
@@ -11,6 +12,35 @@ namespace cevtqa::characterise {
 
 using spice::nodeName;
 using spice::number;
+
+CellSetup cellSetup(const kit::Kit& kit, const liberty::ShippedCell& shipped) {
+    CellSetup cell;
+    cell.name = shipped.name;
+    cell.ports = kit::subcircuitPorts(kit.netlist, shipped.name);
+    cell.area = kit::lefArea(kit.lef, shipped.name);
+
+    // Sort the signal ports by their shipped direction; supplies have no pin
+    std::size_t pins = 0;
+    for (const auto& port : cell.ports) {
+        auto pin = std::find_if(shipped.pins.begin(), shipped.pins.end(),
+                                [&](const liberty::ShippedPin& p) { return p.name == port; });
+        if (pin == shipped.pins.end()) continue;
+        ++pins;
+        if (pin->direction == "input") {
+            cell.inputs.push_back(port);
+        } else if (pin->direction == "output") {
+            if (!cell.output.empty()) throw std::runtime_error(shipped.name + " has more than one output");
+            cell.output = port;
+        } else {
+            throw std::runtime_error(shipped.name + " pin " + port + ": direction '" + pin->direction +
+                                     "' is not supported");
+        }
+    }
+    if (pins != shipped.pins.size())
+        throw std::runtime_error(shipped.name + " has shipped pins that are not subcircuit ports");
+    if (cell.output.empty()) throw std::runtime_error(shipped.name + " has no output pin");
+    return cell;
+}
 
 spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner) {
     std::uint32_t count = 1u << cell.inputs.size();

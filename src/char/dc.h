@@ -6,6 +6,7 @@
 
 #include "cell/logic.h"
 #include "kit/kit.h"
+#include "liberty/shipped.h"
 #include "spice/session.h"
 
 namespace cevtqa::characterise {
@@ -23,6 +24,9 @@ struct DcResult {
     cell::TruthTable table;
     std::vector<double> leakage;  // watts per input vector, from every source
 };
+
+// Ports from the netlist, inputs and the output from the shipped pin directions, area from the LEF
+CellSetup cellSetup(const kit::Kit& kit, const liberty::ShippedCell& shipped);
 
 spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner);
 

@@ -1,5 +1,4 @@
 // Cells and operating points
-#include <algorithm>
 #include <iostream>
 
 #include "char/flow.h"
@@ -11,23 +10,8 @@ namespace cevtqa::characterise {
 void readCells(Run& run, const liberty::Group& library) {
     for (const auto& name : run.options.cells) {
         Cell cell;
-        cell.setup.name = name;
-        cell.setup.ports = kit::subcircuitPorts(run.kit.netlist, name);
-        cell.setup.area = kit::lefArea(run.kit.lef, name);
         cell.shipped = liberty::readCell(library, run.header, name);
-
-        // Take pins in port order, skipping supplies
-        for (const auto& port : cell.setup.ports) {
-            auto pin = std::find_if(cell.shipped.pins.begin(), cell.shipped.pins.end(),
-                                    [&](const liberty::ShippedPin& p) { return p.name == port; });
-            if (pin == cell.shipped.pins.end()) continue;
-            if (pin->direction == "input") cell.setup.inputs.push_back(port);
-            if (pin->direction == "output") {
-                if (!cell.setup.output.empty()) throw std::runtime_error(name + " has more than one output");
-                cell.setup.output = port;
-            }
-        }
-        if (cell.setup.output.empty()) throw std::runtime_error(name + " has no output pin");
+        cell.setup = cellSetup(run.kit, cell.shipped);
 
         // Parse every shipped expression first
         for (const auto& pin : cell.shipped.pins) {

@@ -3,7 +3,6 @@
 #include <iostream>
 
 #include "char/flow.h"
-#include "char/kinds.h"
 
 namespace cevtqa::characterise {
 
@@ -46,25 +45,35 @@ bool takeEstimate(Run& run, std::size_t a, std::size_t state) {
     return true;
 }
 
+// Delays of some states at every probe point, per output edge: rise[p][k] for state k at point p
+struct ProbeDelays {
+    std::vector<std::vector<double>> rise, fall;
+};
+
+ProbeDelays probeDelays(const Run& run, std::size_t a, const std::vector<std::size_t>& states) {
+    const PinArc& arc = run.arcs[a];
+    ProbeDelays delays;
+    for (double x1 : probeIndex(arc.index1))
+        for (double x2 : probeIndex(arc.index2)) {
+            delays.rise.emplace_back();
+            delays.fall.emplace_back();
+            for (std::size_t s : states) {
+                std::uint32_t side = arc.states[s].vector;
+                const auto& figures = run.points.at({a, side, x1, x2}).figures;
+                delays.rise.back().push_back(edgeOf(run, arc, side, figures, true).delay);
+                delays.fall.back().push_back(edgeOf(run, arc, side, figures, false).delay);
+            }
+        }
+    return delays;
+}
+
 }  // namespace
 
 // Rank one group per edge
 void rankGroup(Run& run, std::size_t groupIndex) {
     Group& group = run.groups[groupIndex];
-    const PinArc& arc = run.arcs[group.arc];
-    const ArcKind* kind = arcKind(arc.kind);
-    std::vector<std::vector<double>> rise, fall;
-    for (double x1 : probeIndex(arc.index1))
-        for (double x2 : probeIndex(arc.index2)) {
-            rise.emplace_back();
-            fall.emplace_back();
-            for (std::size_t s : group.covered) {
-                const auto& figures = run.points.at({group.arc, arc.states[s].vector, x1, x2}).figures;
-                rise.back().push_back(kind->edge(run, arc, arc.states[s].vector, figures, true).delay);
-                fall.back().push_back(kind->edge(run, arc, arc.states[s].vector, figures, false).delay);
-            }
-        }
-    auto winners = cell::winnersPerEdge(rise, fall, kRankTolerance);
+    auto delays = probeDelays(run, group.arc, group.covered);
+    auto winners = cell::winnersPerEdge(delays.rise, delays.fall, kRankTolerance);
     for (std::size_t k : winners.rise) group.riseStates.insert(group.covered[k]);
     for (std::size_t k : winners.fall) group.fallStates.insert(group.covered[k]);
 }
@@ -101,22 +110,19 @@ void probeAndRank(Run& run) {
         for (std::size_t g : arc.groups) rankGroup(run, g);
 
         // Pick the capacitance state among the ranked states, so it needs no grid of its own
-        const ArcKind* kind = arcKind(arc.kind);
         std::set<std::size_t> ranked;
         for (std::size_t g : arc.groups) {
             ranked.insert(run.groups[g].riseStates.begin(), run.groups[g].riseStates.end());
             ranked.insert(run.groups[g].fallStates.begin(), run.groups[g].fallStates.end());
         }
         std::vector<std::size_t> candidates(ranked.begin(), ranked.end());
+        auto delays = probeDelays(run, a, candidates);
         std::vector<double> riseMost(candidates.size(), 0.0), fallMost(candidates.size(), 0.0);
-        for (double x1 : probeIndex(arc.index1))
-            for (double x2 : probeIndex(arc.index2))
-                for (std::size_t k = 0; k < candidates.size(); ++k) {
-                    std::uint32_t side = arc.states[candidates[k]].vector;
-                    const auto& figures = run.points.at({a, side, x1, x2}).figures;
-                    riseMost[k] = std::max(riseMost[k], kind->edge(run, arc, side, figures, true).delay);
-                    fallMost[k] = std::max(fallMost[k], kind->edge(run, arc, side, figures, false).delay);
-                }
+        for (std::size_t point = 0; point < delays.rise.size(); ++point)
+            for (std::size_t k = 0; k < candidates.size(); ++k) {
+                riseMost[k] = std::max(riseMost[k], delays.rise[point][k]);
+                fallMost[k] = std::max(fallMost[k], delays.fall[point][k]);
+            }
         arc.capacitanceState = candidates.at(cell::rankPerEdge(riseMost, fallMost).rise);
         arc.probed = true;
 

@@ -36,33 +36,8 @@ characterise::CellSetup inv8(const kit::Kit& kit) {
 }
 
 characterise::CellSetup cellSetup(const kit::Kit& kit, const liberty::Group& library, const std::string& name) {
-    const liberty::Group* shipped = library.child("cell", name);
-    if (!shipped) throw std::runtime_error(name + " is not in the shipped library");
-    characterise::CellSetup cell;
-    cell.name = name;
-    cell.ports = kit::subcircuitPorts(kit.netlist, name);
-
-    // Sort the signal ports by their shipped direction
-    std::size_t pins = 0;
-    for (const auto& port : cell.ports) {
-        const liberty::Group* pin = shipped->child("pin", port);
-        if (!pin) continue;
-        ++pins;
-        const liberty::Attribute* direction = pin->attribute("direction");
-        std::string text = direction && direction->values.size() == 1 ? direction->values.front().text : "";
-        if (text == "input") {
-            cell.inputs.push_back(port);
-        } else if (text == "output") {
-            if (!cell.output.empty()) throw std::runtime_error(name + " has more than one output pin");
-            cell.output = port;
-        } else {
-            throw std::runtime_error(name + " pin " + port + ": direction '" + text + "' is not supported");
-        }
-    }
-    if (pins != shipped->children("pin").size())
-        throw std::runtime_error(name + " has shipped pins that are not subcircuit ports");
-    if (cell.output.empty()) throw std::runtime_error(name + " has no output pin");
-    return cell;
+    auto header = liberty::readHeader(library, "shipped library");
+    return characterise::cellSetup(kit, liberty::readCell(library, header, name));
 }
 
 liberty::Header shippedHeader(const kit::Kit& kit, const std::string& corner) {
