@@ -1,12 +1,12 @@
 # cevtqa build, characterisation and tests
 
 CORNER ?= typ_1p20V_25C
-# Cells that make lib characterises; CI rebuilds this sample, which covers every arc kind built so far
-CELLS ?= sg13g2_inv_8,sg13g2_nand3_1,sg13g2_xnor2_1
+# Cells that make lib characterises; CI rebuilds this sample, which covers every arc kind
+CELLS ?= sg13g2_inv_8,sg13g2_nand3_1,sg13g2_xnor2_1,sg13g2_ebufn_4
 # Cells that make committed characterises into liberty/CORNER/cells, merged into the corner's library
 COMMITTED_CELLS ?= sg13g2_a221oi_1,sg13g2_mux4_1
 # Transient cap of make lib: about 1.6 times the sample's count, below 20 minutes on 2 cores
-MOST_TRANSIENTS ?= 4000
+MOST_TRANSIENTS ?= 7800
 JOBS ?= $(shell nproc)
 BUILD := build/cmake
 CEVTQA := $(BUILD)/cevtqa
@@ -80,13 +80,19 @@ report:
 	  > reports/arc_findings_$(CORNER).csv
 	@echo "make: wrote reports/$(CORNER).md and reports/arc_findings_$(CORNER).csv"
 
+# Tests that read sign-off's report run after it: the own re-simulation of the items that stand on tool: rows
+AFTER_SIGNOFF := ThreeStateConvention
+
 # Unit and integration tests, the sample characterisation and sign-off, each stage timed
 test: export TESTS = ON
 test:
 	@$(call timed,build,$(MAKE) --no-print-directory build)
-	@$(call timed,ctest,cd $(BUILD) && ctest --output-on-failure -j $(JOBS))
+	@$(call timed,ctest,cd $(BUILD) && ctest --output-on-failure -j $(JOBS) -E '$(AFTER_SIGNOFF)')
 	@$(call timed,lib,$(MAKE) --no-print-directory lib)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	@$(call timed,standin,cd $(BUILD) && CEVTQA_WRITTEN_LIBRARY=$(CURDIR)/$(LIB)/cevtqa_$(CORNER).lib \
+	  CEVTQA_SIGNOFF_REPORT=$(CURDIR)/build/signoff/cevtqa/report.json ctest --output-on-failure -R '$(AFTER_SIGNOFF)' \
+	  --no-tests=error)
 	@$(MAKE) --no-print-directory pending
 
 timed = start=$$(date +%s); $(2) || exit 1; echo "make: stage $(1) took $$(( $$(date +%s) - start )) s"

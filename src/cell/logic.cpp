@@ -203,24 +203,72 @@ Level classify(double volts, double vdd) {
     return Level::Unknown;
 }
 
+std::vector<Level> judgeLevels(const std::vector<double>& volts, const std::vector<double>& heldCurrents, double vdd) {
+    if (volts.empty() || volts.size() != heldCurrents.size())
+        throw std::invalid_argument("judgeLevels needs one held current per output level, got " +
+                                    std::to_string(volts.size()) + " levels and " +
+                                    std::to_string(heldCurrents.size()) + " currents");
+    double strongest = 0.0;
+    for (double current : heldCurrents) {
+        if (!std::isfinite(current)) throw std::invalid_argument("judgeLevels got a non-finite current");
+        strongest = std::max(strongest, std::fabs(current));
+    }
+
+    // Take the weakest driver that stands clear of the strongest, so a leaky off state cannot hide
+    // behind a strong pull-up
+    double weakest = strongest;
+    for (double current : heldCurrents)
+        if (std::fabs(current) >= kFloatFraction * strongest) weakest = std::min(weakest, std::fabs(current));
+
+    std::vector<Level> levels;
+    for (std::size_t vector = 0; vector < volts.size(); ++vector) {
+        if (!std::isfinite(volts[vector])) throw std::invalid_argument("judgeLevels got a non-finite level");
+        bool floating = std::fabs(heldCurrents[vector]) < kFloatFraction * weakest;
+        levels.push_back(floating ? Level::Float : classify(volts[vector], vdd));
+    }
+    return levels;
+}
+
+namespace {
+
+// Cover the on-set, with don't-cares for merging
+std::string sopOf(const std::vector<std::string>& inputs, const std::vector<std::uint32_t>& minterms,
+                  const std::vector<std::uint32_t>& dontCares, std::size_t rows) {
+    if (minterms.empty()) return "0";
+    if (minterms.size() + dontCares.size() == rows) return "1";
+    std::vector<std::uint32_t> merging(minterms);
+    merging.insert(merging.end(), dontCares.begin(), dontCares.end());
+    const std::vector<Cube> primes = primeImplicants(merging);
+    return CoverSearch(primes, minterms, inputs).run().text;
+}
+
+}  // namespace
+
 std::string minimalSop(const TruthTable& table) {
     checkShape(table);
 
-    // Collect the on-set
-    std::vector<std::uint32_t> minterms;
+    // Collect the on-set and the floating vectors
+    std::vector<std::uint32_t> minterms, floating;
     for (std::uint32_t vector = 0; vector < table.outputs.size(); ++vector) {
         const Level level = table.outputs[vector];
-        if (!driven(level))
+        if (level == Level::Unknown)
             throw std::invalid_argument("output is " + std::string(levelName(level)) + " at vector " +
                                         std::to_string(vector) + " (" +
                                         stateExpression(table.inputs, vector) + ")");
         if (level == Level::High) minterms.push_back(vector);
+        if (level == Level::Float) floating.push_back(vector);
     }
-    if (minterms.empty()) return "0";
-    if (minterms.size() == table.outputs.size()) return "1";
+    if (floating.size() == table.outputs.size()) throw std::invalid_argument("output floats at every vector");
+    return sopOf(table.inputs, minterms, floating, table.outputs.size());
+}
 
-    const std::vector<Cube> primes = primeImplicants(minterms);
-    return CoverSearch(primes, minterms, table.inputs).run().text;
+std::string floatingSop(const TruthTable& table) {
+    checkShape(table);
+    std::vector<std::uint32_t> floating;
+    for (std::uint32_t vector = 0; vector < table.outputs.size(); ++vector)
+        if (table.outputs[vector] == Level::Float) floating.push_back(vector);
+    if (floating.empty()) return "";
+    return sopOf(table.inputs, floating, {}, table.outputs.size());
 }
 
 std::string stateExpression(const std::vector<std::string>& inputs, std::uint32_t vector) {
@@ -250,6 +298,29 @@ std::vector<SideState> sensitizingStates(const TruthTable& table, std::size_t pi
         states.push_back({pin, vector, high == Level::High ? Sense::Positive : Sense::Negative});
     }
     return states;
+}
+
+std::vector<SideState> controlStates(const TruthTable& table, std::size_t pin) {
+    checkShape(table);
+    if (pin >= table.inputs.size())
+        throw std::invalid_argument("pin " + std::to_string(pin) + " is not an input of a " +
+                                    std::to_string(table.inputs.size()) + "-input table");
+
+    const std::uint32_t pinBit = 1u << pin;
+    std::vector<SideState> states;
+    for (std::uint32_t vector = 0; vector < table.outputs.size(); ++vector) {
+        if (vector & pinBit) continue;
+        const Level low = table.at(vector);
+        const Level high = table.at(vector | pinBit);
+        if (low == Level::Float && driven(high)) states.push_back({pin, vector, Sense::Positive});
+        if (high == Level::Float && driven(low)) states.push_back({pin, vector, Sense::Negative});
+    }
+    return states;
+}
+
+Level drivenLevel(const TruthTable& table, const SideState& state) {
+    std::uint32_t enabling = state.sense == Sense::Positive ? state.vector | (1u << state.pin) : state.vector;
+    return table.at(enabling);
 }
 
 std::string timingSense(const std::vector<SideState>& states) {

@@ -13,6 +13,13 @@ enum class Level { Low, High, Float, Unknown };
 // Logic level of an output
 Level classify(double volts, double vdd);
 
+// Floating bound: a share of the enabled driver's current with the output held at vdd/2
+inline constexpr double kFloatFraction = 0.01;
+
+// Levels of every vector. The enabled drivers are the vectors at or above the bound of the
+// strongest; a vector floats below the bound of the weakest of them.
+std::vector<Level> judgeLevels(const std::vector<double>& volts, const std::vector<double>& heldCurrents, double vdd);
+
 // Row r is vector r, bit k is inputs[k]
 struct TruthTable {
     std::vector<std::string> inputs;
@@ -21,8 +28,11 @@ struct TruthTable {
     Level at(std::uint32_t vector) const { return outputs.at(vector); }
 };
 
-// Minimal sum of products
+// Minimal sum of products; floating vectors are don't-cares
 std::string minimalSop(const TruthTable& table);
+
+// Minimal sum of products of the floating vectors, empty when none floats
+std::string floatingSop(const TruthTable& table);
 
 // When of a full state
 std::string stateExpression(const std::vector<std::string>& inputs, std::uint32_t vector);
@@ -38,6 +48,13 @@ struct SideState {
 
 // Sensitizing states of a pin
 std::vector<SideState> sensitizingStates(const TruthTable& table, std::size_t pin);
+
+// States under which a pin toggles the output between floating and driven; the sense is
+// Positive when the pin drives the output at its high level
+std::vector<SideState> controlStates(const TruthTable& table, std::size_t pin);
+
+// Driven level of a control state
+Level drivenLevel(const TruthTable& table, const SideState& state);
 
 // Timing sense of states
 std::string timingSense(const std::vector<SideState>& states);

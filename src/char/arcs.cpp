@@ -1,6 +1,9 @@
 // Arc set from the shipped timing groups
 #include <algorithm>
+#include <cmath>
 #include <iostream>
+#include <optional>
+#include <sstream>
 
 #include "char/flow.h"
 #include "char/kinds.h"
@@ -16,23 +19,56 @@ std::string senseOf(const PinArc& arc, const std::vector<std::size_t>& covered) 
     return cell::timingSense(states);
 }
 
-// Find or make the arc
-std::size_t arcFor(Run& run, std::size_t cellIndex, std::size_t pin, const std::string& output,
-                   const std::string& kind, const liberty::ShippedTiming& timing) {
+// Capacitor grid of a table: its load index less a three-state output's own capacitance for that edge
+std::vector<double> capacitors(const liberty::ShippedTable& table, const liberty::ShippedPin& output) {
+    double own = 0.0;
+    if (!output.threeState.empty()) {
+        bool rising = table.kind == "cell_rise" || table.kind == "rise_transition";
+        own = rising ? output.riseCapacitance : output.fallCapacitance;
+    }
+    std::vector<double> grid;
+    for (double load : table.table.index2) grid.push_back(load - own);
+    return grid;
+}
+
+// Shipped indices carry six digits, so capacitors derived from them agree to about 1e-5
+bool sameGrid(const std::vector<double>& a, const std::vector<double>& b) {
+    if (a.size() != b.size()) return false;
+    for (std::size_t i = 0; i < a.size(); ++i)
+        if (std::fabs(a[i] - b[i]) > 1e-4 * std::max(std::fabs(a[i]), std::fabs(b[i]))) return false;
+    return true;
+}
+
+// Find or make the arc; an empty result leaves the group out with a reason
+std::optional<std::size_t> arcFor(Run& run, std::size_t cellIndex, std::size_t pin, const liberty::ShippedPin& output,
+                                  const ArcKind& kind, const liberty::ShippedTiming& timing, std::string& reason) {
     const Cell& cell = run.cells[cellIndex];
-    std::string where = cell.setup.name + " pin " + output + " timing " + timing.relatedPin;
     auto rise = std::find_if(timing.tables.begin(), timing.tables.end(),
                              [](const liberty::ShippedTable& t) { return t.kind == "cell_rise"; });
-    if (rise == timing.tables.end()) throw std::runtime_error(where + ": group has no cell_rise");
-    for (const auto& table : timing.tables)
-        if (table.table.index1 != rise->table.index1 || table.table.index2 != rise->table.index2)
-            throw std::runtime_error(where + ": tables of one group differ in their indices, which this step does not handle");
+    if (rise == timing.tables.end()) {
+        reason = "group has no cell_rise";
+        return std::nullopt;
+    }
+    auto grid = capacitors(*rise, output);
+    for (const auto& table : timing.tables) {
+        if (table.table.index1 != rise->table.index1 || !sameGrid(capacitors(table, output), grid)) {
+            reason = "tables of one group differ in their slews or capacitors, which cevtqa does not handle";
+            return std::nullopt;
+        }
+    }
+    for (double load : grid)
+        if (!(load > 0.0)) {
+            reason = "a load index less the output's own capacitance is not positive";
+            return std::nullopt;
+        }
 
     for (std::size_t a = 0; a < run.arcs.size(); ++a) {
         const PinArc& arc = run.arcs[a];
-        if (arc.cell != cellIndex || arc.pin != pin || arc.output != output || arc.kind != kind) continue;
-        if (arc.index1 != rise->table.index1 || arc.index2 != rise->table.index2)
-            throw std::runtime_error(where + ": groups of one pin differ in their indices, which this step does not handle");
+        if (arc.cell != cellIndex || arc.pin != pin || arc.output != output.name || arc.kind != kind.timingType) continue;
+        if (arc.index1 != rise->table.index1 || !sameGrid(arc.index2, grid)) {
+            reason = "groups of one pin differ in their slews or capacitors, which cevtqa does not handle";
+            return std::nullopt;
+        }
         return a;
     }
 
@@ -40,12 +76,12 @@ std::size_t arcFor(Run& run, std::size_t cellIndex, std::size_t pin, const std::
     arc.cell = cellIndex;
     arc.pin = pin;
     arc.related = timing.relatedPin;
-    arc.output = output;
-    arc.kind = kind;
+    arc.output = output.name;
+    arc.kind = kind.timingType;
     arc.templateName = rise->templateName;
     arc.index1 = arc.grid1 = rise->table.index1;
-    arc.index2 = arc.grid2 = rise->table.index2;
-    arc.states = cell::sensitizingStates(cell.dc.table, pin);
+    arc.index2 = arc.grid2 = grid;
+    arc.states = kind.states(cell.dc.table, pin);
     run.arcs.push_back(arc);
     return run.arcs.size() - 1;
 }
@@ -75,7 +111,13 @@ void buildArcs(Run& run) {
                 if (input == inputs.end())
                     throw std::runtime_error(cell.setup.name + ": related pin " + timing.relatedPin + " is no input");
                 auto pinIndex = static_cast<std::size_t>(input - inputs.begin());
-                std::size_t a = arcFor(run, c, pinIndex, pin.name, kind->timingType, timing);
+                std::string reason;
+                auto found = arcFor(run, c, pinIndex, pin, *kind, timing, reason);
+                if (!found) {
+                    cell.leftOut.push_back(label + ": " + reason);
+                    continue;
+                }
+                std::size_t a = *found;
                 const PinArc& arc = run.arcs[a];
 
                 // Report an unsensitized related pin

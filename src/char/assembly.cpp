@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "char/flow.h"
+#include "char/kinds.h"
 #include "char/refine.h"
 #include "liberty/writer.h"
 
@@ -18,25 +19,6 @@ namespace {
 
 // Equal-table tolerance
 constexpr double kSameTable = 0.005;
-
-// Collect the off-grid points
-std::vector<OffGridPoint> offGridPoints(const Run& run, std::size_t groupIndex) {
-    const PinArc& arc = run.arcs[run.groups[groupIndex].arc];
-    std::set<std::pair<double, double>> seen;
-    std::vector<OffGridPoint> points;
-    for (const auto& [key, point] : run.points) {
-        if (key.arc != run.groups[groupIndex].arc || !point.ok) continue;
-        bool onGrid = std::binary_search(arc.grid1.begin(), arc.grid1.end(), key.slew) &&
-                      std::binary_search(arc.grid2.begin(), arc.grid2.end(), key.load);
-        if (onGrid || !seen.insert({key.slew, key.load}).second) continue;
-        try {
-            points.push_back({key.slew, key.load, groupValuesAt(run, groupIndex, key.slew, key.load)});
-        } catch (const PointFailed&) {
-            // Skip partly run points
-        }
-    }
-    return points;
-}
 
 const liberty::ShippedTable* shippedTable(const liberty::ShippedTiming& timing, const std::string& kind) {
     for (const auto& table : timing.tables)
@@ -61,7 +43,8 @@ void unconditionalFindings(Run& run, std::size_t c) {
                 const Group& mine = run.groups[u];
                 const PinArc& arc = run.arcs[mine.arc];
                 if (arc.cell != c || arc.related != plain.relatedPin || arc.output != pin.name || !mine.when.empty() ||
-                    !mine.shipped || !mine.leftOut.empty() || !arc.probed)
+                    !mine.shipped || !mine.leftOut.empty() || !arc.probed || arc.kind != "combinational" ||
+                    (!plain.timingType.empty() && plain.timingType != "combinational"))
                     continue;
                 auto envelopes = groupTables(run, u, arc.grid1, arc.grid2);
                 for (const auto& timing : pin.timings) {
@@ -89,6 +72,43 @@ void unconditionalFindings(Run& run, std::size_t c) {
                 }
             }
         }
+}
+
+// Compare a three-state output's shipped values with simulation at both capacitors
+void loadConventionFinding(Run& run, std::size_t c) {
+    const Cell& cell = run.cells[c];
+    for (const auto& pin : cell.shipped.pins) {
+        if (pin.threeState.empty()) continue;
+        for (std::size_t g = 0; g < run.groups.size(); ++g) {
+            const Group& group = run.groups[g];
+            const PinArc& arc = run.arcs[group.arc];
+            if (arc.cell != c || arc.output != pin.name || arc.kind != "combinational" || !group.when.empty() ||
+                !group.leftOut.empty() || !arc.probed)
+                continue;
+            auto timing = std::find_if(pin.timings.begin(), pin.timings.end(), [&](const liberty::ShippedTiming& t) {
+                return t.relatedPin == arc.related && t.when.empty() && (t.timingType.empty() || t.timingType == "combinational");
+            });
+            const liberty::ShippedTable* shipped = timing == pin.timings.end() ? nullptr : shippedTable(*timing, "cell_fall");
+            if (!shipped || shipped->table.index1.size() < 3) continue;
+
+            // Take the third slew and the first load of the shipped fall table
+            double slew = shipped->table.index1[2], index = shipped->table.index2.front();
+            double value = shipped->table.at(2, 0);
+            auto tables = groupTables(run, g, arc.grid1, arc.grid2);
+            double atIndex = liberty::interpolate(tables[2], slew, index).value;
+            double atRest = liberty::interpolate(tables[2], slew, index - pin.fallCapacitance).value;
+            std::ostringstream shippedText, simulated;
+            shippedText << "index_2 is the capacitor plus the pin's own rise " << pin.riseCapacitance * 1e15
+                        << " fF or fall " << pin.fallCapacitance * 1e15 << " fF; cell_fall " << value * 1e12
+                        << " ps at " << slew * 1e12 << " ps and " << index * 1e15 << " fF";
+            simulated << "cell_fall " << atIndex * 1e12 << " ps with a " << index * 1e15 << " fF capacitor and "
+                      << atRest * 1e12 << " ps with " << (index - pin.fallCapacitance) * 1e15 << " fF";
+            bool doubled = std::fabs(value - atIndex) < std::fabs(value - atRest);
+            simulated << (doubled ? "; the shipped values follow the index as the capacitor, so STA counts the pin twice"
+                                  : "; the shipped values follow the capacitor less the pin");
+            run.findings.push_back({cell.setup.name, arc.related, "", "load convention", shippedText.str(), simulated.str()});
+        }
+    }
 }
 
 }  // namespace
@@ -119,8 +139,21 @@ std::vector<std::string> assembleCells(Run& run, const std::string& folder, cons
         output.direction = "output";
         try {
             output.function = cell::minimalSop(cell.dc.table);
+            output.threeState = cell::floatingSop(cell.dc.table);
         } catch (const std::exception& error) {
             cell.leftOut.push_back(std::string("function: ") + error.what());
+        }
+
+        // Take a three-state output's capacitance with its driver off
+        if (threeState(cell)) {
+            auto charge = cell.charges.find(output.name);
+            if (charge == cell.charges.end()) {
+                cell.leftOut.push_back("no capacitance of " + output.name + " with its driver off");
+            } else {
+                output.riseCapacitance = charge->second.rise;
+                output.fallCapacitance = charge->second.fall;
+                output.capacitance = std::max(charge->second.rise, charge->second.fall);
+            }
         }
 
         // Build the input pins
@@ -128,9 +161,15 @@ std::vector<std::string> assembleCells(Run& run, const std::string& folder, cons
             liberty::PinOut input;
             input.name = cell.setup.inputs[k];
             input.direction = "input";
-            auto arc = std::find_if(run.arcs.begin(), run.arcs.end(),
-                                    [&](const PinArc& a) { return a.cell == c && a.pin == k && a.probed; });
-            if (arc == run.arcs.end()) {
+            auto arc = std::find_if(run.arcs.begin(), run.arcs.end(), [&](const PinArc& a) {
+                return a.cell == c && a.pin == k && a.probed && a.capacitanceFromArc;
+            });
+            auto charge = cell.charges.find(input.name);
+            if (arc == run.arcs.end() && charge != cell.charges.end()) {
+                input.riseCapacitance = charge->second.rise;
+                input.fallCapacitance = charge->second.fall;
+                input.capacitance = 0.5 * (input.riseCapacitance + input.fallCapacitance);
+            } else if (arc == run.arcs.end()) {
                 cell.leftOut.push_back("no arc gives a capacitance for " + input.name);
             } else {
                 const Point& point = run.points.at({static_cast<std::size_t>(arc - run.arcs.begin()),
@@ -190,8 +229,20 @@ std::vector<std::string> assembleCells(Run& run, const std::string& folder, cons
                 continue;
             }
 
+            // Index each edge by total net capacitance
+            try {
+                for (std::size_t t = 0; t < 4; ++t) {
+                    double offset = loadOffset(run, arc, t < 2);
+                    for (double& load : tables[t].table.index2) load += offset;
+                }
+            } catch (const PointFailed& failed) {
+                leftOut.push_back(cell.setup.name + ": " + groupLabel(run, g) + ": " + failed.what());
+                continue;
+            }
+
             liberty::TimingOut timing;
             timing.relatedPin = arc.related;
+            timing.timingType = arc.kind;
             timing.when = group.when;
             std::vector<cell::SideState> covered;
             for (std::size_t s : group.covered) covered.push_back(arc.states[s]);
@@ -200,12 +251,14 @@ std::vector<std::string> assembleCells(Run& run, const std::string& folder, cons
             output.timings.push_back(timing);
 
             // Set limits from the grid
-            output.maxCapacitance = std::max(output.maxCapacitance, arc.grid2.back());
+            for (const auto& table : tables)
+                output.maxCapacitance = std::max(output.maxCapacitance, table.table.index2.back());
             auto& related = out.pins.at(arc.pin);
             related.maxTransition = std::max(related.maxTransition, arc.grid1.back());
         }
         out.pins.push_back(output);
         unconditionalFindings(run, c);
+        loadConventionFinding(run, c);
 
         // Write or drop the cell
         if (!cell.leftOut.empty()) {

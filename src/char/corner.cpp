@@ -37,6 +37,11 @@ void writeSummary(const Run& run, const std::string& folder, const std::vector<s
     for (const auto& arc : run.arcs)
         summary << "grid_states " << run.cells[arc.cell].setup.name << " " << arc.related << " "
                 << gridStates(run, arc).size() << " of " << arc.states.size() << "\n";
+    for (const auto& arc : run.arcs)
+        for (const auto& [axis, size] : {std::pair<const char*, std::size_t>{"slews", arc.grid1.size()}, {"loads", arc.grid2.size()}})
+            if (arc.probed && size >= arc.mostPoints)
+                summary << "index_at_cap " << run.cells[arc.cell].setup.name << " " << arc.related << " " << arc.kind
+                        << " " << axis << " " << size << "\n";
     for (const auto& line : leftOut) summary << "left_out " << line << "\n";
     std::cout << "cevtqa: " << run.transients << " transients in " << run.sessions << " sessions, "
               << run.sessionSeconds << " s of ngspice" << std::endl;
@@ -65,6 +70,7 @@ int characteriseCorner(const Options& options) {
     readCells(run, library);
     operatingPoints(run);
     buildArcs(run);
+    measureCharges(run);
     probeAndRank(run);
     gridAndRefine(run);
     fs::create_directories(folder);

@@ -59,8 +59,21 @@ spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner) {
         echo << " i_" << node << "=$&i_" << node;
     }
     lets << "  let o_out = v(" << nodeName(cell.output) << ")\n";
+    lets << "  let i_held = i(vheld)\n";
     lets << "  let i_vdd = i(vdd)";
     auto inputs = spice::levelSources(nodes, "vin_");
+
+    // Second copy on its own nodes and sources, so its currents stay out of the leakage
+    std::ostringstream held;
+    std::string ports;
+    for (const auto& port : cell.ports) {
+        std::string node = nodeName(port);
+        ports += (ports.empty() ? "" : " ") + (node == "0" ? node : node + "_held");
+    }
+    held << "vheld_vdd vdd_held 0 {vdd}\n";
+    for (const auto& node : nodes) held << "vheld_" << node << " " << node << "_held 0 {lvl_" << node << "}\n";
+    held << "vheld " << nodeName(cell.output) << "_held 0 {vdd/2}\n";
+    held << "xheld " << ports << " " << cell.name;
 
     std::string deck = spice::render(spice::loadTemplate("dc"),
                                      {{"CELL", cell.name},
@@ -69,13 +82,14 @@ spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner) {
                                       {"INPUT_PARAMS", inputs.params},
                                       {"MODELS", corner.models},
                                       {"INPUT_SOURCES", inputs.sources},
+                                      {"HELD", held.str()},
                                       {"PORTS", spice::portNodes(cell.ports)},
                                       {"VECTORS", vectors.str()},
                                       {"COUNT", std::to_string(count)},
                                       {"INPUT_ALTER", inputs.alter},
                                       {"TEMP", number(corner.temperature)},
                                       {"OP_LETS", lets.str()},
-                                      {"ECHO", "out=$&o_out i_vdd=$&i_vdd" + echo.str()}});
+                                      {"ECHO", "out=$&o_out i_held=$&i_held i_vdd=$&i_vdd" + echo.str()}});
     return spice::Session{cell.name + "_" + corner.name + "_dc", deck, static_cast<int>(count)};
 }
 
@@ -84,6 +98,7 @@ DcResult readDc(const CellSetup& cell, const kit::Corner& corner, const spice::S
     DcResult dc;
     dc.table.inputs = cell.inputs;
     std::uint32_t count = 1u << cell.inputs.size();
+    std::vector<double> volts;
     for (std::uint32_t vector = 0; vector < count; ++vector) {
         const auto& point = result.points.at(vector);
         auto need = [&](const std::string& name) {
@@ -93,8 +108,9 @@ DcResult readDc(const CellSetup& cell, const kit::Corner& corner, const spice::S
             return *value;
         };
 
-        // Classify the output and add up the power of every source
-        dc.table.outputs.push_back(cell::classify(need("out"), corner.vdd));
+        // Keep the output level and held current, and add up the power of every source
+        volts.push_back(need("out"));
+        dc.heldCurrents.push_back(need("i_held"));
         double power = -corner.vdd * need("i_vdd");
         for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
             double level = (vector >> k) & 1u ? corner.vdd : 0.0;
@@ -102,6 +118,7 @@ DcResult readDc(const CellSetup& cell, const kit::Corner& corner, const spice::S
         }
         dc.leakage.push_back(power);
     }
+    dc.table.outputs = cell::judgeLevels(volts, dc.heldCurrents, corner.vdd);
     return dc;
 }
 

@@ -22,7 +22,8 @@ struct CellSetup {
 
 struct DcResult {
     cell::TruthTable table;
-    std::vector<double> leakage;  // watts per input vector, from every source
+    std::vector<double> leakage;       // watts per input vector, from every source
+    std::vector<double> heldCurrents;  // amperes into the output held at vdd/2, per vector
 };
 
 // Ports from the netlist, inputs and the output from the shipped pin directions, area from the LEF

@@ -13,6 +13,7 @@
 #include "char/corner.h"
 #include "char/dc.h"
 #include "char/measure.h"
+#include "char/refine.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
 #include "liberty/shipped.h"
@@ -21,12 +22,22 @@
 
 namespace cevtqa::characterise {
 
+// Charge over swing of a pin, the larger over its measured states
+struct PinCharge {
+    double rise = 0.0;
+    double fall = 0.0;
+};
+
 struct Cell {
     CellSetup setup;
     liberty::ShippedCell shipped;
     DcResult dc;
+    std::map<std::string, PinCharge> charges;  // pins measured by the charge deck
     std::vector<std::string> leftOut;  // reasons that keep the whole cell out
 };
+
+// Output floats at some vector
+bool threeState(const Cell& cell);
 
 // Shared arc of one pin
 struct PinArc {
@@ -37,14 +48,16 @@ struct PinArc {
     std::string kind;  // timing_type
     std::string templateName;
     std::vector<double> index1;  // shipped slews, seconds
-    std::vector<double> index2;  // shipped loads, farads
+    std::vector<double> index2;  // capacitors on the output, farads; see loadOffset
     std::vector<double> grid1;   // after refinement
     std::vector<double> grid2;
     std::vector<cell::SideState> states;  // every sensitizing state of the pin
     std::vector<std::size_t> groups;      // indices into Run::groups
     std::size_t capacitanceState = 0;
+    bool capacitanceFromArc = false;  // the related pin's capacitance comes from this arc
     bool probed = false;
     int added = 0;
+    std::size_t mostPoints = 12;  // per index; raised for an arc whose written tables missed
 };
 
 // Timing group as written
@@ -140,14 +153,23 @@ void gridAndRefine(Run& run);
 std::vector<std::string> assembleCells(Run& run, const std::string& folder, const std::string& comment);
 void writeSummary(const Run& run, const std::string& folder, const std::vector<std::string>& leftOut);
 
+void measureCharges(Run& run);
+
 // Shared by the stages
+PointKey keyOf(const Run& run, std::size_t arc, std::uint32_t side, double slew, double load);
+const cell::SideState& stateOf(const PinArc& arc, std::uint32_t side);
 void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& label);
 bool outputStartsHigh(const Run& run, const PinArc& arc, std::uint32_t side);
 EdgeValue edgeOf(const Run& run, const PinArc& arc, std::uint32_t side, const ArcFigures& figures, bool risingOutput);
 std::set<std::size_t> gridStates(const Run& run, const PinArc& arc);
-std::vector<PointKey> gridKeys(std::size_t arc, const std::vector<cell::SideState>& states,
-                               const std::set<std::size_t>& chosen, const std::vector<double>& index1,
-                               const std::vector<double>& index2);
+std::vector<PointKey> gridKeys(const Run& run, std::size_t arc, const std::set<std::size_t>& chosen,
+                               const std::vector<double>& index1, const std::vector<double>& index2);
+
+// Written load index of an edge: the capacitor plus a three-state output's own capacitance
+double loadOffset(const Run& run, const PinArc& arc, bool risingOutput);
+
+// Simulated points of a group off its grid
+std::vector<OffGridPoint> offGridPoints(const Run& run, std::size_t group);
 
 // Group tables and values
 std::vector<double> groupValuesAt(const Run& run, std::size_t group, double slew, double load);

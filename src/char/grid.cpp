@@ -1,5 +1,6 @@
 // Grid runs and refinement
 #include <algorithm>
+#include <cmath>
 #include <iostream>
 #include <sstream>
 
@@ -19,7 +20,7 @@ void updateEstimates(Run& run, std::size_t a) {
         Estimate estimate{{arc.grid1, arc.grid2, {}}, {arc.grid1, arc.grid2, {}}, {arc.grid1, arc.grid2, {}}};
         for (double x1 : arc.grid1)
             for (double x2 : arc.grid2) {
-                auto found = run.points.find({a, side, x1, x2});
+                auto found = run.points.find(keyOf(run, a, side, x1, x2));
                 if (found != run.points.end() && found->second.ok) estimate.add(found->second.figures, run.header.slewDerate);
             }
         if (estimate.delay.values.size() == arc.grid1.size() * arc.grid2.size()) run.estimates[{a, side}] = estimate;
@@ -75,17 +76,41 @@ std::set<std::size_t> gridStates(const Run& run, const PinArc& arc) {
         states.insert(run.groups[g].riseStates.begin(), run.groups[g].riseStates.end());
         states.insert(run.groups[g].fallStates.begin(), run.groups[g].fallStates.end());
     }
-    if (arc.probed) states.insert(arc.capacitanceState);
+    if (arc.probed && arc.capacitanceFromArc) states.insert(arc.capacitanceState);
     return states;
 }
 
-std::vector<PointKey> gridKeys(std::size_t a, const std::vector<cell::SideState>& states,
-                               const std::set<std::size_t>& chosen, const std::vector<double>& index1,
-                               const std::vector<double>& index2) {
+PointKey keyOf(const Run& run, std::size_t a, std::uint32_t side, double slew, double load) {
+    return {a, side, slew, arcKind(run.arcs[a].kind)->loadless ? 0.0 : load};
+}
+
+const cell::SideState& stateOf(const PinArc& arc, std::uint32_t side) {
+    for (const auto& state : arc.states)
+        if (state.vector == side) return state;
+    throw std::logic_error("arc " + arc.related + " has no state " + std::to_string(side));
+}
+
+bool threeState(const Cell& cell) {
+    for (auto level : cell.dc.table.outputs)
+        if (level == cell::Level::Float) return true;
+    return false;
+}
+
+double loadOffset(const Run& run, const PinArc& arc, bool risingOutput) {
+    const Cell& cell = run.cells[arc.cell];
+    if (!threeState(cell)) return 0.0;
+    auto found = cell.charges.find(cell.setup.output);
+    if (found == cell.charges.end()) throw PointFailed("no capacitance of " + cell.setup.output + " with its driver off");
+    return risingOutput ? found->second.rise : found->second.fall;
+}
+
+std::vector<PointKey> gridKeys(const Run& run, std::size_t a, const std::set<std::size_t>& chosen,
+                               const std::vector<double>& index1, const std::vector<double>& index2) {
+    const PinArc& arc = run.arcs[a];
     std::vector<PointKey> keys;
     for (std::size_t state : chosen)
         for (double slew : index1)
-            for (double load : index2) keys.push_back({a, states[state].vector, slew, load});
+            for (double load : index2) keys.push_back(keyOf(run, a, arc.states[state].vector, slew, load));
     return keys;
 }
 
@@ -102,7 +127,7 @@ std::vector<double> groupValuesAt(const Run& run, std::size_t groupIndex, double
         bool first = true;
         for (std::size_t state : candidates) {
             std::uint32_t side = arc.states[state].vector;
-            auto found = run.points.find({group.arc, side, slew, load});
+            auto found = run.points.find(keyOf(run, group.arc, side, slew, load));
             if (found == run.points.end() || !found->second.done) throw PointFailed("state not run here");
             if (!found->second.ok) throw PointFailed(found->second.message);
             EdgeValue edge = edgeOf(run, arc, side, found->second.figures, rising);
@@ -127,24 +152,47 @@ std::vector<liberty::Table> groupTables(const Run& run, std::size_t group, const
     return tables;
 }
 
-void gridAndRefine(Run& run) {
-    std::vector<std::size_t> active;
-    for (std::size_t a = 0; a < run.arcs.size(); ++a)
-        if (run.arcs[a].probed) active.push_back(a);
+// Collect the off-grid points
+std::vector<OffGridPoint> offGridPoints(const Run& run, std::size_t groupIndex) {
+    const PinArc& arc = run.arcs[run.groups[groupIndex].arc];
+    bool loadless = arcKind(arc.kind)->loadless;
+    std::set<std::pair<double, double>> seen;
+    std::vector<OffGridPoint> points;
+    for (const auto& [key, point] : run.points) {
+        if (key.arc != run.groups[groupIndex].arc || !point.ok) continue;
 
-    for (int round = 1; round <= 3; ++round) {
+        // A loadless point stands for every load; check it at the first
+        double load = loadless ? arc.grid2.front() : key.load;
+        bool onGrid = std::binary_search(arc.grid1.begin(), arc.grid1.end(), key.slew) &&
+                      std::binary_search(arc.grid2.begin(), arc.grid2.end(), load);
+        if (onGrid || !seen.insert({key.slew, load}).second) continue;
+        try {
+            points.push_back({key.slew, load, groupValuesAt(run, groupIndex, key.slew, load)});
+        } catch (const PointFailed&) {
+            // Skip partly run points
+        }
+    }
+    return points;
+}
+
+namespace {
+
+// Grid, check and edge points and cuts for some rounds, then the final grid
+void refineRounds(Run& run, const std::vector<std::size_t>& active, int rounds, const std::string& phase) {
+    for (int round = 1; round <= rounds + 1; ++round) {
         // Gather grid and check points
         std::vector<PointKey> wanted;
         for (std::size_t a : active) {
             const PinArc& arc = run.arcs[a];
             auto states = gridStates(run, arc);
-            auto keys = gridKeys(a, arc.states, states, arc.grid1, arc.grid2);
+            auto keys = gridKeys(run, a, states, arc.grid1, arc.grid2);
             wanted.insert(wanted.end(), keys.begin(), keys.end());
-            keys = gridKeys(a, arc.states, states, checkPoints(arc.grid1), checkPoints(arc.grid2));
+            keys = gridKeys(run, a, states, checkPoints(arc.grid1), checkPoints(arc.grid2));
             wanted.insert(wanted.end(), keys.begin(), keys.end());
         }
-        simulate(run, wanted, round < 3 ? "grid and check points, round " + std::to_string(round) : "final grid and check points");
-        if (round == 3) break;
+        bool last = round > rounds;
+        simulate(run, wanted, phase + (last ? "final grid and check points" : "grid and check points, round " + std::to_string(round)));
+        if (last) break;
         for (std::size_t a : active) updateEstimates(run, a);
 
         // Simulate edge points of misses
@@ -157,12 +205,12 @@ void gridAndRefine(Run& run) {
                 misses[a] = centreMisses(tables.tables, tables.names, tables.simulated);
                 auto states = gridStates(run, arc);
                 for (const auto& [x1, x2] : edgeMidpoints(tables.tables.front(), misses[a]))
-                    for (std::size_t state : states) edges.push_back({a, arc.states[state].vector, x1, x2});
+                    for (std::size_t state : states) edges.push_back(keyOf(run, a, arc.states[state].vector, x1, x2));
             } catch (const PointFailed& failed) {
                 leaveArcOut(run, a, failed.what());
             }
         }
-        simulate(run, edges, "edge points, round " + std::to_string(round));
+        simulate(run, edges, phase + "edge points, round " + std::to_string(round));
 
         // Cut the missed intervals
         for (std::size_t a : active) {
@@ -172,8 +220,9 @@ void gridAndRefine(Run& run) {
             try {
                 auto tables = arcTables(run, a);
                 auto refinement = refine(tables.tables, misses[a], tables.simulated,
-                                         roundRoom(arc.grid1.size(), round, 2), roundRoom(arc.grid2.size(), round, 2));
-                std::cout << "cevtqa: " << cellName << " " << arc.related << " round " << round << ": "
+                                         roundRoom(arc.grid1.size(), round, rounds, arc.mostPoints),
+                                         roundRoom(arc.grid2.size(), round, rounds, arc.mostPoints), arc.mostPoints);
+                std::cout << "cevtqa: " << cellName << " " << arc.related << " " << phase << "round " << round << ": "
                           << misses[a].size() << " missed check points, " << refinement.add1.size() << " slews and "
                           << refinement.add2.size() << " loads added" << std::endl;
                 for (const auto& miss : refinement.unresolved)
@@ -189,6 +238,97 @@ void gridAndRefine(Run& run) {
             }
         }
     }
+
+}
+
+// Off-grid points where a written table of the arc misses its bound, worst first
+std::vector<std::pair<double, double>> offGridMisses(const Run& run, std::size_t a) {
+    const PinArc& arc = run.arcs[a];
+    std::vector<std::pair<double, std::pair<double, double>>> found;
+    try {
+        for (std::size_t g : arc.groups) {
+            auto tables = groupTables(run, g, arc.grid1, arc.grid2);
+            for (const auto& point : offGridPoints(run, g))
+                for (std::size_t t = 0; t < tables.size(); ++t) {
+                    double interpolated = liberty::interpolate(tables[t], point.x1, point.x2).value;
+                    double excess = std::fabs(interpolated - point.values[t]) / residualBound(point.values[t]);
+                    if (excess > 1.0) found.push_back({-excess, {point.x1, point.x2}});
+                }
+        }
+    } catch (const PointFailed&) {
+        // Assembly lists the failed point
+    }
+    std::sort(found.begin(), found.end());
+    std::vector<std::pair<double, double>> points;
+    for (const auto& [excess, point] : found) points.push_back(point);
+    return points;
+}
+
+// Put the worst missed off-grid points on the grid, a round at a time, then run the final grid
+void rescueRounds(Run& run, const std::vector<std::size_t>& rescued) {
+    for (int round = 1; round <= kRescueRounds + 1; ++round) {
+        std::vector<PointKey> wanted;
+        for (std::size_t a : rescued) {
+            const PinArc& arc = run.arcs[a];
+            auto states = gridStates(run, arc);
+            auto keys = gridKeys(run, a, states, arc.grid1, arc.grid2);
+            wanted.insert(wanted.end(), keys.begin(), keys.end());
+            keys = gridKeys(run, a, states, checkPoints(arc.grid1), checkPoints(arc.grid2));
+            wanted.insert(wanted.end(), keys.begin(), keys.end());
+        }
+        bool last = round > kRescueRounds;
+        simulate(run, wanted, last ? "rescue, final grid and check points" : "rescue, round " + std::to_string(round));
+        if (last) break;
+
+        for (std::size_t a : rescued) {
+            PinArc& arc = run.arcs[a];
+            std::size_t room1 = roundRoom(arc.grid1.size(), round, kRescueRounds, arc.mostPoints);
+            std::size_t room2 = roundRoom(arc.grid2.size(), round, kRescueRounds, arc.mostPoints);
+            std::vector<double> add1, add2;
+            auto misses = offGridMisses(run, a);
+            bool loadless = arcKind(arc.kind)->loadless;
+            auto take = [](std::vector<double>& add, std::size_t room, double x) {
+                if (add.size() < room && std::find(add.begin(), add.end(), x) == add.end()) add.push_back(x);
+            };
+
+            // A miss on a grid line names the axis that bends; take those first, then misses off both
+            for (bool centres : {false, true})
+                for (const auto& [x1, x2] : misses) {
+                    bool on1 = std::binary_search(arc.grid1.begin(), arc.grid1.end(), x1);
+                    bool on2 = loadless || std::binary_search(arc.grid2.begin(), arc.grid2.end(), x2);
+                    if (centres != (!on1 && !on2)) continue;
+                    if (!on1) take(add1, room1, x1);
+                    if (!on2) take(add2, room2, x2);
+                }
+            std::cout << "cevtqa: " << run.cells[arc.cell].setup.name << " " << arc.related << " " << arc.kind
+                      << " rescue round " << round << ": " << misses.size() << " missed off-grid points, "
+                      << add1.size() << " slews and " << add2.size() << " loads added" << std::endl;
+            arc.grid1 = merged(arc.grid1, add1);
+            arc.grid2 = merged(arc.grid2, add2);
+            arc.added += static_cast<int>(add1.size() + add2.size());
+        }
+    }
+}
+
+}  // namespace
+
+void gridAndRefine(Run& run) {
+    std::vector<std::size_t> active;
+    for (std::size_t a = 0; a < run.arcs.size(); ++a)
+        if (run.arcs[a].probed) active.push_back(a);
+    refineRounds(run, active, kRefineRounds, "");
+
+    // Give arcs whose tables still miss more rounds and points
+    std::vector<std::size_t> rescued;
+    for (std::size_t a : active)
+        if (!offGridMisses(run, a).empty()) {
+            run.arcs[a].mostPoints = kRescuePoints;
+            rescued.push_back(a);
+            std::cout << "cevtqa: " << run.cells[run.arcs[a].cell].setup.name << " " << run.arcs[a].related << " "
+                      << run.arcs[a].kind << " misses off its grid; up to " << kRescueRounds << " more rounds and "
+                      << kRescuePoints << " points an index" << std::endl;
+        }
+    if (!rescued.empty()) rescueRounds(run, rescued);
 
     // Report the final grids
     for (std::size_t a : active) {

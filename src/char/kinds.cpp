@@ -4,6 +4,7 @@
 #include <map>
 
 #include "char/arc_deck.h"
+#include "char/control_deck.h"
 #include "spice/deck.h"
 
 namespace cevtqa::characterise {
@@ -20,14 +21,17 @@ std::vector<std::pair<std::string, double>> sideLevels(const Run& run, const Pin
     return levels;
 }
 
+std::string sessionName(const Run& run, const PinArc& arc, const std::string& kind, int part) {
+    return run.cells[arc.cell].setup.name + "_" + arc.related + kind + "_" + run.corner.name + "_" + std::to_string(part);
+}
+
 spice::Session renderCombinational(const Run& run, std::size_t arcIndex, const std::vector<PointKey>& keys, int part) {
     const PinArc& arc = run.arcs[arcIndex];
     const Cell& cell = run.cells[arc.cell];
     std::vector<ArcDeckPoint> points;
     for (const auto& key : keys)
         points.push_back({key.slew, key.load, key.side, outputStartsHigh(run, arc, key.side), run.points.at(key).window});
-    std::string name = cell.setup.name + "_" + arc.related + "_" + run.corner.name + "_" + std::to_string(part);
-    return arcSession(cell.setup, arc.pin, run.corner, run.header, points, name);
+    return arcSession(cell.setup, arc.pin, run.corner, run.header, points, sessionName(run, arc, "", part));
 }
 
 PointVerdict judgeCombinational(const Run& run, const PointKey& key, const Point& point,
@@ -51,14 +55,102 @@ EdgeValue edgeCombinational(const Run& run, const PinArc& arc, std::uint32_t sid
     return firstEdge ? EdgeValue{figures.delay1, figures.slew1} : EdgeValue{figures.delay2, figures.slew2};
 }
 
+bool givesBoth(const Run&, const PinArc&, std::uint32_t, bool) { return true; }
+
+// Control states keep the sense of the enabling edge; disable states flip it
+bool enablesHigh(const PinArc& arc, std::uint32_t side) {
+    bool positive = stateOf(arc, side).sense == cell::Sense::Positive;
+    return arc.kind == "three_state_disable" ? !positive : positive;
+}
+
+bool drivesHigh(const Run& run, const PinArc& arc, std::uint32_t side) {
+    std::uint32_t enabling = enablesHigh(arc, side) ? side | (1u << arc.pin) : side;
+    return run.cells[arc.cell].dc.table.at(enabling) == cell::Level::High;
+}
+
+// The control's edge in the deck: to the enabling level for enable, away from it for disable
+bool controlRises(const PinArc& arc, std::uint32_t side) {
+    bool high = enablesHigh(arc, side);
+    return arc.kind == "three_state_enable" ? high : !high;
+}
+
+ControlDeckPoint controlPoint(const Run& run, const PinArc& arc, const PointKey& key) {
+    return {key.slew, key.load, key.side, controlRises(arc, key.side), drivesHigh(run, arc, key.side),
+            run.points.at(key).window};
+}
+
+spice::Session renderEnable(const Run& run, std::size_t arcIndex, const std::vector<PointKey>& keys, int part) {
+    const PinArc& arc = run.arcs[arcIndex];
+    std::vector<ControlDeckPoint> points;
+    for (const auto& key : keys) points.push_back(controlPoint(run, arc, key));
+    return enableSession(run.cells[arc.cell].setup, arc.pin, run.corner, run.header, points,
+                         sessionName(run, arc, "_enable", part));
+}
+
+spice::Session renderDisable(const Run& run, std::size_t arcIndex, const std::vector<PointKey>& keys, int part) {
+    const PinArc& arc = run.arcs[arcIndex];
+    std::vector<ControlDeckPoint> points;
+    for (const auto& key : keys) points.push_back(controlPoint(run, arc, key));
+    return disableSession(run.cells[arc.cell].setup, arc.pin, run.corner, run.header, points,
+                          sessionName(run, arc, "_disable", part));
+}
+
+PlannedEdge plannedEdge(const Run& run, const PointKey& key, const Point& point) {
+    const PinArc& arc = run.arcs[key.arc];
+    bool high = drivesHigh(run, arc, key.side);
+    double vdd = run.corner.vdd;
+    return {vdd,
+            high ? 0.0 : vdd,
+            high ? vdd : 0.0,
+            run.header.slewDerate,
+            key.slew * run.header.slewDerate,
+            key.load,
+            controlRises(arc, key.side) ? point.window.second : point.window.stop,
+            sideLevels(run, arc, key.side)};
+}
+
+PointVerdict judgeEnable(const Run& run, const PointKey& key, const Point& point, const spice::PointOutput& output) {
+    return judgeEnablePoint(output, plannedEdge(run, key, point));
+}
+
+PointVerdict judgeDisable(const Run& run, const PointKey& key, const Point& point, const spice::PointOutput& output) {
+    return judgeDisablePoint(output, plannedEdge(run, key, point));
+}
+
+EdgeValue edgeOne(const Run&, const PinArc&, std::uint32_t, const ArcFigures& figures, bool) {
+    return {figures.delay1, figures.slew1};
+}
+
+// Enable rise ends high; disable rise (0 to Z) starts low
+bool givesEnable(const Run& run, const PinArc& arc, std::uint32_t side, bool risingOutput) {
+    return drivesHigh(run, arc, side) == risingOutput;
+}
+
+bool givesDisable(const Run& run, const PinArc& arc, std::uint32_t side, bool risingOutput) {
+    return drivesHigh(run, arc, side) != risingOutput;
+}
+
 const std::map<std::string, ArcKind>& kinds() {
     static const std::map<std::string, ArcKind> table = {
-        {"combinational", {"combinational", renderCombinational, judgeCombinational, edgeCombinational}},
+        {"combinational",
+         {"combinational", false, cell::sensitizingStates, givesBoth, renderCombinational, judgeCombinational,
+          edgeCombinational}},
+        {"three_state_enable",
+         {"three_state_enable", false, cell::controlStates, givesEnable, renderEnable, judgeEnable, edgeOne}},
+        {"three_state_disable",
+         {"three_state_disable", true, disableStates, givesDisable, renderDisable, judgeDisable, edgeOne}},
     };
     return table;
 }
 
 }  // namespace
+
+std::vector<cell::SideState> disableStates(const cell::TruthTable& table, std::size_t pin) {
+    auto states = cell::controlStates(table, pin);
+    for (auto& state : states)
+        state.sense = state.sense == cell::Sense::Positive ? cell::Sense::Negative : cell::Sense::Positive;
+    return states;
+}
 
 const ArcKind* arcKind(const std::string& timingType) {
     auto found = kinds().find(timingType.empty() ? "combinational" : timingType);

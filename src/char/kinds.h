@@ -12,6 +12,9 @@ namespace cevtqa::characterise {
 
 struct ArcKind {
     std::string timingType;
+    bool loadless = false;  // values do not depend on the load
+    std::function<std::vector<cell::SideState>(const cell::TruthTable&, std::size_t pin)> states;
+    std::function<bool(const Run&, const PinArc&, std::uint32_t side, bool risingOutput)> gives;
     std::function<spice::Session(const Run&, std::size_t arc, const std::vector<PointKey>&, int part)> render;
     std::function<PointVerdict(const Run&, const PointKey&, const Point&, const spice::PointOutput&)> judge;
     std::function<EdgeValue(const Run&, const PinArc&, std::uint32_t side, const ArcFigures&, bool risingOutput)> edge;
@@ -19,5 +22,8 @@ struct ArcKind {
 
 // Look up a timing_type
 const ArcKind* arcKind(const std::string& timingType);
+
+// Disable states: the control states with the sense of the disabling edge
+std::vector<cell::SideState> disableStates(const cell::TruthTable& table, std::size_t pin);
 
 }  // namespace cevtqa::characterise

@@ -103,6 +103,173 @@ PointVerdict judgeArcPoint(const spice::PointOutput& point, const Planned& plann
     return verdict;
 }
 
+namespace {
+
+// Shared checks of the one-edge decks
+bool reachedStop(const spice::PointOutput& point, const char* field, double stop, PointVerdict& verdict) {
+    auto end = point.get(field);
+    if (end && *end >= stop * (1.0 - 1e-4)) return true;
+    std::ostringstream message;
+    message << "transient stopped at " << (end ? *end : 0.0) << " s before its stop time " << stop << " s";
+    for (const auto& line : point.messages) message << "; " << line;
+    verdict.status = PointStatus::Aborted;
+    verdict.message = message.str();
+    return false;
+}
+
+std::string stimulusOff(const spice::PointOutput& point, const std::vector<std::pair<const char*, double>>& ramps,
+                        double inputSlew, double load, const std::vector<std::pair<std::string, double>>& sides,
+                        double vdd) {
+    std::ostringstream off;
+    auto compare = [&](const std::string& field, double plannedValue, double share) {
+        auto value = point.get(field);
+        if (!value) {
+            off << field << " was not read back; ";
+        } else if (std::fabs(*value - plannedValue) > share) {
+            off << field << " ran at " << *value << " against " << plannedValue << " planned; ";
+        }
+    };
+    for (const auto& [field, unused] : ramps) compare(field, inputSlew, kStimulusFraction * inputSlew);
+    if (load > 0.0) compare("cl", load, kStimulusFraction * load);
+    for (const auto& [field, level] : sides) compare(field, level, kStimulusFraction * vdd);
+    return off.str();
+}
+
+}  // namespace
+
+PointVerdict judgeEnablePoint(const spice::PointOutput& point, const PlannedEdge& planned) {
+    PointVerdict verdict;
+    if (!(planned.stop > 0.0)) throw std::invalid_argument("an enable point needs its stop time");
+    if (!reachedStop(point, "tend", planned.stop, verdict)) return verdict;
+
+    // Check the output before the edge and at the stop time
+    for (auto [field, rail] : {std::pair<const char*, double>{"lv1", planned.startLevel}, {"lv2", planned.endLevel}}) {
+        auto level = point.get(field);
+        if (!level) {
+            verdict.status = PointStatus::NoCrossing;
+            verdict.message = std::string("no output level ") + field;
+            return verdict;
+        }
+        if (!settled(*level, rail, planned.vdd)) {
+            std::ostringstream message;
+            message << "output at " << *level << " V for " << field << ", more than " << kSettleFraction * 100
+                    << "% of vdd from " << rail << " V";
+            verdict.status = PointStatus::Unsettled;
+            verdict.message = message.str();
+            return verdict;
+        }
+    }
+
+    // Take the crossings
+    auto delay = point.get("d1");
+    auto slew = point.get("s1");
+    if (!delay || !slew || !(*slew > 0.0)) {
+        verdict.status = PointStatus::NoCrossing;
+        verdict.message = !delay ? "measure d1 found no crossing" : "output slew is missing or not positive";
+        return verdict;
+    }
+    auto off = stimulusOff(point, {{"rin", 0.0}}, planned.inputSlew, planned.load, planned.sides, planned.vdd);
+    if (!off.empty()) {
+        verdict.status = PointStatus::Stimulus;
+        verdict.message = "stimulus off the plan: " + off;
+        return verdict;
+    }
+    verdict.figures.delay1 = verdict.figures.delay2 = *delay;
+    verdict.figures.slew1 = verdict.figures.slew2 = *slew / planned.slewDerate;
+    return verdict;
+}
+
+PointVerdict judgeDisablePoint(const spice::PointOutput& point, const PlannedEdge& planned) {
+    PointVerdict verdict;
+    if (!(planned.stop > 0.0)) throw std::invalid_argument("a disable point needs its stop time");
+    if (!reachedStop(point, "tend", planned.stop, verdict)) return verdict;
+
+    // Check that the current started and settled
+    auto before = point.get("ibefore");
+    auto end = point.get("iend");
+    auto settledCurrent = point.get("isettled");
+    if (!before || !end || !settledCurrent || *before == 0.0) {
+        verdict.status = PointStatus::NoCrossing;
+        verdict.message = "output current before the edge, at the stop time or settled is missing or zero";
+        return verdict;
+    }
+    double endShare = *end / *before, settledShare = *settledCurrent / *before;
+    if (std::fabs(endShare - settledShare) > kSettleFraction) {
+        std::ostringstream message;
+        message << "output current at " << endShare << " of its value before the edge, more than "
+                << kSettleFraction << " from its settled " << settledShare;
+        verdict.status = PointStatus::Unsettled;
+        verdict.message = message.str();
+        return verdict;
+    }
+
+    // Take the delay and the current's fall time
+    auto delay = point.get("d1");
+    auto fall = point.get("s1");
+    if (!delay || !fall || !(*fall > 0.0)) {
+        verdict.status = PointStatus::NoCrossing;
+        verdict.message = !delay ? "output current never fell through its share" : "current fall time is missing or not positive";
+        return verdict;
+    }
+    auto off = stimulusOff(point, {{"rin", 0.0}}, planned.inputSlew, 0.0, planned.sides, planned.vdd);
+    if (!off.empty()) {
+        verdict.status = PointStatus::Stimulus;
+        verdict.message = "stimulus off the plan: " + off;
+        return verdict;
+    }
+    verdict.figures.delay1 = verdict.figures.delay2 = *delay;
+    verdict.figures.slew1 = verdict.figures.slew2 = *fall / planned.slewDerate;
+    return verdict;
+}
+
+ChargeVerdict judgeChargePoint(const spice::PointOutput& point, double vdd, double inputSlew, double firstStop,
+                               double stop, const std::vector<std::pair<std::string, double>>& sides) {
+    ChargeVerdict verdict;
+    if (!(firstStop > 0.0) || !(stop > 0.0)) throw std::invalid_argument("a charge point needs both stop times");
+    PointVerdict stopped;
+    if (!reachedStop(point, "tend1", firstStop, stopped) || !reachedStop(point, "tend", stop, stopped)) {
+        verdict.status = stopped.status;
+        verdict.message = stopped.message;
+        return verdict;
+    }
+
+    // Check that each ramp's current has died out
+    for (auto [peakField, endField] : {std::pair<const char*, const char*>{"ipeak1", "iend1"}, {"ipeak2", "iend2"}}) {
+        auto peak = point.get(peakField);
+        auto end = point.get(endField);
+        if (!peak || !end || !(*peak > 0.0)) {
+            verdict.status = PointStatus::NoCrossing;
+            verdict.message = std::string("no source current for ") + peakField;
+            return verdict;
+        }
+        if (*end > kChargeSettleShare * *peak) {
+            std::ostringstream message;
+            message << "pin current at " << *end / *peak << " of its peak at the stop time";
+            verdict.status = PointStatus::Unsettled;
+            verdict.message = message.str();
+            return verdict;
+        }
+    }
+    auto rising = point.get("q1");
+    auto falling = point.get("q2");
+    if (!rising || !falling) {
+        verdict.status = PointStatus::NoCrossing;
+        verdict.message = "no charge";
+        return verdict;
+    }
+    auto off = stimulusOff(point, {{"rin", 0.0}, {"rin2", 0.0}}, inputSlew, 0.0, sides, vdd);
+    if (!off.empty()) {
+        verdict.status = PointStatus::Stimulus;
+        verdict.message = "stimulus off the plan: " + off;
+        return verdict;
+    }
+
+    // ngspice counts source current into the positive node, so delivered charge is its negative
+    verdict.rise = -*rising / vdd;
+    verdict.fall = *falling / vdd;
+    return verdict;
+}
+
 double fullRamp(double tableSlew, double lowerFraction, double upperFraction, double slewDerate) {
     double span = upperFraction - lowerFraction;
     if (!(span > 0.0) || !(slewDerate > 0.0) || !(tableSlew > 0.0))

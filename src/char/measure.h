@@ -48,6 +48,41 @@ struct PointVerdict {
 // Judge the printed fields
 PointVerdict judgeArcPoint(const spice::PointOutput& point, const Planned& planned);
 
+// Planned stimulus of a one-edge point
+struct PlannedEdge {
+    double vdd = 0.0;
+    double startLevel = 0.0;  // output before the control's edge
+    double endLevel = 0.0;
+    double slewDerate = 1.0;
+    double inputSlew = 0.0;
+    double load = 0.0;
+    double stop = 0.0;
+    std::vector<std::pair<std::string, double>> sides;
+};
+
+// Judge an enable point; both figure pairs carry its one edge
+PointVerdict judgeEnablePoint(const spice::PointOutput& point, const PlannedEdge& planned);
+
+// Share of the output current before the edge that ends a disable
+inline constexpr double kDisableShare = 0.1;
+
+// Judge a disable point: the held output's current against its settled share
+PointVerdict judgeDisablePoint(const spice::PointOutput& point, const PlannedEdge& planned);
+
+// Pin charge settles when the source current falls below this share of its peak
+inline constexpr double kChargeSettleShare = 0.01;
+
+struct ChargeVerdict {
+    PointStatus status = PointStatus::Ok;
+    std::string message;
+    double rise = 0.0;  // farads, charge over swing
+    double fall = 0.0;
+};
+
+// Judge a pin charge point; firstStop ends the rising ramp's transient
+ChargeVerdict judgeChargePoint(const spice::PointOutput& point, double vdd, double inputSlew, double firstStop,
+                               double stop, const std::vector<std::pair<std::string, double>>& sides);
+
 // Input ramp, 0 to 100%
 double fullRamp(double tableSlew, double lowerFraction, double upperFraction, double slewDerate);
 

@@ -3,6 +3,7 @@
 #include <iostream>
 
 #include "char/flow.h"
+#include "char/kinds.h"
 
 namespace cevtqa::characterise {
 
@@ -23,7 +24,7 @@ std::vector<PointKey> probeKeys(const Run& run, std::size_t a, std::size_t first
     std::vector<PointKey> keys;
     for (std::size_t s = first; s < std::min(last, arc.states.size()); ++s)
         for (double slew : probeIndex(arc.index1))
-            for (double load : probeIndex(arc.index2)) keys.push_back({a, arc.states[s].vector, slew, load});
+            for (double load : probeIndex(arc.index2)) keys.push_back(keyOf(run, a, arc.states[s].vector, slew, load));
     return keys;
 }
 
@@ -34,7 +35,7 @@ bool takeEstimate(Run& run, std::size_t a, std::size_t state) {
     Estimate estimate{{index1, index2, {}}, {index1, index2, {}}, {index1, index2, {}}};
     for (double x1 : index1)
         for (double x2 : index2) {
-            const Point& point = run.points.at({a, arc.states[state].vector, x1, x2});
+            const Point& point = run.points.at(keyOf(run, a, arc.states[state].vector, x1, x2));
             if (!point.ok) {
                 run.cells[arc.cell].leftOut.push_back("probe of " + arc.related + " failed: " + point.message);
                 return false;
@@ -59,7 +60,7 @@ ProbeDelays probeDelays(const Run& run, std::size_t a, const std::vector<std::si
             delays.fall.emplace_back();
             for (std::size_t s : states) {
                 std::uint32_t side = arc.states[s].vector;
-                const auto& figures = run.points.at({a, side, x1, x2}).figures;
+                const auto& figures = run.points.at(keyOf(run, a, side, x1, x2)).figures;
                 delays.rise.back().push_back(edgeOf(run, arc, side, figures, true).delay);
                 delays.fall.back().push_back(edgeOf(run, arc, side, figures, false).delay);
             }
@@ -69,13 +70,21 @@ ProbeDelays probeDelays(const Run& run, std::size_t a, const std::vector<std::si
 
 }  // namespace
 
-// Rank one group per edge
+// Rank one group per edge, among the states that give that edge
 void rankGroup(Run& run, std::size_t groupIndex) {
     Group& group = run.groups[groupIndex];
-    auto delays = probeDelays(run, group.arc, group.covered);
-    auto winners = cell::winnersPerEdge(delays.rise, delays.fall, kRankTolerance);
-    for (std::size_t k : winners.rise) group.riseStates.insert(group.covered[k]);
-    for (std::size_t k : winners.fall) group.fallStates.insert(group.covered[k]);
+    const PinArc& arc = run.arcs[group.arc];
+    const ArcKind* kind = arcKind(arc.kind);
+    for (bool rising : {true, false}) {
+        std::vector<std::size_t> candidates;
+        for (std::size_t s : group.covered)
+            if (kind->gives(run, arc, arc.states[s].vector, rising)) candidates.push_back(s);
+        if (candidates.empty()) continue;
+        auto delays = probeDelays(run, group.arc, candidates);
+        auto winners = cell::winnersPerEdge(delays.rise, delays.fall, kRankTolerance);
+        for (std::size_t k : rising ? winners.rise : winners.fall)
+            (rising ? group.riseStates : group.fallStates).insert(candidates[k]);
+    }
 }
 
 void probeAndRank(Run& run) {
@@ -108,6 +117,12 @@ void probeAndRank(Run& run) {
         for (std::size_t s = 1; s < arc.states.size() && complete; ++s) complete = takeEstimate(run, a, s);
         if (!complete) continue;
         for (std::size_t g : arc.groups) rankGroup(run, g);
+        arc.probed = true;
+        if (arc.kind != "combinational") {
+            std::cout << "cevtqa: " << run.cells[arc.cell].setup.name << " " << arc.related << " " << arc.kind << ": "
+                      << arc.states.size() << " states, " << gridStates(run, arc).size() << " on the grid" << std::endl;
+            continue;
+        }
 
         // Pick the capacitance state among the ranked states, so it needs no grid of its own
         std::set<std::size_t> ranked;
@@ -124,7 +139,7 @@ void probeAndRank(Run& run) {
                 fallMost[k] = std::max(fallMost[k], delays.fall[point][k]);
             }
         arc.capacitanceState = candidates.at(cell::rankPerEdge(riseMost, fallMost).rise);
-        arc.probed = true;
+        arc.capacitanceFromArc = true;
 
         // Report the grid states
         std::cout << "cevtqa: " << run.cells[arc.cell].setup.name << " " << arc.related << ": " << arc.states.size()

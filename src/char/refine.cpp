@@ -143,14 +143,14 @@ std::vector<std::pair<double, double>> edgeMidpoints(const liberty::Table& grid,
     return {points.begin(), points.end()};
 }
 
-std::size_t roundRoom(std::size_t size, int round, int rounds) {
-    std::size_t left = size >= kMostIndexPoints ? 0 : kMostIndexPoints - size;
+std::size_t roundRoom(std::size_t size, int round, int rounds, std::size_t limit) {
+    std::size_t left = size >= limit ? 0 : limit - size;
     if (round >= rounds) return left;
     return (left + 1) / 2;
 }
 
 Refinement refine(const std::vector<liberty::Table>& tables, const std::vector<Miss>& misses,
-                  const Simulated& simulated, std::size_t room1, std::size_t room2) {
+                  const Simulated& simulated, std::size_t room1, std::size_t room2, std::size_t limit) {
     checkShared(tables);
     const auto& index1 = tables.front().index1;
     const auto& index2 = tables.front().index2;
@@ -184,14 +184,14 @@ Refinement refine(const std::vector<liberty::Table>& tables, const std::vector<M
     }
 
     // Cut the worst intervals first
-    auto choose = [](const std::map<std::size_t, Cut>& worst, const std::vector<double>& index, std::size_t room,
-                     std::vector<double>& add, std::set<std::size_t>& chosen) {
+    auto choose = [limit](const std::map<std::size_t, Cut>& worst, const std::vector<double>& index, std::size_t room,
+                          std::vector<double>& add, std::set<std::size_t>& chosen) {
         std::vector<std::pair<double, std::size_t>> order;
         for (const auto& [interval, cut] : worst) order.push_back({-cut.size, interval});
         std::sort(order.begin(), order.end());
         for (const auto& [negative, interval] : order) {
             std::size_t left = std::min(room - std::min(room, add.size()),
-                                        kMostIndexPoints - std::min(kMostIndexPoints, index.size() + add.size()));
+                                        limit - std::min(limit, index.size() + add.size()));
             if (left == 0) break;
             std::size_t pieces = static_cast<std::size_t>(std::ceil(std::sqrt(std::max(-negative, 1.0))));
             std::size_t count = std::min(std::max<std::size_t>(pieces, 2) - 1, left);

@@ -15,6 +15,11 @@ namespace cevtqa::characterise {
 inline constexpr double kRefineFraction = 0.025;
 inline constexpr double kRefineSeconds = 1e-12;
 inline constexpr std::size_t kMostIndexPoints = 12;
+inline constexpr int kRefineRounds = 2;
+
+// Arcs whose written tables still miss their off-grid points get more rounds and points
+inline constexpr std::size_t kRescuePoints = 16;
+inline constexpr int kRescueRounds = 2;
 
 bool missesMidpoint(double interpolated, double simulated);
 
@@ -53,10 +58,10 @@ struct Refinement {
 };
 Refinement refine(const std::vector<liberty::Table>& tables, const std::vector<Miss>& misses,
                   const Simulated& simulated, std::size_t room1 = kMostIndexPoints,
-                  std::size_t room2 = kMostIndexPoints);
+                  std::size_t room2 = kMostIndexPoints, std::size_t limit = kMostIndexPoints);
 
 // Room a round may fill
-std::size_t roundRoom(std::size_t size, int round, int rounds);
+std::size_t roundRoom(std::size_t size, int round, int rounds, std::size_t limit = kMostIndexPoints);
 
 // Bound on a written table
 inline constexpr double kArcFraction = 0.05;

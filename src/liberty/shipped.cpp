@@ -116,6 +116,8 @@ void readPins(const Group& holder, const Header& header, std::vector<ShippedPin>
         pin.function = textOr(g, "function", "", header.file);
         pin.threeState = textOr(g, "three_state", "", header.file);
         pin.capacitance = numberOr(g, "capacitance", 0.0, header.file) * header.units.capacitance;
+        pin.riseCapacitance = numberOr(g, "rise_capacitance", 0.0, header.file) * header.units.capacitance;
+        pin.fallCapacitance = numberOr(g, "fall_capacitance", 0.0, header.file) * header.units.capacitance;
         for (const Group& child : g.groups)
             if (child.type == "timing") pin.timings.push_back(readTiming(child, header));
         // pin (A, B) { ... } describes several pins alike

@@ -33,6 +33,8 @@ struct ShippedPin {
     std::string function;
     std::string threeState;
     double capacitance = 0.0;  // farads, 0 when absent
+    double riseCapacitance = 0.0;
+    double fallCapacitance = 0.0;
     std::vector<ShippedTiming> timings;
 };
 

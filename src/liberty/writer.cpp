@@ -114,7 +114,7 @@ std::string writeCell(const CellOut& cell, const Header& header, const std::stri
     for (const auto& pin : cell.pins) {
         out << "    pin (" << pin.name << ") {\n";
         out << "      direction : " << pin.direction << ";\n";
-        if (pin.direction == "input") {
+        if (pin.direction == "input" || !pin.threeState.empty()) {
             out << "      capacitance : " << number(pin.capacitance / header.units.capacitance) << ";\n";
             out << "      rise_capacitance : " << number(pin.riseCapacitance / header.units.capacitance) << ";\n";
             out << "      fall_capacitance : " << number(pin.fallCapacitance / header.units.capacitance) << ";\n";
@@ -123,11 +123,12 @@ std::string writeCell(const CellOut& cell, const Header& header, const std::stri
         if (pin.maxCapacitance > 0.0)
             out << "      max_capacitance : " << number(pin.maxCapacitance / header.units.capacitance) << ";\n";
         if (!pin.function.empty()) out << "      function : \"" << pin.function << "\";\n";
+        if (!pin.threeState.empty()) out << "      three_state : \"" << pin.threeState << "\";\n";
         for (const auto& timing : pin.timings) {
             out << "      timing () {\n";
             out << "        related_pin : \"" << timing.relatedPin << "\";\n";
             out << "        timing_sense : " << timing.timingSense << ";\n";
-            out << "        timing_type : combinational;\n";
+            out << "        timing_type : " << timing.timingType << ";\n";
             if (!timing.when.empty()) {
                 out << "        when : \"" << timing.when << "\";\n";
                 out << "        sdf_cond : \"" << timing.when << "\";\n";

@@ -21,6 +21,7 @@ struct TimingOut {
     std::string timingSense;
     std::string when;  // empty for an unconditional group
     std::vector<TableOut> tables;
+    std::string timingType = "combinational";
 };
 
 struct PinOut {
@@ -33,6 +34,7 @@ struct PinOut {
     double maxTransition = 0.0;   // inputs: the largest characterised slew, 0 for none
     double maxCapacitance = 0.0;  // outputs: the largest characterised load, 0 for none
     std::vector<TimingOut> timings;
+    std::string threeState;  // outputs that float; empty otherwise
 };
 
 struct LeakageOut {

@@ -47,6 +47,12 @@ std::vector<PendingRow> gateRows(const std::vector<PendingRow>& rows) {
         static const std::regex ownGate(R"(held.?out|timed.?path)");
         bool gate = name == "gate" || check == "arcs" || check == "reference" ||
                     check.find('*') != std::string::npos || std::regex_search(row.key, ownGate);
+
+        // One arcs item that sign-off cannot judge for this design may stand on a tool: row
+        std::string item = second == std::string::npos ? "" : row.key.substr(second + 1);
+        bool toolItem = check == "arcs" && !item.empty() && item.find('*') == std::string::npos &&
+                        row.reason.rfind("tool:", 0) == 0;
+        if (toolItem) continue;
         if (gate) found.push_back(row);
     }
     return found;

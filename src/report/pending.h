@@ -17,7 +17,8 @@ struct PendingRow {
 std::vector<PendingRow> readPending(const std::string& path);
 
 // Rows that name an accuracy gate (sign-off's arcs or reference, or the project's own
-// held-out and timed-path gates), which must never stand on the list
+// held-out and timed-path gates), which must never stand on the list. A row of one arcs item
+// without wildcards whose reason starts with "tool:" is no gate row.
 std::vector<PendingRow> gateRows(const std::vector<PendingRow>& rows);
 
 }  // namespace cevtqa::report

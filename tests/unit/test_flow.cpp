@@ -16,6 +16,7 @@
 #include <vector>
 
 #include "char/flow.h"
+#include "char/kinds.h"
 #include "char/refine.h"
 #include "expr/expr.h"
 #include "liberty/header.h"
@@ -110,6 +111,11 @@ struct CaseCell {
 const CaseCell kXnor2{"flow_xnor2", {"A", "B"}, "Y"};
 const CaseCell kFour{"flow_o31a", {"A", "B", "C", "D"}, "Y"};
 const CaseCell kAndOr{"flow_a21o", {"A", "B", "C"}, "Y"};
+const CaseCell kEbufnOr{"flow_ebufn_or", {"A", "B", "TE_B"}, "Z"};
+const CaseCell kBufEdges{"flow_buf_edges", {"A"}, "Y"};
+
+// Canned charges of the three-state cell: Z with its driver off and TE_B, which has no combinational arc
+constexpr double kZRise = 10e-15, kZFall = 9e-15;
 
 fs::path scratch(const std::string& label) {
     return fs::read_symlink("/proc/self/exe").parent_path() / "test_flow" / label;
@@ -140,11 +146,18 @@ Run caseRun(const CaseCell& spec, const std::string& label) {
     cell.setup.ports = spec.inputs;
     cell.setup.ports.insert(cell.setup.ports.end(), {"VDD", "VSS", spec.output});
     cell.setup.area = cell.shipped.area;
-    auto function = expr::parse(shippedPin(cell.shipped, spec.output).function, spec.name + " function");
+    const auto& output = shippedPin(cell.shipped, spec.output);
+    auto function = expr::parse(output.function, spec.name + " function");
+    auto floating = expr::parse(output.threeState.empty() ? "0" : output.threeState, spec.name + " three_state");
     cell.dc.table.inputs = spec.inputs;
     for (std::uint32_t vector = 0; vector < (1u << spec.inputs.size()); ++vector) {
-        cell.dc.table.outputs.push_back(function.evaluate(spec.inputs, vector) ? cell::Level::High : cell::Level::Low);
+        auto level = function.evaluate(spec.inputs, vector) ? cell::Level::High : cell::Level::Low;
+        cell.dc.table.outputs.push_back(floating.evaluate(spec.inputs, vector) ? cell::Level::Float : level);
         cell.dc.leakage.push_back((40.0 + 7.0 * vector) * 1e-12);
+    }
+    if (!output.threeState.empty()) {
+        cell.charges[spec.output] = {kZRise, kZFall};
+        cell.charges["TE_B"] = {5.0e-15, 5.2e-15};
     }
     run.cells.push_back(cell);
     buildArcs(run);
@@ -158,9 +171,13 @@ void fillPoints(Run& run, const Figures& figures) {
         const auto& table = run.cells[arc.cell].dc.table;
         std::vector<std::pair<std::vector<double>, std::vector<double>>> planes = {
             {arc.index1, arc.index2}, {checkPoints(arc.index1), checkPoints(arc.index2)}};
+        bool combinational = arc.kind == "combinational";
+        std::string label = combinational ? arc.related
+                                          : arc.related + (arc.kind == "three_state_enable" ? "/enable" : "/disable");
         for (const auto& state : arc.states) {
-            const auto& figure = figures.at({arc.related, state.vector});
+            const auto& figure = figures.at({label, state.vector});
             bool startsHigh = table.at(state.vector) == cell::Level::High;
+            bool givesRise = !combinational && arcKind(arc.kind)->gives(run, arc, state.vector, true);
             for (const auto& [slews, loads] : planes)
                 for (double slew : slews)
                     for (double load : loads) {
@@ -172,10 +189,16 @@ void fillPoints(Run& run, const Figures& figures) {
                         double charge2 = -run.corner.vdd * fallCapacitance(arc.pin, state.vector);
                         Point point;
                         point.done = point.ok = true;
-                        // Edge 1 follows the rising input, so it is the falling output where the output starts high
-                        point.figures = startsHigh ? ArcFigures{fallDelay, fallSlew, riseDelay, riseSlew, charge1, charge2}
-                                                   : ArcFigures{riseDelay, riseSlew, fallDelay, fallSlew, charge1, charge2};
-                        run.points[{a, state.vector, slew, load}] = point;
+                        // Edge 1 follows the rising input, so it is the falling output where the output starts high;
+                        // an enable or disable point carries its one edge in both pairs
+                        if (!combinational)
+                            point.figures = givesRise ? ArcFigures{riseDelay, riseSlew, riseDelay, riseSlew, 0, 0}
+                                                      : ArcFigures{fallDelay, fallSlew, fallDelay, fallSlew, 0, 0};
+                        else
+                            point.figures = startsHigh
+                                                ? ArcFigures{fallDelay, fallSlew, riseDelay, riseSlew, charge1, charge2}
+                                                : ArcFigures{riseDelay, riseSlew, fallDelay, fallSlew, charge1, charge2};
+                        run.points[keyOf(run, a, state.vector, slew, load)] = point;
                     }
         }
     }
@@ -472,4 +495,137 @@ TEST(Flow, PinWithoutAConfirmedGroupGetsAnUnconditionalOne) {
     std::size_t arcsOfA = 0;
     for (const auto& arc : run.arcs) arcsOfA += arc.related == "A";
     EXPECT_EQ(arcsOfA, 1u);
+}
+
+namespace {
+
+// Written cell of a canned run, read back
+liberty::ShippedCell writtenCell(const Run& run, const fs::path& folder) {
+    const Cell& cell = run.cells.front();
+    std::string text = liberty::writeHeader(run.header, "written", "test") +
+                       readWhole(folder / "cells" / (cell.setup.name + ".lib")) + "}\n";
+    auto library = liberty::parseText(text, "written");
+    auto header = liberty::readHeader(library, "written");
+    return liberty::readCell(library, header, cell.setup.name);
+}
+
+const liberty::ShippedTiming& timingOf(const liberty::ShippedPin& pin, const std::string& related,
+                                       const std::string& type) {
+    for (const auto& timing : pin.timings)
+        if (timing.relatedPin == related && (timing.timingType.empty() ? "combinational" : timing.timingType) == type)
+            return timing;
+    throw std::runtime_error("no " + type + " group of " + related);
+}
+
+const liberty::ShippedTable& tableOf(const liberty::ShippedTiming& timing, const std::string& kind) {
+    for (const auto& table : timing.tables)
+        if (table.kind == kind) return table;
+    throw std::runtime_error("no table " + kind);
+}
+
+}  // namespace
+
+TEST(Flow, ThreeStateTablesTakeTheSlowestDataLevel) {
+    std::cout << "flow: ebufn_or enable and disable tables against the slowest data level" << std::endl;
+    auto figures = readFigures("ebufn_or_states.csv");
+    characterise::Run run = caseRun(kEbufnOr, "ebufn_tables");
+    fillPoints(run, figures);
+    auto folder = runStages(run, "ebufn_tables");
+    expectWinners(run, "TE_B", "", 1, 0);
+    auto written = writtenCell(run, folder);
+    const auto& z = shippedPin(written, "Z");
+    EXPECT_EQ(z.function, "A | B");
+    EXPECT_EQ(z.threeState, "TE_B");
+    EXPECT_NEAR(z.riseCapacitance, kZRise, 1e-20);
+    EXPECT_NEAR(z.fallCapacitance, kZFall, 1e-20);
+    EXPECT_NEAR(z.capacitance, kZRise, 1e-20);
+    EXPECT_NEAR(shippedPin(written, "TE_B").capacitance, 5.1e-15, 1e-20);
+    EXPECT_EQ(timingOf(z, "TE_B", "three_state_enable").timingSense, "negative_unate");
+    EXPECT_EQ(timingOf(z, "TE_B", "three_state_disable").timingSense, "positive_unate");
+
+    // Each edge is indexed by its capacitor plus Z's own capacitance for that edge
+    const std::vector<double> capacitors = {1e-15, 39e-15, 300e-15};
+    struct Expect {
+        std::string type, kind;
+        std::string label;
+        std::uint32_t side;
+        Quantity quantity;
+        double own;
+    };
+    for (const auto& e : {Expect{"combinational", "cell_rise", "A", 0, RiseDelay, kZRise},
+                          Expect{"combinational", "fall_transition", "A", 0, FallTransition, kZFall},
+                          Expect{"three_state_enable", "cell_rise", "TE_B/enable", 1, RiseDelay, kZRise},
+                          Expect{"three_state_enable", "rise_transition", "TE_B/enable", 1, RiseTransition, kZRise},
+                          Expect{"three_state_enable", "cell_fall", "TE_B/enable", 0, FallDelay, kZFall},
+                          Expect{"three_state_disable", "cell_rise", "TE_B/disable", 0, RiseDelay, kZRise},
+                          Expect{"three_state_disable", "cell_fall", "TE_B/disable", 3, FallDelay, kZFall},
+                          Expect{"three_state_disable", "fall_transition", "TE_B/disable", 3, FallTransition, kZFall}}) {
+        const auto& table = tableOf(timingOf(z, e.label.substr(0, e.label.find('/')), e.type), e.kind).table;
+        ASSERT_EQ(table.index2.size(), capacitors.size()) << e.type << " " << e.kind;
+        for (std::size_t j = 0; j < capacitors.size(); ++j)
+            EXPECT_NEAR(table.index2[j], capacitors[j] + e.own, 1e-20) << e.type << " " << e.kind << " load " << j;
+        const auto& figure = figures.at({e.label, e.side})[e.quantity];
+        for (std::size_t i = 0; i < table.index1.size(); ++i)
+            for (std::size_t j = 0; j < capacitors.size(); ++j) {
+                double want = figure.at(table.index1[i], capacitors[j]);
+                EXPECT_NEAR(table.at(i, j), want, 1e-5 * want) << e.type << " " << e.kind << " at " << i << "," << j;
+            }
+    }
+}
+
+TEST(Flow, ThreeStateWinnersFollowTheirFigures) {
+    auto figures = readFigures("ebufn_or_states.csv");
+    struct Case {
+        std::string label;
+        std::uint32_t first, second;
+        bool rise, fall;
+        std::uint32_t enableRise, disableFall;
+    };
+    for (const auto& v : {Case{"as canned", 1, 2, false, false, 1, 3},
+                          Case{"enable rise of sides 1 and 2 swapped", 1, 2, true, false, 2, 3},
+                          Case{"disable fall of sides 2 and 3 swapped", 2, 3, false, true, 1, 2}}) {
+        std::cout << "flow: ebufn_or TE_B " << v.label << std::endl;
+        characterise::Run run = caseRun(kEbufnOr, "ebufn_rank");
+        std::string pin = v.rise ? "TE_B/enable" : "TE_B/disable";
+        fillPoints(run, swapped(figures, pin, v.first, v.second, v.rise, v.fall));
+        runStages(run, "ebufn_rank");
+        for (std::size_t g = 0; g < run.groups.size(); ++g) {
+            const PinArc& arc = run.arcs[run.groups[g].arc];
+            if (arc.kind == "three_state_enable") {
+                EXPECT_EQ(sidesOf(run, g, run.groups[g].riseStates), std::set<std::uint32_t>{v.enableRise}) << v.label;
+                EXPECT_EQ(sidesOf(run, g, run.groups[g].fallStates), std::set<std::uint32_t>{0}) << v.label;
+            }
+            if (arc.kind == "three_state_disable") {
+                EXPECT_EQ(sidesOf(run, g, run.groups[g].riseStates), std::set<std::uint32_t>{0}) << v.label;
+                EXPECT_EQ(sidesOf(run, g, run.groups[g].fallStates), std::set<std::uint32_t>{v.disableFall}) << v.label;
+            }
+        }
+    }
+}
+
+TEST(Flow, ThreeStateMatchesExpectedFiles) {
+    std::cout << "flow: ebufn_or cell text and findings against the expected files" << std::endl;
+    characterise::Run run = caseRun(kEbufnOr, "ebufn_files");
+    fillPoints(run, readFigures("ebufn_or_states.csv"));
+    expectFiles(runStages(run, "ebufn_files"), kEbufnOr.name, "ebufn_or");
+}
+
+// Listed miss: a group whose edges have capacitor grids that differ by more than a shift leaves the cell
+// out while signoff/pending holds todo:per-edge-capacitor-grids; without the row, each edge must be written
+// at its own index
+TEST(Flow, EdgesWithTheirOwnCapacitorsAreListed) {
+    std::cout << "flow: buf_edges with rise loads 1, 39, 300 fF and fall loads 2, 50, 300 fF" << std::endl;
+    std::ifstream pending(std::string(CEVTQA_SOURCE_DIR) + "/signoff/pending");
+    ASSERT_TRUE(pending) << "cannot read signoff/pending";
+    bool listed = false;
+    for (std::string line; std::getline(pending, line);) listed = listed || line.rfind("todo:per-edge-capacitor-grids", 0) == 0;
+    characterise::Run run = caseRun(kBufEdges, "buf_edges");
+    const auto& reasons = run.cells.front().leftOut;
+    bool leftOut = reasons.size() == 1 && reasons.front().find("differ in their slews or capacitors") != std::string::npos;
+    std::cout << "flow: " << (leftOut ? "left out: " + reasons.front() : "built") << "; row "
+              << (listed ? "listed" : "absent") << std::endl;
+    if (listed)
+        EXPECT_TRUE(leftOut) << "the miss is gone, so remove todo:per-edge-capacitor-grids from signoff/pending";
+    else
+        EXPECT_FALSE(leftOut) << "edges with their own capacitor grids are not handled and not listed";
 }

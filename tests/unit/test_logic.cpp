@@ -171,10 +171,106 @@ TEST(LogicSop, UnknownRowThrowsNamingVector) {
     }
 }
 
-TEST(LogicSop, FloatRowThrows) {
+// Three-state buffer: inputs A, TE_B; Z follows A while TE_B is low
+TruthTable ebufn() {
+    TruthTable table;
+    table.inputs = {"A", "TE_B"};
+    table.outputs = {Level::Low, Level::High, Level::Float, Level::Float};
+    return table;
+}
+
+TEST(LogicSop, FloatRowsAreDontCares) {
+    EXPECT_EQ(minimalSop(ebufn()), "A");
     TruthTable table = nand3();
     table.outputs[0] = Level::Float;
+    EXPECT_EQ(minimalSop(table), "!A | !B | !C");
+}
+
+TEST(LogicSop, EveryRowFloatingThrows) {
+    TruthTable table = ebufn();
+    table.outputs = {Level::Float, Level::Float, Level::Float, Level::Float};
     EXPECT_THROW(minimalSop(table), std::invalid_argument);
+}
+
+TEST(LogicSop, FloatingSopOfEbufn) {
+    EXPECT_EQ(floatingSop(ebufn()), "TE_B");
+    EXPECT_EQ(floatingSop(nand3()), "");
+    TruthTable table = ebufn();
+    table.outputs = {Level::Float, Level::High, Level::Low, Level::Float};
+    EXPECT_EQ(floatingSop(table), "(!A & !TE_B) | (A & TE_B)");
+}
+
+TEST(LogicControl, EbufnEnablesAtTeBLow) {
+    auto states = controlStates(ebufn(), 1);
+    ASSERT_EQ(states.size(), 2u);
+    EXPECT_EQ(states[0].vector, 0u);
+    EXPECT_EQ(states[1].vector, 1u);
+    for (const auto& state : states) EXPECT_EQ(state.sense, Sense::Negative);
+    EXPECT_EQ(drivenLevel(ebufn(), states[0]), Level::Low);
+    EXPECT_EQ(drivenLevel(ebufn(), states[1]), Level::High);
+    EXPECT_EQ(timingSense(states), "negative_unate");
+    EXPECT_TRUE(controlStates(ebufn(), 0).empty());
+    EXPECT_TRUE(sensitizingStates(ebufn(), 1).empty());
+}
+
+TEST(LogicControl, ActiveHighEnableIsPositive) {
+    TruthTable table = ebufn();
+    table.outputs = {Level::Float, Level::Float, Level::Low, Level::High};
+    auto states = controlStates(table, 1);
+    ASSERT_EQ(states.size(), 2u);
+    EXPECT_EQ(states[0].sense, Sense::Positive);
+    EXPECT_EQ(drivenLevel(table, states[1]), Level::High);
+    EXPECT_THROW(controlStates(table, 2), std::invalid_argument);
+}
+
+// Floating rule: held-output current against 1% of the weakest enabled driver
+TEST(LogicFloat, JustPastTheLimitOnBothSides) {
+    double vdd = 1.2, weakest = 300e-6;
+    std::vector<double> volts = {0.0, 1.2, 0.6, 0.6};
+    auto below = judgeLevels(volts, {-weakest, 900e-6, 0.999 * kFloatFraction * weakest, 1e-12}, vdd);
+    EXPECT_EQ(below[2], Level::Float);
+    EXPECT_EQ(below[3], Level::Float);
+    auto above = judgeLevels(volts, {-weakest, 900e-6, -1.001 * kFloatFraction * weakest, 1e-12}, vdd);
+    EXPECT_EQ(above[2], Level::Unknown);
+    EXPECT_EQ(above[0], Level::Low);
+    EXPECT_EQ(above[1], Level::High);
+}
+
+// 0.3 V and 125 C: 4.4 nA is 0.51% of the strongest driver but 1.36% of the weaker, so it is driven
+TEST(LogicFloat, WeakestDriverEitherOrder) {
+    double vdd = 0.3;
+    auto first = judgeLevels({0.0, 0.3, 0.15, 0.15}, {-323e-9, 860e-9, 1.0e-9, 4.4e-9}, vdd);
+    auto last = judgeLevels({0.15, 0.15, 0.3, 0.0}, {4.4e-9, 1.0e-9, 860e-9, -323e-9}, vdd);
+    EXPECT_EQ(first[2], Level::Float);
+    EXPECT_EQ(first[3], Level::Unknown);
+    EXPECT_EQ(last[1], Level::Float);
+    EXPECT_EQ(last[0], Level::Unknown);
+    EXPECT_EQ(last[2], Level::High);
+}
+
+// Below 1% of the strongest but above 1% of the weakest: no enabled driver, yet not floating
+TEST(LogicFloat, BetweenTheBoundsReadsItsOpenLevel) {
+    auto levels = judgeLevels({0.0, 1.2, 0.6}, {-500e-6, 400e-6, 4.99e-6}, 1.2);
+    EXPECT_EQ(levels[2], Level::Unknown);
+    levels = judgeLevels({0.0, 1.2, 0.6}, {-500e-6, 400e-6, 3.99e-6}, 1.2);
+    EXPECT_EQ(levels[2], Level::Float);
+}
+
+// A resistor from Z to vdd in place of the disabled driver: 1.2 V / 2 over 100 kOhm is 6 uA,
+// above 1% of a 387 uA driver, so the output is driven and reads its open level
+TEST(LogicFloat, ResistorAboveTheFractionIsDriven) {
+    double vdd = 1.2, resistor = 100e3;
+    double leak = -(vdd / 2) / resistor;
+    auto levels = judgeLevels({0.0, 1.2, 1.2, 1.2}, {-559e-6, 387e-6, leak, leak}, vdd);
+    EXPECT_EQ(levels[2], Level::High);
+    EXPECT_EQ(levels[3], Level::High);
+}
+
+TEST(LogicFloat, GarbledInputThrows) {
+    EXPECT_THROW(judgeLevels({0.0}, {}, 1.2), std::invalid_argument);
+    EXPECT_THROW(judgeLevels({}, {}, 1.2), std::invalid_argument);
+    EXPECT_THROW(judgeLevels({0.0}, {std::nan("")}, 1.2), std::invalid_argument);
+    EXPECT_THROW(judgeLevels({std::nan("")}, {1e-3}, 1.2), std::invalid_argument);
 }
 
 TEST(LogicSop, WrongRowCountThrows) {

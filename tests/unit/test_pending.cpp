@@ -27,6 +27,12 @@ TEST(Pending, GateRowsAreFound) {
         EXPECT_EQ(gateRows(readPending(cases(name))).size(), 1u) << name;
 }
 
+TEST(Pending, ToolRowOfOneArcsItemIsNoGate) {
+    EXPECT_TRUE(gateRows(readPending(cases("tool_arcs_row.txt"))).empty());
+    for (const char* name : {"tool_reference_row.txt", "tool_wildcard_row.txt", "tool_check_row.txt"})
+        EXPECT_EQ(gateRows(readPending(cases(name))).size(), 1u) << name;
+}
+
 TEST(Pending, GarbledListsFail) {
     for (const char* name : {"no_reason.txt", "twice.txt", "garbled.txt", "missing.txt"})
         EXPECT_THROW(readPending(cases(name)), std::runtime_error) << name;

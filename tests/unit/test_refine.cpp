@@ -136,11 +136,21 @@ TEST(Refine, FullIndexLeavesMissesUnresolved) {
 }
 
 TEST(Refine, RoomPerRound) {
+    ASSERT_EQ(kMostIndexPoints, 12u);
     EXPECT_EQ(roundRoom(7, 1, 2), 3u);
     EXPECT_EQ(roundRoom(7, 2, 2), 5u);
     EXPECT_EQ(roundRoom(11, 1, 2), 1u);
     EXPECT_EQ(roundRoom(12, 1, 2), 0u);
     EXPECT_EQ(roundRoom(13, 2, 2), 0u);
+}
+
+TEST(Refine, RescueRoomPerRound) {
+    ASSERT_EQ(kRescuePoints, 16u);
+    EXPECT_EQ(roundRoom(12, 1, 2, kRescuePoints), 2u);
+    EXPECT_EQ(roundRoom(12, 2, 2, kRescuePoints), 4u);
+    EXPECT_EQ(roundRoom(15, 1, 2, kRescuePoints), 1u);
+    EXPECT_EQ(roundRoom(16, 1, 2, kRescuePoints), 0u);
+    EXPECT_EQ(roundRoom(17, 2, 2, kRescuePoints), 0u);
 }
 
 TEST(Refine, MismatchedTablesFail) {

@@ -28,11 +28,11 @@ CellOut sampleCell() {
     cell.area = 7.2576;
     cell.leakage = {{"!A&!B", 40e-12}, {"A&!B", 50e-12}, {"!A&B", 60e-12}, {"A&B", 150e-12}};
     cell.cellLeakage = 75e-12;
-    PinOut a{"A", "input", "", 3.6e-15, 3.7e-15, 3.5e-15, 0.0966e-9, 0, {}};
-    PinOut b{"B", "input", "", 3.4e-15, 3.5e-15, 3.3e-15, 0, 0, {}};
+    PinOut a{"A", "input", "", 3.6e-15, 3.7e-15, 3.5e-15, 0.0966e-9, 0, {}, ""};
+    PinOut b{"B", "input", "", 3.4e-15, 3.5e-15, 3.3e-15, 0, 0, {}, ""};
     TimingOut timing{"A", "negative_unate", "", {{"cell_rise", "TIMING_DELAY_7x7ds1", delay},
                                                   {"rise_transition", "TIMING_DELAY_7x7ds1", slew}}};
-    PinOut y{"Y", "output", "!A | !B", 0, 0, 0, 0, 23.4e-15, {timing}};
+    PinOut y{"Y", "output", "!A | !B", 0, 0, 0, 0, 23.4e-15, {timing}, ""};
     cell.pins = {a, b, y};
     return cell;
 }

@@ -720,4 +720,245 @@ library (flow_shipped) {
       }
     }
   }
+  /* Z = A | B while TE_B is low; indices are the capacitor plus Z's own rise or fall capacitance */
+  cell (flow_ebufn_or) {
+    area : 21.7728;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0031;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0032;
+    }
+    pin (TE_B) {
+      direction : input;
+      capacitance : 0.0052;
+    }
+    pin (Z) {
+      direction : output;
+      function : "A | B";
+      three_state : "TE_B";
+      capacitance : 0.0116;
+      rise_capacitance : 0.008;
+      fall_capacitance : 0.014;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.009, 0.047, 0.308");
+          values ( \
+            "0.03536, 0.09236, 0.48386", \
+            "0.07644, 0.13344, 0.52494", \
+            "0.30424, 0.36124, 0.75274" \
+          );
+        }
+        rise_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.009, 0.047, 0.308");
+          values ( \
+            "0.03536, 0.09236, 0.48386", \
+            "0.07644, 0.13344, 0.52494", \
+            "0.30424, 0.36124, 0.75274" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.015, 0.053, 0.314");
+          values ( \
+            "0.04436, 0.10136, 0.49286", \
+            "0.08544, 0.14244, 0.53394", \
+            "0.31324, 0.37024, 0.76174" \
+          );
+        }
+        fall_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.015, 0.053, 0.314");
+          values ( \
+            "0.04436, 0.10136, 0.49286", \
+            "0.08544, 0.14244, 0.53394", \
+            "0.31324, 0.37024, 0.76174" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.009, 0.047, 0.308");
+          values ( \
+            "0.03536, 0.09236, 0.48386", \
+            "0.07644, 0.13344, 0.52494", \
+            "0.30424, 0.36124, 0.75274" \
+          );
+        }
+        rise_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.009, 0.047, 0.308");
+          values ( \
+            "0.03536, 0.09236, 0.48386", \
+            "0.07644, 0.13344, 0.52494", \
+            "0.30424, 0.36124, 0.75274" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.015, 0.053, 0.314");
+          values ( \
+            "0.04436, 0.10136, 0.49286", \
+            "0.08544, 0.14244, 0.53394", \
+            "0.31324, 0.37024, 0.76174" \
+          );
+        }
+        fall_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.015, 0.053, 0.314");
+          values ( \
+            "0.04436, 0.10136, 0.49286", \
+            "0.08544, 0.14244, 0.53394", \
+            "0.31324, 0.37024, 0.76174" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.009, 0.047, 0.308");
+          values ( \
+            "0.03536, 0.09236, 0.48386", \
+            "0.07644, 0.13344, 0.52494", \
+            "0.30424, 0.36124, 0.75274" \
+          );
+        }
+        rise_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.009, 0.047, 0.308");
+          values ( \
+            "0.03536, 0.09236, 0.48386", \
+            "0.07644, 0.13344, 0.52494", \
+            "0.30424, 0.36124, 0.75274" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.015, 0.053, 0.314");
+          values ( \
+            "0.04436, 0.10136, 0.49286", \
+            "0.08544, 0.14244, 0.53394", \
+            "0.31324, 0.37024, 0.76174" \
+          );
+        }
+        fall_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.015, 0.053, 0.314");
+          values ( \
+            "0.04436, 0.10136, 0.49286", \
+            "0.08544, 0.14244, 0.53394", \
+            "0.31324, 0.37024, 0.76174" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_rise (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.009, 0.047, 0.308");
+          values ( \
+            "0.03536, 0.09236, 0.48386", \
+            "0.07644, 0.13344, 0.52494", \
+            "0.30424, 0.36124, 0.75274" \
+          );
+        }
+        rise_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.009, 0.047, 0.308");
+          values ( \
+            "0.03536, 0.09236, 0.48386", \
+            "0.07644, 0.13344, 0.52494", \
+            "0.30424, 0.36124, 0.75274" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.015, 0.053, 0.314");
+          values ( \
+            "0.04436, 0.10136, 0.49286", \
+            "0.08544, 0.14244, 0.53394", \
+            "0.31324, 0.37024, 0.76174" \
+          );
+        }
+        fall_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.015, 0.053, 0.314");
+          values ( \
+            "0.04436, 0.10136, 0.49286", \
+            "0.08544, 0.14244, 0.53394", \
+            "0.31324, 0.37024, 0.76174" \
+          );
+        }
+      }
+    }
+  }
+  /* Rise and fall load indices that differ by more than a shift */
+  cell (flow_buf_edges) {
+    area : 5.4432;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0031;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.001, 0.039, 0.3");
+          values ( \
+            "0.02336, 0.08036, 0.47186", \
+            "0.06444, 0.12144, 0.51294", \
+            "0.29224, 0.34924, 0.74074" \
+          );
+        }
+        rise_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.001, 0.039, 0.3");
+          values ( \
+            "0.02336, 0.08036, 0.47186", \
+            "0.06444, 0.12144, 0.51294", \
+            "0.29224, 0.34924, 0.74074" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.002, 0.05, 0.3");
+          values ( \
+            "0.02486, 0.09686, 0.47186", \
+            "0.06594, 0.13794, 0.51294", \
+            "0.29374, 0.36574, 0.74074" \
+          );
+        }
+        fall_transition (TIMING_DELAY_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.002, 0.05, 0.3");
+          values ( \
+            "0.02486, 0.09686, 0.47186", \
+            "0.06594, 0.13794, 0.51294", \
+            "0.29374, 0.36574, 0.74074" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -1,0 +1,501 @@
+// Load convention of a three-state output in OpenSTA
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "char/measure.h"
+#include "kit/kit.h"
+#include "liberty/header.h"
+#include "liberty/tree.h"
+#include "spice/deck.h"
+#include "spice/session.h"
+#include "support.h"
+
+using namespace cevtqa;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string kDriver = "sg13g2_ebufn_4";
+const std::string kInverter = "sg13g2_inv_1";
+const std::string kStubLibrary = "cevtqa_inv1_stub";
+
+// Middle slew of the delay tables
+constexpr double kSlew = 0.174e-9;
+// OpenSTA must land within this share of ngspice
+constexpr double kBound = 0.10;
+// Output of the receiving inv_1, in the timing deck and in its capacitance deck alike
+constexpr double kInverterLoad = 1e-15;
+
+std::string readText(const std::string& path) {
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    if (!in) throw std::runtime_error("cannot read " + path);
+    return text.str();
+}
+
+void writeText(const std::string& path, const std::string& text) {
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error("cannot write " + path);
+}
+
+std::string libertyNumber(double value) {
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.6g", value);
+    return buffer;
+}
+
+// Edge capacitance of a pin in library units, as OpenSTA takes it in a max analysis: the top of the edge's range,
+// else rise_ or fall_capacitance, else capacitance
+double pinCapacitance(const liberty::Group& pin, const std::string& edge, const std::string& file) {
+    if (const liberty::Attribute* range = pin.attribute(edge + "_capacitance_range")) {
+        auto values = liberty::parseNumbers(*range, file);
+        if (values.size() == 2) return values[1];
+    }
+    const liberty::Attribute* attribute = pin.attribute(edge + "_capacitance");
+    if (!attribute) attribute = pin.attribute("capacitance");
+    if (!attribute) throw liberty::Error(file, pin.line, "pin " + pin.args.at(0) + " has no capacitance");
+    return liberty::parseNumber(attribute->values.at(0), file);
+}
+
+// Offset of the first character of a 1-based line
+std::size_t lineOffset(const std::string& text, int line) {
+    std::size_t offset = 0;
+    for (int l = 1; l < line; ++l) {
+        offset = text.find('\n', offset);
+        if (offset == std::string::npos) throw std::runtime_error("text ends before line " + std::to_string(line));
+        ++offset;
+    }
+    return offset;
+}
+
+// Span of the library text and what replaces it
+struct Edit {
+    std::size_t begin = 0;
+    std::size_t end = 0;
+    std::string text;
+};
+
+std::string applyEdits(const std::string& text, std::vector<Edit> edits) {
+    std::sort(edits.begin(), edits.end(), [](const Edit& a, const Edit& b) { return a.begin > b.begin; });
+    std::string result = text;
+    for (const auto& edit : edits) result.replace(edit.begin, edit.end - edit.begin, edit.text);
+    return result;
+}
+
+// Removal of a cell group, when the library holds the cell
+std::vector<Edit> cellRemoval(const std::string& text, const liberty::Group& library, const std::string& cell,
+                              const std::string& file) {
+    const liberty::Group* group = library.child("cell", cell);
+    if (!group) return {};
+    Edit edit;
+    edit.begin = lineOffset(text, group->line);
+    std::size_t at = text.find('{', edit.begin);
+    int depth = 0;
+    bool quoted = false;
+    for (; at < text.size(); ++at) {
+        char c = text[at];
+        if (quoted) {
+            if (c == '\\') ++at;
+            else if (c == '"') quoted = false;
+        } else if (c == '"') {
+            quoted = true;
+        } else if (c == '/' && text.compare(at, 2, "/*") == 0) {
+            at = text.find("*/", at + 2);
+            if (at == std::string::npos) break;
+            ++at;
+        } else if (c == '{') {
+            ++depth;
+        } else if (c == '}' && --depth == 0) {
+            break;
+        }
+    }
+    if (at >= text.size()) throw liberty::Error(file, group->line, "cell " + cell + " is never closed");
+    edit.end = text.find('\n', at);
+    edit.end = edit.end == std::string::npos ? text.size() : edit.end + 1;
+    return {edit};
+}
+
+// Every Z table of ebufn_4 indexed by the external capacitor: index_2 of a rising table less Z's rise capacitance,
+// of a falling table less its fall capacitance
+std::vector<Edit> externalCapacitorEdits(const std::string& text, const liberty::Group& library,
+                                         const liberty::Header& header, const std::string& file) {
+    const liberty::Group& pin = *library.child("cell", kDriver)->child("pin", "Z");
+    std::map<std::string, double> offsets{{"rise", pinCapacitance(pin, "rise", file)},
+                                          {"fall", pinCapacitance(pin, "fall", file)}};
+    std::vector<Edit> edits;
+    for (const liberty::Group* timing : pin.children("timing")) {
+        for (const liberty::Group& table : timing->groups) {
+            std::string edge;
+            if (table.type == "cell_rise" || table.type == "rise_transition") edge = "rise";
+            if (table.type == "cell_fall" || table.type == "fall_transition") edge = "fall";
+            if (edge.empty()) continue;
+            std::string name = table.args.empty() ? "" : table.args.front();
+            auto found = header.templates.find(name);
+            if (found == header.templates.end() || found->second.variable2 != "total_output_net_capacitance")
+                throw liberty::Error(file, table.line, table.type + " of Z has no load as its second variable");
+
+            // Take the table's own index_2, else the template's
+            std::vector<double> index;
+            const liberty::Attribute* own = table.attribute("index_2");
+            if (own) {
+                index = liberty::parseNumbers(*own, file);
+            } else {
+                for (double value : found->second.index2) index.push_back(value / header.units.capacitance);
+            }
+            std::string shifted = "index_2 (\"";
+            for (std::size_t k = 0; k < index.size(); ++k) {
+                double value = index[k] - offsets[edge];
+                if (value <= 0.0)
+                    throw liberty::Error(file, table.line, table.type + " of Z has index_2 below Z's capacitance");
+                shifted += (k ? ", " : "") + libertyNumber(value);
+            }
+            shifted += "\");";
+
+            // Replace the own index_2, or open the table with one
+            Edit edit;
+            if (own) {
+                edit.begin = text.find("index_2", lineOffset(text, own->line));
+                edit.end = text.find(';', edit.begin);
+                if (edit.begin == std::string::npos || edit.end == std::string::npos)
+                    throw liberty::Error(file, own->line, "index_2 not found in the text");
+                ++edit.end;
+                edit.text = shifted;
+            } else {
+                edit.begin = edit.end = text.find('{', lineOffset(text, table.line)) + 1;
+                edit.text = "\n          " + shifted;
+            }
+            edits.push_back(edit);
+        }
+    }
+    if (edits.empty()) throw liberty::Error(file, pin.line, "pin Z of " + kDriver + " has no delay tables");
+    return edits;
+}
+
+// Liberty of inv_1 with the measured input capacitance and no timing
+std::string inverterStub(const liberty::Header& header, double rise, double fall) {
+    const auto& t = header.thresholds;
+    auto percent = [](double fraction) { return libertyNumber(100.0 * fraction); };
+    double scale = header.units.capacitance;
+    std::ostringstream out;
+    out << "library (" << kStubLibrary << ") {\n"
+        << "  delay_model : table_lookup;\n"
+        << "  time_unit : \"" << header.timeUnit << "\";\n"
+        << "  voltage_unit : \"" << header.voltageUnit << "\";\n";
+    if (!header.currentUnit.empty()) out << "  current_unit : \"" << header.currentUnit << "\";\n";
+    if (!header.leakagePowerUnit.empty()) out << "  leakage_power_unit : \"" << header.leakagePowerUnit << "\";\n";
+    if (!header.pullingResistanceUnit.empty())
+        out << "  pulling_resistance_unit : \"" << header.pullingResistanceUnit << "\";\n";
+    out << "  capacitive_load_unit (" << header.capacitiveLoadUnit << ");\n"
+        << "  input_threshold_pct_rise : " << percent(t.inputRise) << ";\n"
+        << "  input_threshold_pct_fall : " << percent(t.inputFall) << ";\n"
+        << "  output_threshold_pct_rise : " << percent(t.outputRise) << ";\n"
+        << "  output_threshold_pct_fall : " << percent(t.outputFall) << ";\n"
+        << "  slew_lower_threshold_pct_rise : " << percent(t.slewLowerRise) << ";\n"
+        << "  slew_upper_threshold_pct_rise : " << percent(t.slewUpperRise) << ";\n"
+        << "  slew_lower_threshold_pct_fall : " << percent(t.slewLowerFall) << ";\n"
+        << "  slew_upper_threshold_pct_fall : " << percent(t.slewUpperFall) << ";\n"
+        << "  slew_derate_from_library : " << libertyNumber(header.slewDerate) << ";\n"
+        << "  nom_process : " << libertyNumber(header.nomProcess) << ";\n"
+        << "  nom_temperature : " << libertyNumber(header.nomTemperature) << ";\n"
+        << "  nom_voltage : " << libertyNumber(header.nomVoltage) << ";\n"
+        << "  cell (" << kInverter << ") {\n"
+        << "    pin (A) {\n"
+        << "      direction : input;\n"
+        << "      capacitance : " << libertyNumber(std::max(rise, fall) / scale) << ";\n"
+        << "      rise_capacitance : " << libertyNumber(rise / scale) << ";\n"
+        << "      fall_capacitance : " << libertyNumber(fall / scale) << ";\n"
+        << "    }\n"
+        << "    pin (Y) {\n"
+        << "      direction : output;\n"
+        << "      function : \"!A\";\n"
+        << "    }\n"
+        << "  }\n"
+        << "}\n";
+    return out.str();
+}
+
+// Instance line with nodes in the subcircuit's port order
+std::string instance(const kit::Kit& kit, const std::string& name, const std::string& cell,
+                     const std::map<std::string, std::string>& nodes) {
+    std::string line = name;
+    for (const auto& port : kit::subcircuitPorts(kit.netlist, cell)) line += " " + nodes.at(port);
+    return line + " " + cell + "\n";
+}
+
+// Stimulus shared by the decks: A low, rising at first, falling at second
+struct Stimulus {
+    double vdd = 0.0;
+    double rampUp = 0.0;
+    double rampDown = 0.0;
+    double first = 0.2e-9;
+    double second = 0.0;
+    double stop = 0.0;
+    double step = 0.25e-12;
+};
+
+std::string deckHead(const std::string& title, const kit::Corner& corner, const Stimulus& s) {
+    auto n = [](double value) { return spice::number(value); };
+    std::ostringstream out;
+    out << "* " << title << "\n"
+        << ".lib cornerMOSlv.lib " << corner.models << "\n"
+        << ".include sg13g2_stdcell.spice\n"
+        << "vdd vdd 0 " << n(s.vdd) << "\n"
+        << "va a 0 pwl(0 0 " << n(s.first) << " 0 " << n(s.first + s.rampUp) << " " << n(s.vdd) << " "
+        << n(s.second) << " " << n(s.vdd) << " " << n(s.second + s.rampDown) << " 0)\n";
+    return out.str();
+}
+
+std::string controlHead(const kit::Corner& corner, const Stimulus& s) {
+    auto n = [](double value) { return spice::number(value); };
+    std::ostringstream out;
+    out << ".control\n"
+        << "reset\n"
+        << "option temp=" << n(corner.temperature) << "\n"
+        << "set num_threads=1\n"
+        << "echo \"cevtqa ready\"\n"
+        << "tran " << n(s.step) << " " << n(s.stop) << " 0 " << n(s.step) << "\n";
+    return out.str();
+}
+
+struct StaFigures {
+    bool ok = false;
+    std::string message;
+    double rise = 0.0;  // seconds
+    double fall = 0.0;
+    double riseLoad = 0.0;  // farads
+    double fallLoad = 0.0;
+    std::string receiver;
+};
+
+StaFigures runSta(const std::string& folder, const std::string& label, const std::vector<std::string>& libraries,
+                  const std::string& top, const liberty::Header& header) {
+    StaFigures figures;
+    std::ostringstream script;
+    script << "set liberty_files {";
+    for (const auto& library : libraries) script << " {" << library << "}";
+    script << " }\n"
+           << "set netlist {" << CEVTQA_CASES << "/sta/" << top << ".v}\n"
+           << "set top " << top << "\n"
+           << "set slew " << libertyNumber(kSlew / header.units.time) << "\n"
+           << "source {" << CEVTQA_SOURCE_DIR << "/sta/time_ebufn4.tcl}\n";
+    writeText(folder + "/" + label + ".tcl", script.str());
+
+    // Run OpenSTA in the folder and read its one figures line
+    std::string command = "cd '" + folder + "' && sta -no_init -no_splash -exit " + label + ".tcl > " + label +
+                          ".log 2>&1";
+    int status = std::system(command.c_str());
+    std::string log = folder + "/" + label + ".log";
+    if (status != 0) {
+        figures.message = "sta exited with status " + std::to_string(status) + ", see " + log;
+        return figures;
+    }
+    std::istringstream lines(readText(log));
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.rfind("cevtqa sta ", 0) != 0) continue;
+        std::istringstream fields(line.substr(11));
+        std::map<std::string, std::string> values;
+        std::string field;
+        while (fields >> field) {
+            auto equals = field.find('=');
+            if (equals != std::string::npos) values[field.substr(0, equals)] = field.substr(equals + 1);
+        }
+        try {
+            figures.rise = std::stod(values.at("rise")) * header.units.time;
+            figures.fall = std::stod(values.at("fall")) * header.units.time;
+            figures.riseLoad = std::stod(values.at("rise_load")) * header.units.capacitance;
+            figures.fallLoad = std::stod(values.at("fall_load")) * header.units.capacitance;
+            figures.receiver = values.at("receiver");
+            figures.ok = true;
+        } catch (const std::exception&) {
+            figures.message = "garbled figures line in " + log + ": " + line;
+        }
+        return figures;
+    }
+    figures.message = "sta printed no figures line, see " + log;
+    return figures;
+}
+
+}  // namespace
+
+TEST(ThreeStateLoad, OpenStaAgainstNgspice) {
+    auto start = std::chrono::steady_clock::now();
+    double cpu = testing_support::childSeconds();
+    auto kit = testing_support::openKit();
+    auto corner = kit::cornerFromName("typ_1p20V_25C");
+
+    // Read the written library, which must hold ebufn_4
+    std::string path = testing_support::writtenLibrary();
+    std::printf("written library %s\n", path.c_str());
+    std::string text = readText(path);
+    auto library = liberty::parseText(text, path);
+    auto header = liberty::readHeader(library, path);
+    const liberty::Group* driver = library.child("cell", kDriver);
+    ASSERT_NE(driver, nullptr) << path << " holds no " << kDriver
+                               << ", so its A to Z arcs cannot be timed in OpenSTA against ngspice";
+    const liberty::Group* output = driver->child("pin", "Z");
+    const liberty::Group* input = driver->child("pin", "A");
+    ASSERT_TRUE(output && input) << kDriver << " in " << path << " lacks pin Z or A";
+    double scale = header.units.capacitance;
+    double zRise = pinCapacitance(*output, "rise", path) * scale;
+    double zFall = pinCapacitance(*output, "fall", path) * scale;
+    double aRise = pinCapacitance(*input, "rise", path) * scale;
+    double aFall = pinCapacitance(*input, "fall", path) * scale;
+    std::printf("written %s: Z %.4g / %.4g fF, A %.4g / %.4g fF (rise / fall)\n", kDriver.c_str(), zRise * 1e15,
+                zFall * 1e15, aRise * 1e15, aFall * 1e15);
+
+    // Set the ramps of the middle slew
+    const auto& t = header.thresholds;
+    Stimulus stimulus;
+    stimulus.vdd = corner.vdd;
+    stimulus.rampUp = characterise::fullRamp(kSlew, t.slewLowerRise, t.slewUpperRise, header.slewDerate);
+    stimulus.rampDown = characterise::fullRamp(kSlew, t.slewLowerFall, t.slewUpperFall, header.slewDerate);
+    stimulus.second = stimulus.first + stimulus.rampUp + 1.5e-9;
+    stimulus.stop = stimulus.second + stimulus.rampDown + 1.5e-9;
+    std::printf("slew %.4g ps: ramps %.4g / %.4g ps, step %.3g ps\n", kSlew * 1e12, stimulus.rampUp * 1e12,
+                stimulus.rampDown * 1e12, stimulus.step * 1e12);
+
+    // Write the two timing decks and the inv_1 capacitance deck
+    auto n = [](double value) { return spice::number(value); };
+    const std::map<std::string, std::string> driverNodes{
+        {"A", "a"}, {"TE_B", "0"}, {"Z", "z"}, {"VDD", "vdd"}, {"VSS", "0"}};
+    const std::vector<std::pair<std::string, std::string>> receivers{
+        {"inv_1", instance(kit, "xrcv", kInverter, {{"A", "z"}, {"Y", "y"}, {"VDD", "vdd"}, {"VSS", "0"}}) +
+                      "cy y 0 " + n(kInverterLoad) + "\n"},
+        {"ebufn_4", instance(kit, "xrcv", kDriver, {{"A", "z"}, {"TE_B", "0"}, {"Z", "y"}, {"VDD", "vdd"},
+                                                    {"VSS", "0"}})}};
+    std::vector<spice::Session> sessions;
+    for (const auto& [name, lines] : receivers) {
+        std::ostringstream deck;
+        deck << deckHead(kDriver + " into " + name + ", A rising then falling", corner, stimulus)
+             << instance(kit, "xdrv", kDriver, driverNodes) << lines << controlHead(corner, stimulus)
+             << "meas tran m_rise trig v(a) val=" << n(t.inputRise * corner.vdd) << " rise=1 targ v(z) val="
+             << n(t.outputRise * corner.vdd) << " rise=1\n"
+             << "meas tran m_fall trig v(a) val=" << n(t.inputFall * corner.vdd) << " fall=1 targ v(z) val="
+             << n(t.outputFall * corner.vdd) << " fall=1\n"
+             << "meas tran m_low find v(z) at=" << n(stimulus.first) << "\n"
+             << "meas tran m_high find v(z) at=" << n(stimulus.second) << "\n"
+             << "let m_end = v(z)[length(v(z)) - 1]\n"
+             << "echo \"cevtqa point=0 rise=$&m_rise fall=$&m_fall low=$&m_low high=$&m_high end=$&m_end\"\n"
+             << "quit\n.endc\n.end\n";
+        sessions.push_back({"ebufn4_into_" + name, deck.str(), 1});
+    }
+    {
+        std::ostringstream deck;
+        deck << deckHead(kInverter + " A capacitance, Y on a small capacitor", corner, stimulus)
+             << instance(kit, "xrcv", kInverter, {{"A", "a"}, {"Y", "y"}, {"VDD", "vdd"}, {"VSS", "0"}})
+             << "cy y 0 " << n(kInverterLoad) << "\n"
+             << controlHead(corner, stimulus)
+             << "meas tran m_qrise integ i(va) from=" << n(stimulus.first) << " to=" << n(stimulus.second) << "\n"
+             << "meas tran m_qfall integ i(va) from=" << n(stimulus.second) << " to=" << n(stimulus.stop) << "\n"
+             << "echo \"cevtqa point=0 qrise=$&m_qrise qfall=$&m_qfall\"\n"
+             << "quit\n.endc\n.end\n";
+        sessions.push_back({"inv1_capacitance", deck.str(), 1});
+    }
+    std::string folder = testing_support::runFolder("three_state_load");
+    std::printf("running %zu ngspice decks in %s\n", sessions.size(), folder.c_str());
+    std::fflush(stdout);
+    auto results = spice::runSessions(kit, folder + "/spice", sessions, 2);
+    for (std::size_t s = 0; s < sessions.size(); ++s) ASSERT_TRUE(results[s].ok) << results[s].message;
+
+    // Read the delays, each edge from a settled level
+    std::vector<std::pair<double, double>> simulated;
+    for (std::size_t s = 0; s < receivers.size(); ++s) {
+        const auto& point = results[s].points[0];
+        auto low = point.get("low"), high = point.get("high"), end = point.get("end");
+        ASSERT_TRUE(low && high && end) << sessions[s].name << " printed no level of Z";
+        ASSERT_TRUE(characterise::settled(*low, 0.0, corner.vdd)) << sessions[s].name << " starts at " << *low;
+        ASSERT_TRUE(characterise::settled(*high, corner.vdd, corner.vdd)) << sessions[s].name << " reaches " << *high;
+        ASSERT_TRUE(characterise::settled(*end, 0.0, corner.vdd)) << sessions[s].name << " ends at " << *end;
+        auto rise = point.get("rise"), fall = point.get("fall");
+        ASSERT_TRUE(rise && fall) << sessions[s].name << " found no crossing of Z";
+        simulated.push_back({*rise, *fall});
+        std::printf("ngspice into %s: rise %.4g ps, fall %.4g ps\n", receivers[s].first.c_str(), *rise * 1e12,
+                    *fall * 1e12);
+    }
+
+    // Write the inv_1 stub from its measured input capacitance
+    const auto& charge = results[2].points[0];
+    auto qRise = charge.get("qrise"), qFall = charge.get("qfall");
+    ASSERT_TRUE(qRise && qFall) << "inv_1 capacitance deck printed no charge";
+    double inverterRise = -*qRise / corner.vdd, inverterFall = *qFall / corner.vdd;
+    std::printf("inv_1 A: rise %.4g fF, fall %.4g fF (Y on %.3g fF)\n", inverterRise * 1e15, inverterFall * 1e15,
+                kInverterLoad * 1e15);
+    ASSERT_GT(inverterRise, 0.0);
+    ASSERT_GT(inverterFall, 0.0);
+    std::string stub = folder + "/inv1_stub.lib";
+    writeText(stub, inverterStub(header, inverterRise, inverterFall));
+
+    // Write the library as written and a copy indexed by the external capacitor, both without inv_1
+    auto removal = cellRemoval(text, library, kInverter, path);
+    auto shift = externalCapacitorEdits(text, library, header, path);
+    std::string written = folder + "/written.lib", external = folder + "/external_capacitor.lib";
+    writeText(written, applyEdits(text, removal));
+    shift.insert(shift.end(), removal.begin(), removal.end());
+    writeText(external, applyEdits(text, shift));
+
+    // Time both netlists with both libraries, inv_1 from the stub alone
+    const std::vector<std::string> tops{"ebufn4_inv1", "ebufn4_ebufn4"};
+    const std::vector<std::string> expected{kStubLibrary + "/" + kInverter, header.libraryName + "/" + kDriver};
+    const std::vector<std::pair<double, double>> pins{{inverterRise, inverterFall}, {aRise, aFall}};
+    const std::vector<std::pair<std::string, std::string>> ways{{"written", written}, {"external", external}};
+    std::vector<std::vector<StaFigures>> timed(tops.size());
+    for (std::size_t r = 0; r < tops.size(); ++r) {
+        for (const auto& [label, chosen] : ways) {
+            std::printf("timing %s with the %s library\n", tops[r].c_str(), label.c_str());
+            std::fflush(stdout);
+            auto figures = runSta(folder, tops[r] + "_" + label, {stub, chosen}, tops[r], header);
+            ASSERT_TRUE(figures.ok) << figures.message;
+            EXPECT_EQ(figures.receiver, expected[r]) << tops[r] << " linked its receiver elsewhere";
+
+            // Check that the net holds Z and the receiver's pin, nothing else
+            EXPECT_NEAR(figures.riseLoad / (zRise + pins[r].first), 1.0, 1e-3) << tops[r] << " rising load";
+            EXPECT_NEAR(figures.fallLoad / (zFall + pins[r].second), 1.0, 1e-3) << tops[r] << " falling load";
+            timed[r].push_back(figures);
+        }
+    }
+
+    // Print both conventions, then hold the written one to ngspice
+    std::printf("%s A to Z at %.4g ps slew: ngspice, OpenSTA with the library as written (total net capacitance) "
+                "and with Z's index_2 less Z's capacitance (external capacitor)\n",
+                kDriver.c_str(), kSlew * 1e12);
+    std::printf("  %-8s %-5s %9s %21s %21s\n", "receiver", "edge", "ngspice", "written", "external capacitor");
+    for (std::size_t r = 0; r < tops.size(); ++r) {
+        for (int edge = 0; edge < 2; ++edge) {
+            double spice = edge == 0 ? simulated[r].first : simulated[r].second;
+            std::string cells[2];
+            for (int way = 0; way < 2; ++way) {
+                const auto& figures = timed[r][way];
+                double delay = edge == 0 ? figures.rise : figures.fall;
+                double load = edge == 0 ? figures.riseLoad : figures.fallLoad;
+                char cell[64];
+                std::snprintf(cell, sizeof cell, "%.4g ps %+.1f%% @%.4g fF", delay * 1e12,
+                              100.0 * (delay / spice - 1.0), load * 1e15);
+                cells[way] = cell;
+            }
+            std::printf("  %-8s %-5s %6.4g ps %21s %21s\n", receivers[r].first.c_str(), edge == 0 ? "rise" : "fall",
+                        spice * 1e12, cells[0].c_str(), cells[1].c_str());
+        }
+    }
+    for (std::size_t r = 0; r < tops.size(); ++r) {
+        const auto& written = timed[r][0];
+        EXPECT_NEAR(written.rise / simulated[r].first, 1.0, kBound) << "rising Z into " << receivers[r].first;
+        EXPECT_NEAR(written.fall / simulated[r].second, 1.0, kBound) << "falling Z into " << receivers[r].first;
+    }
+    std::printf("%.0f s, %.0f s of ngspice and sta CPU\n",
+                std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count(),
+                testing_support::childSeconds() - cpu);
+}
