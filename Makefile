@@ -5,8 +5,9 @@ CORNER ?= typ_1p20V_25C
 CELLS ?= sg13g2_inv_8,sg13g2_nand3_1,sg13g2_xnor2_1,sg13g2_ebufn_4
 # Cells that make committed characterises into liberty/CORNER/cells, merged into the corner's library
 COMMITTED_CELLS ?= sg13g2_a221oi_1,sg13g2_mux4_1
-# Transient cap of make lib: about 1.6 times the sample's count, below 20 minutes on 2 cores
-MOST_TRANSIENTS ?= 7800
+# Transient cap of make lib: the sample's 8-minute slot at 0.143 s a transient and 1.54 busy cores,
+# about 1.3 times its count
+MOST_TRANSIENTS ?= 5200
 JOBS ?= $(shell nproc)
 BUILD := build/cmake
 CEVTQA := $(BUILD)/cevtqa

@@ -17,22 +17,37 @@ DR1    xnor2_1 A to Y without ``when``: B=0 is slowest for the      high      ra
                                                                                                                                integration
                                                                                                                                ``WrittenLibrary.UnconditionalIsTheSlowestState``; sign-off
                                                                                                                                arcs on xnor2_1 in CI
-DR2    ebufn_4 rise tables index load from 9.84 fF and fall         high      key transients by slew, load and state, each     step 3 (ebufn_4); the flow stops with an error today when the
-       tables from 15.5 fF, so one load for both edges puts                   edge at its own table's load                      tables of one group differ in their indices
-       fall_transition 30% off
+DR2    ebufn_4 rise tables index load from 9.84 fF and fall tables  high      key transients by slew, load and state, each     each transient runs at the capacitor of its edge, the index
+       from 15.5 fF, so one load for both edges puts                          edge at its own table's load                     less Z's own capacitance for that edge; the kit's two
+       fall_transition 30% off                                                                                                 indices give one capacitor grid, so one transient serves
+                                                                                                                               both edges, and each edge is written at its own index (unit
+                                                                                                                               ``Flow.ThreeStateTablesTakeTheSlowestDataLevel``); a group
+                                                                                                                               whose edges give different capacitor grids is a listed miss
+                                                                                                                               (``Flow.EdgesWithTheirOwnCapacitorsAreListed``, todo:per-
+                                                                                                                               edge-capacitor-grids); sign-off arcs on ebufn_4 with
+                                                                                                                               ``ThreeStateConvention.SignoffItemsAtTheConsistentLoad``
+                                                                                                                               standing in
 DR3    inv_8 A and xnor2_1 A, B have no side state that keeps the   high      measure with the output switching under the      integration ``SecondSimulation.Inv8PinCapacitanceAgainstGateArea``;
        output still, so they got no pin capacitance                           slowest sensitizing state into the smallest       sign-off ``liberty`` and ``arcs`` capacitance items
                                                                               load
 DR4    30-stage nand3_1 chain fitted at the sweep point is 10       high      sweep chain arcs at the chain's own operating    step 8 (chains)
        times slow, and leakage over all states is half of the                 point, leakage over the occupied states
        occupied ones
-DR5    ebufn_4 disable with 10 kOhm to the opposite rail is         high      hold Z at vdd/2 with an ideal source and time    step 3 (ebufn_4 disable arcs)
-       dominated by the RC term and fails below 0.5 V                         the driving stack's current
+DR5    ebufn_4 disable with 10 kOhm to the opposite rail is         high      hold Z at vdd/2 with an ideal source and time    built: Z held at vdd/2, the last fall of the current's
+       dominated by the RC term and fails below 0.5 V                         the driving stack's current                      share through 10%, settle against the disabled operating
+                                                                                                                               point; integration
+                                                                                                                               ``SecondSimulation.DisableDelayAgainstTheSwitchingGate`` at
+                                                                                                                               typ_1p20V_25C; at 0.3 V
+                                                                                                                               ``DisableDefinition.AtPointThreeVolts`` is a listed miss
+                                                                                                                               (todo:disable-definition-0p3v); slow_1p08V_125C is step 4
+                                                                                                                               (todo:disable-second-simulation-corners)
 DR6    nand3_1 at -40 C, 0.25 V: the seeded window is six times     high      print the output before each edge and at the     unit ``JudgePoint.UnsettledBeforeTheSecondEdgeFails`` and
        short, the output is at 16% of vdd at the next edge, and               stop, fail a point more than 2% of vdd off,      ``Settle.BothSidesOfTheLimit`` (1.9% and 2.1%); the sweep
        the rising delay reads 30% short                                       double the stop time at most four times          point at 0.25 V and -40 C is step 5
-DR7    ebufn_4 with TE_B at 1 floats at vdd/2, so every vector      medium    judge the floor against the truth table, with    step 5 (functional floor)
-       within 10% of a rail gives it no floor                                 three-state vectors near vdd/2
+DR7    ebufn_4 with TE_B at 1 floats at vdd/2, so every vector      medium    judge the floor against the truth table, with    the truth table marks floating vectors by their current
+       within 10% of a rail gives it no floor                                 three-state vectors near vdd/2                   with Z held at vdd/2 (unit ``LogicFloat.*``, integration
+                                                                                                                               ``FloatingRule.ResistorInPlaceOfTheDisabledDriver``); the
+                                                                                                                               floor itself is step 5 (todo:functional-floor)
 DR8    the mV fault stops the corner and the clean build's          medium    declare the fault against the header test and    integration ``StoppedCorner.LeavesNoLibrary``; the fault entry
        library stays, so nothing fails                                        remove build/lib/CORNER before writing            is step 3
 DR9    refinement left out of the transient count, 0.05 s against   high      budget refinement at 0.08 s, rebuild three       stage times in the closing note of each step
@@ -54,13 +69,20 @@ build their parts name the tests.
 =====  ===========================================================  ========  ===============================================  ===========================================================
 id     failing case                                                 severity  fix                                              covered by
 =====  ===========================================================  ========  ===============================================  ===========================================================
-DR13   OpenSTA counts Z's own capacitance in the load of ebufn_4's  high      tables indexed by total net capacitance, the     step 3 (ebufn_4)
-       arcs, while sign-off simulates the index as the external               transient's capacitor the index less Z's
-       capacitor; the kit double counts                                       capacitance; tool: rows for sign-off's items
-DR14   a three_state_disable group without transition tables makes  high      write both transitions from a stated figure of   step 3 (ebufn_4)
-       OpenSTA warn and sign-off fail                                         the same run
-DR15   the disable delay's second measure could pass swapped data   high      a separate deck per data level, timed by the     step 3 and the sweeps
-       levels, and the definition fails at 0.3 V                              gate that switches each stack
+DR13   OpenSTA counts Z's own capacitance in the load of ebufn_4's  high      tables indexed by total net capacitance, the     integration ``ThreeStateLoad.OpenStaAgainstNgspice`` (into
+       arcs, while sign-off simulates the index as the external               transient's capacitor the index less Z's         inv_1 and into a second ebufn_4, within 10%, the other
+       capacitor; the kit double counts                                       capacitance; tool: rows for sign-off's items     convention printed);
+                                                                                                                               ``ThreeStateConvention.SignoffItemsAtTheConsistentLoad``
+                                                                                                                               after sign-off; the ``load convention`` finding in
+                                                                                                                               ``reports/arc_findings_typ_1p20V_25C.csv``
+DR14   a three_state_disable group without transition tables makes  high      write both transitions from a stated figure of   built: the current's 80 to 20% fall time (doc/method.rst,
+       OpenSTA warn and sign-off fail                                         the same run                                     Enable and disable); sign-off liberty on ebufn_4 (OpenSTA
+                                                                                                                               reads it without a warning)
+DR15   the disable delay's second measure could pass swapped data   high      a separate deck per data level, timed by the     integration
+       levels, and the definition fails at 0.3 V                              gate that switches each stack                    ``SecondSimulation.DisableDelayAgainstTheSwitchingGate``
+                                                                                                                               (swapped tables and a factor of 2 fall outside);
+                                                                                                                               ``DisableDefinition.AtPointThreeVolts`` (listed miss at 0.3
+                                                                                                                               V)
 DR16   CI sized at the wrong busy-core figure would take about 63   high      rebuild the whole corner only while it fits 20   CI rebuilds inv_8, nand3_1 and xnor2_1 and judges a221oi_1
        minutes                                                                minutes on 2 cores, else a fixed sample; a       and mux4_1 from their committed cell files (``make
                                                                               transient cap that fails CI                      committed``). ``make lib`` passes ``--most-transients
@@ -81,10 +103,13 @@ Cases from the second review of the plan
 =====  ===========================================================  ========  ===============================================  ===========================================================
 id     case                                                         severity  rule                                             state
 =====  ===========================================================  ========  ===============================================  ===========================================================
-P1     a 1 MOhm probe to vdd/2 swamps the cell at low supply.       high      judge driven vectors without the probe; call Z   not built yet (functional floor, step 5; three-state, step
-       Simulated: sg13g2_nand3_1 at 0.25 V and 25 C holds its                 floating when its current with Z held at vdd/2   3). The function of step 1 has no probe resistor. The rule
-       output at 0.250 V (A=0) and 0.0016 V (A=1) alone, and at               is below a stated share of the enabled           stands in the pending rows todo:functional-floor and
-       0.135 V and 0.124 V with the probe                                     driver's current                                 todo:ebufn4-enable-disable
+P1     a 1 MOhm probe to vdd/2 swamps the cell at low supply.       high      judge driven vectors without the probe; call Z   built in step 3: a second copy of the cell with its output
+       Simulated: sg13g2_nand3_1 at 0.25 V and 25 C holds its                 floating when its current with Z held at vdd/2   held at vdd/2, floating below 1% of the weakest enabled
+       output at 0.250 V (A=0) and 0.0016 V (A=1) alone, and at               is below a stated share of the enabled driver's  driver (unit ``LogicFloat.JustPastTheLimitOnBothSides`` and
+       0.135 V and 0.124 V with the probe                                     current                                          ``LogicFloat.WeakestDriverEitherOrder``, integration
+                                                                                                                               ``FloatingRule.ResistorInPlaceOfTheDisabledDriver`` with 50
+                                                                                                                               kOhm driven and 1 MOhm floating); the floor is step 5
+                                                                                                                               (todo:functional-floor)
 P2     the energy model counts leakage over the chain delay twice   high      subtract leakage power times the window from     not built yet (step 8); rule in todo:chains-energy
                                                                               the supply charge; bound total energy
 P3     xnor2_1 chain: OpenSTA and the transient time different      high      a ``when`` group per side state of B; time the   not built yet (steps 2 and 8); rule in the xnor2_1 pending
@@ -273,4 +298,69 @@ C13    a state that loses on the probe but wins between grid        low       si
                                                                                                                                every state of a221oi_1 C1 without a when group at every
                                                                                                                                entry and found the written delay at least 0.9977 of the
                                                                                                                                slowest
+=====  ===========================================================  ========  ===============================================  ===========================================================
+
+Review of the step 3 changes
+----------------------------
+
+One reviewer was given only the issue, the plan and the change for ebufn_4, and a second reviewer only
+the issue, the plan and the change of the refinement limits (R3-11 to R3-16).
+
+=====  ===========================================================  ========  ===============================================  ===========================================================
+id     failing case                                                 severity  fix                                              covered by
+=====  ===========================================================  ========  ===============================================  ===========================================================
+R3-1   the pending-list test accepted any arcs row starting         high      accept tool: rows for single items only, prove   unit ``Pending.ToolRowOfOneArcsItemIsNoGate`` (a whole
+       ``tool:``, and a stand-in run by the product's own deck                each in a deck the table run did not make        check, a wildcard or a reference row stays a gate row);
+       could not fail                                                                                                          ``ThreeStateConvention.SignoffItemsAtTheConsistentLoad``
+                                                                                                                               re-simulates every ebufn_4 item in its own deck and fails
+                                                                                                                               on a tool: row it does not re-simulate, and prints its own
+                                                                                                                               figure with the index as the capacitor beside sign-off's.
+                                                                                                                               Not done: asserting equality with sign-off's figure, which
+                                                                                                                               would test sign-off's own check
+R3-2   the change had no OpenSTA measurement; a second ebufn_4      high      add the OpenSTA test, run the second cell at     ``ThreeStateLoad.OpenStaAgainstNgspice``; the second
+       adds its written maximum Z capacitance (10.71 fF) where its            both A levels                                    ebufn_4 runs with A held low only, and the 2.3 fF pessimism
+       A low presents 8.37 fF                                                                                                  of the larger written capacitance stands as stated here
+R3-3   edges with different capacitor grids stop the cell, which    medium    run each edge in its own transient when the      listed miss ``Flow.EdgesWithTheirOwnCapacitorsAreListed``
+       drops the general case of issue item 2                                 grids differ                                     (todo:per-edge-capacitor-grids); no shipped corner has such
+                                                                                                                               a group
+R3-4   the disable band of 25% fails on correct data at             medium    add the internal node to the reference or set    step 4 (todo:disable-second-simulation-corners)
+       slow_1p08V_125C (A high 60.8 against 30.9 ps), because                 the band per corner by measurement
+       net24's charge leaves through XP3 after XP2 is off
+R3-5   the floor still used the 1 MOhm rule for three-state         medium    restate the floor with the relative rule         todo:functional-floor restated; step 5
+       vectors, which judges 0.2 V and 125 C differently
+R3-6   against the strongest driver, 4.4 nA at 0.3 V and 125 C      medium    compare against the weakest enabled driver;      built: unit ``LogicFloat.WeakestDriverEitherOrder`` and
+       reads floating (0.51%) though it is 1.36% of the weaker                leakage from the open copy only                  ``LogicFloat.BetweenTheBoundsReadsItsOpenLevel``; the held
+       driver                                                                                                                  copy has its own supply and input sources
+R3-7   the comparison interpolates the kit at cevtqa's indices, so  medium    compare at equal total net capacitance and       the ``load convention`` finding
+       the convention leaks into ebufn_4's histograms; the double             write the finding                                (``Flow.ThreeStateMatchesExpectedFiles``); the comparison
+       count had no finding                                                                                                    is step 4 (todo:comparison-histograms). Sign-off's
+                                                                                                                               reference median interpolates the kit at cevtqa's indices
+                                                                                                                               and is not changed
+R3-8   only the enable sense was stated, and a disable group with   low       take each sense from its own control edge        unit ``Flow.ThreeStateTablesTakeTheSlowestDataLevel``
+       the enable rule breaks OpenSTA's arc                                                                                    (negative_unate enable, positive_unate disable) and
+                                                                                                                               ``LogicControl.*``
+R3-9   the planning deck's 277 ps for the A-low disable at 2.5 ns   low       state the disable step rule and show its         the disable deck uses the arc step rule with the current's
+       came from a coarse step; 0.5 ps gives 263 ps                           convergence                                      fall time as the edge; the written value and its gate
+                                                                                                                               figure are in the closing note of step 3. At 0.3 V a 10
+                                                                                                                               times finer step moves the delays by 5.8% and 9.8%, part of
+                                                                                                                               todo:disable-definition-0p3v
+R3-10  the A-high hand figure equals the measured one to four       low       work the figure from geometry and model values,  ``ThreeStateCapacitance.ZAgainstTheHandFigure`` computes it
+       digits, and it was unclear which figure the test uses                  compare rise and fall                            in the test from ad, pd and the mos_tt junction and overlap
+                                                                                                                               values; the agreement at A high is a coincidence of the on-
+                                                                                                                               path terms. Not done: rise and fall compared apart
+R3-11  the 10% share falls on a slow tail of the current, so the    high      move the threshold or refine the disable on      the 10% definition is the issue's and stays; the disable
+       A-high disable delay has kinks and a 6.5 ps bump at ramps              slews only                                       arc is loadless, so refinement and rescue add slews only,
+       of 31 to 93 ps that the gate check cannot see                                                                           and its table passes the residual check with 38.1 ps added
+R3-12  a relative trigger cannot be met where the enable delay      medium    trigger at 2.5% or 1 ps, judge at 5% or 2 ps     already so (doc/method.rst, Refinement); unit ``Refine.*``
+       crosses 0 ps                                                                                                            limits
+R3-13  placement, not the point count, ran out: the enable miss at  medium    seed the first interval, give extra rounds only  rescue rounds put the missed off-grid points themselves on
+       6.39 fF needed one more split of the first load interval               to failing groups                                the grid, for the failing arcs only
+R3-14  raising the limits for every arc cost the passing cells 30%  medium    keep two rounds and 12 points as the default,    built: defaults unchanged, rescue up to 16 for failing arcs
+       more transients                                                        list indices at the cap                          (unit ``Refine.RescueRoomPerRound``), ``index_at_cap``
+                                                                                                                               lines in ``summary.txt``
+R3-15  a cap of 7,800 allows about 12 minutes of the sample's       medium    set the cap from the slot                        ``MOST_TRANSIENTS`` 5,200; CI stage times on 2 cores in the
+       8-minute slot                                                                                                           closing note
+R3-16  16 by 16 tables over a 7 by 7 template and negative enable   low       add a case with such a table                     sign-off's liberty check reads the written library with
+       values were not read by OpenSTA or Yosys in a test                                                                      both; no own case with an OpenSTA lookup in the 16 by 16
+                                                                                                                               table (not done)
 =====  ===========================================================  ========  ===============================================  ===========================================================

@@ -131,10 +131,12 @@ last sessions of ``make committed`` (mux4_1 S0 and S1, 1,344 delays and slews).
 Side states and arcs
 --------------------
 
-The truth table comes from the operating points: an output within 10% of vdd from a rail is a logic
-level, anything else fails the function. The function is written as a minimal sum of products. For
-each input pin, the sensitizing side states are the states under which toggling the pin toggles the
-output, each with its sense.
+The truth table comes from the operating points, as described under Three-state outputs below: an
+output within 10% of vdd from a rail is a logic level, an output that draws too little current to hold
+a node at vdd/2 floats, and anything else fails the function. The function is written as a minimal sum
+of products, with the floating vectors as don't-cares. For each input pin, the sensitizing side states
+are the states under which toggling the pin toggles the output between its two levels, each with its
+sense.
 
 The written library keeps the shipped corner's arc set. Every shipped timing group of one related pin
 and output shares one grid and one set of transients, so a transient that serves a ``when`` group also
@@ -165,6 +167,129 @@ that the ``when`` allows, and a delay equal to the slowest of them.
 
 Pin capacitance uses the ranked state that is slowest for the rising output anywhere on the probe.
 
+Three-state outputs
+-------------------
+
+The operating-point deck holds two copies of the cell, each with its own supply and input sources. The
+first copy's output is open and gives the level of every vector and the leakage. The second copy's
+output is held at vdd/2 by an ideal source, which gives the current that the cell's driver delivers in
+every vector. The enabled drivers are the vectors whose current is at least 1% of the strongest; a
+vector floats when its current is below 1% of the weakest of them. Driven vectors are judged by the
+open copy alone, so no probe loads them. A vector between the two bounds reads its open level, which
+at a low supply is usually unknown and then fails the function.
+
+====================  ============  ============  ============  ============
+ebufn_4, 25 C         TE_B=0, A=0   TE_B=0, A=1   TE_B=1, A=0   TE_B=1, A=1
+====================  ============  ============  ============  ============
+current at 1.2 V      -559 uA       387 uA        2.2 pA        86 pA
+current at 0.3 V      -28 nA        74 nA         13 pA         57 pA
+====================  ============  ============  ============  ============
+
+The written ``three_state`` is the minimal sum of products of the floating vectors (``TE_B``), and
+``function`` treats them as don't-cares (``A``). The output pin keeps the shipped direction
+(``output``) and gets ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` from its charge
+with the driver off.
+
+Load index
+~~~~~~~~~~
+
+OpenSTA adds the capacitance of a three-state output pin to the load of its own arcs. The tables of
+such an output are therefore indexed by total net capacitance, and each transient runs with a
+capacitor equal to the index less the pin's own capacitance for that edge. cevtqa takes the capacitor
+grid from the shipped index less the shipped pin's rise or fall capacitance. For the kit's ebufn_4 both
+edges give the same grid (1, 93.6, 156, 259.2, 432, 720 and 1200 fF), so one transient serves both
+edges. Grids and refinement work on capacitors, and the written ``index_2`` of each edge is the
+capacitor plus cevtqa's own Z capacitance for that edge (10.71 fF rise, 9.80 fF fall at typ_1p20V_25C).
+A group whose edges give different capacitor grids leaves its cell out (``todo:per-edge-capacitor-grids``).
+
+The kit's ebufn_4 indices are 1 fF plus Z's rise (8.84 fF) or fall (14.50 fF) capacitance, but its
+values hold a capacitor equal to the index, so STA counts Z twice. ``arc_findings.csv`` states it as a
+``load convention`` finding with cevtqa's delay at both capacitors. Sign-off simulates the index as the
+capacitor, so its ebufn_4 delay and slew items that differ by this convention stand on ``tool:`` rows
+of ``signoff/pending``. ``ThreeStateConvention.SignoffItemsAtTheConsistentLoad`` runs after sign-off,
+re-simulates every ebufn_4 delay and slew item of sign-off's report in its own deck at the consistent
+capacitor, holds each to sign-off's bound (5% or 2 ps), and fails on any ``tool:`` arcs row that names
+an item it did not re-simulate. ``ThreeStateLoad.OpenStaAgainstNgspice`` times ebufn_4 into one inv_1
+and into a second ebufn_4 with OpenSTA and the written library against ngspice on the same netlist,
+within 10%, and prints the same with the index taken as the capacitor.
+
+Enable and disable
+~~~~~~~~~~~~~~~~~~
+
+The side states of a ``three_state_enable`` or ``three_state_disable`` arc are the vectors of the
+other inputs under which the control pin toggles the output between floating and driven. A state
+gives one output edge: an enable rises where the driven level is high, and a disable gives
+``cell_rise`` (0 to Z) where the driven level is low and ``cell_fall`` (1 to Z) where it is high.
+Each edge takes the slowest of its states, ranked on the probe like any other arc. The enable group is
+``negative_unate`` when the control enables at its low level, and the disable group takes the sense of
+its own control edge (``positive_unate`` for TE_B).
+
+============================  ===================================================================
+figure                        measured
+============================  ===================================================================
+enable delay                  the control ramps to its enabling level with the output starting at
+                              the other rail (``.ic``, the driver being off) into the capacitor of
+                              the point; control crossing to output crossing at the library's
+                              thresholds, output slew between the slew thresholds
+disable delay                 the control ramps to its disabling level while an ideal source holds
+                              the output at vdd/2; from the control crossing to the last time the
+                              output current, as a share of its value before the edge, falls
+                              through 10%. The last crossing skips a reversal by coupling at the
+                              start of the edge
+disable transitions           time between the same share's last falls through 80% and 20% (the
+                              slew thresholds applied to the current), divided by the derate. They
+                              are written because OpenSTA warns about a disable group without them,
+                              and they are never compared with the shipped transitions
+disable settle                at the stop time the current's share must be within 0.02 of the share
+                              of the operating point with the control at its disabling level;
+                              otherwise the window doubles, at most four times
+============================  ===================================================================
+
+The disable figures do not depend on the load, so a disable point runs once per slew and state and
+its value is written in every column of the group's load index. A disable point prints ``ibefore``,
+``iend``, ``isettled``, ``d1``, ``s1``, ``rin`` and ``tend``; an enable point prints ``lv1``, ``lv2``,
+``d1``, ``s1``, ``rin``, ``cl`` and ``tend``. Both carry their one edge in both figure pairs.
+
+``SecondSimulation.DisableDelayAgainstTheSwitchingGate`` checks each disable table at the last slew
+(2.5074 ns) and the first load in a deck of its own per data level. A static sweep of TE_B finds the
+level of the switching gate at which Z's current is 10% of its value (net21 for A low, TE_B itself
+for A high), and a transient times that gate from TE_B's 50% crossing: 252.7 ps and 114.6 ps. The table
+must lie within 25% of it, and the test shows that the two tables swapped (+141%, -46%) or a factor of
+2 fall outside. At 0.3 V and 25 C the definition reads about 2.9 times the gate figure for A low
+(117 ns against 40 ns), because net21 is kicked above the supply and falls over about 100 ns; for A
+high the gate figure is itself no reference there, because TE_B reaches its 10% level before its 50%
+point. ``DisableDefinition.AtPointThreeVolts`` shows the miss, which stands as
+``todo:disable-definition-0p3v`` until the sweeps use the definition. The reviewer of this step
+measured the A-high delay at slow_1p08V_125C at twice its gate figure (60.8 against 30.9 ps), so the
+25% band holds at typ_1p20V_25C only (``todo:disable-second-simulation-corners``).
+
+The disable delay with A high has a real bump at fast control ramps (25.0, 26.8, 28.6, 31.5, 30.2 and
+27.0 ps at ramps of 31 to 93 ps), where the 10% level falls on a slow tail of the current. The table
+follows it with the points that refinement adds.
+
+Capacitance with the driver off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A charge deck drives one pin with a ramp of the first slew index, rising and then falling, each from
+its operating point, with the other inputs held, and integrates the current of the pin's source over
+the ramp and a settle time that doubles until the current is below 1% of its peak (at most four
+times). The output of a three-state cell is measured this way at every floating vector, and so is
+every input that sensitizes no combinational arc (TE_B, with Z on the smallest capacitor). The rise and
+fall capacitances are each the larger over the vectors.
+
+=====================  ==========  ==========  ==================================================
+sg13g2_ebufn_4 Z       rise        fall        hand figure
+=====================  ==========  ==========  ==================================================
+A low                  8.24 fF     8.30 fF     8.82 fF
+A high                 10.71 fF    9.69 fF     10.71 fF
+=====================  ==========  ==========  ==================================================
+
+The hand figure adds the drain junction (area, STI and gate-edge terms over the 0 to vdd swing),
+overlap and fringe capacitance of XN2 and XP3 (4.48 fF with A low, 4.68 fF with A high) to the channel
+and internal node that the device which is on connects to Z (net22 through XN2, net24 through XP3),
+with the mos_tt parameters of ``sg13g2_moslv_parm.lib``. ``ThreeStateCapacitance.ZAgainstTheHandFigure``
+holds the written figure within 15% of it.
+
 Arc-set findings
 ----------------
 
@@ -194,7 +319,9 @@ Stages
 
 ``cevtqa characterise`` runs the stages below in order, each reading what the ones before it left in
 the run. A table maps each ``timing_type`` to the code that renders, judges and reads its transients
-(combinational today). A group of a type that is not in the table leaves its cell out.
+(``combinational``, ``three_state_enable`` and ``three_state_disable``), with the side states it
+takes, the edge each state gives and whether its figures depend on the load. A group of a type that
+is not in the table leaves its cell out.
 
 =====================  ====================================================================
 stage                  content
@@ -204,15 +331,19 @@ cells                  ports, LEF area, shipped pins and groups; every ``functio
                        corner with the cell, the group and the column
 operating points       truth table, function, leakage
 arcs                   groups, covered states, senses, findings
+pin charges            three-state outputs with the driver off, and inputs without a
+                       combinational arc
 probe and ranking      3 by 3 points per state, winners per group and edge
-grid and refinement    three rounds, as below
+grid and refinement    two rounds and the final grid, then rescue rounds where needed, as
+                       below
 assembly               tables, the check against off-grid points, cell files, findings
 summary                ``summary.txt``, ``left_out.txt``
 =====================  ====================================================================
 
 A transient in the counts of ``summary.txt``, the cap and the reports is one point, with both of its
 edges. ``--most-transients N`` caps the transients of the corner. A round that would pass the cap stops the
-corner with the count in its message, before it runs. ``make lib`` passes ``MOST_TRANSIENTS`` (4,000).
+corner with the count in its message, before it runs. ``make lib`` passes ``MOST_TRANSIENTS`` (5,200:
+the sample's 8-minute slot at 0.143 s of ngspice CPU a transient and 1.54 busy cores).
 
 Refinement
 ----------
@@ -238,6 +369,16 @@ slowest-state envelope. The bound is sign-off's (5% or 2 ps, whichever is larger
 value, which leaves room for sign-off's own runs to differ from cevtqa's (0.26% was measured against
 an 8 times finer step, and sign-off's solver settings are its own). A point past it leaves the group out of the library, named with the table, the
 error, the slew and the load; the cell's other groups are written. The worst point of each table is written to ``residuals.csv``.
+
+An arc whose written tables miss this check after round 2 gets up to two rescue rounds, with up to 16
+points an index. Each rescue round puts the worst missed off-grid points on the grid: a point that lies
+on a grid line adds its other coordinate, which names the axis that bends, and points off both lines
+follow when room is left. The final grid and its check points then run again for those arcs. Other arcs
+keep the plan's limits, so the rescue costs nothing where the tables already pass. At typ_1p20V_25C it
+ran for the ebufn_4 enable arc, whose rising delay passes through zero at slow control ramps and climbs
+10 to 15 ps per fF below 10 fF (-65.7, -33.9, 7.7 and 42.9 ps at 1, 3.11, 6.39 and 9.67 fF and a 1.57 ns
+slew), and for the disable arc's bump. ``summary.txt`` lists every index that ends at its limit as
+``index_at_cap``.
 
 Leakage
 -------
@@ -266,14 +407,17 @@ Timing types
 ~~~~~~~~~~~~
 
 A shipped group without a ``timing_type`` counts as ``combinational``. A group of a type that has no
-code yet leaves its cell out, and ``left_out.txt`` names the type.
+code yet leaves its cell out, and ``left_out.txt`` names the type. ``timing_type`` is written for every
+group.
 
 Arcs and their indices
 ~~~~~~~~~~~~~~~~~~~~~~
 
 An arc is one cell, related pin, output and ``timing_type``. All tables of one shipped group, and all
-groups of one arc, must have the same ``index_1`` and ``index_2``. If they differ, the corner stops
-with an error. It also stops when a shipped index has fewer than two points, because refinement needs
+groups of one arc, must have the same ``index_1`` and the same capacitor grid (``index_2`` less a
+three-state output's own capacitance for the table's edge, to a share of 1e-4, because the shipped
+indices carry six digits). If they differ, or a capacitor is not positive, the cell is left out with
+the reason. The corner stops when a shipped index has fewer than two points, because refinement needs
 at least two.
 
 Sometimes a sensitizing pin has no shipped group at all. The unconditional group that simulation adds
@@ -284,8 +428,9 @@ Operating points
 ~~~~~~~~~~~~~~~~
 
 A failed operating-point session stops the corner, and so does a missing field in one. Leakage is in
-watts, one value per full input state. An output at or below 10% of vdd reads as low and one at or
-above 90% as high. Anything between reads as unknown.
+watts, one value per full input state, and comes from the open copy only. An output at or below 10% of
+vdd reads as low and one at or above 90% as high, unless its held current makes it floating. Anything
+between reads as unknown.
 
 cevtqa handles cells with at most six inputs.
 
@@ -388,8 +533,8 @@ points.
 Refinement limits
 ~~~~~~~~~~~~~~~~~
 
-Each round adds at most its room of points to each index, and no index grows past 12 points. The last
-round may use all of the room that is left. A missed check point whose intervals gain no point is
+Each round adds at most its room of points to each index, and no index grows past 12 points (16 in
+rescue rounds). The last round may use all of the room that is left. A missed check point whose intervals gain no point is
 named on the console with its interpolated and simulated values.
 
 Residuals

@@ -6,8 +6,10 @@ corners are off and by how much, and to write corners that the kit lacks. Every 
 writes comes from its own ngspice sessions; the shipped libraries are read for their headers, their
 arc sets and their index grids only.
 
-This release characterises sg13g2_inv_8, sg13g2_nand3_1, sg13g2_xnor2_1, sg13g2_a221oi_1 and
-sg13g2_mux4_1 at typ_1p20V_25C, with every timing group of the shipped corner, `when` groups included.
+This release characterises sg13g2_inv_8, sg13g2_nand3_1, sg13g2_xnor2_1, sg13g2_a221oi_1,
+sg13g2_mux4_1 and sg13g2_ebufn_4 at typ_1p20V_25C, with every timing group of the shipped corner,
+`when` groups and the three-state enable and disable groups included. The three-state output is indexed
+by total net capacitance, as OpenSTA looks it up (doc/method.rst, Three-state outputs).
 The other cells, corners and analyses are listed in `signoff/pending`.
 
 ## Commands
@@ -24,12 +26,12 @@ missing. `make qa` builds without the tests and needs no GoogleTest, and `make t
 the same build folder.
 
 The library is written to `build/lib/CORNER/cevtqa_CORNER.lib`. `make lib` characterises the sample
-cells (inv_8, nand3_1 and xnor2_1, which cover every arc kind built so far) and merges them with the
+cells (inv_8, nand3_1, xnor2_1 and ebufn_4, which cover every arc kind) and merges them with the
 committed cell files of `liberty/CORNER/cells`, which `make committed` writes and which begin with the
 command that made them. The two larger cells take most of the corner's ngspice time, so CI judges them
 from their committed files. You can pick the corner, the cells, the worker count and the transient cap
 with make variables, for example `make qa CORNER=typ_1p20V_25C CELLS=sg13g2_inv_8 JOBS=4
-MOST_TRANSIENTS=4000`.
+MOST_TRANSIENTS=5200`.
 
 The program itself can be called directly:
 
@@ -49,7 +51,7 @@ when its operating conditions disagree with the corner's name.
 |---|---|
 | ngspice 45 | every simulation, one thread per session |
 | signoff | the project's sign-off; `make test` runs `signoff run signoff/cevtqa.toml` |
-| OpenSTA (`sta`) and Yosys | read the written libraries inside sign-off |
+| OpenSTA (`sta`) and Yosys | read the written libraries inside sign-off; `sta` also times ebufn_4 in `ThreeStateLoad.OpenStaAgainstNgspice` |
 | cmake, g++, flex, bison, Eigen 3, GoogleTest | build and unit tests |
 
 The kit is read through `PDK_ROOT` (default `/opt/pdk`) and the kit name ihp-sg13g2. No kit file is
@@ -60,7 +62,12 @@ copied into the repository.
 `signoff` is a required tool. Only a last line of `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that fails is on `signoff/pending`, which `make test` prints at
 the end. An accuracy gate (sign-off's arcs and reference checks, the project's held-out and
-timed-path gates) never stands on that list, and a unit test fails when one does.
+timed-path gates) never stands on that list, and a unit test fails when one does. The one exception is
+a single arcs item that sign-off cannot judge for this design, on a row whose reason starts with
+`tool:`: sign-off simulates a three-state output's load index as the capacitor, while cevtqa indexes
+ebufn_4's Z by total net capacitance. After sign-off, `make test` runs
+`ThreeStateConvention.SignoffItemsAtTheConsistentLoad`, which re-simulates every such item at the
+consistent capacitor with sign-off's bound and fails on a `tool:` row that it does not cover.
 
 ## Benchmarks
 
