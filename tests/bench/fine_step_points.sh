@@ -45,11 +45,15 @@ for worker in sorted(glob.glob(os.path.join(out, "w*"))):
     if not product or set(product) != set(reference):
         sys.exit(f"fine_step_points: {worker}: the two runs printed different points")
     for number, fields in product.items():
+        # Enable and disable points print their one edge as d1 and s1
         for name in ("d1", "s1", "d2", "s2"):
+            if name not in fields:
+                continue
             a, b = float(fields[name]), float(reference[number][name])
-            error = abs(a - b) / abs(b)
+            # Near-zero delays (enable at slow control ramps) are measured against sign-off's 2 ps floor
+            error = abs(a - b) / max(abs(b), 2e-12)
             count += 1
             if error > worst[0]:
                 worst = (error, f"{os.path.basename(worker)} point {number} {name}: {a:.5g} s against {b:.5g} s")
-print(f"fine_step_points: {count} delays and slews, largest difference {100 * worst[0]:.3f}% ({worst[1]})")
+print(f"fine_step_points: {count} delays and slews, largest difference {100 * worst[0]:.3f}% of the value or 2 ps ({worst[1]})")
 PY
