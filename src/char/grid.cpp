@@ -177,21 +177,26 @@ std::vector<OffGridPoint> offGridPoints(const Run& run, std::size_t groupIndex) 
 
 namespace {
 
+// Grid and check points of some arcs
+std::vector<PointKey> gridAndCheckKeys(const Run& run, const std::vector<std::size_t>& arcs) {
+    std::vector<PointKey> wanted;
+    for (std::size_t a : arcs) {
+        const PinArc& arc = run.arcs[a];
+        auto states = gridStates(run, arc);
+        auto keys = gridKeys(run, a, states, arc.grid1, arc.grid2);
+        wanted.insert(wanted.end(), keys.begin(), keys.end());
+        keys = gridKeys(run, a, states, checkPoints(arc.grid1), checkPoints(arc.grid2));
+        wanted.insert(wanted.end(), keys.begin(), keys.end());
+    }
+    return wanted;
+}
+
 // Grid, check and edge points and cuts for some rounds, then the final grid
 void refineRounds(Run& run, const std::vector<std::size_t>& active, int rounds, const std::string& phase) {
     for (int round = 1; round <= rounds + 1; ++round) {
-        // Gather grid and check points
-        std::vector<PointKey> wanted;
-        for (std::size_t a : active) {
-            const PinArc& arc = run.arcs[a];
-            auto states = gridStates(run, arc);
-            auto keys = gridKeys(run, a, states, arc.grid1, arc.grid2);
-            wanted.insert(wanted.end(), keys.begin(), keys.end());
-            keys = gridKeys(run, a, states, checkPoints(arc.grid1), checkPoints(arc.grid2));
-            wanted.insert(wanted.end(), keys.begin(), keys.end());
-        }
         bool last = round > rounds;
-        simulate(run, wanted, phase + (last ? "final grid and check points" : "grid and check points, round " + std::to_string(round)));
+        simulate(run, gridAndCheckKeys(run, active),
+                 phase + (last ? "final grid and check points" : "grid and check points, round " + std::to_string(round)));
         if (last) break;
         for (std::size_t a : active) updateEstimates(run, a);
 
@@ -267,17 +272,9 @@ std::vector<std::pair<double, double>> offGridMisses(const Run& run, std::size_t
 // Put the worst missed off-grid points on the grid, a round at a time, then run the final grid
 void rescueRounds(Run& run, const std::vector<std::size_t>& rescued) {
     for (int round = 1; round <= kRescueRounds + 1; ++round) {
-        std::vector<PointKey> wanted;
-        for (std::size_t a : rescued) {
-            const PinArc& arc = run.arcs[a];
-            auto states = gridStates(run, arc);
-            auto keys = gridKeys(run, a, states, arc.grid1, arc.grid2);
-            wanted.insert(wanted.end(), keys.begin(), keys.end());
-            keys = gridKeys(run, a, states, checkPoints(arc.grid1), checkPoints(arc.grid2));
-            wanted.insert(wanted.end(), keys.begin(), keys.end());
-        }
         bool last = round > kRescueRounds;
-        simulate(run, wanted, last ? "rescue, final grid and check points" : "rescue, round " + std::to_string(round));
+        simulate(run, gridAndCheckKeys(run, rescued),
+                 last ? "rescue, final grid and check points" : "rescue, round " + std::to_string(round));
         if (last) break;
 
         for (std::size_t a : rescued) {

@@ -5,10 +5,13 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <sstream>
 #include <stdexcept>
 
 #include "kit/kit.h"
 #include "liberty/tree.h"
+#include "spice/deck.h"
+#include "spice/session.h"
 
 namespace fs = std::filesystem;
 using namespace cevtqa;
@@ -84,5 +87,67 @@ const liberty::Table& timingTable(const liberty::ShippedTiming& timing, const st
     std::string when = timing.when.empty() ? "" : " when " + timing.when;
     throw std::runtime_error("timing group of " + timing.relatedPin + when + " has no " + kind);
 }
+
+// ebufn_4 disable timed by its switching gate. The switching device is XN3 (gate net21) when A is low and XP2 (gate TE_B) when A is high. The transient runs for
+// settle after the ramp. Throws std::runtime_error when ngspice fails or a measure finds no crossing.
+GateTiming gateTimedDelay(const cevtqa::kit::Kit& kit, const cevtqa::kit::Corner& corner, const cevtqa::liberty::Header& header, double slew,
+                          bool dataHigh, double settle, double step, const std::string& folder) {
+    const std::string kCell = "sg13g2_ebufn_4";
+    auto ports = cevtqa::kit::subcircuitPorts(kit.netlist, kCell);
+    if (ports != std::vector<std::string>{"Z", "A", "TE_B", "VDD", "VSS"})
+        throw std::runtime_error(kCell + " ports are not Z A TE_B VDD VSS");
+
+    // Set the ramp from the library's slew thresholds
+    const auto& thresholds = header.thresholds;
+    const double vdd = corner.vdd;
+    const double ramp = slew * header.slewDerate / (thresholds.slewUpperRise - thresholds.slewLowerRise);
+    const double first = 20e-12;
+    const double stop = first + ramp + settle;
+    const std::string gate = dataHigh ? "v(te_b)" : "v(xdut.net21)";
+    auto number = [](double value) { return cevtqa::spice::number(value); };
+
+    // Write the sweep and the transient
+    std::ostringstream deck;
+    deck << "* " << kCell << " disable with A " << (dataHigh ? "high" : "low") << " at " << corner.name
+         << ", gate of the switching device\n"
+         << ".lib cornerMOSlv.lib " << corner.models << "\n.include sg13g2_stdcell.spice\n"
+         << "vdd vdd 0 " << number(vdd) << "\n"
+         << "va a 0 " << number(dataHigh ? vdd : 0.0) << "\n"
+         << "vte_b te_b 0 pwl(0 0 " << number(first) << " 0 " << number(first + ramp) << " " << number(vdd) << ")\n"
+         << "vz z 0 " << number(vdd / 2) << "\n"
+         << "xdut " << cevtqa::spice::portNodes(ports) << " " << kCell << "\n"
+         << ".control\nset num_threads=1\necho \"cevtqa ready\"\n"
+         << "reset\noption temp=" << number(corner.temperature) << "\n"
+         << "dc vte_b 0 " << number(vdd) << " " << number(vdd / 1000.0) << "\n"
+         << "let current = abs(i(vz))\n"
+         << "let tenth = 0.1 * current[0]\n"
+         << "meas dc m_switch when current=$&tenth cross=1\n"
+         << "let gate = " << gate << "\n"
+         << "meas dc m_level find gate at=$&m_switch\n"
+         << "set s_switch = \"$&m_switch\"\n"
+         << "set s_level = \"$&m_level\"\n"
+         << "reset\noption temp=" << number(corner.temperature) << "\n"
+         << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n"
+         << "meas tran m_input when v(te_b)=" << number(thresholds.inputRise * vdd) << " rise=1\n"
+         << "meas tran m_gate when " << gate << "=$s_level " << (dataHigh ? "rise" : "fall") << "=1\n"
+         << "let m_delay = m_gate - m_input\n"
+         << "echo \"cevtqa point=0 switch=$s_switch level=$s_level delay=$&m_delay\"\n"
+         << "quit\n.endc\n.end\n";
+
+    // Run it and read the one line
+    std::string name = std::string("disable_gate_") + corner.name + (dataHigh ? "_high" : "_low");
+    auto result = cevtqa::spice::runSession(kit, folder, {name, deck.str(), 1});
+    if (!result.ok) throw std::runtime_error(name + ": " + result.message);
+    const auto& point = result.points[0];
+    GateTiming timing;
+    for (auto [field, value] : {std::pair{"switch", &timing.switchLevel}, std::pair{"level", &timing.gateLevel},
+                                std::pair{"delay", &timing.delay}}) {
+        auto read = point.get(field);
+        if (!read) throw std::runtime_error(name + " printed no " + field + " in " + result.log);
+        *value = *read;
+    }
+    return timing;
+}
+
 
 }  // namespace testing_support

@@ -36,6 +36,19 @@ std::string writtenLibrary();
 // CPU seconds of the finished child processes, ngspice's among them
 double childSeconds();
 
+// Disable of sg13g2_ebufn_4 timed by the gate that switches its stack
+struct GateTiming {
+    double switchLevel = 0.0;  // TE_B at which |I(Z)| is down to 10% of its enabled value
+    double gateLevel = 0.0;    // gate of the switching device at that TE_B
+    double delay = 0.0;        // TE_B's input threshold to the gate reaching gateLevel
+};
+
+// A static TE_B sweep finds the gate level at 10% of Z's current (net21 for A low, TE_B for A high); a
+// transient times it from TE_B's threshold. Throws std::runtime_error on a failed run or a missing measure.
+GateTiming gateTimedDelay(const cevtqa::kit::Kit& kit, const cevtqa::kit::Corner& corner,
+                          const cevtqa::liberty::Header& header, double slew, bool dataHigh, double settle, double step,
+                          const std::string& folder);
+
 // Table of one kind (cell_rise, rise_transition, ...) of a timing group; throws when it has none
 const cevtqa::liberty::Table& timingTable(const cevtqa::liberty::ShippedTiming& timing, const std::string& kind);
 

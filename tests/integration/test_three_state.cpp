@@ -224,74 +224,7 @@ constexpr double kLowest = 0.75;
 constexpr double kHighest = 1.25;
 const std::string kListedMiss = "todo:disable-definition-0p3v";
 
-struct GateTiming {
-    double switchLevel = 0.0;  // TE_B at which |I(Z)| is down to 10% of its enabled value
-    double gateLevel = 0.0;    // gate of the switching device at that TE_B
-    double delay = 0.0;        // TE_B's input threshold to the gate reaching gateLevel
-};
-
 bool within(double ratio) { return ratio >= kLowest && ratio <= kHighest; }
-
-// The switching device is XN3 (gate net21) when A is low and XP2 (gate TE_B) when A is high. The transient runs for
-// settle after the ramp. Throws std::runtime_error when ngspice fails or a measure finds no crossing.
-GateTiming gateTimedDelay(const kit::Kit& kit, const kit::Corner& corner, const liberty::Header& header, double slew,
-                          bool dataHigh, double settle, const std::string& folder) {
-    auto ports = kit::subcircuitPorts(kit.netlist, kCell);
-    if (ports != std::vector<std::string>{"Z", "A", "TE_B", "VDD", "VSS"})
-        throw std::runtime_error(kCell + " ports are not Z A TE_B VDD VSS");
-
-    // Set the ramp from the library's slew thresholds
-    const auto& thresholds = header.thresholds;
-    const double vdd = corner.vdd;
-    const double ramp = slew * header.slewDerate / (thresholds.slewUpperRise - thresholds.slewLowerRise);
-    const double first = 20e-12;
-    const double stop = first + ramp + settle;
-    const double step = ramp / 100.0;
-    const std::string gate = dataHigh ? "v(te_b)" : "v(xdut.net21)";
-    auto number = [](double value) { return spice::number(value); };
-
-    // Write the sweep and the transient
-    std::ostringstream deck;
-    deck << "* " << kCell << " disable with A " << (dataHigh ? "high" : "low") << " at " << corner.name
-         << ", gate of the switching device\n"
-         << ".lib cornerMOSlv.lib " << corner.models << "\n.include sg13g2_stdcell.spice\n"
-         << "vdd vdd 0 " << number(vdd) << "\n"
-         << "va a 0 " << number(dataHigh ? vdd : 0.0) << "\n"
-         << "vte_b te_b 0 pwl(0 0 " << number(first) << " 0 " << number(first + ramp) << " " << number(vdd) << ")\n"
-         << "vz z 0 " << number(vdd / 2) << "\n"
-         << "xdut " << spice::portNodes(ports) << " " << kCell << "\n"
-         << ".control\nset num_threads=1\necho \"cevtqa ready\"\n"
-         << "reset\noption temp=" << number(corner.temperature) << "\n"
-         << "dc vte_b 0 " << number(vdd) << " " << number(vdd / 1000.0) << "\n"
-         << "let current = abs(i(vz))\n"
-         << "let tenth = 0.1 * current[0]\n"
-         << "meas dc m_switch when current=$&tenth cross=1\n"
-         << "let gate = " << gate << "\n"
-         << "meas dc m_level find gate at=$&m_switch\n"
-         << "set s_switch = \"$&m_switch\"\n"
-         << "set s_level = \"$&m_level\"\n"
-         << "reset\noption temp=" << number(corner.temperature) << "\n"
-         << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n"
-         << "meas tran m_input when v(te_b)=" << number(thresholds.inputRise * vdd) << " rise=1\n"
-         << "meas tran m_gate when " << gate << "=$s_level " << (dataHigh ? "rise" : "fall") << "=1\n"
-         << "let m_delay = m_gate - m_input\n"
-         << "echo \"cevtqa point=0 switch=$s_switch level=$s_level delay=$&m_delay\"\n"
-         << "quit\n.endc\n.end\n";
-
-    // Run it and read the one line
-    std::string name = std::string("disable_gate_") + corner.name + (dataHigh ? "_high" : "_low");
-    auto result = spice::runSession(kit, folder, {name, deck.str(), 1});
-    if (!result.ok) throw std::runtime_error(name + ": " + result.message);
-    const auto& point = result.points[0];
-    GateTiming timing;
-    for (auto [field, value] : {std::pair{"switch", &timing.switchLevel}, std::pair{"level", &timing.gateLevel},
-                                std::pair{"delay", &timing.delay}}) {
-        auto read = point.get(field);
-        if (!read) throw std::runtime_error(name + " printed no " + field + " in " + result.log);
-        *value = *read;
-    }
-    return timing;
-}
 
 bool pendingHas(const std::string& path, const std::string& key) {
     std::ifstream in(path);
@@ -441,13 +374,14 @@ TEST(DisableDefinition, AtPointThreeVolts) {
             << "A " << (level.dataHigh ? "high" : "low") << ": " << level.verdict.message;
 
     // Time the switching gate over the same settle time
-    std::array<GateTiming, 2> gates;
+    std::array<testing_support::GateTiming, 2> gates;
+    double step = characterise::fullRamp(kSlew, header.thresholds.slewLowerRise, header.thresholds.slewUpperRise,
+                                         header.slewDerate) / 100.0;
     try {
         for (auto& level : levels)
-            gates[level.dataHigh] =
-                gateTimedDelay(kit, corner, header, kSlew, level.dataHigh, level.point.window.settle,
-                               testing_support::runFolder(std::string("disable_gate_0p30V_") +
-                                                          (level.dataHigh ? "high" : "low")));
+            gates[level.dataHigh] = testing_support::gateTimedDelay(
+                kit, corner, header, kSlew, level.dataHigh, level.point.window.settle, step,
+                testing_support::runFolder(std::string("disable_gate_0p30V_") + (level.dataHigh ? "high" : "low")));
     } catch (const std::exception& error) {
         FAIL() << error.what();
     }
