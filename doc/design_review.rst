@@ -317,9 +317,11 @@ R3-1   the pending-list test accepted any arcs row starting         high      ac
                                                                                                                                figure with the index as the capacitor beside sign-off's.
                                                                                                                                Not done: asserting equality with sign-off's figure, which
                                                                                                                                would test sign-off's own check
-R3-2   the change had no OpenSTA measurement; a second ebufn_4      high      add the OpenSTA test, run the second cell at     ``ThreeStateLoad.OpenStaAgainstNgspice``; the second
-       adds its written maximum Z capacitance (10.71 fF) where its            both A levels                                    ebufn_4 runs with A held low only, and the 2.3 fF pessimism
-       A low presents 8.37 fF                                                                                                  of the larger written capacitance stands as stated here
+R3-2   the change had no OpenSTA measurement; a second ebufn_4      high      add the OpenSTA test, run the second cell at     ``ThreeStateLoad.OpenStaAgainstNgspice`` (into inv_1 and
+       adds its written maximum Z capacitance (10.71 fF) where its            both A levels                                    into a second ebufn_4's A, +1.0 to +1.2%) and
+       A low presents 8.37 fF                                                                                                  ``ThreeStateLoad.BusWithADisabledDriver`` (a second,
+                                                                                                                               disabled ebufn_4 on the net with its A low and high, +0.1
+                                                                                                                               to +8.6% against ngspice, within 10%)
 R3-3   edges with different capacitor grids stop the cell, which    medium    run each edge in its own transient when the      listed miss ``Flow.EdgesWithTheirOwnCapacitorsAreListed``
        drops the general case of issue item 2                                 grids differ                                     (todo:per-edge-capacitor-grids); no shipped corner has such
                                                                                                                                a group

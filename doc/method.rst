@@ -212,6 +212,22 @@ capacitor, holds each to sign-off's bound (5% or 2 ps), and fails on any ``tool:
 an item it did not re-simulate. ``ThreeStateLoad.OpenStaAgainstNgspice`` times ebufn_4 into one inv_1
 and into a second ebufn_4 with OpenSTA and the written library against ngspice on the same netlist,
 within 10%, and prints the same with the index taken as the capacitor.
+``ThreeStateLoad.BusWithADisabledDriver`` puts a second, disabled ebufn_4 on the net. OpenSTA then
+adds that driver's written Z capacitance, the larger over its data levels, while the disabled output
+presents less with its A low.
+
+================  ======  ==========  ==============  ==============================
+receiver          edge    ngspice     OpenSTA         with the index as capacitor
+================  ======  ==========  ==============  ==============================
+inv_1             rise    131.1 ps    132.7 ps        151.3 ps
+inv_1             fall    139.0 ps    140.5 ps        155.3 ps
+bus, A low        rise    146.5 ps    151.3 ps
+bus, A low        fall    145.9 ps    155.3 ps
+bus, A high       rise    139.3 ps    151.3 ps
+bus, A high       fall    155.1 ps    155.3 ps
+================  ======  ==========  ==============  ==============================
+
+The figures are ebufn_4 A to Z at a 174 ps slew, typ_1p20V_25C, from the tests' runs in step 3.
 
 Enable and disable
 ~~~~~~~~~~~~~~~~~~

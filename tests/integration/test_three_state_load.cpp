@@ -270,6 +270,135 @@ std::string controlHead(const kit::Corner& corner, const Stimulus& s) {
     return out.str();
 }
 
+// Middle slew ramps of the written thresholds
+Stimulus middleStimulus(const liberty::Header& header, const kit::Corner& corner) {
+    const auto& t = header.thresholds;
+    Stimulus stimulus;
+    stimulus.vdd = corner.vdd;
+    stimulus.rampUp = characterise::fullRamp(kSlew, t.slewLowerRise, t.slewUpperRise, header.slewDerate);
+    stimulus.rampDown = characterise::fullRamp(kSlew, t.slewLowerFall, t.slewUpperFall, header.slewDerate);
+    stimulus.second = stimulus.first + stimulus.rampUp + 1.5e-9;
+    stimulus.stop = stimulus.second + stimulus.rampDown + 1.5e-9;
+    std::printf("slew %.4g ps: ramps %.4g / %.4g ps, step %.3g ps\n", kSlew * 1e12, stimulus.rampUp * 1e12,
+                stimulus.rampDown * 1e12, stimulus.step * 1e12);
+    return stimulus;
+}
+
+// Enabled ebufn_4 from node a to node z
+std::string driverLine(const kit::Kit& kit) {
+    return instance(kit, "xdrv", kDriver, {{"A", "a"}, {"TE_B", "0"}, {"Z", "z"}, {"VDD", "vdd"}, {"VSS", "0"}});
+}
+
+// inv_1 on node z with its output capacitor
+std::string inverterLines(const kit::Kit& kit) {
+    return instance(kit, "xrcv", kInverter, {{"A", "z"}, {"Y", "y"}, {"VDD", "vdd"}, {"VSS", "0"}}) + "cy y 0 " +
+           spice::number(kInverterLoad) + "\n";
+}
+
+// A to Z delays of both edges and the levels of Z between them
+spice::Session delaySession(const std::string& name, const std::string& title, const std::string& cells,
+                            const kit::Corner& corner, const liberty::Header& header, const Stimulus& stimulus) {
+    auto n = [](double value) { return spice::number(value); };
+    const auto& t = header.thresholds;
+    std::ostringstream deck;
+    deck << deckHead(title, corner, stimulus) << cells << controlHead(corner, stimulus)
+         << "meas tran m_rise trig v(a) val=" << n(t.inputRise * corner.vdd) << " rise=1 targ v(z) val="
+         << n(t.outputRise * corner.vdd) << " rise=1\n"
+         << "meas tran m_fall trig v(a) val=" << n(t.inputFall * corner.vdd) << " fall=1 targ v(z) val="
+         << n(t.outputFall * corner.vdd) << " fall=1\n"
+         << "meas tran m_low find v(z) at=" << n(stimulus.first) << "\n"
+         << "meas tran m_high find v(z) at=" << n(stimulus.second) << "\n"
+         << "let m_end = v(z)[length(v(z)) - 1]\n"
+         << "echo \"cevtqa point=0 rise=$&m_rise fall=$&m_fall low=$&m_low high=$&m_high end=$&m_end\"\n"
+         << "quit\n.endc\n.end\n";
+    return {name, deck.str(), 1};
+}
+
+// Charge into inv_1's A on each edge of the ramp
+spice::Session inverterCapacitanceSession(const kit::Kit& kit, const kit::Corner& corner, const Stimulus& stimulus) {
+    auto n = [](double value) { return spice::number(value); };
+    std::ostringstream deck;
+    deck << deckHead(kInverter + " A capacitance, Y on a small capacitor", corner, stimulus)
+         << instance(kit, "xrcv", kInverter, {{"A", "a"}, {"Y", "y"}, {"VDD", "vdd"}, {"VSS", "0"}})
+         << "cy y 0 " << n(kInverterLoad) << "\n"
+         << controlHead(corner, stimulus)
+         << "meas tran m_qrise integ i(va) from=" << n(stimulus.first) << " to=" << n(stimulus.second) << "\n"
+         << "meas tran m_qfall integ i(va) from=" << n(stimulus.second) << " to=" << n(stimulus.stop) << "\n"
+         << "echo \"cevtqa point=0 qrise=$&m_qrise qfall=$&m_qfall\"\n"
+         << "quit\n.endc\n.end\n";
+    return {"inv1_capacitance", deck.str(), 1};
+}
+
+// Rise and fall delays of a delay session, each edge from a settled level
+void readDelays(const spice::SessionResult& result, const std::string& name, const kit::Corner& corner,
+                std::pair<double, double>& delays) {
+    const auto& point = result.points.at(0);
+    auto low = point.get("low"), high = point.get("high"), end = point.get("end");
+    ASSERT_TRUE(low && high && end) << name << " printed no level of Z";
+    ASSERT_TRUE(characterise::settled(*low, 0.0, corner.vdd)) << name << " starts at " << *low;
+    ASSERT_TRUE(characterise::settled(*high, corner.vdd, corner.vdd)) << name << " reaches " << *high;
+    ASSERT_TRUE(characterise::settled(*end, 0.0, corner.vdd)) << name << " ends at " << *end;
+    auto rise = point.get("rise"), fall = point.get("fall");
+    ASSERT_TRUE(rise && fall) << name << " found no crossing of Z";
+    delays = {*rise, *fall};
+}
+
+// inv_1 stub from the measured charge, its rise and fall capacitance returned
+void writeInverterStub(const spice::SessionResult& result, const liberty::Header& header, const kit::Corner& corner,
+                       const std::string& path, std::pair<double, double>& capacitance) {
+    const auto& charge = result.points.at(0);
+    auto qRise = charge.get("qrise"), qFall = charge.get("qfall");
+    ASSERT_TRUE(qRise && qFall) << "inv_1 capacitance deck printed no charge";
+    double rise = -*qRise / corner.vdd, fall = *qFall / corner.vdd;
+    std::printf("inv_1 A: rise %.4g fF, fall %.4g fF (Y on %.3g fF)\n", rise * 1e15, fall * 1e15,
+                kInverterLoad * 1e15);
+    ASSERT_GT(rise, 0.0);
+    ASSERT_GT(fall, 0.0);
+    writeText(path, inverterStub(header, rise, fall));
+    capacitance = {rise, fall};
+}
+
+// Written library with the pin capacitances of ebufn_4
+struct Written {
+    std::string path;
+    std::string text;
+    liberty::Group library;
+    liberty::Header header;
+    double zRise = 0.0;  // farads
+    double zFall = 0.0;
+    double aRise = 0.0;
+    double aFall = 0.0;
+};
+
+void readWritten(Written& written) {
+    written.path = testing_support::writtenLibrary();
+    std::printf("written library %s\n", written.path.c_str());
+    written.text = readText(written.path);
+    written.library = liberty::parseText(written.text, written.path);
+    written.header = liberty::readHeader(written.library, written.path);
+    const liberty::Group* driver = written.library.child("cell", kDriver);
+    ASSERT_NE(driver, nullptr) << written.path << " holds no " << kDriver
+                               << ", so its A to Z arcs cannot be timed in OpenSTA against ngspice";
+    const liberty::Group* output = driver->child("pin", "Z");
+    const liberty::Group* input = driver->child("pin", "A");
+    ASSERT_TRUE(output && input) << kDriver << " in " << written.path << " lacks pin Z or A";
+    double scale = written.header.units.capacitance;
+    written.zRise = pinCapacitance(*output, "rise", written.path) * scale;
+    written.zFall = pinCapacitance(*output, "fall", written.path) * scale;
+    written.aRise = pinCapacitance(*input, "rise", written.path) * scale;
+    written.aFall = pinCapacitance(*input, "fall", written.path) * scale;
+    std::printf("written %s: Z %.4g / %.4g fF, A %.4g / %.4g fF (rise / fall)\n", kDriver.c_str(),
+                written.zRise * 1e15, written.zFall * 1e15, written.aRise * 1e15, written.aFall * 1e15);
+}
+
+// Delay against ngspice and the load it was read at
+std::string comparison(double delay, double spice, double load) {
+    char cell[64];
+    std::snprintf(cell, sizeof cell, "%.4g ps %+.1f%% @%.4g fF", delay * 1e12, 100.0 * (delay / spice - 1.0),
+                  load * 1e15);
+    return cell;
+}
+
 struct StaFigures {
     bool ok = false;
     std::string message;
@@ -278,10 +407,12 @@ struct StaFigures {
     double riseLoad = 0.0;  // farads
     double fallLoad = 0.0;
     std::string receiver;
+    int disabledEdges = -1;  // of the disabled cell, when one is named
+    int cellEdges = -1;
 };
 
 StaFigures runSta(const std::string& folder, const std::string& label, const std::vector<std::string>& libraries,
-                  const std::string& top, const liberty::Header& header) {
+                  const std::string& top, const liberty::Header& header, const std::string& disabled = "") {
     StaFigures figures;
     std::ostringstream script;
     script << "set liberty_files {";
@@ -289,8 +420,9 @@ StaFigures runSta(const std::string& folder, const std::string& label, const std
     script << " }\n"
            << "set netlist {" << CEVTQA_CASES << "/sta/" << top << ".v}\n"
            << "set top " << top << "\n"
-           << "set slew " << libertyNumber(kSlew / header.units.time) << "\n"
-           << "source {" << CEVTQA_SOURCE_DIR << "/sta/time_ebufn4.tcl}\n";
+           << "set slew " << libertyNumber(kSlew / header.units.time) << "\n";
+    if (!disabled.empty()) script << "set disabled " << disabled << "\n";
+    script << "source {" << CEVTQA_SOURCE_DIR << "/sta/time_ebufn4.tcl}\n";
     writeText(folder + "/" + label + ".tcl", script.str());
 
     // Run OpenSTA in the folder and read its one figures line
@@ -319,6 +451,10 @@ StaFigures runSta(const std::string& folder, const std::string& label, const std
             figures.riseLoad = std::stod(values.at("rise_load")) * header.units.capacitance;
             figures.fallLoad = std::stod(values.at("fall_load")) * header.units.capacitance;
             figures.receiver = values.at("receiver");
+            if (!disabled.empty()) {
+                figures.disabledEdges = std::stoi(values.at("disabled_edges"));
+                figures.cellEdges = std::stoi(values.at("cell_edges"));
+            }
             figures.ok = true;
         } catch (const std::exception&) {
             figures.message = "garbled figures line in " + log + ": " + line;
@@ -327,6 +463,12 @@ StaFigures runSta(const std::string& folder, const std::string& label, const std
     }
     figures.message = "sta printed no figures line, see " + log;
     return figures;
+}
+
+void printRunTime(std::chrono::steady_clock::time_point start, double cpu) {
+    std::printf("%.0f s, %.0f s of ngspice and sta CPU\n",
+                std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count(),
+                testing_support::childSeconds() - cpu);
 }
 
 }  // namespace
@@ -338,120 +480,54 @@ TEST(ThreeStateLoad, OpenStaAgainstNgspice) {
     auto corner = kit::cornerFromName("typ_1p20V_25C");
 
     // Read the written library, which must hold ebufn_4
-    std::string path = testing_support::writtenLibrary();
-    std::printf("written library %s\n", path.c_str());
-    std::string text = readText(path);
-    auto library = liberty::parseText(text, path);
-    auto header = liberty::readHeader(library, path);
-    const liberty::Group* driver = library.child("cell", kDriver);
-    ASSERT_NE(driver, nullptr) << path << " holds no " << kDriver
-                               << ", so its A to Z arcs cannot be timed in OpenSTA against ngspice";
-    const liberty::Group* output = driver->child("pin", "Z");
-    const liberty::Group* input = driver->child("pin", "A");
-    ASSERT_TRUE(output && input) << kDriver << " in " << path << " lacks pin Z or A";
-    double scale = header.units.capacitance;
-    double zRise = pinCapacitance(*output, "rise", path) * scale;
-    double zFall = pinCapacitance(*output, "fall", path) * scale;
-    double aRise = pinCapacitance(*input, "rise", path) * scale;
-    double aFall = pinCapacitance(*input, "fall", path) * scale;
-    std::printf("written %s: Z %.4g / %.4g fF, A %.4g / %.4g fF (rise / fall)\n", kDriver.c_str(), zRise * 1e15,
-                zFall * 1e15, aRise * 1e15, aFall * 1e15);
-
-    // Set the ramps of the middle slew
-    const auto& t = header.thresholds;
-    Stimulus stimulus;
-    stimulus.vdd = corner.vdd;
-    stimulus.rampUp = characterise::fullRamp(kSlew, t.slewLowerRise, t.slewUpperRise, header.slewDerate);
-    stimulus.rampDown = characterise::fullRamp(kSlew, t.slewLowerFall, t.slewUpperFall, header.slewDerate);
-    stimulus.second = stimulus.first + stimulus.rampUp + 1.5e-9;
-    stimulus.stop = stimulus.second + stimulus.rampDown + 1.5e-9;
-    std::printf("slew %.4g ps: ramps %.4g / %.4g ps, step %.3g ps\n", kSlew * 1e12, stimulus.rampUp * 1e12,
-                stimulus.rampDown * 1e12, stimulus.step * 1e12);
+    Written written;
+    ASSERT_NO_FATAL_FAILURE(readWritten(written));
+    const auto& header = written.header;
+    Stimulus stimulus = middleStimulus(header, corner);
 
     // Write the two timing decks and the inv_1 capacitance deck
-    auto n = [](double value) { return spice::number(value); };
-    const std::map<std::string, std::string> driverNodes{
-        {"A", "a"}, {"TE_B", "0"}, {"Z", "z"}, {"VDD", "vdd"}, {"VSS", "0"}};
     const std::vector<std::pair<std::string, std::string>> receivers{
-        {"inv_1", instance(kit, "xrcv", kInverter, {{"A", "z"}, {"Y", "y"}, {"VDD", "vdd"}, {"VSS", "0"}}) +
-                      "cy y 0 " + n(kInverterLoad) + "\n"},
+        {"inv_1", inverterLines(kit)},
         {"ebufn_4", instance(kit, "xrcv", kDriver, {{"A", "z"}, {"TE_B", "0"}, {"Z", "y"}, {"VDD", "vdd"},
                                                     {"VSS", "0"}})}};
     std::vector<spice::Session> sessions;
-    for (const auto& [name, lines] : receivers) {
-        std::ostringstream deck;
-        deck << deckHead(kDriver + " into " + name + ", A rising then falling", corner, stimulus)
-             << instance(kit, "xdrv", kDriver, driverNodes) << lines << controlHead(corner, stimulus)
-             << "meas tran m_rise trig v(a) val=" << n(t.inputRise * corner.vdd) << " rise=1 targ v(z) val="
-             << n(t.outputRise * corner.vdd) << " rise=1\n"
-             << "meas tran m_fall trig v(a) val=" << n(t.inputFall * corner.vdd) << " fall=1 targ v(z) val="
-             << n(t.outputFall * corner.vdd) << " fall=1\n"
-             << "meas tran m_low find v(z) at=" << n(stimulus.first) << "\n"
-             << "meas tran m_high find v(z) at=" << n(stimulus.second) << "\n"
-             << "let m_end = v(z)[length(v(z)) - 1]\n"
-             << "echo \"cevtqa point=0 rise=$&m_rise fall=$&m_fall low=$&m_low high=$&m_high end=$&m_end\"\n"
-             << "quit\n.endc\n.end\n";
-        sessions.push_back({"ebufn4_into_" + name, deck.str(), 1});
-    }
-    {
-        std::ostringstream deck;
-        deck << deckHead(kInverter + " A capacitance, Y on a small capacitor", corner, stimulus)
-             << instance(kit, "xrcv", kInverter, {{"A", "a"}, {"Y", "y"}, {"VDD", "vdd"}, {"VSS", "0"}})
-             << "cy y 0 " << n(kInverterLoad) << "\n"
-             << controlHead(corner, stimulus)
-             << "meas tran m_qrise integ i(va) from=" << n(stimulus.first) << " to=" << n(stimulus.second) << "\n"
-             << "meas tran m_qfall integ i(va) from=" << n(stimulus.second) << " to=" << n(stimulus.stop) << "\n"
-             << "echo \"cevtqa point=0 qrise=$&m_qrise qfall=$&m_qfall\"\n"
-             << "quit\n.endc\n.end\n";
-        sessions.push_back({"inv1_capacitance", deck.str(), 1});
-    }
+    for (const auto& [name, lines] : receivers)
+        sessions.push_back(delaySession("ebufn4_into_" + name, kDriver + " into " + name + ", A rising then falling",
+                                        driverLine(kit) + lines, corner, header, stimulus));
+    sessions.push_back(inverterCapacitanceSession(kit, corner, stimulus));
     std::string folder = testing_support::runFolder("three_state_load");
     std::printf("running %zu ngspice decks in %s\n", sessions.size(), folder.c_str());
     std::fflush(stdout);
     auto results = spice::runSessions(kit, folder + "/spice", sessions, 2);
     for (std::size_t s = 0; s < sessions.size(); ++s) ASSERT_TRUE(results[s].ok) << results[s].message;
 
-    // Read the delays, each edge from a settled level
-    std::vector<std::pair<double, double>> simulated;
+    // Read the delays of both receivers
+    std::vector<std::pair<double, double>> simulated(receivers.size());
     for (std::size_t s = 0; s < receivers.size(); ++s) {
-        const auto& point = results[s].points[0];
-        auto low = point.get("low"), high = point.get("high"), end = point.get("end");
-        ASSERT_TRUE(low && high && end) << sessions[s].name << " printed no level of Z";
-        ASSERT_TRUE(characterise::settled(*low, 0.0, corner.vdd)) << sessions[s].name << " starts at " << *low;
-        ASSERT_TRUE(characterise::settled(*high, corner.vdd, corner.vdd)) << sessions[s].name << " reaches " << *high;
-        ASSERT_TRUE(characterise::settled(*end, 0.0, corner.vdd)) << sessions[s].name << " ends at " << *end;
-        auto rise = point.get("rise"), fall = point.get("fall");
-        ASSERT_TRUE(rise && fall) << sessions[s].name << " found no crossing of Z";
-        simulated.push_back({*rise, *fall});
-        std::printf("ngspice into %s: rise %.4g ps, fall %.4g ps\n", receivers[s].first.c_str(), *rise * 1e12,
-                    *fall * 1e12);
+        ASSERT_NO_FATAL_FAILURE(readDelays(results[s], sessions[s].name, corner, simulated[s]));
+        std::printf("ngspice into %s: rise %.4g ps, fall %.4g ps\n", receivers[s].first.c_str(),
+                    simulated[s].first * 1e12, simulated[s].second * 1e12);
     }
 
     // Write the inv_1 stub from its measured input capacitance
-    const auto& charge = results[2].points[0];
-    auto qRise = charge.get("qrise"), qFall = charge.get("qfall");
-    ASSERT_TRUE(qRise && qFall) << "inv_1 capacitance deck printed no charge";
-    double inverterRise = -*qRise / corner.vdd, inverterFall = *qFall / corner.vdd;
-    std::printf("inv_1 A: rise %.4g fF, fall %.4g fF (Y on %.3g fF)\n", inverterRise * 1e15, inverterFall * 1e15,
-                kInverterLoad * 1e15);
-    ASSERT_GT(inverterRise, 0.0);
-    ASSERT_GT(inverterFall, 0.0);
     std::string stub = folder + "/inv1_stub.lib";
-    writeText(stub, inverterStub(header, inverterRise, inverterFall));
+    std::pair<double, double> inverter;
+    ASSERT_NO_FATAL_FAILURE(writeInverterStub(results[2], header, corner, stub, inverter));
 
     // Write the library as written and a copy indexed by the external capacitor, both without inv_1
-    auto removal = cellRemoval(text, library, kInverter, path);
-    auto shift = externalCapacitorEdits(text, library, header, path);
-    std::string written = folder + "/written.lib", external = folder + "/external_capacitor.lib";
-    writeText(written, applyEdits(text, removal));
+    const std::string& text = written.text;
+    auto removal = cellRemoval(text, written.library, kInverter, written.path);
+    auto shift = externalCapacitorEdits(text, written.library, header, written.path);
+    std::string asWritten = folder + "/written.lib", external = folder + "/external_capacitor.lib";
+    writeText(asWritten, applyEdits(text, removal));
     shift.insert(shift.end(), removal.begin(), removal.end());
     writeText(external, applyEdits(text, shift));
 
     // Time both netlists with both libraries, inv_1 from the stub alone
     const std::vector<std::string> tops{"ebufn4_inv1", "ebufn4_ebufn4"};
     const std::vector<std::string> expected{kStubLibrary + "/" + kInverter, header.libraryName + "/" + kDriver};
-    const std::vector<std::pair<double, double>> pins{{inverterRise, inverterFall}, {aRise, aFall}};
-    const std::vector<std::pair<std::string, std::string>> ways{{"written", written}, {"external", external}};
+    const std::vector<std::pair<double, double>> pins{inverter, {written.aRise, written.aFall}};
+    const std::vector<std::pair<std::string, std::string>> ways{{"written", asWritten}, {"external", external}};
     std::vector<std::vector<StaFigures>> timed(tops.size());
     for (std::size_t r = 0; r < tops.size(); ++r) {
         for (const auto& [label, chosen] : ways) {
@@ -462,8 +538,8 @@ TEST(ThreeStateLoad, OpenStaAgainstNgspice) {
             EXPECT_EQ(figures.receiver, expected[r]) << tops[r] << " linked its receiver elsewhere";
 
             // Check that the net holds Z and the receiver's pin, nothing else
-            EXPECT_NEAR(figures.riseLoad / (zRise + pins[r].first), 1.0, 1e-3) << tops[r] << " rising load";
-            EXPECT_NEAR(figures.fallLoad / (zFall + pins[r].second), 1.0, 1e-3) << tops[r] << " falling load";
+            EXPECT_NEAR(figures.riseLoad / (written.zRise + pins[r].first), 1.0, 1e-3) << tops[r] << " rising load";
+            EXPECT_NEAR(figures.fallLoad / (written.zFall + pins[r].second), 1.0, 1e-3) << tops[r] << " falling load";
             timed[r].push_back(figures);
         }
     }
@@ -479,23 +555,99 @@ TEST(ThreeStateLoad, OpenStaAgainstNgspice) {
             std::string cells[2];
             for (int way = 0; way < 2; ++way) {
                 const auto& figures = timed[r][way];
-                double delay = edge == 0 ? figures.rise : figures.fall;
-                double load = edge == 0 ? figures.riseLoad : figures.fallLoad;
-                char cell[64];
-                std::snprintf(cell, sizeof cell, "%.4g ps %+.1f%% @%.4g fF", delay * 1e12,
-                              100.0 * (delay / spice - 1.0), load * 1e15);
-                cells[way] = cell;
+                cells[way] = edge == 0 ? comparison(figures.rise, spice, figures.riseLoad)
+                                       : comparison(figures.fall, spice, figures.fallLoad);
             }
             std::printf("  %-8s %-5s %6.4g ps %21s %21s\n", receivers[r].first.c_str(), edge == 0 ? "rise" : "fall",
                         spice * 1e12, cells[0].c_str(), cells[1].c_str());
         }
     }
     for (std::size_t r = 0; r < tops.size(); ++r) {
-        const auto& written = timed[r][0];
-        EXPECT_NEAR(written.rise / simulated[r].first, 1.0, kBound) << "rising Z into " << receivers[r].first;
-        EXPECT_NEAR(written.fall / simulated[r].second, 1.0, kBound) << "falling Z into " << receivers[r].first;
+        const auto& figures = timed[r][0];
+        EXPECT_NEAR(figures.rise / simulated[r].first, 1.0, kBound) << "rising Z into " << receivers[r].first;
+        EXPECT_NEAR(figures.fall / simulated[r].second, 1.0, kBound) << "falling Z into " << receivers[r].first;
     }
-    std::printf("%.0f s, %.0f s of ngspice and sta CPU\n",
-                std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count(),
-                testing_support::childSeconds() - cpu);
+    printRunTime(start, cpu);
+}
+
+TEST(ThreeStateLoad, BusWithADisabledDriver) {
+    auto start = std::chrono::steady_clock::now();
+    double cpu = testing_support::childSeconds();
+    auto kit = testing_support::openKit();
+    auto corner = kit::cornerFromName("typ_1p20V_25C");
+
+    // Read the written library, which must hold ebufn_4
+    Written written;
+    ASSERT_NO_FATAL_FAILURE(readWritten(written));
+    const auto& header = written.header;
+    Stimulus stimulus = middleStimulus(header, corner);
+
+    // Write a timing deck per level of the disabled driver's A, then the inv_1 capacitance deck
+    const std::vector<std::pair<std::string, std::string>> levels{{"low", "0"}, {"high", "vdd"}};
+    std::vector<spice::Session> sessions;
+    for (const auto& [level, node] : levels) {
+        std::string disabled =
+            instance(kit, "xoff", kDriver, {{"A", node}, {"TE_B", "vdd"}, {"Z", "z"}, {"VDD", "vdd"}, {"VSS", "0"}});
+        sessions.push_back(delaySession("ebufn4_bus_a_" + level,
+                                        kDriver + " on a bus with a disabled " + kDriver + " (A " + level +
+                                            ") and " + kInverter + ", A rising then falling",
+                                        driverLine(kit) + disabled + inverterLines(kit), corner, header, stimulus));
+    }
+    sessions.push_back(inverterCapacitanceSession(kit, corner, stimulus));
+    std::string folder = testing_support::runFolder("three_state_bus");
+    std::printf("running %zu ngspice decks in %s\n", sessions.size(), folder.c_str());
+    std::fflush(stdout);
+    auto results = spice::runSessions(kit, folder + "/spice", sessions, 2);
+    for (std::size_t s = 0; s < sessions.size(); ++s) ASSERT_TRUE(results[s].ok) << results[s].message;
+
+    // Read the delays with either level on the disabled driver
+    std::vector<std::pair<double, double>> simulated(levels.size());
+    for (std::size_t l = 0; l < levels.size(); ++l) {
+        ASSERT_NO_FATAL_FAILURE(readDelays(results[l], sessions[l].name, corner, simulated[l]));
+        std::printf("ngspice with the disabled A %s: rise %.4g ps, fall %.4g ps\n", levels[l].first.c_str(),
+                    simulated[l].first * 1e12, simulated[l].second * 1e12);
+    }
+
+    // Write the inv_1 stub and the library as written without inv_1
+    std::string stub = folder + "/inv1_stub.lib";
+    std::pair<double, double> inverter;
+    ASSERT_NO_FATAL_FAILURE(writeInverterStub(results[levels.size()], header, corner, stub, inverter));
+    std::string asWritten = folder + "/written.lib";
+    writeText(asWritten, applyEdits(written.text, cellRemoval(written.text, written.library, kInverter, written.path)));
+
+    // Time each bus with the second driver's arcs disabled
+    std::vector<StaFigures> timed;
+    for (const auto& [level, node] : levels) {
+        std::string top = "ebufn4_bus_a_" + level;
+        std::printf("timing %s with the written library\n", top.c_str());
+        std::fflush(stdout);
+        auto figures = runSta(folder, top + "_written", {stub, asWritten}, top, header, "off");
+        ASSERT_TRUE(figures.ok) << figures.message;
+        EXPECT_EQ(figures.receiver, kStubLibrary + "/" + kInverter) << top << " linked its receiver elsewhere";
+        EXPECT_GT(figures.cellEdges, 0) << top << " shows no arcs of the disabled driver";
+        EXPECT_EQ(figures.disabledEdges, figures.cellEdges) << top << " still times through the disabled driver";
+
+        // Check that the net holds both Z pins and the inv_1 pin
+        EXPECT_NEAR(figures.riseLoad / (2.0 * written.zRise + inverter.first), 1.0, 1e-3) << top << " rising load";
+        EXPECT_NEAR(figures.fallLoad / (2.0 * written.zFall + inverter.second), 1.0, 1e-3) << top << " falling load";
+        timed.push_back(figures);
+    }
+
+    // Print the bus against ngspice, then hold it to the bound
+    std::printf("%s A to Z at %.4g ps slew on a bus with a disabled %s and %s: ngspice and OpenSTA with the "
+                "library as written\n",
+                kDriver.c_str(), kSlew * 1e12, kDriver.c_str(), kInverter.c_str());
+    std::printf("  %-10s %-5s %9s %21s\n", "disabled A", "edge", "ngspice", "written");
+    for (std::size_t l = 0; l < levels.size(); ++l) {
+        const auto& figures = timed[l];
+        std::printf("  %-10s %-5s %6.4g ps %21s\n", levels[l].first.c_str(), "rise", simulated[l].first * 1e12,
+                    comparison(figures.rise, simulated[l].first, figures.riseLoad).c_str());
+        std::printf("  %-10s %-5s %6.4g ps %21s\n", levels[l].first.c_str(), "fall", simulated[l].second * 1e12,
+                    comparison(figures.fall, simulated[l].second, figures.fallLoad).c_str());
+    }
+    for (std::size_t l = 0; l < levels.size(); ++l) {
+        EXPECT_NEAR(timed[l].rise / simulated[l].first, 1.0, kBound) << "rising Z, disabled A " << levels[l].first;
+        EXPECT_NEAR(timed[l].fall / simulated[l].second, 1.0, kBound) << "falling Z, disabled A " << levels[l].first;
+    }
+    printRunTime(start, cpu);
 }
