@@ -348,8 +348,10 @@ R3-9   the planning deck's 277 ps for the A-low disable at 2.5 ns   low       st
                                                                                                                                todo:disable-definition-0p3v
 R3-10  the A-high hand figure equals the measured one to four       low       work the figure from geometry and model values,  ``ThreeStateCapacitance.ZAgainstTheHandFigure`` computes it
        digits, and it was unclear which figure the test uses                  compare rise and fall                            in the test from ad, pd and the mos_tt junction and overlap
-                                                                                                                               values; the agreement at A high is a coincidence of the on-
-                                                                                                                               path terms. Not done: rise and fall compared apart
+                                                                                                                               values, and holds the written rise (1.000) and fall (0.915)
+                                                                                                                               each to it within 15%; the agreement at A high is a
+                                                                                                                               coincidence of the on-path terms, and the quasi-static hand
+                                                                                                                               model gives one figure for both edges
 R3-11  the 10% share falls on a slow tail of the current, so the    high      move the threshold or refine the disable on      the 10% definition is the issue's and stays; the disable
        A-high disable delay has kinks and a 6.5 ps bump at ramps              slews only                                       arc is loadless, so refinement and rescue add slews only,
        of 31 to 93 ps that the gate check cannot see                                                                           and its table passes the residual check with 38.1 ps added

@@ -264,17 +264,18 @@ TEST(ThreeStateCapacitance, ZAgainstTheHandFigure) {
     std::printf("hand figure: A low %.4g fF (drain terms %.4g fF), A high %.4g fF (drain terms %.4g fF)\n",
                 low.total * 1e15, low.drain * 1e15, high.total * 1e15, high.drain * 1e15);
 
-    // Both written figures are the larger over the data levels, so the larger one meets the larger hand figure
-    double larger = std::max(pin->riseCapacitance, pin->fallCapacitance);
+    // Each written edge is the larger over the data levels, so each meets the larger hand figure; the hand
+    // model is quasi-static and gives one figure for both edges
     bool dataHigh = high.total >= low.total;
     double figure = dataHigh ? high.total : low.total;
-    std::printf("written Z: rise %.4g fF, fall %.4g fF; larger %.4g fF against %.4g fF for A %s (%.3f)\n",
-                pin->riseCapacitance * 1e15, pin->fallCapacitance * 1e15, larger * 1e15, figure * 1e15,
-                dataHigh ? "high" : "low", larger / figure);
+    std::printf("written Z: rise %.4g fF (%.3f), fall %.4g fF (%.3f) against %.4g fF for A %s\n",
+                pin->riseCapacitance * 1e15, pin->riseCapacitance / figure, pin->fallCapacitance * 1e15,
+                pin->fallCapacitance / figure, figure * 1e15, dataHigh ? "high" : "low");
 
     // A factor of 2 either way falls outside
-    EXPECT_NEAR(larger / figure, 1.0, 0.15) << "Z capacitance " << larger << " F against the hand figure " << figure
-                                            << " F";
+    for (auto [edge, written] : {std::pair{"rise", pin->riseCapacitance}, std::pair{"fall", pin->fallCapacitance}})
+        EXPECT_NEAR(written / figure, 1.0, 0.15)
+            << "Z " << edge << " capacitance " << written << " F against the hand figure " << figure << " F";
 }
 
 TEST(FloatingRule, ResistorInPlaceOfTheDisabledDriver) {
