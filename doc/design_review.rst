@@ -364,7 +364,10 @@ R3-14  raising the limits for every arc cost the passing cells 30%  medium    ke
                                                                                                                                lines in ``summary.txt``
 R3-15  a cap of 7,800 allows about 12 minutes of the sample's       medium    set the cap from the slot                        ``MOST_TRANSIENTS`` 5,200; CI stage times on 2 cores in the
        8-minute slot                                                                                                           closing note
-R3-16  16 by 16 tables over a 7 by 7 template and negative enable   low       add a case with such a table                     sign-off's liberty check reads the written library with
-       values were not read by OpenSTA or Yosys in a test                                                                      both; no own case with an OpenSTA lookup in the 16 by 16
-                                                                                                                               table (not done)
+R3-16  16 by 16 tables over a 7 by 7 template and negative enable   low       add a case with such a table                     ``ThreeStateLoad.OpenStaReadsTheEnableTable``: OpenSTA's
+       values were not read by OpenSTA or Yosys in a test                                                                      TE_B to Z delays at two points off the grid (one where
+                                                                                                                               cell_rise is -63.4 ps, one in the last interval of both
+                                                                                                                               indices) equal the project's bilinear interpolation of the
+                                                                                                                               written 16 by 16 tables within 0.0001 ps; Yosys reads the
+                                                                                                                               library in sign-off's liberty check
 =====  ===========================================================  ========  ===============================================  ===========================================================

@@ -1,8 +1,10 @@
-# A to Z delays of sg13g2_ebufn_4 in OpenSTA
+# Delays of sg13g2_ebufn_4 in OpenSTA
 
 # Read the libraries in order, then the netlist
 # The caller sets liberty_files, netlist, top and slew (library time unit) before sourcing this file,
 # and disabled to name a second driver of net z that must stay off.
+# Setting enable times the enabling fall of port te_b instead of port a, with load (library capacitance unit)
+# on port z in place of a receiver.
 # The first library that holds a cell supplies it, so a stub read first stands in for a cell of a later one.
 foreach file $liberty_files {
   puts "reading $file"
@@ -26,28 +28,47 @@ if {[info exists disabled]} {
   set edge_note " disabled_edges=$off_edges cell_edges=$cell_edges"
 }
 
-# Drive A ideally and keep wire capacitance out of net z
-set_input_transition $slew [get_ports a]
-set_load 0 [get_nets z]
+# Drive the arc's input ideally and load z
+# OpenSTA 3.1.0 ignores the level tied to A on the enable arc and times both edges of Z.
+if {[info exists enable]} {
+  set from TE_B
+  set_input_transition $slew [get_ports te_b]
+  set_load $load [get_ports z]
+  set arcs {rise "TE_B v -> Z Z1" fall "TE_B v -> Z Z0"}
+} else {
+  set from A
+  set_input_transition $slew [get_ports a]
+  set_load 0 [get_nets z]
+  set arcs {rise "A ^ -> Z ^" fall "A v -> Z v"}
+}
 
 # Show the load as OpenSTA sees it
+report_units
 report_net -digits 6 z
 sta::redirect_string_begin
-report_dcalc -from [get_pins drv/A] -to [get_pins drv/Z] -digits 6
+report_dcalc -from [get_pins drv/$from] -to [get_pins drv/Z] -digits 8
 set dcalc [sta::redirect_string_end]
 puts $dcalc
 
-# Read the load of each edge's delay table
-foreach {name arrow} {rise "\\^" fall v} {
-  if {![regexp "A $arrow -> Z $arrow.*?total_output_net_capacitance = (\[0-9.eE+-\]+)\n" $dcalc match load($name)]} {
-    puts "cevtqa sta error: report_dcalc shows no $name table of drv A to Z"
+# Read the slew, load and delay of each edge's delay table
+set number {([-+0-9.eE]+)\n}
+foreach {name arc} $arcs {
+  set at [string first "$arc\n" $dcalc]
+  if {$at < 0
+      || ![regexp -start $at "input_net_transition = $number" $dcalc match slew_used($name)]
+      || ![regexp -start $at "total_output_net_capacitance = $number" $dcalc match load_used($name)]
+      || ![regexp -start $at "Delay = $number" $dcalc match delay($name)]} {
+    puts "cevtqa sta error: report_dcalc shows no $name table of drv $from to Z"
     exit 1
   }
 }
 
-# Print the arc delays and the library of the receiver, in library units
-set edge [get_timing_edges -from [get_pins drv/A] -to [get_pins drv/Z]]
-set rise [get_property $edge delay_max_rise]
-set fall [get_property $edge delay_max_fall]
-set receiver [get_full_name [get_lib_cells -of_objects [get_cells rcv]]]
-puts "cevtqa sta rise=$rise fall=$fall rise_load=$load(rise) fall_load=$load(fall) receiver=$receiver$edge_note"
+# Print the figures in OpenSTA's units with their scales, and the library of the receiver
+set receiver none
+if {[llength [get_cells -quiet rcv]] > 0} {
+  set receiver [get_full_name [get_lib_cells -of_objects [get_cells rcv]]]
+}
+set fields [list rise=$delay(rise) fall=$delay(fall) rise_load=$load_used(rise) fall_load=$load_used(fall)\
+  rise_slew=$slew_used(rise) fall_slew=$slew_used(fall) time_scale=[sta::unit_scale time]\
+  cap_scale=[sta::unit_scale capacitance] receiver=$receiver]
+puts "cevtqa sta [join $fields]$edge_note"

@@ -16,6 +16,8 @@
 #include "char/measure.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
+#include "liberty/shipped.h"
+#include "liberty/table.h"
 #include "liberty/tree.h"
 #include "spice/deck.h"
 #include "spice/session.h"
@@ -406,26 +408,41 @@ struct StaFigures {
     double fall = 0.0;
     double riseLoad = 0.0;  // farads
     double fallLoad = 0.0;
+    double riseSlew = 0.0;  // seconds, as looked up
+    double fallSlew = 0.0;
     std::string receiver;
     int disabledEdges = -1;  // of the disabled cell, when one is named
     int cellEdges = -1;
 };
 
-StaFigures runSta(const std::string& folder, const std::string& label, const std::vector<std::string>& libraries,
-                  const std::string& top, const liberty::Header& header, const std::string& disabled = "") {
-    StaFigures figures;
+// Settings shared by every run of time_ebufn4.tcl
+std::string scriptHead(const std::vector<std::string>& libraries, const std::string& top) {
     std::ostringstream script;
     script << "set liberty_files {";
     for (const auto& library : libraries) script << " {" << library << "}";
     script << " }\n"
            << "set netlist {" << CEVTQA_CASES << "/sta/" << top << ".v}\n"
-           << "set top " << top << "\n"
-           << "set slew " << libertyNumber(kSlew / header.units.time) << "\n";
-    if (!disabled.empty()) script << "set disabled " << disabled << "\n";
-    script << "source {" << CEVTQA_SOURCE_DIR << "/sta/time_ebufn4.tcl}\n";
-    writeText(folder + "/" + label + ".tcl", script.str());
+           << "set top " << top << "\n";
+    return script.str();
+}
 
-    // Run OpenSTA in the folder and read its one figures line
+// OpenSTA's scale of a unit, refused when it is not the library's
+bool readScale(const std::map<std::string, std::string>& values, const std::string& key, double library,
+               double& scale, std::string& message) {
+    scale = std::stod(values.at(key));
+    if (std::fabs(scale / library - 1.0) <= 1e-6) return true;
+    message = "OpenSTA's " + key + " " + values.at(key) + " is not the library's " + libertyNumber(library);
+    return false;
+}
+
+// Run the script after its settings and read its one figures line in SI
+StaFigures runScript(const std::string& folder, const std::string& label, const std::string& settings,
+                     const liberty::Header& header, bool disabled) {
+    StaFigures figures;
+    writeText(folder + "/" + label + ".tcl",
+              settings + "source {" + CEVTQA_SOURCE_DIR + "/sta/time_ebufn4.tcl}\n");
+
+    // Run OpenSTA in the folder
     std::string command = "cd '" + folder + "' && sta -no_init -no_splash -exit " + label + ".tcl > " + label +
                           ".log 2>&1";
     int status = std::system(command.c_str());
@@ -446,12 +463,18 @@ StaFigures runSta(const std::string& folder, const std::string& label, const std
             if (equals != std::string::npos) values[field.substr(0, equals)] = field.substr(equals + 1);
         }
         try {
-            figures.rise = std::stod(values.at("rise")) * header.units.time;
-            figures.fall = std::stod(values.at("fall")) * header.units.time;
-            figures.riseLoad = std::stod(values.at("rise_load")) * header.units.capacitance;
-            figures.fallLoad = std::stod(values.at("fall_load")) * header.units.capacitance;
+            double time = 0.0, capacitance = 0.0;
+            if (!readScale(values, "time_scale", header.units.time, time, figures.message) ||
+                !readScale(values, "cap_scale", header.units.capacitance, capacitance, figures.message))
+                return figures;
+            figures.rise = std::stod(values.at("rise")) * time;
+            figures.fall = std::stod(values.at("fall")) * time;
+            figures.riseLoad = std::stod(values.at("rise_load")) * capacitance;
+            figures.fallLoad = std::stod(values.at("fall_load")) * capacitance;
+            figures.riseSlew = std::stod(values.at("rise_slew")) * time;
+            figures.fallSlew = std::stod(values.at("fall_slew")) * time;
             figures.receiver = values.at("receiver");
-            if (!disabled.empty()) {
+            if (disabled) {
                 figures.disabledEdges = std::stoi(values.at("disabled_edges"));
                 figures.cellEdges = std::stoi(values.at("cell_edges"));
             }
@@ -465,10 +488,37 @@ StaFigures runSta(const std::string& folder, const std::string& label, const std
     return figures;
 }
 
+// A to Z of drv at the middle slew, z loaded by its receiver alone
+StaFigures runSta(const std::string& folder, const std::string& label, const std::vector<std::string>& libraries,
+                  const std::string& top, const liberty::Header& header, const std::string& disabled = "") {
+    std::string settings =
+        scriptHead(libraries, top) + "set slew " + libertyNumber(kSlew / header.units.time) + "\n";
+    if (!disabled.empty()) settings += "set disabled " + disabled + "\n";
+    return runScript(folder, label, settings, header, !disabled.empty());
+}
+
+// TE_B to Z of drv at a given slew, with an external capacitor on port z
+StaFigures runEnableSta(const std::string& folder, const std::string& label, const std::string& library,
+                        const std::string& top, const liberty::Header& header, double slew, double load) {
+    char numbers[96];
+    std::snprintf(numbers, sizeof numbers, "set slew %.9g\nset load %.9g\n", slew / header.units.time,
+                  load / header.units.capacitance);
+    return runScript(folder, label, scriptHead({library}, top) + "set enable 1\n" + numbers, header, false);
+}
+
 void printRunTime(std::chrono::steady_clock::time_point start, double cpu) {
     std::printf("%.0f s, %.0f s of ngspice and sta CPU\n",
                 std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count(),
                 testing_support::childSeconds() - cpu);
+}
+
+// Interval of an index that holds x strictly inside, clear of both grid points; -1 when there is none
+int gridInterval(const std::vector<double>& index, double x) {
+    for (std::size_t k = 0; k + 1 < index.size(); ++k) {
+        double margin = 1e-3 * (index[k + 1] - index[k]);
+        if (x > index[k] + margin && x < index[k + 1] - margin) return static_cast<int>(k);
+    }
+    return -1;
 }
 
 }  // namespace
@@ -648,6 +698,99 @@ TEST(ThreeStateLoad, BusWithADisabledDriver) {
     for (std::size_t l = 0; l < levels.size(); ++l) {
         EXPECT_NEAR(timed[l].rise / simulated[l].first, 1.0, kBound) << "rising Z, disabled A " << levels[l].first;
         EXPECT_NEAR(timed[l].fall / simulated[l].second, 1.0, kBound) << "falling Z, disabled A " << levels[l].first;
+    }
+    printRunTime(start, cpu);
+}
+
+TEST(ThreeStateLoad, OpenStaReadsTheEnableTable) {
+    auto start = std::chrono::steady_clock::now();
+    double cpu = testing_support::childSeconds();
+
+    // Read the written library, which must hold ebufn_4
+    Written written;
+    ASSERT_NO_FATAL_FAILURE(readWritten(written));
+    const auto& header = written.header;
+
+    // Check that OpenSTA's lookup slew is the input transition as set
+    // OpenSTA scales a set input transition by slew_derate_from_library alone, so the tables must be indexed by the
+    // plain 20 to 80% time the cell was characterised at.
+    const auto& t = header.thresholds;
+    ASSERT_EQ(header.slewDerate, 1.0) << "slew_derate_from_library of " << written.path;
+    ASSERT_NEAR(t.slewLowerRise, 0.2, 1e-9);
+    ASSERT_NEAR(t.slewUpperRise, 0.8, 1e-9);
+    ASSERT_NEAR(t.slewLowerFall, 0.2, 1e-9);
+    ASSERT_NEAR(t.slewUpperFall, 0.8, 1e-9);
+
+    // Find the enable tables of Z
+    auto cell = liberty::readCell(written.library, header, kDriver);
+    const liberty::ShippedTiming* enable = nullptr;
+    for (const auto& pin : cell.pins)
+        for (const auto& timing : pin.timings)
+            if (pin.name == "Z" && timing.relatedPin == "TE_B" && timing.timingType == "three_state_enable")
+                enable = &timing;
+    ASSERT_NE(enable, nullptr) << kDriver << " has no three_state_enable group of TE_B on Z";
+    const liberty::Table* tables[2] = {&testing_support::timingTable(*enable, "cell_rise"),
+                                       &testing_support::timingTable(*enable, "cell_fall")};
+    const double zCapacitance[2] = {written.zRise, written.zFall};
+    const char* edges[2] = {"rise", "fall"};
+
+    // Pick a point where cell_rise is negative and one in the last interval of both indices, by the rising load
+    struct Point {
+        std::string name;
+        double slew;
+        double load;
+    };
+    const std::vector<Point> points{{"negative", 2.0e-9, 16e-15}, {"last", 2.35e-9, 1.0e-12}};
+    for (const auto& point : points) {
+        double external = point.load - written.zRise;
+        ASSERT_GT(external, 0.0) << point.name << " point lies below Z's capacitance";
+        for (int edge = 0; edge < 2; ++edge) {
+            const auto& table = *tables[edge];
+            int row = gridInterval(table.index1, point.slew);
+            int column = gridInterval(table.index2, external + zCapacitance[edge]);
+            ASSERT_GE(row, 0) << point.name << " slew is on or outside the cell_" << edges[edge] << " grid";
+            ASSERT_GE(column, 0) << point.name << " load is on or outside the cell_" << edges[edge] << " grid";
+            if (point.name == "last") {
+                ASSERT_EQ(row + 2, static_cast<int>(table.index1.size())) << "slew not in the last interval";
+                ASSERT_EQ(column + 2, static_cast<int>(table.index2.size())) << "load not in the last interval";
+            }
+        }
+        if (point.name == "negative") {
+            ASSERT_LT(liberty::interpolate(*tables[0], point.slew, point.load).value, 0.0)
+                << "cell_rise is not negative at the chosen point";
+        }
+    }
+
+    // Time each point with A high (Z rises) and A low (Z falls)
+    std::string folder = testing_support::runFolder("three_state_enable_table");
+    const std::vector<std::pair<std::string, int>> levels{{"high", 0}, {"low", 1}};
+    std::printf("%s TE_B falling to Z: OpenSTA against liberty::interpolate of the written table\n",
+                kDriver.c_str());
+    std::printf("  %-8s %-4s %-5s %9s %11s %12s %12s %10s\n", "point", "A", "edge", "slew", "load", "OpenSTA",
+                "interpolate", "difference");
+    for (const auto& point : points) {
+        double external = point.load - written.zRise;
+        for (const auto& [level, edge] : levels) {
+            std::string top = "ebufn4_enable_a_" + level;
+            auto figures =
+                runEnableSta(folder, top + "_" + point.name, written.path, top, header, point.slew, external);
+            ASSERT_TRUE(figures.ok) << figures.message;
+            double delay = edge == 0 ? figures.rise : figures.fall;
+            double load = edge == 0 ? figures.riseLoad : figures.fallLoad;
+            double slew = edge == 0 ? figures.riseSlew : figures.fallSlew;
+
+            // Check the lookup point: the slew as set, Z's capacitance and the port's
+            EXPECT_NEAR(slew / point.slew, 1.0, 1e-6) << top << " " << point.name << " slew";
+            EXPECT_NEAR(load / (zCapacitance[edge] + external), 1.0, 1e-3) << top << " " << point.name << " load";
+
+            // Hold OpenSTA to the table at its own lookup point
+            double expected = liberty::interpolate(*tables[edge], slew, load).value;
+            double bound = std::max(1e-3 * std::fabs(expected), 0.05e-12);
+            std::printf("  %-8s %-4s %-5s %6.4g ps %8.5g fF %9.4f ps %9.4f ps %7.4f ps\n", point.name.c_str(),
+                        level.c_str(), edges[edge], slew * 1e12, load * 1e15, delay * 1e12, expected * 1e12,
+                        (delay - expected) * 1e12);
+            EXPECT_NEAR(delay, expected, bound) << top << " " << point.name << " cell_" << edges[edge];
+        }
     }
     printRunTime(start, cpu);
 }
