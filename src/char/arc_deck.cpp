@@ -11,6 +11,19 @@ namespace cevtqa::characterise {
 using spice::nodeName;
 using spice::number;
 
+SideBlock sideBlock(const std::vector<std::string>& nodes) {
+    SideBlock block;
+    std::ostringstream read, echo;
+    for (const auto& node : nodes) {
+        read << "  let side_" << node << " = v(" << node << ")[0]\n";
+        echo << " side_" << node << "=$&side_" << node;
+    }
+    block.sources = spice::levelSources(nodes, "vside_");
+    block.read = read.str();
+    block.echo = echo.str();
+    return block;
+}
+
 spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Corner& corner,
                           const liberty::Header& header, const std::vector<ArcDeckPoint>& points,
                           const std::string& name) {
@@ -52,17 +65,11 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
     }
 
     // Echo the side levels
-    std::ostringstream vectorText, read, echo;
     std::vector<std::string> sideNodes;
-    for (std::size_t k : sides) {
-        std::string node = nodeName(cell.inputs[k]);
-        sideNodes.push_back(node);
-        read << "  let side_" << node << " = v(" << node << ")[0]\n";
-        echo << " side_" << node << "=$&side_" << node;
-    }
-    auto sideSources = spice::levelSources(sideNodes, "vside_");
+    for (std::size_t k : sides) sideNodes.push_back(nodeName(cell.inputs[k]));
+    auto block = sideBlock(sideNodes);
+    std::ostringstream vectorText;
     for (const auto& [vector, values] : vectors) vectorText << spice::vectorLines(vector, values);
-
 
     // Render the deck
     std::string deck = spice::render(spice::loadTemplate("arc"),
@@ -71,15 +78,15 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
                                       {"OUTPUT", nodeName(cell.output)},
                                       {"CORNER", corner.name},
                                       {"VDD", number(vdd)},
-                                      {"SIDE_PARAMS", sideSources.params},
+                                      {"SIDE_PARAMS", block.sources.params},
                                       {"MODELS", corner.models},
-                                      {"SIDE_SOURCES", sideSources.sources},
+                                      {"SIDE_SOURCES", block.sources.sources},
                                       {"PORTS", spice::portNodes(cell.ports)},
                                       {"VECTORS", vectorText.str()},
                                       {"COUNT", std::to_string(points.size())},
-                                      {"SIDE_ALTER", sideSources.alter},
-                                      {"SIDE_READ", read.str()},
-                                      {"SIDE_ECHO", echo.str()},
+                                      {"SIDE_ALTER", block.sources.alter},
+                                      {"SIDE_READ", block.read},
+                                      {"SIDE_ECHO", block.echo},
                                       {"TEMP", number(corner.temperature)}});
     return spice::Session{name, deck, static_cast<int>(points.size())};
 }

@@ -9,6 +9,7 @@
 #include "char/measure.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
+#include "spice/deck.h"
 #include "spice/session.h"
 
 namespace cevtqa::characterise {
@@ -20,6 +21,13 @@ struct ArcDeckPoint {
     bool outputStartsHigh = false;
     Window window;
 };
+
+// Held side pins of a deck with their read-back fields
+struct SideBlock {
+    spice::LevelSources sources;
+    std::string read, echo;
+};
+SideBlock sideBlock(const std::vector<std::string>& nodes);
 
 // Session for one related pin
 spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Corner& corner,

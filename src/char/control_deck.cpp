@@ -5,6 +5,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "char/arc_deck.h"
 #include "spice/deck.h"
 
 namespace cevtqa::characterise {
@@ -13,25 +14,6 @@ using spice::nodeName;
 using spice::number;
 
 namespace {
-
-// Held pins with their read-back fields
-struct SideBlock {
-    spice::LevelSources sources;
-    std::string read, echo;
-};
-
-SideBlock sideBlock(const std::vector<std::string>& nodes) {
-    SideBlock block;
-    std::ostringstream read, echo;
-    for (const auto& node : nodes) {
-        read << "  let side_" << node << " = v(" << node << ")[0]\n";
-        echo << " side_" << node << "=$&side_" << node;
-    }
-    block.sources = spice::levelSources(nodes, "vside_");
-    block.read = read.str();
-    block.echo = echo.str();
-    return block;
-}
 
 std::string vectorText(const std::map<std::string, std::vector<double>>& vectors) {
     std::string text;
@@ -86,54 +68,52 @@ std::map<std::string, std::string> commonFields(const CellSetup& cell, const kit
             {"TEMP", number(corner.temperature)}};
 }
 
-}  // namespace
-
-spice::Session enableSession(const CellSetup& cell, std::size_t pin, const kit::Corner& corner,
-                             const liberty::Header& header, const std::vector<ControlDeckPoint>& points,
-                             const std::string& name) {
+// Control session of either kind; enable points also set their load and the output's start
+spice::Session controlSession(const std::string& kind, const CellSetup& cell, std::size_t pin,
+                              const kit::Corner& corner, const liberty::Header& header,
+                              const std::vector<ControlDeckPoint>& points, const std::string& name) {
     const auto& t = header.thresholds;
     double vdd = corner.vdd;
+    bool enable = kind == "enable";
     std::map<std::string, std::vector<double>> vectors;
     for (const auto& point : points) {
         addControl(vectors, point, header, vdd);
+        addSides(vectors, cell, pin, point.side, vdd);
+        if (!enable) continue;
         bool rises = point.outputRises;
         vectors["p_load"].push_back(point.load);
         vectors["p_zstart"].push_back(rises ? 0.0 : vdd);
         vectors["p_out1"].push_back((rises ? t.outputRise : t.outputFall) * vdd);
         vectors["p_s1a"].push_back((rises ? t.slewLowerRise : t.slewUpperFall) * vdd);
         vectors["p_s1b"].push_back((rises ? t.slewUpperRise : t.slewLowerFall) * vdd);
-        addSides(vectors, cell, pin, point.side, vdd);
     }
     auto sides = sideBlock(sideNodes(cell, pin));
     auto fields = commonFields(cell, corner, sides, points.size());
     fields["RELATED"] = nodeName(cell.inputs.at(pin));
     fields["OUTPUT"] = nodeName(cell.output);
     fields["VECTORS"] = vectorText(vectors);
-    std::string deck = spice::render(spice::loadTemplate("enable"), fields);
+
+    // Slew thresholds of a falling edge, applied to the disable current's share
+    if (!enable) {
+        fields["SHARE_UPPER"] = number(t.slewUpperFall);
+        fields["SHARE_LOWER"] = number(t.slewLowerFall);
+    }
+    std::string deck = spice::render(spice::loadTemplate(kind), fields);
     return spice::Session{name, deck, static_cast<int>(points.size())};
+}
+
+}  // namespace
+
+spice::Session enableSession(const CellSetup& cell, std::size_t pin, const kit::Corner& corner,
+                             const liberty::Header& header, const std::vector<ControlDeckPoint>& points,
+                             const std::string& name) {
+    return controlSession("enable", cell, pin, corner, header, points, name);
 }
 
 spice::Session disableSession(const CellSetup& cell, std::size_t pin, const kit::Corner& corner,
                               const liberty::Header& header, const std::vector<ControlDeckPoint>& points,
                               const std::string& name) {
-    const auto& t = header.thresholds;
-    double vdd = corner.vdd;
-    std::map<std::string, std::vector<double>> vectors;
-    for (const auto& point : points) {
-        addControl(vectors, point, header, vdd);
-        addSides(vectors, cell, pin, point.side, vdd);
-    }
-    auto sides = sideBlock(sideNodes(cell, pin));
-    auto fields = commonFields(cell, corner, sides, points.size());
-    fields["RELATED"] = nodeName(cell.inputs.at(pin));
-    fields["OUTPUT"] = nodeName(cell.output);
-    fields["VECTORS"] = vectorText(vectors);
-
-    // Slew thresholds of a falling edge, applied to the current's share
-    fields["SHARE_UPPER"] = number(t.slewUpperFall);
-    fields["SHARE_LOWER"] = number(t.slewLowerFall);
-    std::string deck = spice::render(spice::loadTemplate("disable"), fields);
-    return spice::Session{name, deck, static_cast<int>(points.size())};
+    return controlSession("disable", cell, pin, corner, header, points, name);
 }
 
 spice::Session chargeSession(const CellSetup& cell, const std::string& driven, const kit::Corner& corner,
