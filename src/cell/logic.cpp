@@ -183,6 +183,8 @@ private:
 
 bool driven(Level level) { return level == Level::Low || level == Level::High; }
 
+}  // namespace
+
 const char* levelName(Level level) {
     switch (level) {
         case Level::Low: return "Low";
@@ -192,8 +194,6 @@ const char* levelName(Level level) {
     }
     return "invalid";
 }
-
-}  // namespace
 
 Level classify(double volts, double vdd) {
     if (!std::isfinite(vdd) || vdd <= 0.0)

@@ -13,6 +13,9 @@ enum class Level { Low, High, Float, Unknown };
 // Logic level of an output
 Level classify(double volts, double vdd);
 
+// Name of a level: Low, High, Float or Unknown
+const char* levelName(Level level);
+
 // Floating bound: a share of the enabled driver's current with the output held at vdd/2
 inline constexpr double kFloatFraction = 0.01;
 

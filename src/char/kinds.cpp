@@ -79,20 +79,15 @@ ControlDeckPoint controlPoint(const Run& run, const PinArc& arc, const PointKey&
             run.points.at(key).window};
 }
 
-spice::Session renderEnable(const Run& run, std::size_t arcIndex, const std::vector<PointKey>& keys, int part) {
+// Render a control session with the deck of the arc's kind
+spice::Session renderControl(const Run& run, std::size_t arcIndex, const std::vector<PointKey>& keys, int part) {
     const PinArc& arc = run.arcs[arcIndex];
+    bool enable = arc.kind == "three_state_enable";
     std::vector<ControlDeckPoint> points;
     for (const auto& key : keys) points.push_back(controlPoint(run, arc, key));
-    return enableSession(run.cells[arc.cell].setup, arc.pin, run.corner, run.header, points,
-                         sessionName(run, arc, "_enable", part));
-}
-
-spice::Session renderDisable(const Run& run, std::size_t arcIndex, const std::vector<PointKey>& keys, int part) {
-    const PinArc& arc = run.arcs[arcIndex];
-    std::vector<ControlDeckPoint> points;
-    for (const auto& key : keys) points.push_back(controlPoint(run, arc, key));
-    return disableSession(run.cells[arc.cell].setup, arc.pin, run.corner, run.header, points,
-                          sessionName(run, arc, "_disable", part));
+    auto session = enable ? enableSession : disableSession;
+    return session(run.cells[arc.cell].setup, arc.pin, run.corner, run.header, points,
+                   sessionName(run, arc, enable ? "_enable" : "_disable", part));
 }
 
 PlannedEdge plannedEdge(const Run& run, const PointKey& key, const Point& point) {
@@ -136,9 +131,9 @@ const std::map<std::string, ArcKind>& kinds() {
          {"combinational", false, cell::sensitizingStates, givesBoth, renderCombinational, judgeCombinational,
           edgeCombinational}},
         {"three_state_enable",
-         {"three_state_enable", false, cell::controlStates, givesEnable, renderEnable, judgeEnable, edgeOne}},
+         {"three_state_enable", false, cell::controlStates, givesEnable, renderControl, judgeEnable, edgeOne}},
         {"three_state_disable",
-         {"three_state_disable", true, disableStates, givesDisable, renderDisable, judgeDisable, edgeOne}},
+         {"three_state_disable", true, disableStates, givesDisable, renderControl, judgeDisable, edgeOne}},
     };
     return table;
 }

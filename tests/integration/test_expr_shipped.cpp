@@ -113,19 +113,9 @@ std::vector<Parsed> cellStrings(const kit::Kit& kit, const std::string& corner, 
 
 bool driven(cell::Level level) { return level == cell::Level::High || level == cell::Level::Low; }
 
-const char* levelName(cell::Level level) {
-    switch (level) {
-        case cell::Level::Low: return "Low";
-        case cell::Level::High: return "High";
-        case cell::Level::Float: return "Float";
-        case cell::Level::Unknown: return "Unknown";
-    }
-    return "?";
-}
-
 std::string shownTable(const cell::TruthTable& table) {
     std::string shown;
-    for (cell::Level level : table.outputs) shown += levelName(level)[0];
+    for (cell::Level level : table.outputs) shown += cell::levelName(level)[0];
     return shown;
 }
 
@@ -176,12 +166,12 @@ void checkFunction(const std::vector<Parsed>& strings, const cell::TruthTable& t
 
         if (!driven(level)) {
             ADD_FAILURE() << file << ":" << function->shipped.line << ": " << function->shipped.where
-                          << ": output is " << levelName(level) << " at " << state;
+                          << ": output is " << cell::levelName(level) << " at " << state;
             continue;
         }
         EXPECT_EQ(function->expression.evaluate(table.inputs, vector), level == cell::Level::High)
             << file << ":" << function->shipped.line << ": " << function->shipped.where << " \""
-            << function->shipped.text << "\" at " << state << " where the output is " << levelName(level);
+            << function->shipped.text << "\" at " << state << " where the output is " << cell::levelName(level);
         ++checked.functionVectors;
     }
 
@@ -223,7 +213,7 @@ void checkLeakage(const Parsed& parsed, const cell::TruthTable& table, const std
         if (!low && !high) continue;
         const cell::Level level = table.at(vector);
         const std::string state = cell::stateExpression(table.inputs, vector);
-        EXPECT_TRUE(driven(level)) << at << " allows " << state << " where the output is " << levelName(level);
+        EXPECT_TRUE(driven(level)) << at << " allows " << state << " where the output is " << cell::levelName(level);
         EXPECT_EQ(high, level == cell::Level::High) << at << " at " << state << " with " << output << " high";
         EXPECT_EQ(low, level == cell::Level::Low) << at << " at " << state << " with " << output << " low";
         ++checked.leakageVectors;

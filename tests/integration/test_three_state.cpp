@@ -46,16 +46,6 @@ characterise::CellSetup bufferSetup(const std::string& name) {
     return cell;
 }
 
-const char* levelName(cell::Level level) {
-    switch (level) {
-        case cell::Level::Low: return "Low";
-        case cell::Level::High: return "High";
-        case cell::Level::Float: return "Float";
-        case cell::Level::Unknown: return "Unknown";
-    }
-    return "?";
-}
-
 // Hand figure of Z with the driver off.
 //
 // Parameters are those of sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp in libs.tech/ngspice/models/sg13g2_moslv_parm.lib.
@@ -213,7 +203,7 @@ characterise::DcResult operatingPoints(const kit::Kit& kit, const std::string& n
 void printLevels(const std::string& name, const characterise::DcResult& dc) {
     std::printf("%s:", name.c_str());
     for (std::size_t v = 0; v < dc.table.outputs.size(); ++v)
-        std::printf(" %zu %s %.4g A%s", v, levelName(dc.table.outputs[v]), dc.heldCurrents[v],
+        std::printf(" %zu %s %.4g A%s", v, cell::levelName(dc.table.outputs[v]), dc.heldCurrents[v],
                     v + 1 < dc.table.outputs.size() ? ";" : "\n");
 }
 
