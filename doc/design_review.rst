@@ -76,8 +76,11 @@ DR13   OpenSTA counts Z's own capacitance in the load of ebufn_4's  high      ta
                                                                                                                                after sign-off; the ``load convention`` finding in
                                                                                                                                ``reports/arc_findings_typ_1p20V_25C.csv``
 DR14   a three_state_disable group without transition tables makes  high      write both transitions from a stated figure of   built: the current's 80 to 20% fall time (doc/method.rst,
-       OpenSTA warn and sign-off fail                                         the same run                                     Enable and disable); sign-off liberty on ebufn_4 (OpenSTA
-                                                                                                                               reads it without a warning)
+       OpenSTA warn and sign-off fail                                         the same run                                     Enable and disable), compared at the last slew with the
+                                                                                                                               same figure in the test's own decks
+                                                                                                                               (``SecondSimulation.DisableDelayAgainstTheSwitchingGate``,
+                                                                                                                               within 5%, swapped data levels outside); sign-off liberty
+                                                                                                                               on ebufn_4 (OpenSTA reads it without a warning)
 DR15   the disable delay's second measure could pass swapped data   high      a separate deck per data level, timed by the     integration
        levels, and the definition fails at 0.3 V                              gate that switches each stack                    ``SecondSimulation.DisableDelayAgainstTheSwitchingGate``
                                                                                                                                (swapped tables and a factor of 2 fall outside);

@@ -271,7 +271,9 @@ its value is written in every column of the group's load index. A disable point 
 level of the switching gate at which Z's current is 10% of its value (net21 for A low, TE_B itself
 for A high), and a transient times that gate from TE_B's 50% crossing: 252.7 ps and 114.6 ps. The table
 must lie within 25% of it, and the test shows that the two tables swapped (+141%, -46%) or a factor of
-2 fall outside. At 0.3 V and 25 C the definition reads about 2.9 times the gate figure for A low
+2 fall outside. The same decks measure Z's current between its last falls through 80% and 20%, and
+the written disable transitions at that slew must lie within 5% of it: 187.0 ps against 186.9 ps
+(A low, rise_transition) and 1194 ps against 1194 ps (A high, fall_transition). At 0.3 V and 25 C the definition reads about 2.9 times the gate figure for A low
 (117 ns against 40 ns), because net21 is kicked above the supply and falls over about 100 ns; for A
 high the gate figure is itself no reference there, because TE_B reaches its 10% level before its 50%
 point. ``DisableDefinition.AtPointThreeVolts`` shows the miss, which stands as

@@ -131,7 +131,11 @@ GateTiming gateTimedDelay(const cevtqa::kit::Kit& kit, const cevtqa::kit::Corner
          << "meas tran m_input when v(te_b)=" << number(thresholds.inputRise * vdd) << " rise=1\n"
          << "meas tran m_gate when " << gate << "=$s_level " << (dataHigh ? "rise" : "fall") << "=1\n"
          << "let m_delay = m_gate - m_input\n"
-         << "echo \"cevtqa point=0 switch=$s_switch level=$s_level delay=$&m_delay\"\n"
+         << "let share = i(vz) / i(vz)[0]\n"
+         << "meas tran m_upper when share=" << cevtqa::spice::number(thresholds.slewUpperFall) << " fall=last\n"
+         << "meas tran m_lower when share=" << cevtqa::spice::number(thresholds.slewLowerFall) << " fall=last\n"
+         << "let m_fall = m_lower - m_upper\n"
+         << "echo \"cevtqa point=0 switch=$s_switch level=$s_level delay=$&m_delay fall=$&m_fall\"\n"
          << "quit\n.endc\n.end\n";
 
     // Run it and read the one line
@@ -141,7 +145,8 @@ GateTiming gateTimedDelay(const cevtqa::kit::Kit& kit, const cevtqa::kit::Corner
     const auto& point = result.points[0];
     GateTiming timing;
     for (auto [field, value] : {std::pair{"switch", &timing.switchLevel}, std::pair{"level", &timing.gateLevel},
-                                std::pair{"delay", &timing.delay}}) {
+                                std::pair{"delay", &timing.delay},
+                                std::pair{"fall", &timing.currentFall}}) {
         auto read = point.get(field);
         if (!read) throw std::runtime_error(name + " printed no " + field + " in " + result.log);
         *value = *read;

@@ -41,6 +41,7 @@ struct GateTiming {
     double switchLevel = 0.0;  // TE_B at which |I(Z)| is down to 10% of its enabled value
     double gateLevel = 0.0;    // gate of the switching device at that TE_B
     double delay = 0.0;        // TE_B's input threshold to the gate reaching gateLevel
+    double currentFall = 0.0;  // Z's current between its last falls through the slew thresholds' shares
 };
 
 // A static TE_B sweep finds the gate level at 10% of Z's current (net21 for A low, TE_B for A high); a

@@ -28,6 +28,8 @@ const std::string kCell = "sg13g2_ebufn_4";
 constexpr double kLastSlew = 2.5074e-9;
 constexpr double kSettle = 2e-9;
 constexpr double kStep = 1e-12;
+// Same definition in another deck, so only the step and the window separate them
+constexpr double kTransitionShare = 0.05;
 constexpr double kLowest = 0.75;
 constexpr double kHighest = 1.25;
 
@@ -106,4 +108,15 @@ TEST(SecondSimulation, DisableDelayAgainstTheSwitchingGate) {
         EXPECT_FALSE(within(factor * rise / low.delay)) << factor << " times cell_rise still fits";
         EXPECT_FALSE(within(factor * fall / high.delay)) << factor << " times cell_fall still fits";
     }
+
+    // Check the disable transitions against the current's fall time of the same decks, apart from the derate
+    double riseTransition = testing_support::timingTable(*group, "rise_transition").at(riseTable.index1.size() - 1, 0);
+    double fallTransition = testing_support::timingTable(*group, "fall_transition").at(fallTable.index1.size() - 1, 0);
+    double lowFall = low.currentFall / header.slewDerate, highFall = high.currentFall / header.slewDerate;
+    std::printf("rise_transition %.4g ps against %.4g ps (A low), fall_transition %.4g ps against %.4g ps (A high)\n",
+                riseTransition * 1e12, lowFall * 1e12, fallTransition * 1e12, highFall * 1e12);
+    EXPECT_NEAR(riseTransition / lowFall, 1.0, kTransitionShare) << "rise_transition against the A-low current";
+    EXPECT_NEAR(fallTransition / highFall, 1.0, kTransitionShare) << "fall_transition against the A-high current";
+    EXPECT_GT(std::fabs(riseTransition / highFall - 1.0), kTransitionShare) << "rise_transition also fits A high";
+    EXPECT_GT(std::fabs(fallTransition / lowFall - 1.0), kTransitionShare) << "fall_transition also fits A low";
 }
