@@ -21,7 +21,7 @@ struct UsageError : std::runtime_error {
 const char* kUsage =
     "usage: cevtqa characterise --corner CORNER --cells CELL[,CELL...] [-j N] [--lib-root DIR]\n"
     "                           [--run-root DIR] [--points-per-session N] [--most-transients N]\n"
-    "                           [--pdk NAME] [--liberty FILE]\n"
+    "                           [--pdk NAME] [--liberty FILE] [--cache FILE | --no-cache]\n"
     "       cevtqa header --corner CORNER [--liberty FILE] [--pdk NAME]\n";
 
 std::vector<std::string> split(const std::string& text) {
@@ -80,6 +80,8 @@ int main(int argc, char** argv) {
             else if (arg == "--most-transients") options.mostTransients = positive(value(), arg);
             else if (arg == "--pdk") options.pdk = value();
             else if (arg == "--liberty") options.shippedLiberty = value();
+            else if (arg == "--cache") options.cache = value();
+            else if (arg == "--no-cache") options.cache.clear();
             else throw UsageError("unknown option " + arg);
         }
         if (options.corner.empty()) throw UsageError("--corner is required");

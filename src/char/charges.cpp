@@ -89,7 +89,7 @@ void measureCharges(Run& run) {
         if (sessions.empty()) break;
         std::cout << "cevtqa: pin charges: " << sessions.size() << " sessions"
                   << (attempt ? " (retry " + std::to_string(attempt) + ")" : "") << std::endl;
-        auto results = spice::runSessions(run.kit, run.options.runRoot, sessions, run.options.workers);
+        auto results = runRound(run, sessions, "pin charges");
 
         // Judge every point, doubling unsettled windows
         for (std::size_t s = 0; s < sessions.size(); ++s) {
@@ -98,8 +98,7 @@ void measureCharges(Run& run) {
             Cell& cell = run.cells[job.cell];
             bool output = job.pin == cell.setup.output;
             std::vector<ChargeDeckPoint> retry;
-            run.sessions++;
-            run.sessionSeconds += results[s].seconds;
+            if (results[s].cached) run.cachedTransients += static_cast<int>(todo[j].size());
             run.cellCost[job.cell].first += static_cast<int>(todo[j].size());
             run.cellCost[job.cell].second += results[s].seconds;
             run.transients += static_cast<int>(todo[j].size());

@@ -30,7 +30,10 @@ void writeSummary(const Run& run, const std::string& folder, const std::vector<s
             << "cells " << run.cells.size() << "\n"
             << "sessions " << run.sessions << "\n"
             << "transients " << run.transients << "\n"
-            << "session_seconds " << run.sessionSeconds << "\n";
+            << "session_seconds " << run.sessionSeconds << "\n"
+            << "cached_sessions " << run.cachedSessions << "\n"
+            << "cached_transients " << run.cachedTransients << "\n"
+            << "cached_seconds " << run.cachedSeconds << "\n";
     for (const auto& [reason, count] : run.reruns) summary << "reruns " << count << " " << reason << "\n";
     for (const auto& [cell, cost] : run.cellCost)
         summary << "cell_cost " << run.cells[cell].setup.name << " " << cost.first << " " << cost.second << "\n";
@@ -44,7 +47,8 @@ void writeSummary(const Run& run, const std::string& folder, const std::vector<s
                         << " " << axis << " " << size << "\n";
     for (const auto& line : leftOut) summary << "left_out " << line << "\n";
     std::cout << "cevtqa: " << run.transients << " transients in " << run.sessions << " sessions, "
-              << run.sessionSeconds << " s of ngspice" << std::endl;
+              << run.sessionSeconds << " s of ngspice; " << run.cachedSessions << " sessions (" << run.cachedTransients
+              << " transients) replayed from the cache" << std::endl;
 }
 
 int characteriseCorner(const Options& options) {
@@ -62,6 +66,8 @@ int characteriseCorner(const Options& options) {
     liberty::Group library = liberty::parseFile(libertyPath);
     run.header = liberty::readHeader(library, libertyPath);
     liberty::checkCorner(run.header, options.corner);
+    if (!options.cache.empty())
+        run.cache = std::make_shared<spice::ResultCache>(options.cache, run.kit, spice::ngspiceVersion());
     std::cout << "cevtqa: corner " << run.corner.name << ": " << run.corner.models << ", " << run.corner.vdd << " V, "
               << run.corner.temperature << " C, " << options.cells.size() << " cells, " << options.workers
               << " workers" << std::endl;

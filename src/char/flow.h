@@ -4,6 +4,7 @@
 #include <cstddef>
 #include <cstdint>
 #include <map>
+#include <memory>
 #include <set>
 #include <stdexcept>
 #include <string>
@@ -18,6 +19,7 @@
 #include "liberty/header.h"
 #include "liberty/shipped.h"
 #include "liberty/table.h"
+#include "spice/cache.h"
 #include "spice/session.h"
 
 namespace cevtqa::characterise {
@@ -123,9 +125,14 @@ struct Run {
     std::vector<Finding> findings;
     std::map<PointKey, Point> points;
     std::map<std::pair<std::size_t, std::uint32_t>, Estimate> estimates;  // by arc and side state
+    std::shared_ptr<spice::ResultCache> cache;
     int transients = 0;
-    double sessionSeconds = 0.0;
+    double sessionSeconds = 0.0;  // sessions run now
     int sessions = 0;
+    int rounds = 0;
+    int cachedSessions = 0;
+    int cachedTransients = 0;
+    double cachedSeconds = 0.0;  // as stored with the replayed sessions
     std::map<std::string, int> reruns;  // by reason
     std::map<std::size_t, std::pair<int, double>> cellCost;  // transients and ngspice seconds by cell
 };
@@ -159,6 +166,10 @@ void measureCharges(Run& run);
 PointKey keyOf(const Run& run, std::size_t arc, std::uint32_t side, double slew, double load);
 const cell::SideState& stateOf(const PinArc& arc, std::uint32_t side);
 void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& label);
+
+// One round of sessions through the cache, counted into the run, with the corner's progress line
+std::vector<spice::SessionResult> runRound(Run& run, const std::vector<spice::Session>& sessions,
+                                           const std::string& label);
 bool outputStartsHigh(const Run& run, const PinArc& arc, std::uint32_t side);
 EdgeValue edgeOf(const Run& run, const PinArc& arc, std::uint32_t side, const ArcFigures& figures, bool risingOutput);
 std::set<std::size_t> gridStates(const Run& run, const PinArc& arc);

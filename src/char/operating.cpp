@@ -30,15 +30,13 @@ void operatingPoints(Run& run) {
     std::vector<spice::Session> sessions;
     for (const auto& cell : run.cells) sessions.push_back(dcSession(cell.setup, run.corner));
     std::cout << "cevtqa: operating points: " << sessions.size() << " sessions" << std::endl;
-    auto results = spice::runSessions(run.kit, run.options.runRoot, sessions, run.options.workers);
+    auto results = runRound(run, sessions, "operating points");
     for (std::size_t c = 0; c < results.size(); ++c)
         if (results[c].environment) throw std::runtime_error("session " + sessions[c].name + ": " + results[c].message);
 
     // Read truth tables and leakage
     for (std::size_t c = 0; c < run.cells.size(); ++c) {
         run.cells[c].dc = readDc(run.cells[c].setup, run.corner, results[c]);
-        run.sessions++;
-        run.sessionSeconds += results[c].seconds;
         run.cellCost[c].second += results[c].seconds;
     }
 }

@@ -85,12 +85,6 @@ void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& 
     }
 
     for (int attempt = 0; !todo.empty(); ++attempt) {
-        // Stop before passing the cap
-        if (run.options.mostTransients > 0 && run.transients + static_cast<int>(todo.size()) > run.options.mostTransients)
-            throw std::runtime_error(label + ": " + std::to_string(todo.size()) + " more transients would pass the cap of " +
-                                     std::to_string(run.options.mostTransients) + " (" + std::to_string(run.transients) +
-                                     " run so far)");
-
         // Cut into sessions per arc
         std::map<std::pair<std::size_t, std::size_t>, std::vector<PointKey>> groups;
         for (const auto& key : todo) groups[{key.arc, run.points[key].sessionLimit}].push_back(key);
@@ -104,9 +98,20 @@ void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& 
                 members.push_back(chunk);
             }
         }
-        std::cout << "cevtqa: " << label << ": " << todo.size() << " transients in " << sessions.size()
-                  << " sessions" << (attempt ? " (retry " + std::to_string(attempt) + ")" : "") << std::endl;
-        auto results = spice::runSessions(run.kit, run.options.runRoot, sessions, run.options.workers);
+        // Stop before passing the cap; replayed sessions cost nothing
+        int fresh = 0;
+        for (const auto& session : sessions)
+            if (!run.cache || !run.cache->find(session)) fresh += session.points;
+        int simulated = run.transients - run.cachedTransients;
+        if (run.options.mostTransients > 0 && simulated + fresh > run.options.mostTransients)
+            throw std::runtime_error(label + ": " + std::to_string(fresh) + " more transients would pass the cap of " +
+                                     std::to_string(run.options.mostTransients) + " (" + std::to_string(simulated) +
+                                     " run so far)");
+
+        std::string round = label + (attempt ? " retry " + std::to_string(attempt) : "");
+        std::cout << "cevtqa: " << round << ": " << todo.size() << " transients in " << sessions.size() << " sessions"
+                  << std::endl;
+        auto results = runRound(run, sessions, round);
 
         // Stop on a failed machine
         for (std::size_t s = 0; s < sessions.size(); ++s)
@@ -118,8 +123,7 @@ void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& 
         // Judge every point
         std::vector<PointKey> retry;
         for (std::size_t s = 0; s < sessions.size(); ++s) {
-            run.sessions++;
-            run.sessionSeconds += results[s].seconds;
+            if (results[s].cached) run.cachedTransients += static_cast<int>(members[s].size());
             auto& cost = run.cellCost[run.arcs[members[s].front().arc].cell];
             cost.first += static_cast<int>(members[s].size());
             cost.second += results[s].seconds;
@@ -193,6 +197,27 @@ void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& 
         }
         todo = retry;
     }
+}
+
+std::vector<spice::SessionResult> runRound(Run& run, const std::vector<spice::Session>& sessions,
+                                           const std::string& label) {
+    auto results = spice::runSessions(run.kit, run.options.runRoot, sessions, run.options.workers, run.cache.get(),
+                                      run.corner.name + " " + label);
+
+    // Count the round into the run
+    run.rounds++;
+    for (const auto& result : results) {
+        run.sessions++;
+        if (result.cached) {
+            run.cachedSessions++;
+            run.cachedSeconds += result.seconds;
+        } else {
+            run.sessionSeconds += result.seconds;
+        }
+    }
+    std::cout << "cevtqa: " << run.corner.name << ": round " << run.rounds << " done (" << label << "), "
+              << run.sessions << " sessions so far, " << run.cachedSessions << " of them cached" << std::endl;
+    return results;
 }
 
 }  // namespace cevtqa::characterise

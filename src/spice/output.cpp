@@ -97,4 +97,12 @@ std::vector<PointOutput> parseOutput(const std::string& text, int count) {
     return points;
 }
 
+std::string keptOutput(const std::string& log) {
+    std::istringstream lines(log);
+    std::string line, kept;
+    while (std::getline(lines, line))
+        if (line.rfind("cevtqa ", 0) == 0 || isErrorLine(line)) kept += line + "\n";
+    return kept;
+}
+
 }  // namespace cevtqa::spice

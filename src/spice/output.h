@@ -26,4 +26,7 @@ struct PointOutput {
 // a missing or duplicated point, an unparsed cevtqa line or a garbled number throws OutputError.
 std::vector<PointOutput> parseOutput(const std::string& text, int count);
 
+// The lines of a session log that parseOutput reads, for the cache
+std::string keptOutput(const std::string& log);
+
 }  // namespace cevtqa::spice

@@ -1,17 +1,22 @@
 // ngspice sessions and the worker pool
 #include "spice/session.h"
 
+#include <algorithm>
 #include <atomic>
 #include <chrono>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <mutex>
+#include <optional>
 #include <sstream>
 #include <sys/wait.h>
 #include <thread>
 #include <fcntl.h>
 #include <unistd.h>
+
+#include "spice/cache.h"
 
 namespace fs = std::filesystem;
 
@@ -117,29 +122,60 @@ SessionResult runSession(const kit::Kit& kit, const std::string& runFolder, cons
 }
 
 std::vector<SessionResult> runSessions(const kit::Kit& kit, const std::string& runRoot,
-                                       const std::vector<Session>& sessions, int workers) {
+                                       const std::vector<Session>& sessions, int workers, ResultCache* cache,
+                                       const std::string& label) {
     std::vector<SessionResult> results(sessions.size());
-    std::atomic<std::size_t> next{0};
     if (workers < 1) workers = 1;
 
+    // Replay stored sessions
+    std::vector<std::size_t> missing;
+    for (std::size_t index = 0; index < sessions.size(); ++index) {
+        auto stored = cache ? cache->find(sessions[index]) : std::nullopt;
+        if (stored)
+            results[index] = std::move(*stored);
+        else
+            missing.push_back(index);
+    }
+    std::size_t cached = sessions.size() - missing.size();
+    std::mutex progressMutex;
+    std::size_t done = cached;
+    std::size_t every = std::max<std::size_t>(1, sessions.size() / 10);
+    auto progress = [&]() {
+        std::cout << "cevtqa: " << label << ": " << done << " of " << sessions.size() << " sessions done (" << cached
+                  << " cached)" << std::endl;
+    };
+    if (cache) progress();
+
+    // Run the rest, storing each as it ends
+    std::atomic<std::size_t> next{0};
+    std::string storeError;
     auto work = [&](int worker) {
         char name[16];
         std::snprintf(name, sizeof name, "w%02d", worker);
         std::string folder = (fs::path(runRoot) / name).string();
-        for (std::size_t index = next++; index < sessions.size(); index = next++) {
+        for (std::size_t slot = next++; slot < missing.size(); slot = next++) {
+            std::size_t index = missing[slot];
             try {
                 results[index] = runSession(kit, folder, sessions[index]);
             } catch (const std::exception& error) {
                 results[index].ok = false;
                 results[index].message = error.what();
             }
+            std::lock_guard<std::mutex> lock(progressMutex);
+            try {
+                if (cache) cache->store(sessions[index], results[index]);
+            } catch (const std::exception& error) {
+                if (storeError.empty()) storeError = error.what();
+            }
+            if (cache && (++done % every == 0 || done == sessions.size())) progress();
         }
     };
 
     std::vector<std::thread> threads;
-    int count = std::min<int>(workers, static_cast<int>(sessions.size()));
+    int count = std::min<int>(workers, static_cast<int>(missing.size()));
     for (int worker = 0; worker < count; ++worker) threads.emplace_back(work, worker);
     for (auto& thread : threads) thread.join();
+    if (!storeError.empty()) throw CacheError(storeError);
     return results;
 }
 

@@ -18,6 +18,7 @@ struct Session {
 
 struct SessionResult {
     bool ok = false;
+    bool cached = false;  // replayed from the result cache
     // The session died before its models loaded, or by a signal: the machine, not a point, is at fault
     bool environment = false;
     std::string message;  // why the session failed
@@ -30,10 +31,14 @@ struct SessionResult {
 // ngspice gets OMP_NUM_THREADS=1, PDK_ROOT and PDK of the kit; the log stays in runFolder.
 SessionResult runSession(const kit::Kit& kit, const std::string& runFolder, const Session& session);
 
+class ResultCache;
+
 // Runs sessions on workers workers, each with its own folder runRoot/wNN and one ngspice at a time.
-// Results come back in the order of sessions.
+// With a cache, stored sessions are replayed and each finished one is stored as it ends. Progress lines
+// name label. Results come back in the order of sessions.
 std::vector<SessionResult> runSessions(const kit::Kit& kit, const std::string& runRoot,
-                                       const std::vector<Session>& sessions, int workers);
+                                       const std::vector<Session>& sessions, int workers,
+                                       ResultCache* cache = nullptr, const std::string& label = "sessions");
 
 // The first line that ngspice -v prints, for logs and cache keys
 std::string ngspiceVersion();
