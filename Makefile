@@ -22,7 +22,9 @@ TESTS ?= ON
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup build lib merge committed full publish sample report qa test signoff pending clean
+comma := ,
+
+.PHONY: all setup build lib merge committed full publish remake sample report qa test signoff pending clean
 
 all: build
 
@@ -89,6 +91,13 @@ publish:
 	  { test ! -f left_out.txt || cp left_out.txt $(CURDIR)/liberty/$(CORNER)/run/; }
 	@echo "make: wrote liberty/$(CORNER)"
 
+# Remake cells of a committed corner and splice them into its library, as the temperature-sign fault does
+remake: build
+	$(CEVTQA) characterise --corner $(CORNER) --cells $(CELLS) -j $(JOBS) --lib-root build/remake/lib \
+	  --run-root build/remake/run || test $$? -eq 3
+	tools/splice_cells.sh liberty/$(CORNER)/cevtqa_$(CORNER).lib \
+	  $(addprefix build/remake/lib/$(CORNER)/cells/,$(addsuffix .lib,$(subst $(comma), ,$(CELLS))))
+
 # Main job: the corners that this release characterises, with their report
 qa: export TESTS = OFF
 qa: lib
@@ -103,7 +112,7 @@ sample:
 
 # Short report of the corner from its summary, residuals and sign-off's report
 report:
-	tools/corner_report.sh $(CORNER) > reports/$(CORNER).md
+	tools/corner_report.sh $(CORNER) $(LIB) > reports/$(CORNER).md
 	{ cat $(LIB)/arc_findings.csv; \
 	  test ! -e $(COMMITTED)/arc_findings.csv || tail -n +2 $(COMMITTED)/arc_findings.csv; } \
 	  > reports/arc_findings_$(CORNER).csv

@@ -2,7 +2,7 @@
 # Corner report from a characterisation run and its sign-off
 set -euo pipefail
 corner=$1
-lib=build/lib/$corner
+lib=${2:-build/lib/$corner}
 signoff=build/signoff/cevtqa/report.json
 committed=liberty/$corner/cells
 required=("$lib/summary.txt" "$lib/residuals.csv" "$lib/complete" "$signoff")
@@ -61,9 +61,9 @@ $(for residuals in "$lib/residuals.csv" "$committed/residuals.csv"; do
 
 | item | result |
 |---|---|
-$(jq -r '.checks.reference.items[]? | "| reference \(.name) | \(.text) |"' "$signoff")
-| arcs | $(jq -r '[.checks.arcs.items[]? | select(.status == "pass")] | length' "$signoff") of $(jq -r '[.checks.arcs.items[]?] | length' "$signoff") items passed |
-$(jq -r '[.checks.arcs.items[]? | select(.table_ps != null)
+$(jq -r --arg c "$corner" '.checks.reference.items[]? | select(.name | startswith($c + "/")) | "| reference \(.name) | \(.text) |"' "$signoff")
+| arcs | $(jq -r --arg c "/$corner/" '[.checks.arcs.items[]? | select(.name | contains($c)) | select(.status == "pass")] | length' "$signoff") of $(jq -r --arg c "/$corner/" '[.checks.arcs.items[]? | select(.name | contains($c))] | length' "$signoff") items passed |
+$(jq -r --arg c "/$corner/" '[.checks.arcs.items[]? | select(.name | contains($c)) | select(.table_ps != null)
     | .ngspice_ps as $range | ($range | min) as $low | ($range | max) as $high
     | if .table_ps < $low then ($low - .table_ps) / $low elif .table_ps > $high then (.table_ps - $high) / $high else 0 end
     | . * 100] | max // 0 | "| arcs, largest delay or slew error outside ngspice'"'"'s range of states | \(. * 100 | round / 100) % |"' "$signoff")

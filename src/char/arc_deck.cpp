@@ -9,7 +9,6 @@
 namespace cevtqa::characterise {
 
 using spice::nodeName;
-using spice::number;
 
 SideBlock sideBlock(const std::vector<std::string>& nodes) {
     SideBlock block;
@@ -72,22 +71,19 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
     for (const auto& [vector, values] : vectors) vectorText << spice::vectorLines(vector, values);
 
     // Render the deck
-    std::string deck = spice::render(spice::loadTemplate("arc"),
-                                     {{"CELL", cell.name},
-                                      {"RELATED", nodeName(cell.inputs.at(pin))},
-                                      {"OUTPUT", nodeName(cell.output)},
-                                      {"CORNER", corner.name},
-                                      {"VDD", number(vdd)},
-                                      {"SIDE_PARAMS", block.sources.params},
-                                      {"MODELS", corner.models},
-                                      {"SIDE_SOURCES", block.sources.sources},
-                                      {"PORTS", spice::portNodes(cell.ports)},
-                                      {"VECTORS", vectorText.str()},
-                                      {"COUNT", std::to_string(points.size())},
-                                      {"SIDE_ALTER", block.sources.alter},
-                                      {"SIDE_READ", block.read},
-                                      {"SIDE_ECHO", block.echo},
-                                      {"TEMP", number(corner.temperature)}});
+    auto fields = spice::cornerFields(corner);
+    fields.insert({{"CELL", cell.name},
+                   {"RELATED", nodeName(cell.inputs.at(pin))},
+                   {"OUTPUT", nodeName(cell.output)},
+                   {"SIDE_PARAMS", block.sources.params},
+                   {"SIDE_SOURCES", block.sources.sources},
+                   {"PORTS", spice::portNodes(cell.ports)},
+                   {"VECTORS", vectorText.str()},
+                   {"COUNT", std::to_string(points.size())},
+                   {"SIDE_ALTER", block.sources.alter},
+                   {"SIDE_READ", block.read},
+                   {"SIDE_ECHO", block.echo}});
+    std::string deck = spice::render(spice::loadTemplate("arc"), fields);
     return spice::Session{name, deck, static_cast<int>(points.size())};
 }
 

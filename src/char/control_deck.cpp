@@ -54,18 +54,16 @@ void addControl(std::map<std::string, std::vector<double>>& vectors, const Contr
 
 std::map<std::string, std::string> commonFields(const CellSetup& cell, const kit::Corner& corner,
                                                 const SideBlock& sides, std::size_t points) {
-    return {{"CELL", cell.name},
-            {"CORNER", corner.name},
-            {"VDD", number(corner.vdd)},
-            {"SIDE_PARAMS", sides.sources.params},
-            {"MODELS", corner.models},
-            {"SIDE_SOURCES", sides.sources.sources},
-            {"PORTS", spice::portNodes(cell.ports)},
-            {"COUNT", std::to_string(points)},
-            {"SIDE_ALTER", sides.sources.alter},
-            {"SIDE_READ", sides.read},
-            {"SIDE_ECHO", sides.echo},
-            {"TEMP", number(corner.temperature)}};
+    auto fields = spice::cornerFields(corner);
+    fields.insert({{"CELL", cell.name},
+                   {"SIDE_PARAMS", sides.sources.params},
+                   {"SIDE_SOURCES", sides.sources.sources},
+                   {"PORTS", spice::portNodes(cell.ports)},
+                   {"COUNT", std::to_string(points)},
+                   {"SIDE_ALTER", sides.sources.alter},
+                   {"SIDE_READ", sides.read},
+                   {"SIDE_ECHO", sides.echo}});
+    return fields;
 }
 
 // Control session of either kind; enable points also set their load and the output's start

@@ -11,7 +11,6 @@
 namespace cevtqa::characterise {
 
 using spice::nodeName;
-using spice::number;
 
 CellSetup cellSetup(const kit::Kit& kit, const liberty::ShippedCell& shipped) {
     CellSetup cell;
@@ -75,21 +74,18 @@ spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner) {
     held << "vheld " << nodeName(cell.output) << "_held 0 {vdd/2}\n";
     held << "xheld " << ports << " " << cell.name;
 
-    std::string deck = spice::render(spice::loadTemplate("dc"),
-                                     {{"CELL", cell.name},
-                                      {"CORNER", corner.name},
-                                      {"VDD", number(corner.vdd)},
-                                      {"INPUT_PARAMS", inputs.params},
-                                      {"MODELS", corner.models},
-                                      {"INPUT_SOURCES", inputs.sources},
-                                      {"HELD", held.str()},
-                                      {"PORTS", spice::portNodes(cell.ports)},
-                                      {"VECTORS", vectors.str()},
-                                      {"COUNT", std::to_string(count)},
-                                      {"INPUT_ALTER", inputs.alter},
-                                      {"TEMP", number(corner.temperature)},
-                                      {"OP_LETS", lets.str()},
-                                      {"ECHO", "out=$&o_out i_held=$&i_held i_vdd=$&i_vdd" + echo.str()}});
+    auto fields = spice::cornerFields(corner);
+    fields.insert({{"CELL", cell.name},
+                   {"INPUT_PARAMS", inputs.params},
+                   {"INPUT_SOURCES", inputs.sources},
+                   {"HELD", held.str()},
+                   {"PORTS", spice::portNodes(cell.ports)},
+                   {"VECTORS", vectors.str()},
+                   {"COUNT", std::to_string(count)},
+                   {"INPUT_ALTER", inputs.alter},
+                   {"OP_LETS", lets.str()},
+                   {"ECHO", "out=$&o_out i_held=$&i_held i_vdd=$&i_vdd" + echo.str()}});
+    std::string deck = spice::render(spice::loadTemplate("dc"), fields);
     return spice::Session{cell.name + "_" + corner.name + "_dc", deck, static_cast<int>(count)};
 }
 

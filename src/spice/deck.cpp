@@ -70,6 +70,13 @@ std::string number(double value) {
     return buffer;
 }
 
+std::map<std::string, std::string> cornerFields(const kit::Corner& corner) {
+    return {{"CORNER", corner.name},
+            {"VDD", number(corner.vdd)},
+            {"MODELS", corner.models},
+            {"TEMP", number(corner.temperature)}};
+}
+
 std::string vectorLines(const std::string& name, const std::vector<double>& values) {
     std::ostringstream out;
     // ngspice makes vector(1) a scalar that cannot be indexed, so one value gets a second element

@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "kit/kit.h"
+
 namespace cevtqa::spice {
 
 // Folder of the deck templates: CEVTQA_DECKS from the environment, else the source tree's decks/
@@ -19,6 +21,9 @@ std::string vectorLines(const std::string& name, const std::vector<double>& valu
 
 // Number text that ngspice reads back exactly enough (9 significant digits)
 std::string number(double value);
+
+// CORNER, VDD, MODELS and TEMP of a corner, for every deck
+std::map<std::string, std::string> cornerFields(const kit::Corner& corner);
 
 // Node name of a cell port in the decks: supplies to vdd and 0, signals lower-cased
 std::string nodeName(const std::string& port);

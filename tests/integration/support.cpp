@@ -3,6 +3,7 @@
 
 #include <sys/resource.h>
 
+#include <cctype>
 #include <cstdlib>
 #include <filesystem>
 #include <sstream>
@@ -72,7 +73,15 @@ std::string runFolder(const std::string& name) {
 std::string writtenLibrary() {
     const char* chosen = std::getenv("CEVTQA_WRITTEN_LIBRARY");
     if (chosen && *chosen) return chosen;
-    return std::string(CEVTQA_SOURCE_DIR) + "/liberty/typ_1p20V_25C/cevtqa_typ_1p20V_25C.lib";
+    return writtenLibrary("typ_1p20V_25C");
+}
+
+std::string writtenLibrary(const std::string& corner) {
+    std::string variable = "CEVTQA_WRITTEN_LIBRARY_";
+    for (char letter : corner) variable += static_cast<char>(std::toupper(static_cast<unsigned char>(letter)));
+    const char* chosen = std::getenv(variable.c_str());
+    if (chosen && *chosen) return chosen;
+    return std::string(CEVTQA_SOURCE_DIR) + "/liberty/" + corner + "/cevtqa_" + corner + ".lib";
 }
 
 double childSeconds() {

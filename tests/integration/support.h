@@ -33,6 +33,10 @@ std::string runFolder(const std::string& name);
 // Written library of typ_1p20V_25C: CEVTQA_WRITTEN_LIBRARY when set, else the committed one
 std::string writtenLibrary();
 
+// Written library of a named corner: CEVTQA_WRITTEN_LIBRARY_ and the corner's name in capitals (for example
+// CEVTQA_WRITTEN_LIBRARY_SLOW_1P08V_125C) when set, else the committed one
+std::string writtenLibrary(const std::string& corner);
+
 // CPU seconds of the finished child processes, ngspice's among them
 double childSeconds();
 

@@ -37,3 +37,12 @@ TEST(Deck, TemplatesExistAndSetTemperatureAfterReset) {
     }
     EXPECT_THROW(loadTemplate("nodeck"), std::runtime_error);
 }
+
+TEST(Deck, CornerFieldsKeepTheTemperatureSign) {
+    auto fields = cornerFields(cevtqa::kit::cornerFromName("fast_1p32V_m40C"));
+    EXPECT_EQ(fields.size(), 4u);
+    EXPECT_EQ(fields.at("CORNER"), "fast_1p32V_m40C");
+    EXPECT_EQ(fields.at("VDD"), "1.32");
+    EXPECT_EQ(fields.at("MODELS"), "mos_ff");
+    EXPECT_EQ(fields.at("TEMP"), "-40");
+}

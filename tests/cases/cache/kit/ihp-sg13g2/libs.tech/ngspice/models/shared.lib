@@ -1,0 +1,2 @@
+* shared models
+.include parm.lib

@@ -1,0 +1,1 @@
+* slow-only parameters

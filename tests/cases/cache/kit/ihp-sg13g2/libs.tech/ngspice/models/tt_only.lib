@@ -1,0 +1,1 @@
+* typical-only parameters

@@ -1,0 +1,1 @@
+* a kit file that no section reaches
