@@ -48,8 +48,8 @@ DR7    ebufn_4 with TE_B at 1 floats at vdd/2, so every vector      medium    ju
        within 10% of a rail gives it no floor                                 three-state vectors near vdd/2                   with Z held at vdd/2 (unit ``LogicFloat.*``, integration
                                                                                                                                ``FloatingRule.ResistorInPlaceOfTheDisabledDriver``); the
                                                                                                                                floor itself is step 5 (todo:functional-floor)
-DR8    the mV fault stops the corner and the clean build's          medium    declare the fault against the header test and    integration ``StoppedCorner.LeavesNoLibrary``; the fault entry
-       library stays, so nothing fails                                        remove build/lib/CORNER before writing            is step 3
+DR8    the mV fault stops the corner and the clean build's library  medium    declare the fault against the header test and    integration ``StoppedCorner.LeavesNoLibrary``; the
+       stays, so nothing fails                                                remove build/lib/CORNER before writing           millivolt [[fault]] entry, caught in every CI sign-off run
 DR9    refinement left out of the transient count, 0.05 s against   high      budget refinement at 0.08 s, rebuild three       stage times in the closing note of each step
        0.08 s measured                                                        corners in CI
 DR10   the temperature-sign fault remade every corner and the       high      fresh CMake configure in the copy, remake only   step 3 (fault entry and its time in the CI log)
@@ -123,10 +123,16 @@ P4     fit parameters cannot be interpolated in temperature once    high      fi
                                                                               alpha fixed in the lower part
 P5     the CI budget sums to 47 minutes against 45                  medium    fewer targets per fault, rows for chains, timed  still open (todo:ci-budget); step 1 measures 0.23 s a
                                                                               paths and mapping, a margin                      transient against the 0.08 s of the budget (R1)
-P6     one planned session per cell and corner cannot hold points   medium    plan in rounds, each keyed and cached on its     fixed in the flow: a corner runs in rounds (operating
-       that depend on its own results                                         own                                              points, probe, grid, refinement rounds), each reading only
-                                                                                                                               earlier rounds. The session export and cache are not built
-                                                                                                                               (todo:session-export, todo:result-cache)
+P6     one planned session per cell and corner cannot hold points   medium    plan in rounds, each keyed and cached on its     built: a corner runs in rounds (operating points, probe,
+       that depend on its own results                                         own                                              grid, refinement and rescue rounds), each reading only
+                                                                                                                               earlier rounds, and every session is a row of the result
+                                                                                                                               cache keyed by its deck, the kit files it reaches and the
+                                                                                                                               ngspice version, so a stopped corner resumes at the first
+                                                                                                                               session without a row (integration
+                                                                                                                               ``CacheRuns.KilledRunResumesThenAnotherCornerSharesNoRow``,
+                                                                                                                               ``CacheRuns.ChangedModelByteInvalidatesTheSessionsThatReadI
+                                                                                                                               t``; unit ``ResultCache.*``, ``ReachedFiles.*``). The
+                                                                                                                               session export is not built (todo:session-export)
 =====  ===========================================================  ========  ===============================================  ===========================================================
 
 First review of the step 1 changes

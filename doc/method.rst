@@ -50,6 +50,36 @@ final grid             the points added in round 2, and the middle of every fina
 
 Reruns for settling, crossings, step size and dead sessions run inside each round.
 
+Result cache
+------------
+
+Every session that ngspice runs to its end is stored as one row of ``build/cache.sqlite`` (``--cache
+FILE``, or ``--no-cache``). The row holds the point lines and ngspice's error lines of the log, whether
+the session passed, its message and its seconds. A later run replays the row in place of the session,
+so the rounds after it are planned from the same figures and render the same decks. A corner that was
+stopped therefore resumes at the first session without a row.
+
+The key is the SHA-256 of the rendered deck, the ngspice version line, the number of points, and the
+path and SHA-256 of every kit file that the deck reaches. The reached files are found as ngspice finds
+them: the kit's ``.spiceinit`` and the OSDI binaries it loads, the ``.lib`` section that the deck names
+in ``cornerMOSlv.lib`` and the files that this section includes, and ``sg13g2_stdcell.spice``. A
+changed byte in ``sg13g2_moslv_parm.lib`` invalidates every session, and a changed byte in
+``cornerMOShv.lib`` none. Every deck's title line names the corner, and its models section, supply and
+temperature differ between the shipped corners, so a point at two corners never shares a row.
+
+A session that was killed or that died before its models loaded leaves no row. A row is written in one
+statement, so a run that is killed between sessions leaves the file whole. A cache file that SQLite
+cannot read, that fails its integrity check or that has no cevtqa schema stops the run with its path,
+and is left as it is. Move it away to start afresh.
+
+Replayed sessions are counted in ``summary.txt`` apart from the sessions run (``cached_sessions``,
+``cached_transients`` and ``cached_seconds``), and they are not counted against ``--most-transients``.
+While a corner runs, each round prints its sessions done of those planned, with the replayed ones
+counted apart, and the corner's total so far after each round::
+
+    cevtqa: slow_1p08V_125C grid and check points, round 1: 36 of 69 sessions done (0 cached)
+    cevtqa: slow_1p08V_125C: round 7 done (grid and check points, round 1), 132 sessions so far, 0 of them cached
+
 Arc transients
 --------------
 
@@ -359,8 +389,8 @@ summary                ``summary.txt``, ``left_out.txt``
 =====================  ====================================================================
 
 A transient in the counts of ``summary.txt``, the cap and the reports is one point, with both of its
-edges. ``--most-transients N`` caps the transients of the corner. A round that would pass the cap stops the
-corner with the count in its message, before it runs. ``make lib`` passes ``MOST_TRANSIENTS`` (5,200:
+edges. ``--most-transients N`` caps the transients that the corner simulates. A round that would pass the
+cap stops the corner with the count in its message, before it runs. ``make lib`` passes ``MOST_TRANSIENTS`` (5,200:
 the sample's 8-minute slot at 0.143 s of ngspice CPU a transient and 1.54 busy cores).
 
 Refinement

@@ -19,6 +19,8 @@ The other cells, corners and analyses are listed in `signoff/pending`.
 | `make qa` | builds cevtqa, characterises the cells at the corner and merges the corner's library |
 | `make test` | builds, runs the unit and integration tests, characterises the sample, runs sign-off and prints `signoff/pending` |
 | `make committed` | characterises sg13g2_a221oi_1 and sg13g2_mux4_1 and copies their cell files to `liberty/CORNER/cells` |
+| `make full` | characterises the six cells at the five other shipped corners, commits each library under `liberty/CORNER`, runs sign-off and writes `reports/CORNER.md` |
+| `make remake CORNER=C CELLS=...` | characterises some cells again and puts them in place of their groups in `liberty/C/cevtqa_C.lib` |
 
 Both commands start with `tools/setup.sh qa` or `tools/setup.sh test`, which installs the missing Debian
 packages with apt-get (as root) and stops when ngspice, signoff, sta, yosys or `$PDK_ROOT/ihp-sg13g2` is
@@ -32,6 +34,17 @@ command that made them. The two larger cells take most of the corner's ngspice t
 from their committed files. You can pick the corner, the cells, the worker count and the transient cap
 with make variables, for example `make qa CORNER=typ_1p20V_25C CELLS=sg13g2_inv_8 JOBS=4
 MOST_TRANSIENTS=5200`.
+
+`make full` runs the corners of `FULL_CORNERS` (typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C,
+fast_1p32V_m40C and fast_1p65V_m40C) one after the other with all workers, each into
+`build/full/lib/CORNER`. It then writes `liberty/CORNER/cevtqa_CORNER.lib`, whose first line names the
+command that made it, and copies the corner's `summary.txt`, `residuals.csv` and `left_out.txt` to
+`liberty/CORNER/run`. Sign-off judges these committed libraries in CI, and `make test` rebuilds only
+typ_1p20V_25C.
+
+Every session is stored in the result cache `build/cache.sqlite` (doc/method.rst, Result cache). A run
+that was stopped, or a second `make full`, replays the stored sessions and simulates only the rest. Each
+round prints its sessions done of those planned, with the cached ones counted apart.
 
 The program itself can be called directly:
 
@@ -52,7 +65,7 @@ when its operating conditions disagree with the corner's name.
 | ngspice 45 | every simulation, one thread per session |
 | signoff | the project's sign-off; `make test` runs `signoff run signoff/cevtqa.toml` |
 | OpenSTA (`sta`) and Yosys | read the written libraries inside sign-off; `sta` also times ebufn_4 in `ThreeStateLoad.OpenStaAgainstNgspice` |
-| cmake, g++, flex, bison, Eigen 3, GoogleTest | build and unit tests |
+| cmake, g++, flex, bison, Eigen 3, SQLite 3, OpenSSL (SHA-256), GoogleTest | build and unit tests |
 
 The kit is read through `PDK_ROOT` (default `/opt/pdk`) and the kit name ihp-sg13g2. No kit file is
 copied into the repository.
