@@ -36,11 +36,11 @@ DR4    30-stage nand3_1 chain fitted at the sweep point is 10       high      sw
 DR5    ebufn_4 disable with 10 kOhm to the opposite rail is         high      hold Z at vdd/2 with an ideal source and time    built: Z held at vdd/2, the last fall of the current's
        dominated by the RC term and fails below 0.5 V                         the driving stack's current                      share through 10%, settle against the disabled operating
                                                                                                                                point; integration
-                                                                                                                               ``SecondSimulation.DisableDelayAgainstTheSwitchingGate`` at
-                                                                                                                               typ_1p20V_25C; at 0.3 V
+                                                                                                                               ``DisableDelayAgainstTheSwitchingGate.LastSlew`` at every
+                                                                                                                               shipped corner, against the later of the switching gate and
+                                                                                                                               the stack's inner node; at 0.3 V
                                                                                                                                ``DisableDefinition.AtPointThreeVolts`` is a listed miss
-                                                                                                                               (todo:disable-definition-0p3v); slow_1p08V_125C is step 4
-                                                                                                                               (todo:disable-second-simulation-corners)
+                                                                                                                               (todo:disable-definition-0p3v)
 DR6    nand3_1 at -40 C, 0.25 V: the seeded window is six times     high      print the output before each edge and at the     unit ``JudgePoint.UnsettledBeforeTheSecondEdgeFails`` and
        short, the output is at 16% of vdd at the next edge, and               stop, fail a point more than 2% of vdd off,      ``Settle.BothSidesOfTheLimit`` (1.9% and 2.1%); the sweep
        the rising delay reads 30% short                                       double the stop time at most four times          point at 0.25 V and -40 C is step 5
@@ -78,14 +78,15 @@ DR13   OpenSTA counts Z's own capacitance in the load of ebufn_4's  high      ta
 DR14   a three_state_disable group without transition tables makes  high      write both transitions from a stated figure of   built: the current's 80 to 20% fall time (doc/method.rst,
        OpenSTA warn and sign-off fail                                         the same run                                     Enable and disable), compared at the last slew with the
                                                                                                                                same figure in the test's own decks
-                                                                                                                               (``SecondSimulation.DisableDelayAgainstTheSwitchingGate``,
-                                                                                                                               within 5%, swapped data levels outside); sign-off liberty
-                                                                                                                               on ebufn_4 (OpenSTA reads it without a warning)
+                                                                                                                               (``DisableDelayAgainstTheSwitchingGate.LastSlew`` at every
+                                                                                                                               shipped corner, within 5%, swapped data levels outside);
+                                                                                                                               sign-off liberty on ebufn_4 (OpenSTA reads it without a
+                                                                                                                               warning)
 DR15   the disable delay's second measure could pass swapped data   high      a separate deck per data level, timed by the     integration
-       levels, and the definition fails at 0.3 V                              gate that switches each stack                    ``SecondSimulation.DisableDelayAgainstTheSwitchingGate``
-                                                                                                                               (swapped tables and a factor of 2 fall outside);
-                                                                                                                               ``DisableDefinition.AtPointThreeVolts`` (listed miss at 0.3
-                                                                                                                               V)
+       levels, and the definition fails at 0.3 V                              gate that switches each stack                    ``DisableDelayAgainstTheSwitchingGate.LastSlew`` at every
+                                                                                                                               shipped corner (swapped tables and a factor of 2 fall
+                                                                                                                               outside); ``DisableDefinition.AtPointThreeVolts`` (listed
+                                                                                                                               miss at 0.3 V)
 DR16   CI sized at the wrong busy-core figure would take about 63   high      rebuild the whole corner only while it fits 20   CI rebuilds inv_8, nand3_1 and xnor2_1 and judges a221oi_1
        minutes                                                                minutes on 2 cores, else a fixed sample; a       and mux4_1 from their committed cell files (``make
                                                                               transient cap that fails CI                      committed``). ``make lib`` passes ``--most-transients
@@ -334,9 +335,13 @@ R3-2   the change had no OpenSTA measurement; a second ebufn_4      high      ad
 R3-3   edges with different capacitor grids stop the cell, which    medium    run each edge in its own transient when the      listed miss ``Flow.EdgesWithTheirOwnCapacitorsAreListed``
        drops the general case of issue item 2                                 grids differ                                     (todo:per-edge-capacitor-grids); no shipped corner has such
                                                                                                                                a group
-R3-4   the disable band of 25% fails on correct data at             medium    add the internal node to the reference or set    step 4 (todo:disable-second-simulation-corners)
-       slow_1p08V_125C (A high 60.8 against 30.9 ps), because                 the band per corner by measurement
-       net24's charge leaves through XP3 after XP2 is off
+R3-4   the disable band of 25% fails on correct data at             medium    add the internal node to the reference or set    built: the stack's inner node (net22, net24) joins the
+       slow_1p08V_125C (A high 60.8 against 30.9 ps), because                 the band per corner by measurement               reference, which is the later of the gate and the inner
+       net24's charge leaves through XP3 after XP2 is off                                                                      node, and the band stays at 25%; at slow_1p08V_125C A high
+                                                                                                                               reads 60.8 against 56.1 ps (1.083);
+                                                                                                                               ``DisableDelayAgainstTheSwitchingGate.LastSlew`` at every
+                                                                                                                               shipped corner, where a corner that misses must be named on
+                                                                                                                               todo:disable-second-simulation-corners
 R3-5   the floor still used the 1 MOhm rule for three-state         medium    restate the floor with the relative rule         todo:functional-floor restated; step 5
        vectors, which judges 0.2 V and 125 C differently
 R3-6   against the strongest driver, 4.4 nA at 0.3 V and 125 C      medium    compare against the weakest enabled driver;      built: unit ``LogicFloat.WeakestDriverEitherOrder`` and

@@ -296,20 +296,42 @@ its value is written in every column of the group's load index. A disable point 
 ``iend``, ``isettled``, ``d1``, ``s1``, ``rin`` and ``tend``; an enable point prints ``lv1``, ``lv2``,
 ``d1``, ``s1``, ``rin``, ``cl`` and ``tend``. Both carry their one edge in both figure pairs.
 
-``SecondSimulation.DisableDelayAgainstTheSwitchingGate`` checks each disable table at the last slew
-(2.5074 ns) and the first load in a deck of its own per data level. A static sweep of TE_B finds the
-level of the switching gate at which Z's current is 10% of its value (net21 for A low, TE_B itself
-for A high), and a transient times that gate from TE_B's 50% crossing: 252.7 ps and 114.6 ps. The table
-must lie within 25% of it, and the test shows that the two tables swapped (+141%, -46%) or a factor of
-2 fall outside. The same decks measure Z's current between its last falls through 80% and 20%, and
-the written disable transitions at that slew must lie within 5% of it: 187.0 ps against 186.9 ps
-(A low, rise_transition) and 1194 ps against 1194 ps (A high, fall_transition). At 0.3 V and 25 C the definition reads about 2.9 times the gate figure for A low
-(117 ns against 40 ns), because net21 is kicked above the supply and falls over about 100 ns; for A
-high the gate figure is itself no reference there, because TE_B reaches its 10% level before its 50%
-point. ``DisableDefinition.AtPointThreeVolts`` shows the miss, which stands as
-``todo:disable-definition-0p3v`` until the sweeps use the definition. The reviewer of this step
-measured the A-high delay at slow_1p08V_125C at twice its gate figure (60.8 against 30.9 ps), so the
-25% band holds at typ_1p20V_25C only (``todo:disable-second-simulation-corners``).
+``SecondSimulation/DisableDelayAgainstTheSwitchingGate.LastSlew`` checks the disable tables of every
+shipped corner, each in the written library of its own corner, at the last slew of the table (2.5074 ns
+at all six corners) and the first load. A deck of its own per data level sweeps TE_B statically and
+finds the TE_B level at which Z's current is 10% of its value. There it reads the gate of the switching
+device (net21 for A low, TE_B itself for A high) and the inner node of the stack (net22 for A low, net24
+for A high). A transient times the gate and the inner node from TE_B's 50% crossing to those levels, and
+the reference is the later of the two. The inner node is needed because its charge keeps flowing into Z
+through the device that stays on (XN2 or XP3) after the switching device is off. Timed by TE_B alone,
+the A-high delay at slow_1p08V_125C reads twice its figure (60.8 against 30.9 ps).
+
+=================  ===============  ===============  ===============  ===============
+corner             net21 (A low)    net22 (A low)    TE_B (A high)    net24 (A high)
+=================  ===============  ===============  ===============  ===============
+typ_1p20V_25C      252.8 ps         259.6 ps         114.6 ps         130.4 ps
+typ_1p50V_25C      146.2 ps         150.5 ps         370.5 ps         380.7 ps
+slow_1p08V_125C    345.8 ps         357.2 ps         30.9 ps          56.1 ps
+slow_1p35V_125C    206.7 ps         213.6 ps         280.2 ps         292.9 ps
+fast_1p32V_m40C    194.1 ps         199.2 ps         257.8 ps         264.1 ps
+fast_1p65V_m40C    118.3 ps         121.7 ps         495.2 ps         501.9 ps
+=================  ===============  ===============  ===============  ===============
+
+Each table must lie within 25% of its reference. At typ_1p20V_25C cell_rise reads 1.014 and cell_fall
+1.024 of it. A corner that misses stands on ``todo:disable-second-simulation-corners``, whose row must
+name the corner. The test passes on a named corner only while it misses, and fails on an unnamed corner
+that misses. On every other corner the test also shows that the two tables swapped, or either one scaled
+by 2, fall outside the band. One swapped table outside the band is enough, because the A-low table at
+fast_1p32V_m40C lies at 0.76 of the A-high reference. The same decks measure Z's current between its
+last falls through 80% and 20%, and the written disable transitions at that slew must lie within 5% of
+it and more than 5% from the other data level's figure. At typ_1p20V_25C this is 187.0 ps against
+186.9 ps (A low, rise_transition) and 1194 ps against 1194 ps (A high, fall_transition).
+
+At 0.3 V and 25 C the definition reads about 2.9 times the gate figure for A low (117 ns against 40 ns),
+because net21 is kicked above the supply and falls over about 100 ns. For A high the gate figure is
+itself no reference there, because TE_B reaches its 10% level before its 50% point.
+``DisableDefinition.AtPointThreeVolts`` compares with the gate alone and shows the miss, which stands as
+``todo:disable-definition-0p3v`` until the sweeps use the definition.
 
 The disable delay with A high has a real bump at fast control ramps (25.0, 26.8, 28.6, 31.5, 30.2 and
 27.0 ps at ramps of 31 to 93 ps), where the 10% level falls on a slow tail of the current. The table

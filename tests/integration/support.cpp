@@ -97,8 +97,10 @@ const liberty::Table& timingTable(const liberty::ShippedTiming& timing, const st
     throw std::runtime_error("timing group of " + timing.relatedPin + when + " has no " + kind);
 }
 
-// ebufn_4 disable timed by its switching gate. The switching device is XN3 (gate net21) when A is low and XP2 (gate TE_B) when A is high. The transient runs for
-// settle after the ramp. Throws std::runtime_error when ngspice fails or a measure finds no crossing.
+// ebufn_4 disable timed by its switching gate and its stack's inner node. The switching device is XN3 (gate
+// net21) when A is low and XP2 (gate TE_B) when A is high, and the inner node is net22 (drained by XN2) or
+// net24 (drained by XP3). The transient runs for settle after the ramp. Throws std::runtime_error when
+// ngspice fails or a measure finds no crossing.
 GateTiming gateTimedDelay(const cevtqa::kit::Kit& kit, const cevtqa::kit::Corner& corner, const cevtqa::liberty::Header& header, double slew,
                           bool dataHigh, double settle, double step, const std::string& folder) {
     const std::string kCell = "sg13g2_ebufn_4";
@@ -113,12 +115,13 @@ GateTiming gateTimedDelay(const cevtqa::kit::Kit& kit, const cevtqa::kit::Corner
     const double first = 20e-12;
     const double stop = first + ramp + settle;
     const std::string gate = dataHigh ? "v(te_b)" : "v(xdut.net21)";
+    const std::string inner = dataHigh ? "v(xdut.net24)" : "v(xdut.net22)";
     auto number = [](double value) { return cevtqa::spice::number(value); };
 
     // Write the sweep and the transient
     std::ostringstream deck;
     deck << "* " << kCell << " disable with A " << (dataHigh ? "high" : "low") << " at " << corner.name
-         << ", gate of the switching device\n"
+         << ", gate of the switching device and inner node of the stack\n"
          << ".lib cornerMOSlv.lib " << corner.models << "\n.include sg13g2_stdcell.spice\n"
          << "vdd vdd 0 " << number(vdd) << "\n"
          << "va a 0 " << number(dataHigh ? vdd : 0.0) << "\n"
@@ -134,17 +137,23 @@ GateTiming gateTimedDelay(const cevtqa::kit::Kit& kit, const cevtqa::kit::Corner
          << "let gate = " << gate << "\n"
          << "meas dc m_level find gate at=$&m_switch\n"
          << "set s_switch = \"$&m_switch\"\n"
+         << "let inner = " << inner << "\n"
+         << "meas dc m_inner find inner at=$&m_switch\n"
          << "set s_level = \"$&m_level\"\n"
+         << "set s_inner = \"$&m_inner\"\n"
          << "reset\noption temp=" << number(corner.temperature) << "\n"
          << "tran " << number(step) << " " << number(stop) << " 0 " << number(step) << "\n"
          << "meas tran m_input when v(te_b)=" << number(thresholds.inputRise * vdd) << " rise=1\n"
          << "meas tran m_gate when " << gate << "=$s_level " << (dataHigh ? "rise" : "fall") << "=1\n"
          << "let m_delay = m_gate - m_input\n"
+         << "meas tran m_node when " << inner << "=$s_inner " << (dataHigh ? "fall" : "rise") << "=last\n"
+         << "let m_inner_delay = m_node - m_input\n"
          << "let share = i(vz) / i(vz)[0]\n"
          << "meas tran m_upper when share=" << cevtqa::spice::number(thresholds.slewUpperFall) << " fall=last\n"
          << "meas tran m_lower when share=" << cevtqa::spice::number(thresholds.slewLowerFall) << " fall=last\n"
          << "let m_fall = m_lower - m_upper\n"
-         << "echo \"cevtqa point=0 switch=$s_switch level=$s_level delay=$&m_delay fall=$&m_fall\"\n"
+         << "echo \"cevtqa point=0 switch=$s_switch level=$s_level delay=$&m_delay inner=$s_inner "
+            "innerdelay=$&m_inner_delay fall=$&m_fall\"\n"
          << "quit\n.endc\n.end\n";
 
     // Run it and read the one line
@@ -154,8 +163,8 @@ GateTiming gateTimedDelay(const cevtqa::kit::Kit& kit, const cevtqa::kit::Corner
     const auto& point = result.points[0];
     GateTiming timing;
     for (auto [field, value] : {std::pair{"switch", &timing.switchLevel}, std::pair{"level", &timing.gateLevel},
-                                std::pair{"delay", &timing.delay},
-                                std::pair{"fall", &timing.currentFall}}) {
+                                std::pair{"delay", &timing.delay}, std::pair{"inner", &timing.innerLevel},
+                                std::pair{"innerdelay", &timing.innerDelay}, std::pair{"fall", &timing.currentFall}}) {
         auto read = point.get(field);
         if (!read) throw std::runtime_error(name + " printed no " + field + " in " + result.log);
         *value = *read;

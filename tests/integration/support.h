@@ -1,6 +1,7 @@
 // Shared set-up of the integration tests
 #pragma once
 
+#include <algorithm>
 #include <string>
 #include <vector>
 
@@ -40,16 +41,22 @@ std::string writtenLibrary(const std::string& corner);
 // CPU seconds of the finished child processes, ngspice's among them
 double childSeconds();
 
-// Disable of sg13g2_ebufn_4 timed by the gate that switches its stack
+// Disable of sg13g2_ebufn_4 timed by the gate that switches its stack and by the stack's inner node
 struct GateTiming {
     double switchLevel = 0.0;  // TE_B at which |I(Z)| is down to 10% of its enabled value
     double gateLevel = 0.0;    // gate of the switching device at that TE_B
     double delay = 0.0;        // TE_B's input threshold to the gate reaching gateLevel
+    double innerLevel = 0.0;   // inner node of the stack at that TE_B (net22 for A low, net24 for A high)
+    double innerDelay = 0.0;   // TE_B's input threshold to the inner node's last crossing of innerLevel
     double currentFall = 0.0;  // Z's current between its last falls through the slew thresholds' shares
+
+    // The inner node keeps feeding Z through the on device after the switching device is off
+    double reference() const { return std::max(delay, innerDelay); }
 };
 
-// A static TE_B sweep finds the gate level at 10% of Z's current (net21 for A low, TE_B for A high); a
-// transient times it from TE_B's threshold. Throws std::runtime_error on a failed run or a missing measure.
+// A static TE_B sweep finds the gate level and the inner node level at 10% of Z's current (net21 and net22
+// for A low, TE_B and net24 for A high); a transient times both from TE_B's threshold. Throws
+// std::runtime_error on a failed run or a missing measure.
 GateTiming gateTimedDelay(const cevtqa::kit::Kit& kit, const cevtqa::kit::Corner& corner,
                           const cevtqa::liberty::Header& header, double slew, bool dataHigh, double settle, double step,
                           const std::string& folder);
