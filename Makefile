@@ -78,8 +78,12 @@ full: build
 	  $(MAKE) --no-print-directory publish CORNER=$$corner || exit 1; \
 	  echo "make: full: $$corner took $$(( $$(date +%s) - start )) s"; \
 	done
-	$(MAKE) --no-print-directory signoff
-	@for corner in $(FULL_CORNERS); do $(MAKE) --no-print-directory report CORNER=$$corner LIB_ROOT=build/full/lib || exit 1; done
+	@echo "make: full: typ_1p20V_25C, which sign-off judges from build/lib"
+	$(MAKE) --no-print-directory lib
+	@$(MAKE) --no-print-directory signoff; verdict=$$?; \
+	  for corner in $(FULL_CORNERS); do \
+	    $(MAKE) --no-print-directory report CORNER=$$corner LIB_ROOT=build/full/lib || exit 1; \
+	  done; exit $$verdict
 
 # Commit a corner of make full: its library, named by the command that made it, and its run files
 publish:
@@ -95,7 +99,7 @@ publish:
 remake: build
 	$(CEVTQA) characterise --corner $(CORNER) --cells $(CELLS) -j $(JOBS) --lib-root build/remake/lib \
 	  --run-root build/remake/run || test $$? -eq 3
-	tools/splice_cells.sh liberty/$(CORNER)/cevtqa_$(CORNER).lib \
+	tools/splice_cells.sh liberty/$(CORNER)/cevtqa_$(CORNER).lib "$(CELLS) remade by make remake with $(CEVTQA)" \
 	  $(addprefix build/remake/lib/$(CORNER)/cells/,$(addsuffix .lib,$(subst $(comma), ,$(CELLS))))
 
 # Main job: the corners that this release characterises, with their report

@@ -61,6 +61,7 @@ int main(int argc, char** argv) {
     try {
         cevtqa::characterise::Options options;
         options.commandLine = commandLine;
+        options.cache = "build/cache.sqlite";
         options.workers = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
         std::string command = args[0];
 

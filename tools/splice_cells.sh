@@ -2,10 +2,11 @@
 # Replace cell groups of a merged library with remade cell files
 set -euo pipefail
 
-usage="usage: tools/splice_cells.sh LIBRARY CELL_FILE..."
-[ $# -ge 2 ] || { echo "$usage" >&2; exit 2; }
+usage="usage: tools/splice_cells.sh LIBRARY NOTE CELL_FILE..."
+[ $# -ge 3 ] || { echo "$usage" >&2; exit 2; }
 library=$1
-shift
+note=$2
+shift 2
 test -f "$library" || { echo "splice_cells: $library is missing" >&2; exit 1; }
 for file; do test -f "$file" || { echo "splice_cells: $file is missing" >&2; exit 1; }; done
 
@@ -17,6 +18,7 @@ awk '
     text[name] = text[name] $0 "\n"
     next
   }
+  FNR == 2 { print "/* " note " */" }
   skipping { if ($0 == "  }") skipping = 0; next }
   match($0, /^  cell \(([^)]+)\) \{$/) {
     name = substr($0, 9, RLENGTH - 11)
@@ -25,6 +27,6 @@ awk '
   { print }
   END {
     for (name in names) if (!(name in done)) { print "splice_cells: no cell " name " in " library > "/dev/stderr"; exit 1 }
-  }' library="$library" "$@" "$library" > "$library.part" || { rm -f "$library.part"; exit 1; }
+  }' library="$library" note="$note" "$@" "$library" > "$library.part" || { rm -f "$library.part"; exit 1; }
 mv "$library.part" "$library"
 echo "splice_cells: replaced $# cells in $library"

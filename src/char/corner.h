@@ -17,7 +17,7 @@ struct Options {
     int workers = 1;
     int pointsPerSession = 60;
     int mostTransients = 0;  // 0: no cap; otherwise a round that would pass it stops the corner
-    std::string cache = "build/cache.sqlite";  // empty: no cache
+    std::string cache;  // result cache file; empty: none (the command line's default is build/cache.sqlite)
     std::string commandLine;
 };
 

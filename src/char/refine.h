@@ -18,8 +18,8 @@ inline constexpr std::size_t kMostIndexPoints = 12;
 inline constexpr int kRefineRounds = 2;
 
 // Arcs whose written tables still miss their off-grid points get more rounds and points
-inline constexpr std::size_t kRescuePoints = 16;
-inline constexpr int kRescueRounds = 2;
+inline constexpr std::size_t kRescuePoints = 24;
+inline constexpr int kRescueRounds = 3;
 
 bool missesMidpoint(double interpolated, double simulated);
 

@@ -45,8 +45,15 @@ Window firstWindow(const Run& run, const PointKey& key) {
 
 // Keep a failed session's log
 void keepLog(const Run& run, const spice::SessionResult& result, const spice::Session& session) {
-    if (result.log.empty() || !fs::exists(result.log)) return;
     fs::path failed = fs::path(run.options.runRoot) / "failed";
+    if (result.cached) {
+        fs::create_directories(failed);
+        std::ofstream(failed / (session.name + ".log")) << "* replayed from the result cache, which keeps the point lines only\n"
+                                                        << result.output;
+        std::ofstream(failed / (session.name + ".sp")) << session.deck;
+        return;
+    }
+    if (result.log.empty() || !fs::exists(result.log)) return;
     fs::create_directories(failed);
     fs::copy_file(result.log, failed / (session.name + ".log"), fs::copy_options::overwrite_existing);
     std::ofstream(failed / (session.name + ".sp")) << session.deck;
@@ -85,6 +92,12 @@ void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& 
     }
 
     for (int attempt = 0; !todo.empty(); ++attempt) {
+        // Stop before passing the cap; replayed transients count too, so a warm cache hides no cost
+        if (run.options.mostTransients > 0 && run.transients + static_cast<int>(todo.size()) > run.options.mostTransients)
+            throw std::runtime_error(label + ": " + std::to_string(todo.size()) + " more transients would pass the cap of " +
+                                     std::to_string(run.options.mostTransients) + " (" + std::to_string(run.transients) +
+                                     " run so far)");
+
         // Cut into sessions per arc
         std::map<std::pair<std::size_t, std::size_t>, std::vector<PointKey>> groups;
         for (const auto& key : todo) groups[{key.arc, run.points[key].sessionLimit}].push_back(key);
@@ -98,16 +111,6 @@ void simulate(Run& run, const std::vector<PointKey>& wanted, const std::string& 
                 members.push_back(chunk);
             }
         }
-        // Stop before passing the cap; replayed sessions cost nothing
-        int fresh = 0;
-        for (const auto& session : sessions)
-            if (!run.cache || !run.cache->find(session)) fresh += session.points;
-        int simulated = run.transients - run.cachedTransients;
-        if (run.options.mostTransients > 0 && simulated + fresh > run.options.mostTransients)
-            throw std::runtime_error(label + ": " + std::to_string(fresh) + " more transients would pass the cap of " +
-                                     std::to_string(run.options.mostTransients) + " (" + std::to_string(simulated) +
-                                     " run so far)");
-
         std::string round = label + (attempt ? " retry " + std::to_string(attempt) : "");
         std::cout << "cevtqa: " << round << ": " << todo.size() << " transients in " << sessions.size() << " sessions"
                   << std::endl;

@@ -21,6 +21,15 @@ namespace {
 
 constexpr const char* kSchema = "1";
 
+// Waits for another run's write, 10 ms apart
+constexpr int kBusyRetries = 6000;
+
+int waitForOtherRun(void*, int count) {
+    if (count >= kBusyRetries) return 0;
+    sqlite3_sleep(10);
+    return 1;
+}
+
 std::string lower(std::string text) {
     std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
     return text;
@@ -184,46 +193,57 @@ std::vector<std::string> reachedFiles(const kit::Kit& kit, const std::string& de
 ResultCache::ResultCache(const std::string& path, const kit::Kit& kit, const std::string& ngspiceVersion)
     : path_(path), kit_(kit), version_(ngspiceVersion) {
     if (version_.empty()) throw CacheError("no ngspice version line for the cache key of " + path);
-    bool existed = fs::exists(path);
-    if (!existed && fs::path(path).has_parent_path()) fs::create_directories(fs::path(path).parent_path());
+    std::error_code error;
+    bool fresh = !fs::exists(path, error) || fs::file_size(path, error) == 0;
+    if (!fs::exists(path, error) && fs::path(path).has_parent_path())
+        fs::create_directories(fs::path(path).parent_path());
 
-    // Open an old cache as it is; only a missing file is created
-    int flags = SQLITE_OPEN_READWRITE | SQLITE_OPEN_FULLMUTEX | (existed ? 0 : SQLITE_OPEN_CREATE);
-    if (sqlite3_open_v2(path.c_str(), &database_, flags, nullptr) != SQLITE_OK) {
+    // Open or create; a run that finds the file locked waits for the other's write
+    if (sqlite3_open_v2(path.c_str(), &database_, SQLITE_OPEN_READWRITE | SQLITE_OPEN_CREATE | SQLITE_OPEN_FULLMUTEX,
+                        nullptr) != SQLITE_OK) {
         std::string message = database_ ? sqlite3_errmsg(database_) : "out of memory";
         sqlite3_close(database_);
         database_ = nullptr;
         throw CacheError("cache " + path + " can't be opened: " + message);
     }
-    if (!existed) {
-        check(sqlite3_exec(database_,
-                           "CREATE TABLE meta (name TEXT PRIMARY KEY, value TEXT NOT NULL);"
-                           "CREATE TABLE sessions (key TEXT PRIMARY KEY, name TEXT NOT NULL, ok INTEGER NOT NULL,"
-                           " message TEXT NOT NULL, output TEXT NOT NULL, seconds REAL NOT NULL,"
-                           " points INTEGER NOT NULL);"
-                           "INSERT INTO meta VALUES ('schema', '1');",
-                           nullptr, nullptr, nullptr),
-              "create");
-        return;
-    }
+    sqlite3_busy_handler(database_, waitForOtherRun, nullptr);
 
-    // Read the schema and check the pages
-    std::string schema, integrity;
+    // Create the tables under a write lock, only in a file that held nothing, so two runs on a new file agree
+    auto fail = [&](int code, const std::string& message) {
+        sqlite3_exec(database_, "ROLLBACK", nullptr, nullptr, nullptr);
+        sqlite3_close(database_);
+        database_ = nullptr;
+        if (code == SQLITE_BUSY || code == SQLITE_LOCKED)
+            throw CacheError("cache " + path + " is in use by another run; wait for it or give this run another --cache");
+        throw CacheError("cache " + path + " can't be read (" + message +
+                         "); it was left as it is: move it away or remove it to start afresh");
+    };
     auto first = [](void* out, int, char** values, char**) {
         *static_cast<std::string*>(out) = values[0] ? values[0] : "";
         return 0;
     };
-    int code = sqlite3_exec(database_, "SELECT value FROM meta WHERE name = 'schema'", first, &schema, nullptr);
+    int code = sqlite3_exec(database_, "BEGIN IMMEDIATE", nullptr, nullptr, nullptr);
+    std::string tables;
+    if (code == SQLITE_OK)
+        code = sqlite3_exec(database_, "SELECT COUNT(*) FROM sqlite_master", first, &tables, nullptr);
+    if (code == SQLITE_OK && tables == "0" && fresh)
+        code = sqlite3_exec(database_,
+                            "CREATE TABLE meta (name TEXT PRIMARY KEY, value TEXT NOT NULL);"
+                            "CREATE TABLE sessions (key TEXT PRIMARY KEY, name TEXT NOT NULL, ok INTEGER NOT NULL,"
+                            " message TEXT NOT NULL, output TEXT NOT NULL, seconds REAL NOT NULL,"
+                            " points INTEGER NOT NULL);"
+                            "INSERT INTO meta VALUES ('schema', '1');",
+                            nullptr, nullptr, nullptr);
+    if (code == SQLITE_OK) code = sqlite3_exec(database_, "COMMIT", nullptr, nullptr, nullptr);
+    if (code != SQLITE_OK) fail(code, sqlite3_errmsg(database_));
+
+    // Read the schema and check the pages
+    std::string schema, integrity;
+    code = sqlite3_exec(database_, "SELECT value FROM meta WHERE name = 'schema'", first, &schema, nullptr);
     if (code == SQLITE_OK) code = sqlite3_exec(database_, "PRAGMA quick_check", first, &integrity, nullptr);
-    if (code != SQLITE_OK || schema != kSchema || integrity != "ok") {
-        std::string message = code != SQLITE_OK ? sqlite3_errmsg(database_)
-                              : schema != kSchema ? "no cevtqa schema " + std::string(kSchema)
-                                                  : "integrity check says " + integrity;
-        sqlite3_close(database_);
-        database_ = nullptr;
-        throw CacheError("cache " + path + " can't be read (" + message +
-                         "); it was left as it is: move it away or remove it to start afresh");
-    }
+    if (code != SQLITE_OK) fail(code, sqlite3_errmsg(database_));
+    if (schema != kSchema) fail(code, "no cevtqa schema " + std::string(kSchema));
+    if (integrity != "ok") fail(code, "integrity check says " + integrity);
 }
 
 ResultCache::~ResultCache() { sqlite3_close(database_); }
@@ -284,6 +304,7 @@ std::optional<SessionResult> ResultCache::find(const Session& session) {
     result.message = columnText(statement, 1);
     std::string output = columnText(statement, 2);
     result.seconds = sqlite3_column_double(statement, 3);
+    result.output = output;
     int points = sqlite3_column_int(statement, 4);
     sqlite3_finalize(statement);
 
@@ -302,8 +323,8 @@ std::optional<SessionResult> ResultCache::find(const Session& session) {
 }
 
 void ResultCache::store(const Session& session, const SessionResult& result) {
-    // Keep only sessions that ngspice ran to their end
-    if (result.environment || result.cached || result.log.empty()) return;
+    // Keep only sessions that ran to their end and passed, so a retry of a dead session runs ngspice again
+    if (!result.ok || result.environment || result.cached || result.log.empty()) return;
     std::string sessionKey = key(session);
     std::string output = keptOutput(readFile(result.log));
     std::lock_guard<std::mutex> lock(mutex_);

@@ -144,7 +144,7 @@ std::vector<SessionResult> runSessions(const kit::Kit& kit, const std::string& r
         std::cout << "cevtqa: " << label << ": " << done << " of " << sessions.size() << " sessions done (" << cached
                   << " cached)" << std::endl;
     };
-    if (cache) progress();
+    progress();
 
     // Run the rest, storing each as it ends
     std::atomic<std::size_t> next{0};
@@ -167,7 +167,7 @@ std::vector<SessionResult> runSessions(const kit::Kit& kit, const std::string& r
             } catch (const std::exception& error) {
                 if (storeError.empty()) storeError = error.what();
             }
-            if (cache && (++done % every == 0 || done == sessions.size())) progress();
+            if (++done % every == 0 || done == sessions.size()) progress();
         }
     };
 

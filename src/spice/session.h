@@ -25,6 +25,7 @@ struct SessionResult {
     std::vector<PointOutput> points;
     double seconds = 0.0;
     std::string log;  // ngspice's session.log in the worker's folder
+    std::string output;  // stored lines of a replayed session, which has no log
 };
 
 // Runs one ngspice process in runFolder with the kit's .spiceinit beside the deck.

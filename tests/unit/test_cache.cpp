@@ -5,6 +5,8 @@
 #include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <thread>
+#include <vector>
 
 #include "spice/cache.h"
 #include "spice/output.h"
@@ -169,7 +171,7 @@ TEST(ResultCache, ChangedByteInAReachedFileChangesTheKey) {
     EXPECT_NE(cache.key(slow), slowKey);
 }
 
-TEST(ResultCache, ReplaysPointsAndFailedSessions) {
+TEST(ResultCache, ReplaysPointsAndStoresNoFailedSession) {
     auto kit = copiedKit("replay");
     fs::path path = freshFile("replay");
     spice::Session good{"good", deck("typ_1p20V_25C", "mos_tt", 25), 2};
@@ -188,7 +190,7 @@ TEST(ResultCache, ReplaysPointsAndFailedSessions) {
         auto environment = finished(run / "killed", "", false);
         environment.environment = true;
         cache.store(killed, environment);
-        EXPECT_EQ(cache.rows(), 2);
+        EXPECT_EQ(cache.rows(), 1);
     }
 
     // Reopen and replay
@@ -202,10 +204,9 @@ TEST(ResultCache, ReplaysPointsAndFailedSessions) {
     EXPECT_FALSE(replayed->points[1].get("delay").has_value());
     ASSERT_EQ(replayed->points[1].messages.size(), 1u);
     EXPECT_EQ(replayed->points[1].messages[0], "Error: step too small");
-    auto failed = cache.find(bad);
-    ASSERT_TRUE(failed.has_value());
-    EXPECT_FALSE(failed->ok);
-    EXPECT_EQ(failed->message, "ngspice exited with status 1");
+
+    // A failed session runs again, so a retry after a crash meets ngspice, not its stored failure
+    EXPECT_FALSE(cache.find(bad).has_value());
 }
 
 TEST(ResultCache, RowMissingAPointFails) {
@@ -219,7 +220,7 @@ TEST(ResultCache, RowMissingAPointFails) {
 TEST(ResultCache, GarbledFileFailsWithItsPathAndStaysAsItIs) {
     auto kit = copiedKit("garbled");
     for (const std::string& text : {std::string("this is no database, and it is long enough to be read as a header\n"),
-                                   std::string()}) {
+                                   std::string("SQLite format 3")}) {
         fs::path path = freshFile("garbled");
         std::ofstream(path, std::ios::binary) << text;
         try {
@@ -274,4 +275,45 @@ TEST(ResultCache, ForeignDatabaseFails) {
 TEST(ResultCache, EmptyVersionLineFails) {
     auto kit = copiedKit("noversion");
     EXPECT_THROW(spice::ResultCache(freshFile("noversion").string(), kit, ""), spice::CacheError);
+}
+
+TEST(ResultCache, ZeroByteFileBecomesACache) {
+    auto kit = copiedKit("zero");
+    fs::path path = freshFile("zero");
+    std::ofstream(path, std::ios::binary).flush();
+    {
+        spice::ResultCache cache(path.string(), kit, kVersion);
+        EXPECT_EQ(cache.rows(), 0);
+    }
+    EXPECT_NO_THROW(spice::ResultCache(path.string(), kit, kVersion));
+}
+
+TEST(ResultCache, TwoRunsOnANewFileAtOnce) {
+    auto kit = copiedKit("two");
+    fs::path path = freshFile("two");
+    fs::path run = fs::temp_directory_path() / "cevtqa_cache_two_run";
+    fs::create_directories(run);
+    std::ofstream(run / "session.log") << "cevtqa point=0 delay=1e-10\n";
+
+    // Open and store from two connections at once, each its own rows
+    std::vector<std::string> errors(2);
+    auto work = [&](int worker) {
+        try {
+            spice::ResultCache cache(path.string(), kit, kVersion);
+            for (int session = 0; session < 40; ++session) {
+                spice::SessionResult result;
+                result.ok = true;
+                result.log = (run / "session.log").string();
+                cache.store({"s", deck("typ_1p20V_25C", "mos_tt", 100 * worker + session), 1}, result);
+            }
+        } catch (const std::exception& error) {
+            errors[worker] = error.what();
+        }
+    };
+    std::thread first(work, 0), second(work, 1);
+    first.join();
+    second.join();
+    EXPECT_EQ(errors[0], "");
+    EXPECT_EQ(errors[1], "");
+    EXPECT_EQ(spice::ResultCache(path.string(), kit, kVersion).rows(), 80);
 }

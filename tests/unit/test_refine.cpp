@@ -145,12 +145,14 @@ TEST(Refine, RoomPerRound) {
 }
 
 TEST(Refine, RescueRoomPerRound) {
-    ASSERT_EQ(kRescuePoints, 16u);
-    EXPECT_EQ(roundRoom(12, 1, 2, kRescuePoints), 2u);
-    EXPECT_EQ(roundRoom(12, 2, 2, kRescuePoints), 4u);
-    EXPECT_EQ(roundRoom(15, 1, 2, kRescuePoints), 1u);
-    EXPECT_EQ(roundRoom(16, 1, 2, kRescuePoints), 0u);
-    EXPECT_EQ(roundRoom(17, 2, 2, kRescuePoints), 0u);
+    ASSERT_EQ(kRescuePoints, 24u);
+    ASSERT_EQ(kRescueRounds, 3);
+    EXPECT_EQ(roundRoom(12, 1, 3, kRescuePoints), 6u);
+    EXPECT_EQ(roundRoom(18, 2, 3, kRescuePoints), 3u);
+    EXPECT_EQ(roundRoom(21, 3, 3, kRescuePoints), 3u);
+    EXPECT_EQ(roundRoom(23, 1, 3, kRescuePoints), 1u);
+    EXPECT_EQ(roundRoom(24, 1, 3, kRescuePoints), 0u);
+    EXPECT_EQ(roundRoom(25, 3, 3, kRescuePoints), 0u);
 }
 
 TEST(Refine, MismatchedTablesFail) {

@@ -7,8 +7,9 @@ writes comes from its own ngspice sessions; the shipped libraries are read for t
 arc sets and their index grids only.
 
 This release characterises sg13g2_inv_8, sg13g2_nand3_1, sg13g2_xnor2_1, sg13g2_a221oi_1,
-sg13g2_mux4_1 and sg13g2_ebufn_4 at typ_1p20V_25C, with every timing group of the shipped corner,
-`when` groups and the three-state enable and disable groups included. The three-state output is indexed
+sg13g2_mux4_1 and sg13g2_ebufn_4 at the six corners that the kit ships (typ_1p20V_25C, typ_1p50V_25C,
+slow_1p08V_125C, slow_1p35V_125C, fast_1p32V_m40C and fast_1p65V_m40C), with every timing group of the
+shipped corner, `when` groups and the three-state enable and disable groups included. The three-state output is indexed
 by total net capacitance, as OpenSTA looks it up (doc/method.rst, Three-state outputs).
 The other cells, corners and analyses are listed in `signoff/pending`.
 
