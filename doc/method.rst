@@ -239,9 +239,14 @@ capacitor, so its ebufn_4 delay and slew items that differ by this convention st
 of ``signoff/pending``. ``ThreeStateConvention.SignoffItemsAtTheConsistentLoad`` runs after sign-off,
 re-simulates every ebufn_4 delay and slew item of sign-off's report in its own deck at the consistent
 capacitor, holds each to sign-off's bound (5% or 2 ps), and fails on any ``tool:`` arcs row that names
-an item it did not re-simulate. ``ThreeStateLoad.OpenStaAgainstNgspice`` times ebufn_4 into one inv_1
-and into a second ebufn_4 with OpenSTA and the written library against ngspice on the same netlist,
-within 10%, and prints the same with the index taken as the capacitor.
+an item it did not re-simulate. Each corner of the report is judged against its own written library,
+with that corner's models, supply and temperature. ``tools/tool_rows.py`` writes the ``tool:`` rows
+from the report and the test's output. A row also states the gap between sign-off's deck and the
+test's own deck, both with the index as the capacitor, when that gap exceeds sign-off's bound.
+
+``ThreeStateLoad.OpenStaAgainstNgspice`` times ebufn_4 into one inv_1 and into a second ebufn_4 with
+OpenSTA and the written library against ngspice on the same netlist, within 10%, and prints the same
+with the index taken as the capacitor.
 ``ThreeStateLoad.BusWithADisabledDriver`` puts a second, disabled ebufn_4 on the net. OpenSTA then
 adds that driver's written Z capacitance, the larger over its data levels, while the disabled output
 presents less with its A low.

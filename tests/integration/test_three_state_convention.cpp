@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <limits>
 #include <nlohmann/json.hpp>
@@ -31,7 +32,7 @@ using json = nlohmann::json;
 namespace {
 
 const std::string kCell = "sg13g2_ebufn_4";
-const std::string kCorner = "typ_1p20V_25C";
+const std::string kTypical = "typ_1p20V_25C";
 
 // Sign-off's bound: 5% of the simulated figure or 2 ps, whichever is larger
 constexpr double kShare = 0.05;
@@ -188,58 +189,73 @@ spice::Session arcSession(Arc arc, const std::vector<Point>& points, const std::
             static_cast<int>(chosen.size())};
 }
 
-}  // namespace
+// Items, misses and run time of one corner
+struct CornerSummary {
+    std::string corner;
+    std::size_t items = 0;
+    int misses = 0;
+    bool judged = false;
+    double seconds = 0.0;
+    double cpu = 0.0;
+};
 
-TEST(ThreeStateConvention, SignoffItemsAtTheConsistentLoad) {
+// Re-simulate one corner's delay and slew items against that corner's own written library. Every item whose
+// point was simulated is added to simulated; a fatal failure ends this corner only.
+void judgeCorner(const kit::Kit& kit, const std::string& cornerName, const std::vector<const json*>& entries,
+                 std::vector<std::string>& simulated, CornerSummary& summary) {
     auto start = std::chrono::steady_clock::now();
     double cpu = testing_support::childSeconds();
+    summary.corner = cornerName;
+    std::printf("\n%s: %zu %s items in the report\n", cornerName.c_str(), entries.size(), kCell.c_str());
 
-    // Read sign-off's report
-    std::string path = reportPath();
-    std::printf("sign-off report %s\n", path.c_str());
-    json report;
-    {
-        std::ifstream in(path);
-        ASSERT_TRUE(in.good()) << "cannot read the sign-off report " << path;
-        try {
-            report = json::parse(in);
-        } catch (const json::exception& error) {
-            FAIL() << path << " is no JSON: " << error.what();
-        }
+    // Take the corner's models, supply and temperature
+    kit::Corner corner;
+    try {
+        corner = kit::cornerFromName(cornerName);
+    } catch (const std::exception& error) {
+        FAIL() << "the report names the corner " << cornerName << ", which is no corner: " << error.what();
     }
-    ASSERT_TRUE(report.contains("checks") && report["checks"].contains("arcs") &&
-                report["checks"]["arcs"].contains("items") && report["checks"]["arcs"]["items"].is_array())
-        << path << " has no checks.arcs.items";
 
-    // Read Z of the written cell
-    auto kit = testing_support::openKit();
-    auto corner = kit::cornerFromName(kCorner);
-    std::string libraryPath = testing_support::writtenLibrary();
-    auto library = liberty::parseFile(libraryPath);
-    auto header = liberty::readHeader(library, libraryPath);
-    auto cell = liberty::readCell(library, header, kCell);
-    std::printf("written library %s\n", libraryPath.c_str());
+    // Read Z of the corner's written library
+    std::string libraryPath =
+        cornerName == kTypical ? testing_support::writtenLibrary() : testing_support::writtenLibrary(cornerName);
+    std::printf("%s: written library %s\n", cornerName.c_str(), libraryPath.c_str());
+    ASSERT_TRUE(std::filesystem::is_regular_file(libraryPath))
+        << "the report holds " << kCell << " items of " << cornerName << ", but its written library "
+        << libraryPath << " is missing";
+    liberty::Header header;
+    liberty::ShippedCell cell;
+    try {
+        auto library = liberty::parseFile(libraryPath);
+        header = liberty::readHeader(library, libraryPath);
+        cell = liberty::readCell(library, header, kCell);
+    } catch (const std::exception& error) {
+        FAIL() << "cannot read " << kCell << " from " << libraryPath << ": " << error.what();
+    }
+    ASSERT_DOUBLE_EQ(header.nomVoltage, corner.vdd) << libraryPath << " is not a library of " << cornerName;
+    ASSERT_DOUBLE_EQ(header.nomTemperature, corner.temperature) << libraryPath << " is not a library of " << cornerName;
     auto z = std::find_if(cell.pins.begin(), cell.pins.end(), [](const auto& pin) { return pin.name == "Z"; });
     ASSERT_NE(z, cell.pins.end()) << kCell << " has no pin Z in " << libraryPath;
     ASSERT_GT(z->riseCapacitance, 0.0) << "Z has no rise_capacitance in " << libraryPath;
     ASSERT_GT(z->fallCapacitance, 0.0) << "Z has no fall_capacitance in " << libraryPath;
-    std::printf("Z rise_capacitance %.5g fF, fall_capacitance %.5g fF\n", z->riseCapacitance * 1e15,
-                z->fallCapacitance * 1e15);
+    std::printf("%s: Z rise_capacitance %.5g fF, fall_capacitance %.5g fF\n", cornerName.c_str(),
+                z->riseCapacitance * 1e15, z->fallCapacitance * 1e15);
     const liberty::ShippedTiming* groups[2] = {findGroup(*z, Arc::Data), findGroup(*z, Arc::Enable)};
-    ASSERT_NE(groups[0], nullptr) << "Z has no combinational group of A";
-    ASSERT_NE(groups[1], nullptr) << "Z has no three_state_enable group of TE_B";
+    const char* groupNames[2] = {"combinational group of A", "three_state_enable group of TE_B"};
+    for (int g = 0; g < 2; ++g)
+        if (!groups[g]) std::printf("%s: Z has no %s\n", cornerName.c_str(), groupNames[g]);
 
-    // Pick the cell's delay and slew items of both arcs
+    // Parse the items of both arcs
     const std::regex namePattern("^" + kCell + "/([^/]+)/(delay|slew)/([^/]+)/(rise|fall)(/between)?$");
     const std::string numberPattern = "([-+]?[0-9]*\\.?[0-9]+(?:[eE][-+]?[0-9]+)?)";
     const std::regex textPattern("at slew " + numberPattern + " ps \\(a straight ramp\\), load " + numberPattern +
                                  " fF(?:, Z starting at " + numberPattern + " V)?;");
     const std::regex fromPattern("from A=([01]) TE_B=([01])");
     std::vector<Item> items;
-    for (const auto& entry : report["checks"]["arcs"]["items"]) {
-        std::string name = entry.value("name", "");
+    for (const json* entry : entries) {
+        std::string name = entry->value("name", "");
         std::smatch parts;
-        if (!std::regex_match(name, parts, namePattern) || parts[1] != kCorner) continue;
+        if (!std::regex_match(name, parts, namePattern)) continue;
         if (parts[3] != "A-Z" && parts[3] != "TE_B-Z~neg") {
             std::printf("  not judged here: %s\n", name.c_str());
             continue;
@@ -249,21 +265,27 @@ TEST(ThreeStateConvention, SignoffItemsAtTheConsistentLoad) {
         item.quantity = parts[2];
         item.arc = parts[3] == "A-Z" ? Arc::Data : Arc::Enable;
         item.rises = parts[4] == "rise";
+        const auto* group = groups[item.arc == Arc::Data ? 0 : 1];
+        if (!group) {
+            ADD_FAILURE() << name << ": the report judges an arc that " << libraryPath << " does not hold";
+            continue;
+        }
 
-        // Parse slew, load and the starting state
-        std::string text = entry.value("text", "");
+        std::string text = entry->value("text", "");
         std::smatch figures;
-        if (!std::regex_search(text, figures, textPattern) || !entry.contains("table_ps") ||
-            !entry["table_ps"].is_number()) {
+        if (!std::regex_search(text, figures, textPattern) || !entry->contains("table_ps") ||
+            !(*entry)["table_ps"].is_number()) {
             ADD_FAILURE() << name << ": cannot read slew, load and table from '" << text << "'";
             continue;
         }
         item.printedSlew = std::stod(figures[1]) * 1e-12;
         item.printedLoad = std::stod(figures[2]) * 1e-15;
-        item.table = entry["table_ps"].get<double>() * 1e-12;
-        if (entry.contains("ngspice_ps") && entry["ngspice_ps"].is_array() && !entry["ngspice_ps"].empty() &&
-            entry["ngspice_ps"][0].is_number())
-            item.signoff = entry["ngspice_ps"][0].get<double>() * 1e-12;
+        item.table = (*entry)["table_ps"].get<double>() * 1e-12;
+        const json& ngspice = entry->value("ngspice_ps", json::array());
+        if (ngspice.is_array() && !ngspice.empty() && ngspice[0].is_number())
+            item.signoff = ngspice[0].get<double>() * 1e-12;
+
+        // Check that sign-off starts from the state of this deck
         double zStart = item.rises ? 0.0 : corner.vdd;
         if (item.arc == Arc::Enable &&
             (!figures[3].matched || std::fabs(std::stod(figures[3]) - zStart) > 0.01 * corner.vdd)) {
@@ -283,7 +305,7 @@ TEST(ThreeStateConvention, SignoffItemsAtTheConsistentLoad) {
         // Put the point on the written index, and hold the report to the library
         std::string kind = item.quantity == "delay" ? std::string("cell_") + (item.rises ? "rise" : "fall")
                                                     : std::string(item.rises ? "rise" : "fall") + "_transition";
-        const auto& table = testing_support::timingTable(*groups[item.arc == Arc::Data ? 0 : 1], kind);
+        const auto& table = testing_support::timingTable(*group, kind);
         bool slewFound = false, loadFound = false;
         item.slew = onIndex(item.printedSlew, table.index1, slewFound);
         item.load = onIndex(item.printedLoad, table.index2, loadFound);
@@ -294,8 +316,11 @@ TEST(ThreeStateConvention, SignoffItemsAtTheConsistentLoad) {
             << written * 1e12 << " ps, so the report does not judge this library";
         items.push_back(item);
     }
-    std::printf("%zu delay and slew items of %s A-Z and TE_B-Z~neg in the report\n", items.size(), kCell.c_str());
-    ASSERT_GE(items.size(), kFewestItems) << path << " holds too few " << kCell << " delay and slew items";
+    summary.items = items.size();
+    std::printf("%s: %zu delay and slew items of %s A-Z and TE_B-Z~neg\n", cornerName.c_str(), items.size(),
+                kCell.c_str());
+    ASSERT_GE(items.size(), kFewestItems) << "the report holds too few " << kCell << " delay and slew items of "
+                                          << cornerName;
 
     // Share one transient between the delay and slew items of a point; run each point at the consistent
     // capacitor and again with the index as the capacitor, as sign-off runs it
@@ -340,7 +365,6 @@ TEST(ThreeStateConvention, SignoffItemsAtTheConsistentLoad) {
     // Run one session per arc
     auto ports = kit::subcircuitPorts(kit.netlist, kCell);
     std::vector<spice::Session> sessions;
-    std::vector<std::vector<std::size_t>> members;
     for (Arc arc : {Arc::Data, Arc::Enable}) {
         std::vector<std::size_t> chosen;
         for (std::size_t k = 0; k < points.size(); ++k)
@@ -351,10 +375,11 @@ TEST(ThreeStateConvention, SignoffItemsAtTheConsistentLoad) {
             }
         if (chosen.empty()) continue;
         sessions.push_back(arcSession(arc, points, chosen, ports, header, corner));
-        members.push_back(chosen);
     }
-    std::printf("%zu points in %zu sessions\n", points.size(), sessions.size());
-    auto results = spice::runSessions(kit, testing_support::runFolder("three_state_convention"), sessions, 2);
+    std::printf("%s: %zu points in %zu sessions\n", cornerName.c_str(), points.size(), sessions.size());
+    std::fflush(stdout);
+    auto results =
+        spice::runSessions(kit, testing_support::runFolder("three_state_convention_" + cornerName), sessions, 2);
     for (std::size_t s = 0; s < sessions.size(); ++s) ASSERT_TRUE(results[s].ok) << results[s].message;
 
     // Check the stimulus and read the figures of each point
@@ -362,7 +387,8 @@ TEST(ThreeStateConvention, SignoffItemsAtTheConsistentLoad) {
     for (std::size_t k = 0; k < points.size(); ++k) {
         const Point& p = points[k];
         const auto& out = results[p.session].points[p.line];
-        std::string label = arcName(p.arc) + (p.rises ? " rise" : " fall") + " point " + std::to_string(p.line);
+        std::string label = cornerName + " " + arcName(p.arc) + (p.rises ? " rise" : " fall") + " point " +
+                            std::to_string(p.line);
         auto lv1 = out.get("lv1"), lv2 = out.get("lv2"), delay = out.get("delay"), slew = out.get("slew");
         auto ramp = out.get("ramp"), cl = out.get("cl");
         ASSERT_TRUE(lv1 && lv2 && delay && slew && ramp && cl) << label << " found no crossing";
@@ -378,37 +404,95 @@ TEST(ThreeStateConvention, SignoffItemsAtTheConsistentLoad) {
     }
 
     // Compare every item with sign-off's bound
-    std::printf("%-34s %8s %8s %8s %9s %9s %8s %7s %9s\n", "item", "slew ps", "load fF", "cap fF", "table ps",
+    std::printf("%-48s %8s %8s %8s %9s %9s %8s %7s %9s\n", "item", "slew ps", "load fF", "cap fF", "table ps",
                 "resim ps", "err ps", "err %", "signoff");
-    int misses = 0;
     for (const auto& item : items) {
         const Point& p = points[item.point];
         double simulated = item.quantity == "delay" ? delays[item.point] : slews[item.point];
         double error = item.table - simulated;
         double allowed = std::max(kShare * std::fabs(simulated), kLeast);
         bool within = std::fabs(error) <= allowed;
-        if (!within) ++misses;
-        std::string shortName = item.name.substr(kCell.size() + kCorner.size() + 2);
-        std::printf("%-34s %8.5g %8.5g %8.4g %9.4f %9.4f %8.3f %6.1f%% %9.4g%s%s\n", shortName.c_str(),
-                    p.slew * 1e12, p.load * 1e15, p.capacitor * 1e15, item.table * 1e12, simulated * 1e12,
-                    error * 1e12, 100.0 * error / std::fabs(simulated), item.signoff ? *item.signoff * 1e12 : NAN,
-                    item.onIndex ? "" : " (off index)", within ? "" : " MISS");
+        if (!within) ++summary.misses;
+        std::printf("%-48s %8.5g %8.5g %8.4g %9.4f %9.4f %8.3f %6.1f%% %9.4g%s%s\n",
+                    item.name.substr(kCell.size() + 1).c_str(), p.slew * 1e12, p.load * 1e15, p.capacitor * 1e15,
+                    item.table * 1e12, simulated * 1e12, error * 1e12, 100.0 * error / std::fabs(simulated),
+                    item.signoff ? *item.signoff * 1e12 : NAN, item.onIndex ? "" : " (off index)",
+                    within ? "" : " MISS");
         EXPECT_LE(std::fabs(error), allowed)
             << item.name << ": table " << item.table * 1e12 << " ps, re-simulated " << simulated * 1e12
             << " ps at a " << p.capacitor * 1e15 << " fF capacitor, allowed " << allowed * 1e12 << " ps";
     }
+
     // Print this deck with the index as the capacitor beside sign-off's figure, for the reasons of the tool: rows
     for (const auto& item : items) {
         double atIndex = item.quantity == "delay" ? delays[item.indexPoint] : slews[item.indexPoint];
-        std::printf("%-34s index as capacitor: this deck %9.4f ps, sign-off %9.4g ps\n",
-                    item.name.substr(kCell.size() + kCorner.size() + 2).c_str(), atIndex * 1e12,
+        std::printf("%-48s index as capacitor: this deck %9.4f ps, sign-off %9.4g ps\n",
+                    item.name.substr(kCell.size() + 1).c_str(), atIndex * 1e12,
                     item.signoff ? *item.signoff * 1e12 : NAN);
+        simulated.push_back(item.name);
+    }
+
+    summary.judged = true;
+    summary.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    summary.cpu = testing_support::childSeconds() - cpu;
+    std::printf("%s: %d of %zu items miss at the consistent capacitor; %.0f s, %.1f s of ngspice CPU\n",
+                cornerName.c_str(), summary.misses, items.size(), summary.seconds, summary.cpu);
+}
+
+}  // namespace
+
+TEST(ThreeStateConvention, SignoffItemsAtTheConsistentLoad) {
+    auto start = std::chrono::steady_clock::now();
+
+    // Read sign-off's report
+    std::string path = reportPath();
+    std::printf("sign-off report %s\n", path.c_str());
+    json report;
+    {
+        std::ifstream in(path);
+        ASSERT_TRUE(in.good()) << "cannot read the sign-off report " << path;
+        try {
+            report = json::parse(in);
+        } catch (const json::exception& error) {
+            FAIL() << path << " is no JSON: " << error.what();
+        }
+    }
+    ASSERT_TRUE(report.contains("checks") && report["checks"].contains("arcs") &&
+                report["checks"]["arcs"].contains("items") && report["checks"]["arcs"]["items"].is_array())
+        << path << " has no checks.arcs.items";
+
+    // Group the cell's delay and slew items by corner, in the report's order
+    const std::regex cornerPattern("^" + kCell + "/([^/]+)/(?:delay|slew)/");
+    std::vector<std::string> corners;
+    std::vector<std::vector<const json*>> entries;
+    for (const auto& entry : report["checks"]["arcs"]["items"]) {
+        std::string name = entry.value("name", "");
+        std::smatch parts;
+        if (!std::regex_search(name, parts, cornerPattern)) continue;
+        auto found = std::find(corners.begin(), corners.end(), parts[1].str());
+        if (found == corners.end()) {
+            corners.push_back(parts[1]);
+            entries.emplace_back();
+            found = corners.end() - 1;
+        }
+        entries[found - corners.begin()].push_back(&entry);
+    }
+    std::printf("%zu corners with %s delay and slew items\n", corners.size(), kCell.c_str());
+    ASSERT_FALSE(corners.empty()) << path << " holds no " << kCell << " delay and slew items";
+
+    // Judge each corner against its own written library
+    auto kit = testing_support::openKit();
+    std::vector<std::string> simulated;
+    std::vector<CornerSummary> summaries(corners.size());
+    for (std::size_t c = 0; c < corners.size(); ++c) {
+        SCOPED_TRACE(corners[c]);
+        judgeCorner(kit, corners[c], entries[c], simulated, summaries[c]);
     }
 
     // Hold every tool: arcs row of the pending list to an item re-simulated here
     std::ifstream pending(std::string(CEVTQA_SOURCE_DIR) + "/signoff/pending");
     ASSERT_TRUE(pending.good()) << "cannot read signoff/pending";
-    int toolRows = 0;
+    int toolRows = 0, coveredRows = 0;
     for (std::string line; std::getline(pending, line);) {
         std::istringstream words(line);
         std::string key, reason;
@@ -418,13 +502,22 @@ TEST(ThreeStateConvention, SignoffItemsAtTheConsistentLoad) {
         if (key.rfind("cevtqa:arcs:", 0) != 0 || reason.rfind("tool:", 0) != 0) continue;
         ++toolRows;
         std::string name = key.substr(std::string("cevtqa:arcs:").size());
-        bool covered = std::any_of(items.begin(), items.end(), [&](const Item& item) { return item.name == name; });
+        bool covered = std::find(simulated.begin(), simulated.end(), name) != simulated.end();
+        if (covered) ++coveredRows;
         EXPECT_TRUE(covered) << "signoff/pending holds a tool: row for " << name
-                             << ", which this test does not re-simulate at the consistent load";
+                             << ", which this test did not re-simulate at the consistent load";
     }
-    std::printf("%d tool: rows of signoff/pending, each held to an item re-simulated here\n", toolRows);
+    std::printf("\n%d tool: rows of signoff/pending, %d of them held to an item re-simulated here\n", toolRows,
+                coveredRows);
 
-    std::printf("%d of %zu items miss; %.0f s, %.1f s of ngspice CPU\n", misses, items.size(),
-                std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count(),
-                testing_support::childSeconds() - cpu);
+    // Print the corners side by side
+    std::printf("\n%-18s %6s %7s %8s %10s\n", "corner", "items", "misses", "time s", "ngspice s");
+    for (const auto& summary : summaries)
+        if (summary.judged)
+            std::printf("%-18s %6zu %7d %8.0f %10.1f\n", summary.corner.c_str(), summary.items, summary.misses,
+                        summary.seconds, summary.cpu);
+        else
+            std::printf("%-18s %6s %7s %8s %10s  not judged\n", summary.corner.c_str(), "-", "-", "-", "-");
+    std::printf("%zu corners in %.0f s\n", corners.size(),
+                std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
 }

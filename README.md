@@ -81,7 +81,18 @@ a single arcs item that sign-off cannot judge for this design, on a row whose re
 `tool:`: sign-off simulates a three-state output's load index as the capacitor, while cevtqa indexes
 ebufn_4's Z by total net capacitance. After sign-off, `make test` runs
 `ThreeStateConvention.SignoffItemsAtTheConsistentLoad`, which re-simulates every such item at the
-consistent capacitor with sign-off's bound and fails on a `tool:` row that it does not cover.
+consistent capacitor with sign-off's bound and fails on a `tool:` row that it does not cover. It judges
+every corner that the report holds ebufn_4 items for, each against that corner's written library, and
+fails when a corner's library is missing.
+
+The `tool:` rows are generated, so you never edit them by hand. After `make test`, replace them with
+the output of
+
+    tools/tool_rows.py build/signoff/cevtqa/report.json build/cmake/Testing/Temporary/LastTest.log
+
+which prints one row for every failing ebufn_4 A-Z or TE_B-Z~neg delay or slew item of the report. It
+exits with status 1 on a missing or garbled input, and on an item that the test did not re-simulate or
+that misses at the consistent capacitor as well, since such an item needs a fix and not a `tool:` row.
 
 ## Benchmarks
 
