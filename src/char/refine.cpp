@@ -79,9 +79,14 @@ double residualBound(double simulated) {
 
 std::vector<double> merged(const std::vector<double>& index, const std::vector<double>& add) {
     std::vector<double> all(index);
-    all.insert(all.end(), add.begin(), add.end());
+    for (double point : add) {
+        // Skip a point that the written index could not tell from one it holds
+        bool near = std::any_of(all.begin(), all.end(), [&](double held) {
+            return std::fabs(point - held) <= kSameIndexShare * std::max(std::fabs(point), std::fabs(held));
+        });
+        if (!near) all.push_back(point);
+    }
     std::sort(all.begin(), all.end());
-    all.erase(std::unique(all.begin(), all.end()), all.end());
     return all;
 }
 

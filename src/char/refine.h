@@ -92,6 +92,9 @@ std::vector<Residual> residuals(const std::vector<liberty::Table>& tables, const
 std::vector<double> splitPoints(double low, double high, std::size_t count);
 
 // Merge points into an index
+// Index points closer than this share are one point: Liberty prints six digits, and OpenSTA refuses an
+// index that does not rise
+inline constexpr double kSameIndexShare = 1e-4;
 std::vector<double> merged(const std::vector<double>& index, const std::vector<double>& add);
 
 

@@ -167,6 +167,13 @@ TEST(Refine, MismatchedTablesFail) {
 
 TEST(Refine, MergedAndCheckPoints) {
     EXPECT_EQ(merged({1, 3}, {2, 3}), (std::vector<double>{1, 2, 3}));
+
+    // Points just inside and just past the share of a held point, from above and below
+    EXPECT_EQ(merged({61.8463, 93.6}, {61.8464}), (std::vector<double>{61.8463, 93.6}));
+    EXPECT_EQ(merged({61.8464, 93.6}, {61.8463}), (std::vector<double>{61.8464, 93.6}));
+    EXPECT_EQ(merged({1.0, 3.0}, {1.0 + 0.9e-4}), (std::vector<double>{1.0, 3.0}));
+    EXPECT_EQ(merged({1.0, 3.0}, {1.0 + 1.1e-4}), (std::vector<double>{1.0, 1.0 + 1.1e-4, 3.0}));
+    EXPECT_EQ(merged({1.0, 3.0}, {1.0 - 1.1e-4}), (std::vector<double>{1.0 - 1.1e-4, 1.0, 3.0}));
     EXPECT_EQ(checkPoints({1, 3, 7}), (std::vector<double>{2, 5}));
     EXPECT_EQ(checkPoints({1, 4}), std::vector<double>{2.5});
     auto wide = checkPoints({1, 4.01});
