@@ -52,8 +52,11 @@ DR8    the mV fault stops the corner and the clean build's library  medium    de
        stays, so nothing fails                                                remove build/lib/CORNER before writing           millivolt [[fault]] entry, caught in every CI sign-off run
 DR9    refinement left out of the transient count, 0.05 s against   high      budget refinement at 0.08 s, rebuild three       stage times in the closing note of each step
        0.08 s measured                                                        corners in CI
-DR10   the temperature-sign fault remade every corner and the       high      fresh CMake configure in the copy, remake only   step 3 (fault entry and its time in the CI log)
-       copied CMake tree wrote into the real build                            fast_1p32V_m40C
+DR10   the temperature-sign fault remade every corner and the       high      fresh CMake configure in the copy, remake only   the temperature_sign [[fault]] entry: a fresh CMake build
+       copied CMake tree wrote into the real build                            fast_1p32V_m40C                                  in build/fault_temperature inside the copy remakes
+                                                                                                                               sg13g2_inv_8 at fast_1p32V_m40C and splices it into the
+                                                                                                                               committed library; sign-off must fail its leakage item A,
+                                                                                                                               and its time is in the closing note
 DR11   sweep size counted twice and sized from a fixed-window       medium    measure one 0.25 V point with the time-scale     step 5 (sweep issue's own measured points)
        point                                                                  step and size the sweep from it
 DR12   nand3_1 at 125 C misses held-out supplies by 7%, and the     high      end the fit at the swing floor, split on the     step 5 (held-out gate at 125 C in CI)
@@ -384,4 +387,48 @@ R3-16  16 by 16 tables over a 7 by 7 template and negative enable   low       ad
                                                                                                                                indices) equal the project's bilinear interpolation of the
                                                                                                                                written 16 by 16 tables within 0.0001 ps; Yosys reads the
                                                                                                                                library in sign-off's liberty check
+=====  ===========================================================  ========  ===============================================  ===========================================================
+
+Review of the step 4 changes
+----------------------------
+
+One reviewer was given only the issue, the plan and the change of step 4 (result cache, make full,
+make remake, the temperature-sign fault, the rescue limits and the disable reference). R4-11 was found
+by sign-off after the review.
+
+=====  ===========================================================  ========  ===============================================  ===========================================================
+id     failing case                                                 severity  fix                                              covered by
+=====  ===========================================================  ========  ===============================================  ===========================================================
+R4-1   ebufn_4 fails sign-off at the five new corners by the load   high      judge every corner of the report against its     ``ThreeStateConvention.SignoffItemsAtTheConsistentLoad`` at
+       convention (10 of 21 items at fast_1p65V_m40C), and the                own written library and models; generate the     every corner that the report holds; rows from
+       stand-in judged typ_1p20V_25C only, so a tool: row at                  rows                                             ``tools/tool_rows.py``, which fails on an item that misses
+       another corner fails make test                                                                                          at the consistent capacitor too
+R4-2   the code lands without the five libraries, their             high      land them in one change                          CI on a clean clone of main (closing note)
+       configuration and their pending rows, so ctest fails on a
+       clean clone
+R4-3   make full never builds build/lib/typ_1p20V_25C, so sign-off  medium    build typ_1p20V_25C before sign-off, and write   the second make full of this step (closing note)
+       fails and no report is written                                         the reports whatever the verdict
+R4-4   two runs that start on a new cache fail in 40 of 40 trials,  medium    wait for the other run a counted number of       unit ``ResultCache.TwoRunsOnANewFileAtOnce`` (two
+       and tell the user to delete a good file                                times, create the tables under BEGIN IMMEDIATE   connections, 80 rows, no error),
+                                                                              in a file that holds nothing, and report a busy  ``ResultCache.ZeroByteFileBecomesACache``
+                                                                              file as in use
+R4-5   a retry after a crash replays the stored failure, so a       medium    store only sessions that passed; in-process      unit ``ResultCache.ReplaysPointsAndStoresNoFailedSession``;
+       flaky crash becomes permanent, and the tests that share                runs take no cache unless they name one          ``DeadSession.PointThatKillsItsSessionFailsAlone`` runs
+       build/cmake/build/cache.sqlite stop running ngspice                                                                     ngspice on every run
+R4-6   rescue at 24 points and 3 rounds reaches 24 by 24 at         medium    run ebufn_4 at every corner with it before       make full of this step at every corner, with the enable
+       fast_1p65V_m40C with no margin, and three corners were not             committing                                       tables' sizes in the closing note and ``index_at_cap`` in
+       run                                                                                                                     liberty/CORNER/run/summary.txt
+R4-7   the transient cap counted only sessions missing from the     low       count every transient against the cap            ``cli.transient_cap``
+       cache, so a local make test with a warm cache passes where
+       CI stops
+R4-8   without a cache no round printed its progress                low       print it with or without a cache                 not covered by a test; seen in the CI log
+R4-9   a replayed failure names a log that no longer exists         low       write the stored point lines to run/failed on    not covered by a test
+                                                                              replay
+R4-10  make remake leaves make full's first line alone and drops    low       write a second comment line naming the remake    the temperature-sign [[fault]] entry runs make remake in
+       the cell's own comment, so the library hides what was                                                                   every sign-off run
+       remade
+R4-11  found by sign-off in the second make full: fast_1p32V_m40C   high      merge an index point only when it is more than   unit ``Refine.MergedAndCheckPoints`` (just inside and just
+       ebufn_4 enable index held 0.0726966 pF twice (capacitors of            1e-4 of its value from every held point          past the share, from above and below); sign-off liberty at
+       61.8463 and 61.8464 fF), so OpenSTA refused the table and                                                               every corner
+       the corner's reference check stopped
 =====  ===========================================================  ========  ===============================================  ===========================================================
