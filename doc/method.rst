@@ -16,7 +16,11 @@ A session is one ngspice process on a deck rendered from a template in ``decks/`
 ``.control`` block. Each point sets its values with ``alterparam``, then calls ``reset``, then
 ``option temp``. Note that ``reset`` restores the deck's options, so a temperature set before it is
 lost and the point runs at 27 C. The integration test ``Temperature.LoopedPointMatchesDotTemp`` shows
-both orders against a deck that states ``.temp``.
+both orders against a deck that states ``.temp``. ``SecondSimulation.Nand3SlowCornerAgainstItsOwnDeck``
+checks a corner other than typ_1p20V_25C in the same way: a deck of its own with ``.lib cornerMOSlv.lib
+mos_ss`` and ``.temp 125`` gives nand3_1 A to Y at 485.1 ps and 31.2 fF as 378.156 ps rising and
+540.451 ps falling, against 378.141 ps and 540.440 ps in the committed slow_1p08V_125C library (the
+test's bound is 0.5%). The same deck at 27 C moves cell_fall by 1.5%, and with mos_tt by 14%.
 
 Every point prints one line, ``cevtqa point=N name=value ...``. An empty value is a measure that found
 no crossing. A missing, duplicated or garbled line fails the whole session.
@@ -309,7 +313,8 @@ device (net21 for A low, TE_B itself for A high) and the inner node of the stack
 for A high). A transient times the gate and the inner node from TE_B's 50% crossing to those levels, and
 the reference is the later of the two. The inner node is needed because its charge keeps flowing into Z
 through the device that stays on (XN2 or XP3) after the switching device is off. Timed by TE_B alone,
-the A-high delay at slow_1p08V_125C reads twice its figure (60.8 against 30.9 ps).
+the A-high delay at slow_1p08V_125C reads twice its figure (60.8 against 30.9 ps). The timings below
+are those that the test printed on the libraries committed by ``make full`` in step 4.
 
 =================  ===============  ===============  ===============  ===============
 corner             net21 (A low)    net22 (A low)    TE_B (A high)    net24 (A high)
@@ -445,15 +450,22 @@ value, which leaves room for sign-off's own runs to differ from cevtqa's (0.26% 
 an 8 times finer step, and sign-off's solver settings are its own). A point past it leaves the group out of the library, named with the table, the
 error, the slew and the load; the cell's other groups are written. The worst point of each table is written to ``residuals.csv``.
 
-An arc whose written tables miss this check after round 2 gets up to two rescue rounds, with up to 16
+An arc whose written tables miss this check after round 2 gets up to three rescue rounds, with up to 24
 points an index. Each rescue round puts the worst missed off-grid points on the grid: a point that lies
 on a grid line adds its other coordinate, which names the axis that bends, and points off both lines
 follow when room is left. The final grid and its check points then run again for those arcs. Other arcs
-keep the plan's limits, so the rescue costs nothing where the tables already pass. At typ_1p20V_25C it
-ran for the ebufn_4 enable arc, whose rising delay passes through zero at slow control ramps and climbs
+keep the plan's limits, so the rescue costs nothing where the tables already pass. At every shipped
+corner it ran for the ebufn_4 enable arc, whose rising delay passes through zero at slow control ramps and climbs
 10 to 15 ps per fF below 10 fF (-65.7, -33.9, 7.7 and 42.9 ps at 1, 3.11, 6.39 and 9.67 fF and a 1.57 ns
 slew), and for the disable arc's bump. ``summary.txt`` lists every index that ends at its limit as
-``index_at_cap``.
+``index_at_cap``. With two rounds and 16 points the enable arc still missed near zero delay at four of
+the five corners of ``make full`` (4.94 ps in the table against 7.41 ps simulated at typ_1p50V_25C,
+744.5 ps and 14.8 fF). With three rounds and 24 points every corner passes, and the enable tables end
+at 16 by 14 (slow_1p08V_125C) to 24 by 24 (fast_1p65V_m40C, at the limit on both indices).
+
+Index points closer than 1e-4 of their value to a held point are not added. Liberty prints six digits,
+and two capacitors of 61.8463 and 61.8464 fF once gave fast_1p32V_m40C an index that did not rise,
+which OpenSTA refuses.
 
 Leakage
 -------
@@ -608,7 +620,7 @@ points.
 Refinement limits
 ~~~~~~~~~~~~~~~~~
 
-Each round adds at most its room of points to each index, and no index grows past 12 points (16 in
+Each round adds at most its room of points to each index, and no index grows past 12 points (24 in
 rescue rounds). The last round may use all of the room that is left. A missed check point whose intervals gain no point is
 named on the console with its interpolated and simulated values.
 
