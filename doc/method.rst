@@ -20,7 +20,7 @@ both orders against a deck that states ``.temp``. ``SecondSimulation.Nand3SlowCo
 checks a corner other than typ_1p20V_25C in the same way: a deck of its own with ``.lib cornerMOSlv.lib
 mos_ss`` and ``.temp 125`` gives nand3_1 A to Y at 485.1 ps and 31.2 fF as 378.156 ps rising and
 540.451 ps falling, against 378.141 ps and 540.440 ps in the committed slow_1p08V_125C library (the
-test's bound is 0.5%). The same deck at 27 C moves cell_fall by 1.5%, and with mos_tt by 14%.
+test's bound is 0.5%). In the review run of step 4 the same deck moved cell_fall by 1.5% at 27 C and by 14% with mos_tt.
 
 Every point prints one line, ``cevtqa point=N name=value ...``. An empty value is a measure that found
 no crossing. A missing, duplicated or garbled line fails the whole session.
