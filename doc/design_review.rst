@@ -87,9 +87,11 @@ DR14   a three_state_disable group without transition tables makes  high      wr
                                                                                                                                warning)
 DR15   the disable delay's second measure could pass swapped data   high      a separate deck per data level, timed by the     integration
        levels, and the definition fails at 0.3 V                              gate that switches each stack                    ``DisableDelayAgainstTheSwitchingGate.LastSlew`` at every
-                                                                                                                               shipped corner (swapped tables and a factor of 2 fall
-                                                                                                                               outside); ``DisableDefinition.AtPointThreeVolts`` (listed
-                                                                                                                               miss at 0.3 V)
+                                                                                                                               shipped corner (each swapped table and a factor of 2 fall
+                                                                                                                               outside, but at fast_1p32V_m40C swapped cell_rise fits at
+                                                                                                                               0.762, a listed miss on todo:disable-swap-one-side);
+                                                                                                                               ``DisableDefinition.AtPointThreeVolts`` (listed miss at 0.3
+                                                                                                                               V)
 DR16   CI sized at the wrong busy-core figure would take about 63   high      rebuild the whole corner only while it fits 20   CI rebuilds inv_8, nand3_1 and xnor2_1 and judges a221oi_1
        minutes                                                                minutes on 2 cores, else a fixed sample; a       and mux4_1 from their committed cell files (``make
                                                                               transient cap that fails CI                      committed``). ``make lib`` passes ``--most-transients

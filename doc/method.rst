@@ -330,9 +330,11 @@ fast_1p65V_m40C    118.3 ps         121.7 ps         495.2 ps         501.9 ps
 Each table must lie within 25% of its reference. At typ_1p20V_25C cell_rise reads 1.014 and cell_fall
 1.024 of it. A corner that misses stands on ``todo:disable-second-simulation-corners``, whose row must
 name the corner. The test passes on a named corner only while it misses, and fails on an unnamed corner
-that misses. On every other corner the test also shows that the two tables swapped, or either one scaled
-by 2, fall outside the band. One swapped table outside the band is enough, because the A-low table at
-fast_1p32V_m40C lies at 0.76 of the A-high reference. The same decks measure Z's current between its
+that misses. On every other corner the test also shows that each of the two tables swapped, and either
+one scaled by 2, falls outside the band. At fast_1p32V_m40C the A-low table lies at 0.76 of the A-high
+reference, inside the band, so a swap there is caught only by cell_fall (1.355) and the transitions.
+That corner stands as a listed miss on ``todo:disable-swap-one-side``, under which the test holds
+while exactly one swapped table fits. The same decks measure Z's current between its
 last falls through 80% and 20%, and the written disable transitions at that slew must lie within 5% of
 it and more than 5% from the other data level's figure. At typ_1p20V_25C this is 187.0 ps against
 186.9 ps (A low, rise_transition) and 1194 ps against 1194 ps (A high, fall_transition).

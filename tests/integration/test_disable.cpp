@@ -23,6 +23,7 @@ namespace {
 
 const std::string kCell = "sg13g2_ebufn_4";
 const std::string kListedMiss = "todo:disable-second-simulation-corners";
+const std::string kSwapMiss = "todo:disable-swap-one-side";
 
 constexpr double kSettle = 2e-9;
 constexpr double kStep = 1e-12;
@@ -136,8 +137,19 @@ TEST_P(DisableDelayAgainstTheSwitchingGate, LastSlew) {
         double riseSwapped = rise / high.reference(), fallSwapped = fall / low.reference();
         std::printf("%s: swapped, cell_rise %.3f of the A-high figure, cell_fall %.3f of the A-low figure\n",
                     cornerName.c_str(), riseSwapped, fallSwapped);
-        // One table outside the band is enough, because one data level can lie within 25% of the other's figure
-        EXPECT_FALSE(within(riseSwapped) && within(fallSwapped)) << "swapped tables still fit both figures";
+        // Each swapped table must fall outside; a corner where one fits is a listed miss while the other still falls out
+        bool riseFits = within(riseSwapped), fallFits = within(fallSwapped);
+        if (pendingRow(kSwapMiss).find(cornerName) != std::string::npos) {
+            std::printf("%s: listed miss (%s): swapped cell_rise fits %s, swapped cell_fall fits %s\n", cornerName.c_str(),
+                        kSwapMiss.c_str(), riseFits ? "yes" : "no", fallFits ? "yes" : "no");
+            EXPECT_NE(riseFits, fallFits) << kSwapMiss << " names " << cornerName
+                                          << ", where it must hold while exactly one swapped table fits";
+        } else {
+            EXPECT_FALSE(riseFits) << "swapped cell_rise fits the A-high figure at " << cornerName << " ("
+                                   << riseSwapped << "), and " << kSwapMiss << " does not name it";
+            EXPECT_FALSE(fallFits) << "swapped cell_fall fits the A-low figure at " << cornerName << " ("
+                                   << fallSwapped << "), and " << kSwapMiss << " does not name it";
+        }
         for (double factor : {2.0, 0.5}) {
             EXPECT_FALSE(within(factor * riseRatio)) << factor << " times cell_rise still fits";
             EXPECT_FALSE(within(factor * fallRatio)) << factor << " times cell_fall still fits";
