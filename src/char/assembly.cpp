@@ -271,12 +271,17 @@ std::vector<std::string> assembleCells(Run& run, const std::string& folder, cons
                    liberty::writeCell(out, run.header, comment));
     }
 
-    // Write the arc findings
+    // Write the arc findings, doubling any quote inside a quoted field
+    auto quoted = [](const std::string& text) {
+        std::string out = "\"";
+        for (char c : text) out += c == '"' ? std::string("\"\"") : std::string(1, c);
+        return out + "\"";
+    };
     std::ostringstream findings;
     findings << "cell,related_pin,when,finding,shipped,simulated\n";
     for (const auto& finding : run.findings)
-        findings << finding.cell << "," << finding.relatedPin << ",\"" << finding.when << "\"," << finding.finding
-                 << ",\"" << finding.shipped << "\",\"" << finding.simulated << "\"\n";
+        findings << finding.cell << "," << finding.relatedPin << "," << quoted(finding.when) << "," << finding.finding
+                 << "," << quoted(finding.shipped) << "," << quoted(finding.simulated) << "\n";
     writeWhole((fs::path(folder) / "arc_findings.csv").string(), findings.str());
     return leftOut;
 }

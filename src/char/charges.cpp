@@ -132,6 +132,7 @@ void measureCharges(Run& run) {
                                            verdict.message);
                     continue;
                 }
+                cell.chargeStates[job.pin].push_back({point.side, {verdict.rise, verdict.fall}});
                 largest[j].rise = std::max(largest[j].rise, verdict.rise);
                 largest[j].fall = std::max(largest[j].fall, verdict.fall);
             }

@@ -84,6 +84,7 @@ int characteriseCorner(const Options& options) {
     writeWhole((folder / "header.lib").string(), liberty::writeHeader(run.header, "cevtqa_" + options.corner, comment));
     auto leftOut = assembleCells(run, folder.string(), comment);
     writeSummary(run, folder.string(), leftOut);
+    writePinCapacitance(run, folder.string());
 
     // List what was left out
     std::string listing;

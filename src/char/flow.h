@@ -30,11 +30,18 @@ struct PinCharge {
     double fall = 0.0;
 };
 
+// Charge over swing of a pin at one state of the other pins
+struct StateCharge {
+    std::uint32_t vector = 0;
+    PinCharge charge;
+};
+
 struct Cell {
     CellSetup setup;
     liberty::ShippedCell shipped;
     DcResult dc;
     std::map<std::string, PinCharge> charges;  // pins measured by the charge deck
+    std::map<std::string, std::vector<StateCharge>> chargeStates;  // every measured state of those pins
     std::vector<std::string> leftOut;  // reasons that keep the whole cell out
 };
 
@@ -159,6 +166,7 @@ void rankGroup(Run& run, std::size_t group);
 void gridAndRefine(Run& run);
 std::vector<std::string> assembleCells(Run& run, const std::string& folder, const std::string& comment);
 void writeSummary(const Run& run, const std::string& folder, const std::vector<std::string>& leftOut);
+void writePinCapacitance(const Run& run, const std::string& folder);
 
 void measureCharges(Run& run);
 
