@@ -1,5 +1,7 @@
 // cevtqa command line
 #include <exception>
+#include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
@@ -8,6 +10,14 @@
 #include <vector>
 
 #include "char/corner.h"
+#include "compare/capacitance.h"
+#include "compare/corners.h"
+#include "compare/errors.h"
+#include "compare/findings.h"
+#include "compare/library.h"
+#include "compare/reference.h"
+#include "report/comparison.h"
+#include "report/findings.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
 #include "liberty/tree.h"
@@ -22,7 +32,10 @@ const char* kUsage =
     "usage: cevtqa characterise --corner CORNER --cells CELL[,CELL...] [-j N] [--lib-root DIR]\n"
     "                           [--run-root DIR] [--points-per-session N] [--most-transients N]\n"
     "                           [--pdk NAME] [--liberty FILE] [--cache FILE | --no-cache]\n"
-    "       cevtqa header --corner CORNER [--liberty FILE] [--pdk NAME]\n";
+    "       cevtqa header --corner CORNER [--liberty FILE] [--pdk NAME]\n"
+    "       cevtqa compare --corner CORNER --library FILE --reference FILE --pin-capacitance FILE[,FILE...]\n"
+    "                      --out DIR [--liberty FILE] [--pdk NAME]\n"
+    "       cevtqa findings --out FILE [--pdk NAME] {--corner CORNER --library FILE --arc-findings FILE[,FILE...]}...\n";
 
 std::vector<std::string> split(const std::string& text) {
     std::vector<std::string> items;
@@ -45,6 +58,113 @@ int positive(const std::string& text, const std::string& option) {
     return value;
 }
 
+namespace fs = std::filesystem;
+
+void writeText(const fs::path& path, const std::string& text) {
+    fs::create_directories(path.parent_path().empty() ? fs::path(".") : path.parent_path());
+    std::ofstream out(path);
+    out << text;
+    if (!out.flush()) throw std::runtime_error("cannot write " + path.string());
+}
+
+// Shipped tables of one corner against the written library, with the pin capacitance spread
+int compareCorner(const std::vector<std::string>& args) {
+    std::string corner, library, reference, out, shippedPath, pdk = cevtqa::kit::kKitName;
+    std::vector<std::string> pinFiles;
+    for (std::size_t i = 1; i < args.size(); ++i) {
+        const std::string& arg = args[i];
+        if (i + 1 >= args.size()) throw UsageError(arg + " needs a value");
+        const std::string& value = args[++i];
+        if (arg == "--corner") corner = value;
+        else if (arg == "--library") library = value;
+        else if (arg == "--reference") reference = value;
+        else if (arg == "--pin-capacitance") pinFiles = split(value);
+        else if (arg == "--out") out = value;
+        else if (arg == "--liberty") shippedPath = value;
+        else if (arg == "--pdk") pdk = value;
+        else throw UsageError("unknown option " + arg);
+    }
+    if (corner.empty() || library.empty() || reference.empty() || out.empty() || pinFiles.empty())
+        throw UsageError("compare needs --corner, --library, --reference, --pin-capacitance and --out");
+
+    // Read the libraries and sign-off's pairs
+    auto written = cevtqa::compare::readLibrary(library, corner, {});
+    if (shippedPath.empty()) shippedPath = cevtqa::kit::openKitFromEnvironment(pdk).shippedLiberty(corner);
+    std::vector<std::string> cells;
+    for (const auto& cell : written.cells) cells.push_back(cell.name);
+    auto shipped = cevtqa::compare::readLibrary(shippedPath, corner, cells);
+    auto errors = cevtqa::compare::cornerErrors(written, shipped, cevtqa::compare::readReference(reference), reference);
+    std::vector<cevtqa::compare::StateCapacitance> states;
+    for (const auto& file : pinFiles) {
+        auto more = cevtqa::compare::readPinCapacitance(file);
+        states.insert(states.end(), more.begin(), more.end());
+    }
+    auto pins = cevtqa::compare::pinSpreads(written, states);
+
+    // Write the histograms, the plot and the report section
+    writeText(fs::path(out) / "histograms.csv", cevtqa::report::histogramsCsv(errors));
+    writeText(fs::path(out) / "comparison.md", cevtqa::report::comparisonMarkdown(errors, pins));
+    cevtqa::report::plotHistograms(errors, out);
+    std::cout << "cevtqa: " << corner << ": wrote " << out << "/histograms.csv, histograms.png and comparison.md"
+              << std::endl;
+    return 0;
+}
+
+// Findings of every shipped corner, with the corners against each other
+int findings(const std::vector<std::string>& args, const std::string& commandLine) {
+    struct CornerArgs {
+        std::string corner, library;
+        std::vector<std::string> arcFindings;
+    };
+    std::vector<CornerArgs> corners;
+    std::string out, pdk = cevtqa::kit::kKitName;
+    for (std::size_t i = 1; i < args.size(); ++i) {
+        const std::string& arg = args[i];
+        if (i + 1 >= args.size()) throw UsageError(arg + " needs a value");
+        const std::string& value = args[++i];
+        if (arg == "--out") out = value;
+        else if (arg == "--pdk") pdk = value;
+        else if (arg == "--corner") corners.push_back({value, "", {}});
+        else if (corners.empty()) throw UsageError(arg + " needs a --corner before it");
+        else if (arg == "--library") corners.back().library = value;
+        else if (arg == "--arc-findings") corners.back().arcFindings = split(value);
+        else throw UsageError("unknown option " + arg);
+    }
+    if (out.empty() || corners.size() < 2) throw UsageError("findings needs --out and at least two corners");
+
+    // Read every corner's shipped and written library
+    auto kit = cevtqa::kit::openKitFromEnvironment(pdk);
+    std::vector<cevtqa::compare::Library> shipped, written;
+    std::vector<cevtqa::report::CornerRun> runs;
+    std::vector<cevtqa::compare::Finding> all;
+    for (const auto& c : corners) {
+        if (c.library.empty() || c.arcFindings.empty())
+            throw UsageError("corner " + c.corner + " needs --library and --arc-findings");
+        written.push_back(cevtqa::compare::readLibrary(c.library, c.corner, {}));
+        std::vector<std::string> cells;
+        for (const auto& cell : written.back().cells) cells.push_back(cell.name);
+        shipped.push_back(cevtqa::compare::readLibrary(kit.shippedLiberty(c.corner), c.corner, cells));
+        runs.push_back({c.corner, c.library, cevtqa::report::libraryCommand(c.library)});
+        for (const auto& file : c.arcFindings) {
+            auto rows = cevtqa::compare::readArcFindings(file, c.corner);
+            all.insert(all.end(), rows.begin(), rows.end());
+        }
+        auto functions = cevtqa::compare::functionFindings(shipped.back(), written.back());
+        all.insert(all.end(), functions.begin(), functions.end());
+    }
+
+    // Compare the headers and the corners against each other
+    auto headers = cevtqa::compare::headerFindings(shipped);
+    all.insert(all.end(), headers.begin(), headers.end());
+    auto comparison = cevtqa::compare::compareCorners(shipped, written);
+    auto order = cevtqa::report::orderFindings(comparison);
+    all.insert(all.end(), order.begin(), order.end());
+    writeText(out, cevtqa::report::findingsMarkdown(commandLine, runs, all, comparison));
+    std::cout << "cevtqa: wrote " << out << ": " << all.size() << " findings over " << corners.size() << " corners"
+              << std::endl;
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -59,6 +179,8 @@ int main(int argc, char** argv) {
     for (const auto& arg : args) commandLine += " " + arg;
 
     try {
+        if (args[0] == "compare") return compareCorner(args);
+        if (args[0] == "findings") return findings(args, commandLine);
         cevtqa::characterise::Options options;
         options.commandLine = commandLine;
         options.cache = "build/cache.sqlite";
