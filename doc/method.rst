@@ -300,6 +300,18 @@ disable settle                at the stop time the current's share must be withi
                               otherwise the window doubles, at most four times
 ============================  ===================================================================
 
+The enable transient starts as a bus net does when another driver has held it at the rail until
+shortly before the enable: the output at the rail and the inner nodes of the disabled stack at their
+operating point. ``.ic`` gives exactly that start. Holding Z at 0 V through a resistor from the
+operating point and releasing it 50 ps or 1.8 ns before the ramp moves the enable rise of ebufn_4 by
+less than 0.005 ps. Sign-off starts its enable items differently: it pulls a floating Z to 0 V through
+about 3 kOhm and releases it 1.8 ns before the ramp, which leaves net24, the inner node of the disabled
+pull-up stack, 0.18 V above its settled 0.19 V at typ_1p20V_25C (it settles over about 3 us) and puts
+5.7 mV on Z. At 2.12 ns and 22.08 fF that start reads the enable rise 11.25 ps faster, 9.09 ps of it
+from net24 alone, while ``method=gear`` moves it by 0.004 ps and sign-off's step and tolerances by
+0.39 ps (``EnableStart.HeldNetAgainstSignoffRelease``). At fast_1p32V_m40C the same start leaves net24
+0.18 V high and reads 8.3 ps faster (a run of the test's decks at that corner, not part of the test).
+
 The disable figures do not depend on the load, so a disable point runs once per slew and state and
 its value is written in every column of the group's load index. A disable point prints ``ibefore``,
 ``iend``, ``isettled``, ``d1``, ``s1``, ``rin`` and ``tend``; an enable point prints ``lv1``, ``lv2``,
@@ -395,6 +407,87 @@ unconditional group    the shipped unconditional table equals a shipped ``when``
 =====================  ====================================================================
 
 An unconditional shipped group that equals no ``when`` group is not judged for the last finding.
+
+Comparison report
+-----------------
+
+``make compare`` sets every shipped corner's tables against cevtqa's and writes the report under
+``build/report``. ``make qa`` runs it after sign-off's reference check, ``make test`` after the whole
+sign-off, and ``make report`` copies its Markdown into ``reports/``. For each corner,
+``cevtqa compare`` writes ``build/report/CORNER/histograms.csv``, ``histograms.png`` and the section of
+``CORNER.md`` that holds the per-arc table. ``cevtqa findings`` writes ``build/report/findings.md``.
+
+The error of an entry is the shipped value over cevtqa's, less one, so a positive error means that the
+shipped table is slower. A ratio is taken only when both values are at least 10 ps. Every other entry
+is counted apart as a difference in picoseconds, because a negative enable delay flips the ratio's
+sign (at fast_1p32V_m40C, 2.507 ns and 11.85 fF, cevtqa's enable cell_rise is -467.2 ps and the kit's
++40.1 ps, which would read -108%). Errors fall into 5% bins from -50% to +50%, each holding its lower
+edge, with an overflow bin on each side. Percentiles interpolate linearly between order statistics at
+share times (n - 1), so the median of an even count is the mean of the two middle values.
+
+The pairs of ordinary outputs are read from sign-off's ``models/reference.CORNER.csv``, one line per
+entry of cevtqa's table, with the kit's table interpolated at the same slew and load. Each line is
+placed on the written group by its arc name and ``when`` (compared as expressions over every input
+vector), and its own value must equal the written entry to the six digits that sign-off prints. A
+missing file, a line that can't be read (named by its number) and a written group of an ordinary
+output with no line stop the report.
+
+Three-state outputs are compared by cevtqa at the kit's own grid, in two readings. The table error
+sets the kit's value at its index C, which its values hold as the external capacitor, against cevtqa's
+table at C plus cevtqa's own capacitance for the edge (rise for ``cell_rise`` and ``rise_transition``).
+The view from STA sets the kit's table at C plus the kit's own capacitance, where OpenSTA looks it up
+for an external capacitor C, against the same cevtqa value. Its excess over the table error is the
+size of the ``load convention`` finding. Both tables are interpolated bilinearly on their own indices,
+and a point past an index is extrapolated linearly and counted as extrapolated. For ebufn_4 A to Z
+``cell_fall`` at typ_1p20V_25C, 329.4 ps and C = 108.099 fF (a 93.6 fF capacitor), the kit gives
+314.27 ps at C and 329.30 ps at C + 14.50 fF, and cevtqa 304.45 ps at C + 9.80 fF, so the table error
+is +3.2% and the view from STA +8.2% (``CompareThreeState.EbufnEntryAgainstAHandCalculation``). The
+report sets sign-off's index-against-index figure beside both. The disable transitions are not
+compared, because cevtqa writes them from its own definition.
+
+The pin capacitance table gives each written capacitance beside its range over the states that
+``cevtqa characterise`` measured. An input with an arc is measured at the first slew and load under
+every sensitizing state of that arc (``pin_capacitance.csv`` in the corner's folder), and the written
+figure comes from the capacitance state (Ranking rules). An input without a combinational arc and a
+three-state output are measured under every state of the charge deck, and the written figure is the
+largest.
+
+Corner against corner
+~~~~~~~~~~~~~~~~~~~~~
+
+For every pair of shipped corners and every entry of the shipped grid, the shipped ratio of the two
+corners is set against cevtqa's ratio at the same entry, and the report gives the median and 95th
+percentile of |shipped ratio / cevtqa ratio - 1| per pair. Entries are paired by their position in the
+grid, and cevtqa's value is read as the table error reads it, so ebufn_4's Z tables (whose kit index
+differs between corners) pair each corner's own C. An entry enters only when all four values are at
+least 10 ps. It is a ``corner order`` finding when the shipped pair orders the corners one way by more
+than 5% (a ratio above 1.05 or below 1/1.05) and cevtqa's the other way by more than 5%. For the two
+corners of one models section and temperature, the report also counts the entries where the lower
+supply is faster by more than 5%, in the kit's tables and in cevtqa's.
+
+Findings
+~~~~~~~~
+
+``reports/findings.md`` counts the findings per kind and corner and lists each with its cell, pins,
+``when``, the shipped text and the simulated one. The run that made each corner's library is named at
+the end, and the first line names the command that wrote the file.
+
+=====================  ====================================================================
+finding                source
+=====================  ====================================================================
+related_pin, when,     the corner's ``arc_findings.csv`` (Arc-set findings)
+timing_sense, missing
+arc, unconditional
+group, load convention
+function, three_state  the shipped expression against the written one, which is the
+                       simulated truth table; ``function`` only where the written
+                       ``three_state`` is false, ``three_state`` at every vector
+header                 units, thresholds, derate, templates and each group's index grids
+                       against the first corner (typ_1p20V_25C); ``process``,
+                       ``nom_voltage``, ``nom_temperature`` and the operating conditions
+                       against the corner's name, where process 1 is typical
+corner order           the corner-against-corner comparison above
+=====================  ====================================================================
 
 Stages
 ------

@@ -106,9 +106,14 @@ def reason(item, point, deck):
     # Name a gap between the two decks at one capacitor that exceeds sign-off's own bound
     gap = abs(at_index - item["signoff"])
     if gap > max(SHARE * abs(item["signoff"]), LEAST):
-        text += "; the %.3g ps between the two decks at one capacitor is not explained here" % gap
-        if "/TE_B-Z~neg/" in item["name"]:
-            text += " (sign-off pulls Z to the rail and releases it before the edge, cevtqa sets it with .ic)"
+        if "/TE_B-Z~neg/rise" in item["name"]:
+            text += ("; the %.3g ps between the two decks at one capacitor come from sign-off's start, which pulls Z "
+                     "to 0 V through a resistor and releases it before the edge and so leaves net24, the inner node "
+                     "of the disabled pull-up stack, above its settled level (0.18 V above at typ_1p20V_25C, "
+                     "EnableStart.HeldNetAgainstSignoffRelease); a net held at 0 V by another driver leaves net24 "
+                     "settled, as cevtqa's .ic start does" % gap)
+        else:
+            text += "; the %.3g ps between the two decks at one capacitor is not explained here" % gap
     return text
 
 
