@@ -353,10 +353,11 @@ R3-6   against the strongest driver, 4.4 nA at 0.3 V and 125 C      medium    co
        reads floating (0.51%) though it is 1.36% of the weaker                leakage from the open copy only                  ``LogicFloat.BetweenTheBoundsReadsItsOpenLevel``; the held
        driver                                                                                                                  copy has its own supply and input sources
 R3-7   the comparison interpolates the kit at cevtqa's indices, so  medium    compare at equal total net capacitance and       the ``load convention`` finding
-       the convention leaks into ebufn_4's histograms; the double             write the finding                                (``Flow.ThreeStateMatchesExpectedFiles``); the comparison
-       count had no finding                                                                                                    is step 4 (todo:comparison-histograms). Sign-off's
-                                                                                                                               reference median interpolates the kit at cevtqa's indices
-                                                                                                                               and is not changed
+       the convention leaks into ebufn_4's histograms; the double             write the finding                                (``Flow.ThreeStateMatchesExpectedFiles``); the report
+       count had no finding                                                                                                    compares three-state outputs itself, as the table error and
+                                                                                                                               the view from STA (DR21), with sign-off's index-against-index
+                                                                                                                               figure beside them; unit
+                                                                                                                               ``CompareThreeState.EbufnEntryAgainstAHandCalculation``
 R3-8   only the enable sense was stated, and a disable group with   low       take each sense from its own control edge        unit ``Flow.ThreeStateTablesTakeTheSlowestDataLevel``
        the enable rule breaks OpenSTA's arc                                                                                    (negative_unate enable, positive_unate disable) and
                                                                                                                                ``LogicControl.*``
@@ -433,4 +434,24 @@ R4-11  found by sign-off in the second make full: fast_1p32V_m40C   high      me
        ebufn_4 enable index held 0.0726966 pF twice (capacitors of            1e-4 of its value from every held point          past the share, from above and below); sign-off liberty at
        61.8463 and 61.8464 fF), so OpenSTA refused the table and                                                               every corner
        the corner's reference check stopped
+=====  ===========================================================  ========  ===============================================  ===========================================================
+
+Review of the Release 1 report and Release 2 plan
+-------------------------------------------------
+
+These findings were made on the plan before step 5. DR18, DR19 and DR22 concern the sweeps, the fits
+and the budget of the later steps, which name their tests.
+
+=====  ===========================================================  ========  ===============================================  ===========================================================
+id     failing case                                                 severity  fix                                              covered by
+=====  ===========================================================  ========  ===============================================  ===========================================================
+DR20   shipped over cevtqa less one flips its sign where cevtqa's   medium    take a ratio only when both values are at least  unit ``CompareHistogram.NegativeAndSmallEntriesCountInPicoseconds``
+       value is negative: -467.2 ps against +40.1 ps at                       10 ps and count every other entry in             (-467.2 ps against +40.1 ps and 9.9 ps counted in ps, 10 ps
+       fast_1p32V_m40C reads -108% although the kit is 507 ps                 picoseconds; corner order takes the same rule    kept as a ratio), ``CompareErrors.ArcFiguresFromAHandCalculation``
+       slower                                                                                                                  (a -5 ps entry), ``CornerOrder.ValueBelowTenPicoseconds``
+DR21   reading the kit at C plus its own Z capacitance repeats the  medium    the table error reads the kit at its index C     unit ``CompareThreeState.EbufnEntryAgainstAHandCalculation``
+       load convention it is meant to separate                                against cevtqa at C plus its own capacitance;    (A to Z cell_fall at 329.4 ps and C = 108.099 fF: +3.2%
+                                                                              the view from STA is reported apart              table error, +8.2% view from STA, both from a hand
+                                                                                                                               calculation within 0.1%) and
+                                                                                                                               ``CompareThreeState.InterpolatedOffTheGridAndFlaggedOutside``
 =====  ===========================================================  ========  ===============================================  ===========================================================

@@ -17,8 +17,9 @@ The other cells, corners and analyses are listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make qa` | builds cevtqa, characterises the cells at the corner and merges the corner's library |
-| `make test` | builds, runs the unit and integration tests, characterises the sample, runs sign-off and prints `signoff/pending` |
+| `make qa` | builds cevtqa, characterises the sample cells at the corner, merges the corner's library, runs sign-off's reference check and writes the comparison report under `build/report` |
+| `make test` | builds, runs the unit and integration tests, characterises the sample, runs sign-off, writes the comparison report and prints `signoff/pending` |
+| `make report` | writes the comparison report and copies it to `reports/` (run it after `make test`) |
 | `make committed` | characterises sg13g2_a221oi_1 and sg13g2_mux4_1 and copies their cell files to `liberty/CORNER/cells` |
 | `make full` | characterises the six cells at the five other shipped corners, commits each library under `liberty/CORNER`, runs sign-off and writes `reports/CORNER.md` |
 | `make remake CORNER=C CELLS=...` | characterises some cells again and puts them in place of their groups in `liberty/C/cevtqa_C.lib` |
@@ -36,11 +37,26 @@ from their committed files. You can pick the corner, the cells, the worker count
 with make variables, for example `make qa CORNER=typ_1p20V_25C CELLS=sg13g2_inv_8 JOBS=4
 MOST_TRANSIENTS=5200`.
 
+## Comparison report
+
+`make qa` ends with the report under `build/report` and leaves the checkout as it was. You get
+`build/report/findings.md` and, for every shipped corner, `build/report/CORNER.md` with the error of
+each shipped arc against cevtqa's tables (entries, median, 5th and 95th percentile and the worst entry),
+the three-state output in two readings and the pin capacitance beside its spread over the measured
+states. `build/report/CORNER/histograms.csv` and `histograms.png` hold the histograms in 5% bins. The
+corner that `make qa` characterises comes from `build/lib`, and the other five from `liberty/`. The
+report reads the pairs of sign-off's reference check, so it stops when a corner has none. The committed
+`reports/` come from `make report` after a whole sign-off, and doc/method.rst (Comparison report) gives
+the definitions.
+
+## Other corners
+
 `make full` runs the corners of `FULL_CORNERS` (typ_1p50V_25C, slow_1p08V_125C, slow_1p35V_125C,
 fast_1p32V_m40C and fast_1p65V_m40C) one after the other with all workers, each into
 `build/full/lib/CORNER`. It then writes `liberty/CORNER/cevtqa_CORNER.lib`, whose first line names the
-command that made it, and copies the corner's `summary.txt`, `residuals.csv` and `left_out.txt` to
-`liberty/CORNER/run`. Sign-off judges these committed libraries in CI, and `make test` rebuilds only
+command that made it, and copies the corner's `summary.txt`, `residuals.csv`, `pin_capacitance.csv`,
+`arc_findings.csv` and `left_out.txt` to `liberty/CORNER/run`. `make sample` does the same for the
+built sample of typ_1p20V_25C. Sign-off judges these committed libraries in CI, and `make test` rebuilds only
 typ_1p20V_25C.
 
 Every session is stored in the result cache `build/cache.sqlite` (doc/method.rst, Result cache). A run
@@ -51,6 +67,9 @@ The program itself can be called directly:
 
     build/cmake/cevtqa characterise --corner typ_1p20V_25C --cells sg13g2_inv_8,sg13g2_nand3_1 -j 8
     build/cmake/cevtqa header --corner typ_1p20V_25C
+    build/cmake/cevtqa compare --corner typ_1p50V_25C --library liberty/typ_1p50V_25C/cevtqa_typ_1p50V_25C.lib \
+      --reference build/signoff/cevtqa/models/reference.typ_1p50V_25C.csv \
+      --pin-capacitance liberty/typ_1p50V_25C/run/pin_capacitance.csv --out build/report/typ_1p50V_25C
 
 `characterise` removes `build/lib/CORNER` first, writes `header.lib`, `cells/CELL.lib` and
 `arc_findings.csv`, and lists in `left_out.txt` every cell or timing group that it could not write,
@@ -101,9 +120,7 @@ bare ngspice on one transient against cevtqa's seconds per transient from the la
 `tests/bench/fine_step.sh` characterises the sample on a copy of the project with an 8 times finer
 step and prints the largest difference of every table. `tests/bench/fine_step_points.sh RUN` reruns the
 last session of every worker of a run folder (for example `build/run`) with an 8 times finer step and
-prints the largest difference of any delay or slew, which is cheap enough for the larger cells. `make
-report` writes `reports/CORNER.md` and `reports/arc_findings_CORNER.csv` from the last characterisation
-and sign-off.
+prints the largest difference of any delay or slew, which is cheap enough for the larger cells.
 
 ## Documents
 
