@@ -455,3 +455,36 @@ DR21   reading the kit at C plus its own Z capacitance repeats the  medium    th
                                                                                                                                calculation within 0.1%) and
                                                                                                                                ``CompareThreeState.InterpolatedOffTheGridAndFlaggedOutside``
 =====  ===========================================================  ========  ===============================================  ===========================================================
+
+Review of the step 5 changes
+----------------------------
+
+One reviewer was given only the issue, the plan and the change of step 5 (the comparison report, the
+findings, corner against corner, ``make qa`` and the enable start), and worked cases through it with
+the committed libraries and sign-off's pairs.
+
+=====  ===========================================================  ========  ===============================================  ===========================================================
+id     failing case                                                 severity  fix                                              covered by
+=====  ===========================================================  ========  ===============================================  ===========================================================
+R5-1   make qa, make test and make report stop on a clean clone,    high      rerun make committed and make full, which now    CI on a clean clone of main (closing note)
+       because pin_capacitance.csv and the five corners'                      copy the run files, commit them, and commit the
+       arc_findings.csv are not committed                                     sample's run files with make sample
+R5-2   sign-off's reference file with a table's rows removed, or    medium    pair every written entry of an ordinary output   unit ``CompareErrors.RepeatedAndMissingEntriesFail``
+       with rows repeated, passes and changes the figures                     exactly once; fail on a repeat (naming both
+                                                                              lines) and on an entry without a row
+R5-3   the three-state branch had no test of its own, so swapped    medium    a small three-state cell with its own rise and   unit ``CompareErrors.ThreeStateOutputOnTheKitsGrid``
+       own capacitances, a transposed entry or a dropped disable              fall capacitances in both libraries, with a
+       skip would pass                                                        hand calculation of four entries
+R5-4   the worst entry of the enable arc (+69.5% at 18.6 ps and     low       count extrapolated entries per arc and mark the  unit ``CompareReport.WorstEntryNamesItsSignAndExtrapolation``
+       1214 fF) reads cevtqa past its last index without saying so            worst entry when it was extrapolated
+R5-5   the corner report named a whole sign-off after make qa,      low       name the checks that ran from report.json        not covered by a test; seen in the make qa run of this step
+       which runs only the reference check
+R5-6   the sign of the worst difference in picoseconds was lost     low       write the sign explicitly                        unit ``CompareReport.WorstEntryNamesItsSignAndExtrapolation``
+R5-7   the fast_1p32V_m40C tool: row and the method named figures   low       state what the test runs (typ_1p20V_25C, the     ``EnableStart.HeldNetAgainstSignoffRelease``; the
+       that the enable-start test does not check                              1.8 ns release) and name the other figures as    fast_1p32V_m40C figures come from a run of the test's
+                                                                              runs outside it                                  decks, as doc/method.rst says
+R5-8   the hand calculation called the kit's 108.099 fF index a     low       name C as the kit's second index point; the      unit ``CompareThreeState.EbufnEntryAgainstAHandCalculation``
+       93.6 fF capacitor; the plan's +8.5% is the view from STA for           code follows the definition (cevtqa at C plus
+       an external 93.6 fF (314.266 / 289.631 - 1), the code's                its own capacitance), so the view from STA at
+       +8.2% is the view from STA at C = 108.099 fF                           this entry is +8.2%
+=====  ===========================================================  ========  ===============================================  ===========================================================

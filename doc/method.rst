@@ -302,9 +302,9 @@ disable settle                at the stop time the current's share must be withi
 
 The enable transient starts as a bus net does when another driver has held it at the rail until
 shortly before the enable: the output at the rail and the inner nodes of the disabled stack at their
-operating point. ``.ic`` gives exactly that start. Holding Z at 0 V through a resistor from the
-operating point and releasing it 50 ps or 1.8 ns before the ramp moves the enable rise of ebufn_4 by
-less than 0.005 ps. Sign-off starts its enable items differently: it pulls a floating Z to 0 V through
+operating point. ``.ic`` gives that start: holding Z at 0 V through a resistor from the operating
+point and releasing it 1.8 ns before the ramp moves the enable rise of ebufn_4 by 0.004 ps (the test
+below bounds it at 0.05 ps; a release 50 ps before the ramp gave the same in a run of its decks). Sign-off starts its enable items differently: it pulls a floating Z to 0 V through
 about 3 kOhm and releases it 1.8 ns before the ramp, which leaves net24, the inner node of the disabled
 pull-up stack, 0.18 V above its settled 0.19 V at typ_1p20V_25C (it settles over about 3 us) and puts
 5.7 mV on Z. At 2.12 ns and 22.08 fF that start reads the enable rise 11.25 ps faster, 9.09 ps of it
@@ -439,9 +439,9 @@ The view from STA sets the kit's table at C plus the kit's own capacitance, wher
 for an external capacitor C, against the same cevtqa value. Its excess over the table error is the
 size of the ``load convention`` finding. Both tables are interpolated bilinearly on their own indices,
 and a point past an index is extrapolated linearly and counted as extrapolated. For ebufn_4 A to Z
-``cell_fall`` at typ_1p20V_25C, 329.4 ps and C = 108.099 fF (a 93.6 fF capacitor), the kit gives
-314.27 ps at C and 329.30 ps at C + 14.50 fF, and cevtqa 304.45 ps at C + 9.80 fF, so the table error
-is +3.2% and the view from STA +8.2% (``CompareThreeState.EbufnEntryAgainstAHandCalculation``). The
+``cell_fall`` at typ_1p20V_25C, 329.4 ps and the kit's second index point C = 108.099 fF, the kit
+gives 314.27 ps at C and 329.30 ps at C + 14.50 fF, and cevtqa 304.45 ps at C + 9.80 fF, so the table
+error is +3.2% and the view from STA +8.2% (``CompareThreeState.EbufnEntryAgainstAHandCalculation``). The
 report sets sign-off's index-against-index figure beside both. The disable transitions are not
 compared, because cevtqa writes them from its own definition.
 
@@ -450,7 +450,10 @@ The pin capacitance table gives each written capacitance beside its range over t
 every sensitizing state of that arc (``pin_capacitance.csv`` in the corner's folder), and the written
 figure comes from the capacitance state (Ranking rules). An input without a combinational arc and a
 three-state output are measured under every state of the charge deck, and the written figure is the
-largest.
+largest. ``SecondSimulation.Xnor2PinCapacitanceInEachState`` measures xnor2_1 B under ``A`` and ``!A``
+at typ_1p20V_25C in a deck of its own, integrating B's source current over each edge, and holds each
+state's line of the committed ``pin_capacitance.csv`` to 2% (4.72 and 5.45 fF rising in its run, 0.71%
+from the file at most), while the two states differ by 13 to 20%.
 
 Corner against corner
 ~~~~~~~~~~~~~~~~~~~~~

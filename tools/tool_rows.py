@@ -109,7 +109,7 @@ def reason(item, point, deck):
         if "/TE_B-Z~neg/rise" in item["name"]:
             text += ("; the %.3g ps between the two decks at one capacitor come from sign-off's start, which pulls Z "
                      "to 0 V through a resistor and releases it before the edge and so leaves net24, the inner node "
-                     "of the disabled pull-up stack, above its settled level (0.18 V above at typ_1p20V_25C, "
+                     "of the disabled pull-up stack, above its settled level (0.18 V above at typ_1p20V_25C in "
                      "EnableStart.HeldNetAgainstSignoffRelease); a net held at 0 V by another driver leaves net24 "
                      "settled, as cevtqa's .ic start does" % gap)
         else:

@@ -5,6 +5,7 @@
 #include <map>
 #include <set>
 #include <stdexcept>
+#include <tuple>
 
 #include "expr/expr.h"
 
@@ -55,6 +56,10 @@ std::string describe(const ArcKey& arc) {
 
 bool disableGroup(const std::string& timingType) { return timingType == "three_state_disable"; }
 
+bool isTimingTable(const std::string& kind) {
+    return kind == "cell_rise" || kind == "cell_fall" || kind == "rise_transition" || kind == "fall_transition";
+}
+
 }  // namespace
 
 ThreeStateEntry threeStateEntry(const liberty::Table& shipped, double shippedOwn, const liberty::Table& written,
@@ -72,7 +77,7 @@ CornerErrors cornerErrors(const Library& written, const Library& shipped, const 
     CornerErrors errors;
     errors.corner = written.corner;
     std::map<std::pair<const liberty::ShippedTiming*, std::string>, std::size_t> slots;
-    std::set<const liberty::ShippedTiming*> paired;
+    std::map<std::tuple<const liberty::ShippedTable*, std::size_t, std::size_t>, int> paired;
 
     // Pair sign-off's rows with the written groups
     for (const auto& row : rows) {
@@ -103,7 +108,9 @@ CornerErrors cornerErrors(const Library& written, const Library& shipped, const 
         if (std::fabs(row.own - value) > kPrintedShare * std::fabs(value) + kPrintedLeast)
             throw fail("own value " + std::to_string(row.own * 1e12) + " ps differs from the written " +
                        std::to_string(value * 1e12) + " ps");
-        paired.insert(timing);
+        if (!paired.emplace(std::make_tuple(table, i, j), row.line).second)
+            throw fail("entry " + std::to_string(i) + " " + std::to_string(j) + " of " + row.arc + " " + row.table +
+                       " is paired again (first at line " + std::to_string(paired[{table, i, j}]) + ")");
         const Entry entry{t.index1.empty() ? 0.0 : t.index1[i], t.index2.empty() ? 0.0 : t.index2[j], row.kit, row.own};
         if (!pin->threeState.empty()) {
             errors.signoffThreeState.push_back(entry);
@@ -126,8 +133,15 @@ CornerErrors cornerErrors(const Library& written, const Library& shipped, const 
             for (const auto& timing : pin.timings) {
                 const ArcKey arc{cell.name, pin.name, timing.relatedPin, timing.when, timing.timingType};
                 if (pin.threeState.empty()) {
-                    if (!paired.count(&timing))
-                        throw std::runtime_error(rowsFile + ": no row for the written group " + describe(arc));
+                    for (const auto& table : timing.tables) {
+                        if (!isTimingTable(table.kind)) continue;
+                        for (std::size_t i = 0; i < table.table.rows(); ++i)
+                            for (std::size_t j = 0; j < table.table.columns(); ++j)
+                                if (!paired.count({&table, i, j}))
+                                    throw std::runtime_error(rowsFile + ": no row for the written group " + describe(arc) +
+                                                             " " + table.kind + " entry " + std::to_string(i) + " " +
+                                                             std::to_string(j));
+                    }
                     continue;
                 }
                 const auto* shippedPin = findPin(*shippedCell, pin.name);

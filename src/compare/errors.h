@@ -38,8 +38,9 @@ struct CornerErrors {
 };
 
 // Pairs sign-off's rows with the written library's groups. Fails, naming the file and line, on a row
-// whose cell, group, table or entry the written library lacks or whose own value differs from the
-// written table, and on a written group of an ordinary output that has no row.
+// whose cell, group, table or entry the written library lacks, whose own value differs from the
+// written table or whose entry was paired before, and on an entry of an ordinary output's delay or
+// transition table that has no row.
 CornerErrors cornerErrors(const Library& written, const Library& shipped, const std::vector<ReferenceRow>& rows,
                           const std::string& rowsFile);
 

@@ -47,14 +47,15 @@ std::string worstText(const compare::Entry& entry, const std::string& table) {
     std::ostringstream out;
     out << percent(entry.error()) << " " << table << " at " << number(entry.slew * 1e12) << " ps, "
         << number(entry.load * 1e15) << " fF (kit " << number(entry.shipped * 1e12) << " ps, cevtqa "
-        << number(entry.own * 1e12) << " ps)";
+        << number(entry.own * 1e12) << " ps" << (entry.outside ? ", extrapolated" : "") << ")";
     return out.str();
 }
 
 std::string worstPsText(const compare::Entry& entry, const std::string& table) {
     std::ostringstream out;
-    out << std::showpos << number(entry.difference() * 1e12) << std::noshowpos << " ps " << table << " at "
-        << number(entry.slew * 1e12) << " ps, " << number(entry.load * 1e15) << " fF";
+    out << (entry.difference() > 0.0 ? "+" : "") << number(entry.difference() * 1e12) << " ps " << table << " at "
+        << number(entry.slew * 1e12) << " ps, " << number(entry.load * 1e15) << " fF"
+        << (entry.outside ? " (extrapolated)" : "");
     return out.str();
 }
 
@@ -163,12 +164,12 @@ std::string comparisonMarkdown(const compare::CornerErrors& errors, const std::v
        << (all.entries ? percent(all.p5) + ", " + percent(all.p95) : "none") << " |\n\n";
 
     // Arc rows
-    md << "| cell | arc | when | timing type | entries | in ps | median | 5th | 95th | worst entry | worst in ps |\n"
-       << "|---|---|---|---|---|---|---|---|---|---|---|\n";
+    md << "| cell | arc | when | timing type | entries | in ps | extrapolated | median | 5th | 95th | worst entry | worst in ps |\n"
+       << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& arc : arcFigures(errors.tables)) {
         const auto& f = arc.figures;
         md << "| " << arc.arc.cell << " | " << arcText(arc.arc) << " | " << arc.arc.when << " | " << arc.arc.timingType
-           << " | " << f.entries << " | " << f.entriesPs << " | ";
+           << " | " << f.entries << " | " << f.entriesPs << " | " << f.outside << " | ";
         if (f.entries > 0)
             md << percent(f.median) << " | " << percent(f.p5) << " | " << percent(f.p95) << " | "
                << worstText(f.worst, arc.worstTable) << " | ";

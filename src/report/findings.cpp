@@ -71,7 +71,7 @@ std::string findingsMarkdown(const std::string& commandLine, const std::vector<C
        << "# Findings on the shipped corners\n\n"
        << "Each finding compares a shipped corner of the kit with cevtqa's simulation of the same netlists, or\n"
        << "with the other shipped corners. A corner order finding concerns two corners and is counted and listed\n"
-       << "under both. The runs that made cevtqa's libraries are listed at the end.\n\n";
+       << "under both. Each corner's section names the run that made cevtqa's library.\n\n";
 
     // Count per kind and corner
     std::map<std::pair<std::string, std::string>, int> counts;
@@ -130,17 +130,14 @@ std::string findingsMarkdown(const std::string& commandLine, const std::vector<C
     // Every finding, corner by corner
     md << "\n## Findings by corner\n";
     for (const auto& run : runs) {
-        md << "\n### " << run.corner << "\n\n| kind | cell | pins | when | shipped | simulated |\n|---|---|---|---|---|---|\n";
+        md << "\n### " << run.corner << "\n\ncevtqa's library " << run.library << ", made by `" << run.command << "`.\n\n"
+           << "| kind | cell | pins | when | shipped | simulated |\n|---|---|---|---|---|---|\n";
         for (const auto& kind : kKinds)
             for (const auto& f : findings)
                 if (f.corner == run.corner && f.kind == kind)
                     md << "| " << f.kind << " | " << f.cell << " | " << cellText(f.pins) << " | " << cellText(f.when)
                        << " | " << cellText(f.shipped) << " | " << cellText(f.simulated) << " |\n";
     }
-
-    // Runs
-    md << "\n## Runs\n\n| corner | library | made by |\n|---|---|---|\n";
-    for (const auto& run : runs) md << "| " << run.corner << " | " << run.library << " | `" << run.command << "` |\n";
     return md.str();
 }
 

@@ -103,7 +103,7 @@ TEST(CompareHistogram, WorstEntryInBothOrders) {
 
 TEST(CompareReference, ReadsRowsInSeconds) {
     auto rows = compare::readReference(kCases + "reference.csv");
-    ASSERT_EQ(rows.size(), 14u);
+    ASSERT_EQ(rows.size(), 18u);
     EXPECT_EQ(rows[0].arc, "A-Y");
     EXPECT_EQ(rows[0].index, (std::vector<std::size_t>{0, 0}));
     EXPECT_NEAR(rows[0].kit, 101e-12, 1e-18);
@@ -192,7 +192,7 @@ TEST(CompareThreeState, InterpolatedOffTheGridAndFlaggedOutside) {
     EXPECT_FALSE(past.table.outside);
 }
 
-// ebufn_4 A to Z cell_fall at typ_1p20V_25C, 329.4 ps and the kit's index C = 108.099 fF (93.6 fF capacitor):
+// ebufn_4 A to Z cell_fall at typ_1p20V_25C, 329.4 ps and the kit's second index point C = 108.099 fF:
 // kit at C 314.266 ps. View from STA: kit at C + 14.4988 fF, between 108.099 (314.266) and 170.499 fF (378.95),
 // 314.266 + 14.4988 / 62.4 * 64.684 = 329.296 ps. cevtqa at C + its Z fall capacitance (9.80067 fF), 117.900 fF,
 // between 103.4 (289.631) and 165.8 fF (353.39), 289.631 + 14.4997 / 62.4 * 63.759 = 304.446 ps.
@@ -246,4 +246,75 @@ TEST(ComparePinCapacitance, FailedMissingAndUncoveredFail) {
     states.pop_back();
     states.pop_back();
     expectFailure([&] { compare::pinSpreads(written(), states); }, "no measured state for and_two pin B");
+}
+
+TEST(CompareErrors, RepeatedAndMissingEntriesFail) {
+    auto library = written();
+    expectFailure(
+        [&] {
+            compare::cornerErrors(library, library, compare::readReference(kCases + "reference_duplicate.csv"),
+                                  "reference_duplicate.csv");
+        },
+        "reference_duplicate.csv:14: entry 0 0 of A-Y cell_rise is paired again (first at line 2)");
+    expectFailure(
+        [&] {
+            compare::cornerErrors(library, library, compare::readReference(kCases + "reference_missing_entry.csv"),
+                                  "reference_missing_entry.csv");
+        },
+        "no row for the written group and_two A -> Y (combinational) cell_fall entry 0 0");
+}
+
+// A small three-state cell: the kit's Z holds 5 fF rise and 4.5 fF fall, cevtqa's 4 fF rise and 6 fF fall.
+// A to Z cell_rise, C = 10 fF at 0.1 ns: kit 100 ps; cevtqa at 14 fF, its first index, 90 ps; the kit at
+// 15 fF, 100 + 5 / 100 * 200 = 110 ps. At C = 110 fF and 1 ns: cevtqa at 114 fF 460 ps; the kit at 115 fF
+// lies past its 110 fF, 500 + 5 / 100 * 300 = 515 ps, extrapolated. cell_fall at C = 10 fF and 0.1 ns: kit
+// 80 ps; cevtqa at 16 fF, its first index, 70 ps; the kit at 14.5 fF, 80 + 4.5 / 100 * 170 = 87.65 ps.
+TEST(CompareErrors, ThreeStateOutputOnTheKitsGrid) {
+    auto shipped = compare::readLibrary(kCases + "three_state_shipped.lib", "typ_1p20V_25C", {});
+    auto own = compare::readLibrary(kCases + "three_state_written.lib", "typ_1p20V_25C", {});
+    auto errors = compare::cornerErrors(own, shipped, compare::readReference(kCases + "three_state_reference.csv"),
+                                        "three_state_reference.csv");
+
+    // Keep sign-off's Z pairs apart, and list the disable transitions
+    ASSERT_EQ(errors.signoffThreeState.size(), 2u);
+    EXPECT_NEAR(errors.signoffThreeState[1].shipped, 508e-12, 1e-18);
+    ASSERT_EQ(errors.disableTransitions.size(), 1u);
+    EXPECT_EQ(errors.disableTransitions[0].related, "EN_B");
+
+    // Compare cell_rise, cell_fall and the disable cell_rise on the kit's grid
+    ASSERT_EQ(errors.tables.size(), 3u);
+    ASSERT_EQ(errors.staView.size(), 3u);
+    const auto& rise = errors.tables[0].entries;
+    const auto& riseSta = errors.staView[0].entries;
+    ASSERT_EQ(rise.size(), 4u);
+    EXPECT_EQ(errors.tables[0].table, "cell_rise");
+    EXPECT_NEAR(rise[0].shipped, 100e-12, 1e-18);
+    EXPECT_NEAR(rise[0].own, 90e-12, 1e-18);
+    EXPECT_NEAR(riseSta[0].shipped, 110e-12, 1e-17);
+    EXPECT_NEAR(rise[1].shipped, 300e-12, 1e-18);
+    EXPECT_NEAR(rise[1].own, 290e-12, 1e-18);
+    EXPECT_NEAR(rise[3].own, 460e-12, 1e-18);
+    EXPECT_NEAR(riseSta[3].shipped, 515e-12, 1e-17);
+    EXPECT_TRUE(riseSta[3].outside);
+    EXPECT_FALSE(rise[3].outside);
+    EXPECT_DOUBLE_EQ(rise[3].load, 110e-15);
+
+    const auto& fall = errors.tables[1].entries;
+    EXPECT_EQ(errors.tables[1].table, "cell_fall");
+    EXPECT_NEAR(fall[0].own, 70e-12, 1e-18);
+    EXPECT_NEAR(errors.staView[1].entries[0].shipped, 87.65e-12, 1e-17);
+    EXPECT_EQ(errors.tables[2].arc.timingType, "three_state_disable");
+}
+
+TEST(CompareReport, WorstEntryNamesItsSignAndExtrapolation) {
+    compare::TableErrors table{{"buf_z", "Z", "A", "", "combinational"}, "cell_rise", {}};
+    table.entries.push_back({1e-9, 110e-15, 515e-12, 460e-12, true});
+    table.entries.push_back({1e-10, 10e-15, 40e-12, 5e-12, false});
+    compare::CornerErrors errors;
+    errors.corner = "typ_1p20V_25C";
+    errors.tables.push_back(table);
+    auto md = report::comparisonMarkdown(errors, {});
+    EXPECT_NE(md.find("+11.96% cell_rise at 1000 ps, 110 fF (kit 515 ps, cevtqa 460 ps, extrapolated)"), std::string::npos) << md;
+    EXPECT_NE(md.find("| +35 ps cell_rise at 100 ps, 10 fF |"), std::string::npos) << md;
+    EXPECT_NE(md.find("| 1 | 1 | 1 |"), std::string::npos) << md;
 }
