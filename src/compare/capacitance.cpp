@@ -2,11 +2,11 @@
 #include "compare/capacitance.h"
 
 #include <algorithm>
-#include <cmath>
 #include <fstream>
 #include <set>
-#include <sstream>
 #include <stdexcept>
+
+#include "compare/csv.h"
 
 namespace cevtqa::compare {
 
@@ -15,14 +15,8 @@ namespace {
 const char* kHeaderLine = "cell,pin,source,state,rise_f,fall_f,status";
 
 double farads(const std::string& text, bool& ok) {
-    std::size_t used = 0;
     double value = 0.0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    ok = !text.empty() && used == text.size() && std::isfinite(value) && value > 0.0;
+    ok = readNumber(text, value) && value > 0.0;
     return value;
 }
 
@@ -40,11 +34,7 @@ std::vector<StateCapacitance> readPinCapacitance(const std::string& path) {
         auto fail = [&](const std::string& why) {
             return std::runtime_error(path + ":" + std::to_string(number) + ": " + why + ": " + line);
         };
-        std::vector<std::string> fields;
-        std::stringstream stream(line);
-        std::string field;
-        while (std::getline(stream, field, ',')) fields.push_back(field);
-        if (!line.empty() && line.back() == ',') fields.emplace_back();
+        auto fields = splitCsvRow(line, path + ":" + std::to_string(number));
         if (fields.size() != 7) throw fail(std::to_string(fields.size()) + " fields, expected 7");
         if (fields[6] != "ok") throw fail("state " + fields[6]);
 

@@ -9,6 +9,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "compare/csv.h"
 #include "expr/expr.h"
 #include "kit/kit.h"
 
@@ -329,45 +330,6 @@ void compareExpressions(const Parsed& shipped, const Parsed& written, const std:
     out.push_back(finding);
 }
 
-// Split one CSV line; fields quoted with "" may hold commas and doubled quotes
-std::vector<std::string> splitRow(const std::string& line, const std::string& where) {
-    std::vector<std::string> fields;
-    std::size_t i = 0;
-    const std::size_t n = line.size();
-    while (true) {
-        std::string field;
-        if (i < n && line[i] == '"') {
-            ++i;
-            while (true) {
-                if (i >= n) throw std::runtime_error(where + ": unbalanced quote in field " + std::to_string(fields.size() + 1));
-                if (line[i] == '"') {
-                    if (i + 1 < n && line[i + 1] == '"') {
-                        field += '"';
-                        i += 2;
-                        continue;
-                    }
-                    ++i;
-                    break;
-                }
-                field += line[i++];
-            }
-            if (i < n && line[i] != ',')
-                throw std::runtime_error(where + ": text after the closing quote of field " +
-                                         std::to_string(fields.size() + 1));
-        } else {
-            while (i < n && line[i] != ',') {
-                if (line[i] == '"')
-                    throw std::runtime_error(where + ": quote inside unquoted field " + std::to_string(fields.size() + 1));
-                field += line[i++];
-            }
-        }
-        fields.push_back(field);
-        if (i >= n) break;
-        ++i;
-    }
-    return fields;
-}
-
 }  // namespace
 
 std::vector<Finding> headerFindings(const std::vector<Library>& shipped) {
@@ -460,7 +422,7 @@ std::vector<Finding> readArcFindings(const std::string& path, const std::string&
             continue;
         }
 
-        std::vector<std::string> fields = splitRow(line, where);
+        std::vector<std::string> fields = splitCsvRow(line, where);
         if (fields.size() != 6)
             throw std::runtime_error(where + ": " + std::to_string(fields.size()) + " fields, expected 6");
         if (fields[0].empty()) throw std::runtime_error(where + ": empty cell");

@@ -1,10 +1,11 @@
 // Pairs of sign-off's reference check
 #include "compare/reference.h"
 
-#include <cmath>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
+
+#include "compare/csv.h"
 
 namespace cevtqa::compare {
 
@@ -12,42 +13,9 @@ namespace {
 
 const char* kHeaderLine = "cell,arc,timing_type,table,index,own_ps,kit_ps";
 
-// Fields of a CSV line; quoted fields may hold commas and doubled quotes
-std::vector<std::string> splitCsv(const std::string& line, bool& balanced) {
-    std::vector<std::string> fields(1);
-    bool quoted = false;
-    for (std::size_t k = 0; k < line.size(); ++k) {
-        const char c = line[k];
-        if (quoted) {
-            if (c == '"' && k + 1 < line.size() && line[k + 1] == '"') {
-                fields.back() += '"';
-                ++k;
-            } else if (c == '"') {
-                quoted = false;
-            } else {
-                fields.back() += c;
-            }
-        } else if (c == '"') {
-            quoted = true;
-        } else if (c == ',') {
-            fields.emplace_back();
-        } else {
-            fields.back() += c;
-        }
-    }
-    balanced = !quoted;
-    return fields;
-}
-
 double picoseconds(const std::string& text, bool& ok) {
-    std::size_t used = 0;
     double value = 0.0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    ok = !text.empty() && used == text.size() && std::isfinite(value);
+    ok = readNumber(text, value);
     return value * 1e-12;
 }
 
@@ -68,9 +36,7 @@ std::vector<ReferenceRow> readReference(const std::string& path) {
         auto garbled = [&](const std::string& why) {
             return std::runtime_error(path + ":" + std::to_string(number) + ": " + why + ": " + line);
         };
-        bool balanced = true;
-        auto fields = splitCsv(line, balanced);
-        if (!balanced) throw garbled("unbalanced quote");
+        auto fields = splitCsvRow(line, path + ":" + std::to_string(number));
         if (fields.size() != 7) throw garbled(std::to_string(fields.size()) + " fields, expected 7");
 
         ReferenceRow row;
