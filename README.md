@@ -86,6 +86,7 @@ when its operating conditions disagree with the corner's name.
 | signoff | the project's sign-off; `make test` runs `signoff run signoff/cevtqa.toml` |
 | OpenSTA (`sta`) and Yosys | read the written libraries inside sign-off; `sta` also times ebufn_4 in `ThreeStateLoad.OpenStaAgainstNgspice` |
 | cmake, g++, flex, bison, Eigen 3, SQLite 3, OpenSSL (SHA-256), GoogleTest | build and unit tests |
+| gnuplot, jq | the histogram plots and the corner reports |
 
 The kit is read through `PDK_ROOT` (default `/opt/pdk`) and the kit name ihp-sg13g2. No kit file is
 copied into the repository.
