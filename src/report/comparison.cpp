@@ -65,16 +65,21 @@ std::vector<compare::Entry> allEntries(const std::vector<compare::TableErrors>& 
     return entries;
 }
 
+// Median of |error| over the ratio entries
+double medianSize(const std::vector<compare::Entry>& entries) {
+    std::vector<double> sizes;
+    for (const auto& entry : entries)
+        if (entry.ratio()) sizes.push_back(std::fabs(entry.error()));
+    return compare::median(sizes);
+}
+
 // Figures row of a set of entries: entries, in ps, extrapolated, median, median |error|, 5th, 95th
 std::string figuresRow(const std::string& name, const std::vector<compare::Entry>& entries) {
     const auto figures = compare::figuresOf(entries);
-    std::vector<double> magnitudes;
-    for (const auto& entry : entries)
-        if (entry.ratio()) magnitudes.push_back(std::fabs(entry.error()));
     std::ostringstream row;
     row << "| " << name << " | " << figures.entries << " | " << figures.entriesPs << " | " << figures.outside << " | ";
     if (figures.entries == 0) return row.str() + "none | | | |\n";
-    row << percent(figures.median) << " | " << percent(compare::median(magnitudes)).substr(1) << " | "
+    row << percent(figures.median) << " | " << percent(medianSize(entries)).substr(1) << " | "
         << percent(figures.p5) << " | " << percent(figures.p95) << " |\n";
     return row.str();
 }
@@ -160,6 +165,8 @@ std::string comparisonMarkdown(const compare::CornerErrors& errors, const std::v
        << "| entries taken as a ratio | " << all.entries << " |\n"
        << "| entries counted in picoseconds | " << all.entriesPs << " |\n"
        << "| median error of the corner | " << (all.entries ? percent(all.median) : "none") << " |\n"
+       << "| median of its size | " << (all.entries ? percent(medianSize(allEntries(errors.tables))).substr(1) : "none")
+       << " |\n"
        << "| 5th and 95th percentile | "
        << (all.entries ? percent(all.p5) + ", " + percent(all.p95) : "none") << " |\n\n";
 
