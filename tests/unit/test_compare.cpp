@@ -318,3 +318,13 @@ TEST(CompareReport, WorstEntryNamesItsSignAndExtrapolation) {
     EXPECT_NE(md.find("| +35 ps cell_rise at 100 ps, 10 fF |"), std::string::npos) << md;
     EXPECT_NE(md.find("| 1 | 1 | 1 |"), std::string::npos) << md;
 }
+
+// Sizes of the sixteen ratio entries of the small case: six zeros, then 1, 1, 1.96 (520 / 510), 2, 3, 4, 5,
+// 10, 10 and 10%. The median of sixteen is the mean of the 8th and 9th, (1 + 1.96) / 2 = 1.48%.
+TEST(CompareReport, CornerMedianSizeFromAHandCalculation) {
+    auto library = written();
+    auto errors = compare::cornerErrors(library, library, compare::readReference(kCases + "reference.csv"), "reference.csv");
+    auto md = report::comparisonMarkdown(errors, {});
+    EXPECT_NE(md.find("| entries taken as a ratio | 16 |"), std::string::npos) << md;
+    EXPECT_NE(md.find("| median of its size | 1.48% |"), std::string::npos) << md;
+}
