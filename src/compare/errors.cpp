@@ -33,13 +33,6 @@ bool parseArcName(const std::string& name, ArcName& arc) {
     return true;
 }
 
-std::vector<std::string> inputsOf(const liberty::ShippedCell& cell) {
-    std::vector<std::string> inputs;
-    for (const auto& pin : cell.pins)
-        if (pin.direction == "input") inputs.push_back(pin.name);
-    return inputs;
-}
-
 // Two when strings agree at every input vector of the cell
 bool sameWhen(const std::vector<std::string>& inputs, const std::string& a, const std::string& b) {
     if (a.empty() || b.empty()) return a.empty() && b.empty();
@@ -90,7 +83,7 @@ CornerErrors cornerErrors(const Library& written, const Library& shipped, const 
         if (!parseArcName(row.arc, name)) throw fail("arc " + row.arc + " is not RELATED-OUTPUT[@WHEN]");
         const auto* pin = findPin(*cell, name.output);
         if (!pin) throw fail("output " + name.output + " is not a pin of " + row.cell);
-        const auto inputs = inputsOf(*cell);
+        const auto inputs = inputPins(*cell);
         const liberty::ShippedTiming* timing = nullptr;
         for (const auto& t : pin->timings)
             if (t.relatedPin == name.related && t.timingType == row.timingType && sameWhen(inputs, t.when, name.when))

@@ -356,9 +356,7 @@ std::vector<Finding> functionFindings(const Library& shipped, const Library& wri
         if (!own) throw std::runtime_error(written.path + ": no cell " + cell.name + " to compare with " + shipped.path);
 
         // Take the written cell's inputs in pin order
-        std::vector<std::string> inputs;
-        for (const auto& pin : own->pins)
-            if (pin.direction == "input") inputs.push_back(pin.name);
+        const std::vector<std::string> inputs = inputPins(*own);
         if (inputs.size() > kMostInputs)
             throw std::runtime_error(written.path + ": " + cell.name + " has " + std::to_string(inputs.size()) +
                                      " inputs, more than the " + std::to_string(kMostInputs) + " that are enumerated");

@@ -33,6 +33,13 @@ const liberty::ShippedTiming* matchingTiming(const liberty::ShippedPin& pin, con
     return nullptr;
 }
 
+std::vector<std::string> inputPins(const liberty::ShippedCell& cell) {
+    std::vector<std::string> inputs;
+    for (const auto& pin : cell.pins)
+        if (pin.direction == "input") inputs.push_back(pin.name);
+    return inputs;
+}
+
 const liberty::ShippedPin* findPin(const liberty::ShippedCell& cell, const std::string& name) {
     for (const auto& p : cell.pins)
         if (p.name == name) return &p;

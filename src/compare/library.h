@@ -27,6 +27,9 @@ Library readLibrary(const std::string& path, const std::string& corner, const st
 // Timing group of a pin with the same related pin, timing type and when; nullptr when none
 const liberty::ShippedTiming* matchingTiming(const liberty::ShippedPin& pin, const liberty::ShippedTiming& timing);
 
+// Input pins of a cell in pin order
+std::vector<std::string> inputPins(const liberty::ShippedCell& cell);
+
 // Pin by name; nullptr when missing
 const liberty::ShippedPin* findPin(const liberty::ShippedCell& cell, const std::string& name);
 
