@@ -32,7 +32,14 @@ SHIPPED_CORNERS := typ_1p20V_25C $(FULL_CORNERS)
 REPORT := build/report
 REFERENCE := build/signoff/cevtqa/models
 
-.PHONY: all setup build lib merge committed full publish remake sample compare report qa test signoff pending clean
+# Sweep sample that CI rebuilds: inv_8 and nand3_1 A to Y at mos_tt, 1.20 V down to the floors. 55 C is in it
+# because a later fit holds out 40 C between 25 C and 55 C. The cap is about 1.4 times its count.
+SWEEP_SAMPLE := --cells sg13g2_inv_8,sg13g2_nand3_1 --arcs sg13g2_inv_8:A,sg13g2_nand3_1:A --models mos_tt \
+  --temperatures -40,25,40,55,125 --top 1.20
+SWEEP_SAMPLE_TRANSIENTS ?= 600
+
+.PHONY: all setup build lib merge committed full publish remake sample compare report qa test signoff pending clean \
+  sweep sweep-sample
 
 all: build
 
@@ -152,6 +159,18 @@ report: compare
 	  cp $(REPORT)/arc_findings_$(corner).csv reports/arc_findings_$(corner).csv || exit 1;)
 	@echo "make: wrote reports/findings.md and reports/CORNER.md and arc_findings_CORNER.csv for $(SHIPPED_CORNERS)"
 
+# Every arc of the six cells at every models section and temperature, 1.65 V down to the floors, then the report
+sweep: build
+	@$(CEVTQA) sweep --cells $(ALL_CELLS) -j $(JOBS) --out build/sweep; status=$$?; \
+	  test $$status -eq 0 -o $$status -eq 3 || exit $$status; \
+	  cp build/sweep/supply_temperature.md build/sweep/supply_temperature.csv reports/ || exit 1; \
+	  echo "make: wrote reports/supply_temperature.md"; \
+	  test $$status -eq 0 || { echo "make: sweep points failed; they are listed in the report"; exit 3; }
+
+# The sweep sample under its transient cap; a failed point fails it
+sweep-sample: build
+	$(CEVTQA) sweep $(SWEEP_SAMPLE) -j $(JOBS) --out build/sweep_sample --most-transients $(SWEEP_SAMPLE_TRANSIENTS)
+
 # Tests that read sign-off's report run after it: the own re-simulation of the items that stand on tool: rows
 AFTER_SIGNOFF := ThreeStateConvention
 
@@ -161,6 +180,7 @@ test:
 	@$(call timed,build,$(MAKE) --no-print-directory build)
 	@$(call timed,ctest,cd $(BUILD) && ctest --output-on-failure -j $(JOBS) -E '$(AFTER_SIGNOFF)')
 	@$(call timed,lib,$(MAKE) --no-print-directory lib)
+	@$(call timed,sweep,$(MAKE) --no-print-directory sweep-sample)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	@$(call timed,standin,cd $(BUILD) && CEVTQA_WRITTEN_LIBRARY=$(CURDIR)/$(LIB)/cevtqa_$(CORNER).lib \
 	  CEVTQA_SIGNOFF_REPORT=$(CURDIR)/build/signoff/cevtqa/report.json ctest --output-on-failure -R '$(AFTER_SIGNOFF)' \

@@ -439,8 +439,8 @@ R4-11  found by sign-off in the second make full: fast_1p32V_m40C   high      me
 Review of the Release 1 report and Release 2 plan
 -------------------------------------------------
 
-These findings were made on the plan before step 5. DR18, DR19 and DR22 concern the sweeps, the fits
-and the budget of the later steps, which name their tests.
+These findings were made on the plan before step 5. DR18 concerns the leakage fits of a later step,
+which will name its test.
 
 =====  ===========================================================  ========  ===============================================  ===========================================================
 id     failing case                                                 severity  fix                                              covered by
@@ -449,6 +449,13 @@ DR20   shipped over cevtqa less one flips its sign where cevtqa's   medium    ta
        value is negative: -467.2 ps against +40.1 ps at                       10 ps and count every other entry in             (-467.2 ps against +40.1 ps and 9.9 ps counted in ps, 10 ps
        fast_1p32V_m40C reads -108% although the kit is 507 ps                 picoseconds; corner order takes the same rule    kept as a ratio), ``CompareErrors.ArcFiguresFromAHandCalculation``
        slower                                                                                                                  (a -5 ps entry), ``CornerOrder.ValueBelowTenPicoseconds``
+DR19   the CI sweep sample held out 40 C between the fitted         high      the sample sweeps 55 C as well, so 40 C lies     ``make sweep-sample`` in ``make test`` (``SWEEP_SAMPLE``: -40,
+       25 C and 125 C; nand3_1 rise missed by -5.5% at 0.300 V                between 25 and 55 C as in the full sweep         25, 40, 55 and 125 C), run in CI; the fit gate that uses it
+       and -6.7% at 0.25 V on a correct fit                                                                                    comes with the fits
+DR22   the corner budget claimed 5,300 transients against 11,600    medium    restate the rows from measurements, budget CI    CI stage times in each closing note; the sample's cap
+       to 15,200 measured, and the Release 2 CI rows used 14 of               at twice the fastest machine's figure, cut the   (``SWEEP_SAMPLE_TRANSIENTS``, 600) fails CI before it is passed,
+       the 15 minutes left                                                    sweep sample to inv_8 and nand3_1 from 1.20 V,   shown by ``cli.sweep_cap``
+                                                                              and give every simulating stage a transient cap
 DR21   reading the kit at C plus its own Z capacitance repeats the  medium    the table error reads the kit at its index C     unit ``CompareThreeState.EbufnEntryAgainstAHandCalculation``
        load convention it is meant to separate                                against cevtqa at C plus its own capacitance;    (A to Z cell_fall at 329.4 ps and C = 108.099 fF: +3.2%
                                                                               the view from STA is reported apart              table error, +8.2% view from STA, both from a hand
@@ -484,7 +491,52 @@ R5-7   the fast_1p32V_m40C tool: row and the method named figures   low       st
        that the enable-start test does not check                              1.8 ns release) and name the other figures as    fast_1p32V_m40C figures come from a run of the test's
                                                                               runs outside it                                  decks, as doc/method.rst says
 R5-8   the hand calculation called the kit's 108.099 fF index a     low       name C as the kit's second index point; the      unit ``CompareThreeState.EbufnEntryAgainstAHandCalculation``
-       93.6 fF capacitor; the plan's +8.5% is the view from STA for           code follows the definition (cevtqa at C plus
-       an external 93.6 fF (314.266 / 289.631 - 1), the code's                its own capacitance), so the view from STA at
+       93.6 fF capacitor; the plan's +8.5% is the view from STA               code follows the definition (cevtqa at C plus
+       for an external 93.6 fF (314.266 / 289.631 - 1), the code's            its own capacitance), so the view from STA at
        +8.2% is the view from STA at C = 108.099 fF                           this entry is +8.2%
+=====  ===========================================================  ========  ===============================================  ===========================================================
+
+Review of the step 6 changes
+----------------------------
+
+One reviewer was given only the issue, the plan and the proposed change of step 6 (a sweep session
+holds one arc rather than one cell, the temperature of every point comes from a vector, and the rules
+where the plan is silent), read the project and ran short decks of its own on nand3_1 and inv_8 A to Y
+at the reference point. Figures marked as its runs come from those decks.
+
+=====  ===========================================================  ========  ===============================================  ===========================================================
+id     failing case                                                 severity  fix                                              covered by
+=====  ===========================================================  ========  ===============================================  ===========================================================
+R6-1   the corner flow's step check (a fifth of the input ramp)     high      the sweep's own step check, a fiftieth of the    unit ``SweepWindow.SlowOutputAfterAShortRampNeedsNoFinerStep``
+       would rerun every point below 0.5 V at about 0.1 ns, 2 M               measured faster edge with the 1.25 slack and no
+       steps at 0.3 V and 41 M at 0.2 V (the sweep already used               ramp term
+       its own rule; the proposal did not say so)
+R6-2   the temperature-sign fault negated the corner fields only,   high      one function gives the temperature of every      sign-off's ``temperature_sign`` fault in CI, whose patch
+       while the arc, enable and operating-point decks now take               deck and point, and the fault's patch moves      now changes ``deckTemperature``
+       each point's temperature from a vector, so the fault                   there
+       would no longer move the leakage
+R6-3   a pair below its swing floor counted as slower than any      high      only a pair below its functional floor counts    unit ``ScalingPicker.ShippedSlowBelowItsSwingFloorIsFlagged``
+       that works: at 0.25 V (mos_ss, 125 C) sits 2.96% off its               as slower; a pair below its swing floor is left  (the review's 0.25 V figures) and
+       rail and would hide mos_ss at -40 C, 797 times slower                  out of the pick and named                        ``ScalingPicker.PairBelowAFloorIsSlowerThanAnyThatWorks``
+       (its runs)
+R6-4   an operating point off its rail never settles, so four       high      a combinational point whose level before an      sweep sample in CI (its transient count against the cap);
+       doublings were spent on every swing floor (about 135 s of              input edge is off its rail is below the swing    no unit test of its own
+       the sample's 273 s of CPU in its runs)                                 floor at once; enable points keep the doublings
+R6-5   the cap counts points, not time steps, and a global level    medium    kept: the cap counts transients as the plan      not covered; the stage times are in the closing note
+       barrier leaves cores idle (1.17 busy cores in its runs)                asks; the level barrier is kept so that every
+                                                                              window follows the level above
+R6-6   a 1% confirmation accepts a crossing 25 mV off (direct       medium    kept the plan's 1% bound; the band within 2%     unit ``ScalingCrossing.ConfirmedWithinOnePercent`` and
+       ratios 0.9963 and 1.0040 at 25 mV from the crossing, its               is reported beside it                            ``SweepReportCrossings.DirectRatioWithinOnePercentConfirms``
+       runs)
+R6-7   a failed point leaves a gap, and a sign change across it     medium    a failed point stops its series; ratios are      report row "neither slower throughout" for mixed signs
+       would read "none"                                                      bracketed only between neighbouring supplies,    (``SweepReportCrossings.NoCrossingNamesTheSlowerTemperature``)
+                                                                              and a row with both signs is not reported as
+                                                                              one temperature slower
+R6-8   1.65 - 0.025 k differs from 0.40 - 0.025 j in the last       low       supplies are rounded to 0.1 mV by their index    unit ``ScalingFloor.SuppliesByIndex``
+       bits, so a floor supply could be dropped                               and compared with 1 uV of slack
+R6-9   the sample from 1.20 V sees one of four crossings (nand3_1   low       kept at 1.20 V as the plan budgets it; the full  not covered in CI
+       rise 1.230 V, inv_8 fall 1.249 V and rise 1.242 V lie                  sweep from 1.65 V finds the others
+       above it, its runs)
+R6-10  states ranked within 0.5% of each other are lumped, so the   low       the slowest state at the reference point is      not covered by a test
+       state a sweep runs was not defined                                     taken, a tie to the first in vector order
 =====  ===========================================================  ========  ===============================================  ===========================================================

@@ -492,6 +492,129 @@ header                 units, thresholds, derate, templates and each group's ind
 corner order           the corner-against-corner comparison above
 =====================  ====================================================================
 
+Supply and temperature sweep
+----------------------------
+
+``cevtqa sweep`` measures every combinational arc of the cells and ebufn_4's ``TE_B`` enable arc from
+the top supply (``--top``, 1.65 V for ``make sweep``) down to the floors in 25 mV steps, at every
+temperature (``--temperatures``) and models section (``--models``). The disable arc is not swept while
+its definition does not hold at 0.3 V (``todo:disable-definition-0p3v``).
+
+Each arc runs at one reference point, the middle entry of the shipped typ_1p20V_25C slew and load
+indices (the fourth of seven), with ebufn_4's load as the index less Z's own capacitance. Its side
+state for each output edge is the slowest state there at typ_1p20V_25C, read from that corner's probe,
+which the sweep runs first through the cache. A tie goes to the lower state number. The state is held
+over the whole sweep, so an arc whose rise and fall come from different states runs two points per
+pair and supply.
+
+Sessions and rounds
+~~~~~~~~~~~~~~~~~~~
+
+A round is one supply level. It runs one session per arc and models section, which holds every
+temperature of that level and every side state of the arc (``reset`` then ``option temp`` before each
+transient, with the temperature taken from a per-point vector). Note that a session holds one arc and
+not the whole cell, because the arc deck drives one related pin. Model loading is therefore paid once
+per arc and level (about 3,500 sessions of 0.16 to 0.20 s in the full sweep). Every session goes
+through the result cache, so a stopped sweep resumes at the first level without rows.
+
+The window and step of a point follow the level above. The expected delay and output transition of
+each edge are the figures one level up times their growth over the last step, and the top level starts
+from the typ_1p20V_25C probe figures at the reference point.
+
+=====================  ====================================================================
+item                   rule
+=====================  ====================================================================
+settle time            larger of 10 expected delays and 2 delays plus 4 transitions, after
+                       each input ramp
+step                   a fiftieth of the faster expected output transition, with no term
+                       from the input ramp, because below about 0.3 V a ramp-based step
+                       would put millions of steps into a window of hundreds of microseconds
+finer step             rerun with a fiftieth of the measured faster edge when the step used
+                       is more than 1.25 times that, at most twice
+doubled window         rerun when the output is more than 2% of vdd from its rail before an
+                       edge or at the end, when a measure finds no crossing, or when a
+                       delay is more than a fifth of its edge's window (from the input
+                       edge's start to that transient's stop), at most four times
+=====================  ====================================================================
+
+A point that still misses is stored as failed with its message, and its arc, models section and
+temperature are not run at lower supplies. ``--most-transients N`` stops the sweep before a round that
+would pass N transients. Every run of a point counts, reruns and replayed ones included.
+
+Floors
+~~~~~~
+
+The functional floor of a cell at a models section and temperature is the lowest supply, from 0.400 V
+down to 0.100 V in 25 mV steps, of the unbroken run from the top at which every input vector's
+operating point meets the typ_1p20V_25C truth table. Driven vectors must lie within 10% of their rail.
+A three-state vector must float by the corner flow's rule, its current with Z held at vdd/2 below 1% of
+the weakest enabled driver. The floor sessions use the operating-point deck, one session per cell,
+models section and supply with every temperature.
+
+The swing floor of an arc, edge, models section and temperature is the lowest supply whose transient
+output reached within 2% of both rails. A combinational point whose operating point before an input
+edge already sits more than 2% of vdd off its rail is below the swing floor at once, because no window
+moves it. An enable point starts from a held rail, so only the end level can show the floor, and it
+reaches the floor after four doublings.
+
+A point below either floor is written with what was measured and is never used as a delay. Lower
+supplies of that series are not run and are written as below the same floor.
+
+Slowest pair
+~~~~~~~~~~~~
+
+At every supply where some pair worked or failed, the picker takes each arc and edge over every swept
+(models, temperature) pair.
+
+==========================  ====================================================================
+pair at that supply         treatment
+==========================  ====================================================================
+works                       its delay competes; the largest wins
+below its functional floor  slower than any pair that works, named with its floor
+below its swing floor       left out of the pick and named
+failed                      the pick at that supply fails with the point's message
+==========================  ====================================================================
+
+Ties go by a fixed order: mos_ss, mos_tt, mos_ff, each from the hottest temperature down, so
+(mos_ss, 125 C) wins an exact tie. A supply is flagged when (mos_ss, 125 C) is swept and is not the
+slowest pair, and the margin is the slowest delay over the (mos_ss, 125 C) delay, less one, where both
+work.
+
+Temperature-insensitive supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For each arc, edge and models section, the ratio of the -40 C delay to the 125 C delay is taken at
+every supply where both worked and both delays are at least 10 ps. A crossing is a sign change of the
+ratio less one between two neighbouring grid supplies, placed linearly between them, or a grid supply
+where the ratio is exactly one. Both temperatures are then run at the crossing, rounded to 0.1 mV, and
+the crossing is confirmed when that direct ratio lies within 1% of one. The band is the unbroken run of
+grid supplies around the crossing whose ratio lies within 2% of one. An arc whose ratio keeps its sign
+reads "none between the floor and the top supply", with the temperature that is slower throughout.
+
+Files
+~~~~~
+
+The sweep writes into ``--out`` (``build/sweep`` for ``make sweep``):
+
+=======================  ====================================================================
+file                     content
+=======================  ====================================================================
+points.csv               every edge point with its state, delay, slew, session and message
+floors.csv               functional floors
+swing_floors.csv         swing floors
+picks.csv                slowest pair, flag and margin per arc, edge and supply
+supply_temperature.md    the report, whose first line names the command and the run
+supply_temperature.csv   its short summary
+=======================  ====================================================================
+
+``make sweep`` copies the last two to ``reports/``. The per-point files stay in ``build/`` and the
+cache. ``cevtqa sweep`` exits with status 3 when a point or a pick failed, after writing every file.
+
+``make test`` rebuilds the sweep sample (``make sweep-sample``): inv_8 and nand3_1 A to Y at mos_tt,
+-40, 25, 40, 55 and 125 C, from 1.20 V down to the floors, under a cap of 600 transients. Any failed
+point fails it. 55 C is in the sample because the fits of the next step hold out 40 C, which must lie
+between two fitted temperatures as in the full sweep.
+
 Stages
 ------
 

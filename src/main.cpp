@@ -1,4 +1,5 @@
 // cevtqa command line
+#include <cmath>
 #include <exception>
 #include <filesystem>
 #include <fstream>
@@ -18,6 +19,7 @@
 #include "compare/reference.h"
 #include "report/comparison.h"
 #include "report/findings.h"
+#include "scaling/sweep.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
 #include "liberty/tree.h"
@@ -35,7 +37,9 @@ const char* kUsage =
     "       cevtqa header --corner CORNER [--liberty FILE] [--pdk NAME]\n"
     "       cevtqa compare --corner CORNER --library FILE --reference FILE --pin-capacitance FILE[,FILE...]\n"
     "                      --out DIR [--liberty FILE] [--pdk NAME]\n"
-    "       cevtqa findings --out FILE [--pdk NAME] {--corner CORNER --library FILE --arc-findings FILE[,FILE...]}...\n";
+    "       cevtqa findings --out FILE [--pdk NAME] {--corner CORNER --library FILE --arc-findings FILE[,FILE...]}...\n"
+    "       cevtqa sweep --cells CELL[,CELL...] [--arcs CELL:PIN[,...]] [--models M[,M...]] [--temperatures T[,T...]]\n"
+    "                    [--top VOLTS] [--bottom VOLTS] [--out DIR] [-j N] [--most-transients N] [--pdk NAME] [--cache FILE | --no-cache]\n";
 
 std::vector<std::string> split(const std::string& text) {
     std::vector<std::string> items;
@@ -165,6 +169,67 @@ int findings(const std::vector<std::string>& args, const std::string& commandLin
     return 0;
 }
 
+double number(const std::string& text, const std::string& option) {
+    std::size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || !std::isfinite(value)) throw UsageError(option + " needs a number, got '" + text + "'");
+    return value;
+}
+
+// Supply and temperature sweep; exit status 3 when a point or a pick failed
+int sweep(const std::vector<std::string>& args, const std::string& commandLine) {
+    cevtqa::scaling::SweepOptions options;
+    options.commandLine = commandLine;
+    options.cache = "build/cache.sqlite";
+    options.workers = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    for (std::size_t i = 1; i < args.size(); ++i) {
+        const std::string& arg = args[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= args.size()) throw UsageError(arg + " needs a value");
+            return args[++i];
+        };
+        if (arg == "--cells") options.cells = split(value());
+        else if (arg == "--arcs") options.arcs = split(value());
+        else if (arg == "--models") options.models = split(value());
+        else if (arg == "--temperatures") {
+            options.temperatures.clear();
+            for (const auto& item : split(value())) options.temperatures.push_back(number(item, arg));
+        } else if (arg == "--top") options.top = number(value(), arg);
+        else if (arg == "--bottom") options.bottom = number(value(), arg);
+        else if (arg == "--out") options.out = value();
+        else if (arg == "-j") options.workers = positive(value(), "-j");
+        else if (arg == "--most-transients") options.mostTransients = positive(value(), arg);
+        else if (arg == "--pdk") options.pdk = value();
+        else if (arg == "--cache") options.cache = value();
+        else if (arg == "--no-cache") options.cache.clear();
+        else throw UsageError("unknown option " + arg);
+    }
+    if (options.cells.empty()) throw UsageError("--cells is required");
+    for (const auto& models : options.models)
+        if (models != "mos_tt" && models != "mos_ss" && models != "mos_ff")
+            throw UsageError("--models takes mos_tt, mos_ss and mos_ff, got " + models);
+
+    auto result = cevtqa::scaling::runSweep(options);
+
+    // Name what failed
+    int failed = 0;
+    for (const auto& point : result.points)
+        if (point.state == cevtqa::scaling::PointState::Failed && !point.session.empty()) {
+            std::cerr << "cevtqa: sweep: failed: " << cevtqa::scaling::arcLabel(point) << " " << point.models << " "
+                      << point.temperature << " C " << point.vdd << " V: " << point.message << std::endl;
+            ++failed;
+        }
+    for (const auto& row : result.picks)
+        if (!row.pick.ok) ++failed;
+    std::cout << "cevtqa: wrote " << options.out << "/supply_temperature.md" << std::endl;
+    return failed ? cevtqa::scaling::kPointsFailed : 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -181,6 +246,7 @@ int main(int argc, char** argv) {
     try {
         if (args[0] == "compare") return compareCorner(args);
         if (args[0] == "findings") return findings(args, commandLine);
+        if (args[0] == "sweep") return sweep(args, commandLine);
         cevtqa::characterise::Options options;
         options.commandLine = commandLine;
         options.cache = "build/cache.sqlite";

@@ -1,6 +1,7 @@
 // Arc transient decks
 #include "char/arc_deck.h"
 
+#include <cmath>
 #include <map>
 #include <sstream>
 
@@ -40,6 +41,8 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
         vectors["p_ramp"].push_back(fullRamp(point.slew, t.slewLowerRise, t.slewUpperRise, header.slewDerate));
         vectors["p_rampf"].push_back(fullRamp(point.slew, t.slewLowerFall, t.slewUpperFall, header.slewDerate));
         vectors["p_load"].push_back(point.load);
+        vectors["p_temp"].push_back(
+            spice::deckTemperature(std::isnan(point.temperature) ? corner.temperature : point.temperature));
         vectors["p_ta"].push_back(point.window.start);
         vectors["p_tb"].push_back(point.window.second);
         vectors["p_tc"].push_back(point.window.stop);
@@ -72,6 +75,7 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
 
     // Render the deck
     auto fields = spice::cornerFields(corner);
+    fields.erase("TEMP");
     fields.insert({{"CELL", cell.name},
                    {"RELATED", nodeName(cell.inputs.at(pin))},
                    {"OUTPUT", nodeName(cell.output)},

@@ -1,6 +1,7 @@
 // Arc transient decks
 #pragma once
 
+#include <cmath>
 #include <cstdint>
 #include <string>
 #include <vector>
@@ -20,6 +21,7 @@ struct ArcDeckPoint {
     std::uint32_t side = 0;  // levels of the side pins, bit k is input k
     bool outputStartsHigh = false;
     Window window;
+    double temperature = NAN;  // C; NaN runs the point at the corner's temperature
 };
 
 // Held side pins of a deck with their read-back fields

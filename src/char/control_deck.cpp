@@ -1,6 +1,7 @@
 // Three-state control and pin charge decks
 #include "char/control_deck.h"
 
+#include <cmath>
 #include <map>
 #include <sstream>
 #include <stdexcept>
@@ -80,6 +81,8 @@ spice::Session controlSession(const std::string& kind, const CellSetup& cell, st
         if (!enable) continue;
         bool rises = point.outputRises;
         vectors["p_load"].push_back(point.load);
+        vectors["p_temp"].push_back(
+            spice::deckTemperature(std::isnan(point.temperature) ? corner.temperature : point.temperature));
         vectors["p_zstart"].push_back(rises ? 0.0 : vdd);
         vectors["p_out1"].push_back((rises ? t.outputRise : t.outputFall) * vdd);
         vectors["p_s1a"].push_back((rises ? t.slewLowerRise : t.slewUpperFall) * vdd);
@@ -90,6 +93,7 @@ spice::Session controlSession(const std::string& kind, const CellSetup& cell, st
     fields["RELATED"] = nodeName(cell.inputs.at(pin));
     fields["OUTPUT"] = nodeName(cell.output);
     fields["VECTORS"] = vectorText(vectors);
+    if (enable) fields.erase("TEMP");
 
     // Slew thresholds of a falling edge, applied to the disable current's share
     if (!enable) {

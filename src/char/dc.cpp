@@ -41,9 +41,13 @@ CellSetup cellSetup(const kit::Kit& kit, const liberty::ShippedCell& shipped) {
     return cell;
 }
 
-spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner) {
+spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner, const std::vector<double>& temperatures) {
     std::uint32_t count = 1u << cell.inputs.size();
+    std::vector<double> temps = temperatures.empty() ? std::vector<double>{corner.temperature} : temperatures;
+    std::vector<double> pointTemps;
+    for (double temp : temps) pointTemps.insert(pointTemps.end(), count, spice::deckTemperature(temp));
     std::ostringstream vectors, lets, echo;
+    vectors << spice::vectorLines("p_temp", pointTemps);
     std::vector<std::string> nodes;
 
     // Per-vector levels and currents of every input
@@ -51,8 +55,9 @@ spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner) {
         std::string node = nodeName(cell.inputs[k]);
         nodes.push_back(node);
         std::vector<double> levels;
-        for (std::uint32_t vector = 0; vector < count; ++vector)
-            levels.push_back((vector >> k) & 1u ? corner.vdd : 0.0);
+        for (std::size_t temp = 0; temp < temps.size(); ++temp)
+            for (std::uint32_t vector = 0; vector < count; ++vector)
+                levels.push_back((vector >> k) & 1u ? corner.vdd : 0.0);
         vectors << spice::vectorLines("p_" + node, levels);
         lets << "  let i_" << node << " = i(vin_" << node << ")\n";
         echo << " i_" << node << "=$&i_" << node;
@@ -75,18 +80,19 @@ spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner) {
     held << "xheld " << ports << " " << cell.name;
 
     auto fields = spice::cornerFields(corner);
+    fields.erase("TEMP");
     fields.insert({{"CELL", cell.name},
                    {"INPUT_PARAMS", inputs.params},
                    {"INPUT_SOURCES", inputs.sources},
                    {"HELD", held.str()},
                    {"PORTS", spice::portNodes(cell.ports)},
                    {"VECTORS", vectors.str()},
-                   {"COUNT", std::to_string(count)},
+                   {"COUNT", std::to_string(pointTemps.size())},
                    {"INPUT_ALTER", inputs.alter},
                    {"OP_LETS", lets.str()},
                    {"ECHO", "out=$&o_out i_held=$&i_held i_vdd=$&i_vdd" + echo.str()}});
     std::string deck = spice::render(spice::loadTemplate("dc"), fields);
-    return spice::Session{cell.name + "_" + corner.name + "_dc", deck, static_cast<int>(count)};
+    return spice::Session{cell.name + "_" + corner.name + "_dc", deck, static_cast<int>(pointTemps.size())};
 }
 
 DcResult readDc(const CellSetup& cell, const kit::Corner& corner, const spice::SessionResult& result) {

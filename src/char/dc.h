@@ -29,7 +29,8 @@ struct DcResult {
 // Ports from the netlist, inputs and the output from the shipped pin directions, area from the LEF
 CellSetup cellSetup(const kit::Kit& kit, const liberty::ShippedCell& shipped);
 
-spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner);
+// Every input vector at each temperature, vectors innermost; no temperatures runs the corner's
+spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner, const std::vector<double>& temperatures = {});
 
 // Read truth table and leakage
 DcResult readDc(const CellSetup& cell, const kit::Corner& corner, const spice::SessionResult& result);

@@ -11,6 +11,27 @@ namespace cevtqa::characterise {
 
 namespace {
 
+// Control states keep the sense of the enabling edge; disable states flip it
+bool enablesHigh(const PinArc& arc, std::uint32_t side) {
+    bool positive = stateOf(arc, side).sense == cell::Sense::Positive;
+    return arc.kind == "three_state_disable" ? !positive : positive;
+}
+
+}  // namespace
+
+bool drivesHigh(const Run& run, const PinArc& arc, std::uint32_t side) {
+    std::uint32_t enabling = enablesHigh(arc, side) ? side | (1u << arc.pin) : side;
+    return run.cells[arc.cell].dc.table.at(enabling) == cell::Level::High;
+}
+
+// The control's edge in the deck: to the enabling level for enable, away from it for disable
+bool controlRises(const PinArc& arc, std::uint32_t side) {
+    bool high = enablesHigh(arc, side);
+    return arc.kind == "three_state_enable" ? high : !high;
+}
+
+namespace {
+
 // Planned side-pin levels
 std::vector<std::pair<std::string, double>> sideLevels(const Run& run, const PinArc& arc, std::uint32_t side) {
     const auto& inputs = run.cells[arc.cell].setup.inputs;
@@ -56,23 +77,6 @@ EdgeValue edgeCombinational(const Run& run, const PinArc& arc, std::uint32_t sid
 }
 
 bool givesBoth(const Run&, const PinArc&, std::uint32_t, bool) { return true; }
-
-// Control states keep the sense of the enabling edge; disable states flip it
-bool enablesHigh(const PinArc& arc, std::uint32_t side) {
-    bool positive = stateOf(arc, side).sense == cell::Sense::Positive;
-    return arc.kind == "three_state_disable" ? !positive : positive;
-}
-
-bool drivesHigh(const Run& run, const PinArc& arc, std::uint32_t side) {
-    std::uint32_t enabling = enablesHigh(arc, side) ? side | (1u << arc.pin) : side;
-    return run.cells[arc.cell].dc.table.at(enabling) == cell::Level::High;
-}
-
-// The control's edge in the deck: to the enabling level for enable, away from it for disable
-bool controlRises(const PinArc& arc, std::uint32_t side) {
-    bool high = enablesHigh(arc, side);
-    return arc.kind == "three_state_enable" ? high : !high;
-}
 
 ControlDeckPoint controlPoint(const Run& run, const PinArc& arc, const PointKey& key) {
     return {key.slew, key.load, key.side, controlRises(arc, key.side), drivesHigh(run, arc, key.side),

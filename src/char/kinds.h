@@ -23,6 +23,10 @@ struct ArcKind {
 // Look up a timing_type
 const ArcKind* arcKind(const std::string& timingType);
 
+// The control's edge of an enable or disable point, and whether the enabled output drives high
+bool controlRises(const PinArc& arc, std::uint32_t side);
+bool drivesHigh(const Run& run, const PinArc& arc, std::uint32_t side);
+
 // Disable states: the control states with the sense of the disabling edge
 std::vector<cell::SideState> disableStates(const cell::TruthTable& table, std::size_t pin);
 

@@ -70,11 +70,13 @@ std::string number(double value) {
     return buffer;
 }
 
+double deckTemperature(double celsius) { return celsius; }
+
 std::map<std::string, std::string> cornerFields(const kit::Corner& corner) {
     return {{"CORNER", corner.name},
             {"VDD", number(corner.vdd)},
             {"MODELS", corner.models},
-            {"TEMP", number(corner.temperature)}};
+            {"TEMP", number(deckTemperature(corner.temperature))}};
 }
 
 std::string vectorLines(const std::string& name, const std::vector<double>& values) {

@@ -22,6 +22,9 @@ std::string vectorLines(const std::string& name, const std::vector<double>& valu
 // Number text that ngspice reads back exactly enough (9 significant digits)
 std::string number(double value);
 
+// Temperature that a deck sets with option temp, in C; every deck and every point takes it from here
+double deckTemperature(double celsius);
+
 // CORNER, VDD, MODELS and TEMP of a corner, for every deck
 std::map<std::string, std::string> cornerFields(const kit::Corner& corner);
 

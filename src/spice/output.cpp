@@ -52,10 +52,13 @@ std::vector<PointOutput> parseOutput(const std::string& text, int count) {
         std::string token;
         int point = -1;
         std::map<std::string, std::optional<double>> fields;
+        auto where = [&]() {
+            return "line " + std::to_string(lineNumber) + (point >= 0 ? " (point " + std::to_string(point) + ")" : "");
+        };
         while (tokens >> token) {
             auto equals = token.find('=');
             if (equals == std::string::npos || equals == 0)
-                throw OutputError("line " + std::to_string(lineNumber) + ": unparsed token '" + token + "'");
+                throw OutputError(where() + ": unparsed token '" + token + "'");
             std::string name = token.substr(0, equals);
             std::string value = token.substr(equals + 1);
             if (name == "point") {
@@ -65,15 +68,14 @@ std::vector<PointOutput> parseOutput(const std::string& text, int count) {
                 point = static_cast<int>(number);
                 continue;
             }
-            if (fields.count(name))
-                throw OutputError("line " + std::to_string(lineNumber) + ": field " + name + " given twice");
+            if (fields.count(name)) throw OutputError(where() + ": field " + name + " given twice");
             if (value.empty()) {
                 fields[name] = std::nullopt;
                 continue;
             }
             double number = 0.0;
             if (!parseNumber(value, number))
-                throw OutputError("line " + std::to_string(lineNumber) + ": garbled number " + name + "=" + value);
+                throw OutputError(where() + ": garbled number " + name + "=" + value);
             fields[name] = number;
         }
 

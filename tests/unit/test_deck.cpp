@@ -26,11 +26,13 @@ TEST(Deck, NodeNames) {
 }
 
 TEST(Deck, TemplatesExistAndSetTemperatureAfterReset) {
-    for (const char* name : {"arc", "dc"}) {
+    // Each point carries its own temperature, so a sweep session holds every temperature of a supply
+    for (const char* name : {"arc", "dc", "enable"}) {
         std::string text = loadTemplate(name);
         auto reset = text.find("  reset\n");
         ASSERT_NE(reset, std::string::npos) << name;
-        EXPECT_EQ(text.find("option temp"), text.find("  option temp=@TEMP@", reset) + 2) << name;
+        EXPECT_EQ(text.find("option temp"), text.find("  option temp=$&c_temp", reset) + 2) << name;
+        EXPECT_LT(text.find("  let c_temp = p_temp[i]\n"), reset) << name;
         EXPECT_NE(text.find("set num_threads=1"), std::string::npos) << name;
         EXPECT_NE(text.find(".lib cornerMOSlv.lib @MODELS@"), std::string::npos) << name;
         EXPECT_NE(text.find(".include sg13g2_stdcell.spice"), std::string::npos) << name;

@@ -32,6 +32,14 @@ TEST(Output, DuplicatedPointFails) {
 TEST(Output, GarbledNumberFails) {
     EXPECT_THROW(parseOutput("cevtqa point=0 d1=1.2.3e-11\n", 1), OutputError);
     EXPECT_THROW(parseOutput("cevtqa point=0 d1=12ps\n", 1), OutputError);
+
+    // The message names the line and the point
+    try {
+        parseOutput("cevtqa ready\ncevtqa point=0 d1=1\ncevtqa point=1 d1=x\n", 2);
+        FAIL() << "a garbled number passed";
+    } catch (const OutputError& error) {
+        EXPECT_STREQ(error.what(), "line 3 (point 1): garbled number d1=x");
+    }
 }
 
 TEST(Output, UnparsedLineFails) {

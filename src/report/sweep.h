@@ -1,0 +1,15 @@
+// Supply and temperature report
+#pragma once
+
+#include <string>
+
+#include "scaling/sweep.h"
+
+namespace cevtqa::report {
+
+// supply_temperature.md and its short CSV summary
+std::string sweepMarkdown(const scaling::SweepResult& result);
+std::string sweepSummaryCsv(const scaling::SweepResult& result);
+void writeSweepReport(const scaling::SweepResult& result, const std::string& markdownPath, const std::string& csvPath);
+
+}  // namespace cevtqa::report

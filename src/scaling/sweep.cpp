@@ -1,0 +1,841 @@
+// Supply and temperature sweep
+#include "scaling/sweep.h"
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iomanip>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <tuple>
+
+#include "char/arc_deck.h"
+#include "char/control_deck.h"
+#include "char/flow.h"
+#include "char/kinds.h"
+#include "liberty/tree.h"
+#include "report/sweep.h"
+#include "scaling/window.h"
+#include "spice/deck.h"
+
+namespace fs = std::filesystem;
+
+namespace cevtqa::scaling {
+
+using characterise::Window;
+
+namespace {
+
+constexpr double kVoltTolerance = 1e-6;
+constexpr double kConfirmCold = -40.0;
+constexpr double kConfirmHot = 125.0;
+
+// Ratios of the crossing search need both delays at least this long, as the comparison does
+constexpr double kLeastRatioDelay = 10e-12;
+
+double onGrid(double vdd) { return std::round(vdd * 1e4) / 1e4; }
+
+std::string supplyText(double vdd) {
+    std::ostringstream text;
+    text << std::fixed << std::setprecision(4) << vdd;
+    std::string value = text.str();
+    std::replace(value.begin(), value.end(), '.', 'p');
+    return value + "V";
+}
+
+bool sameTemperature(double a, double b) { return std::fabs(a - b) < 1e-9; }
+
+// Figures of one output edge; index 0 is the rising output
+struct Edge {
+    bool valid = false;
+    double delay = 0.0;
+    double slew = 0.0;
+};
+using Edges = std::array<Edge, 2>;
+const char* kEdgeNames[] = {"rise", "fall"};
+
+struct SweepArc {
+    std::size_t arc = 0;
+    std::string cell, related, kind;
+    double slew = 0.0, load = 0.0;
+    std::array<std::uint32_t, 2> side{};  // slowest state per output edge
+};
+
+// One side state of an arc at one models section and temperature, run from the top down
+struct Series {
+    std::size_t sweepArc = 0;
+    std::uint32_t side = 0;
+    std::array<bool, 2> serves{};
+    std::string models;
+    double temperature = 0.0;
+    Edges seed;
+    bool active = true;
+    PointState stopped = PointState::Ok;
+    std::string stopNote;
+    std::map<double, Edges> figures;  // by supply
+};
+
+struct Job {
+    std::size_t series = 0;
+    double vdd = 0.0;
+    Window window;
+    characterise::Attempts attempts;
+    bool done = false;
+    bool ok = false;
+    bool belowSwing = false;
+    Edges edges;
+    std::string session;
+    std::string message;
+};
+
+struct Context {
+    SweepOptions options;
+    characterise::Run run;
+    std::vector<SweepArc> arcs;
+    std::vector<Series> series;
+    std::map<std::tuple<std::string, std::string, double>, double> floorVdd;  // cell, models, temperature
+    std::map<std::tuple<std::string, std::string, double>, std::string> floorNote;
+    SweepResult result;
+    std::map<std::string, int> reruns;
+};
+
+double rampOf(const Context& context, double slew, bool rising) {
+    const auto& header = context.run.header;
+    const auto& t = header.thresholds;
+    return rising ? characterise::fullRamp(slew, t.slewLowerRise, t.slewUpperRise, header.slewDerate)
+                  : characterise::fullRamp(slew, t.slewLowerFall, t.slewUpperFall, header.slewDerate);
+}
+
+const characterise::PinArc& pinArc(const Context& context, const SweepArc& arc) { return context.run.arcs[arc.arc]; }
+
+// Edges of a point's figures
+Edges edgesOf(const Context& context, const SweepArc& arc, std::uint32_t side, const characterise::ArcFigures& figures) {
+    const auto& pin = pinArc(context, arc);
+    Edges edges;
+    if (arc.kind == "three_state_enable") {
+        int edge = characterise::drivesHigh(context.run, pin, side) ? 0 : 1;
+        edges[edge] = {true, figures.delay1, figures.slew1};
+        return edges;
+    }
+    bool startsHigh = characterise::outputStartsHigh(context.run, pin, side);
+    edges[0] = startsHigh ? Edge{true, figures.delay2, figures.slew2} : Edge{true, figures.delay1, figures.slew1};
+    edges[1] = startsHigh ? Edge{true, figures.delay1, figures.slew1} : Edge{true, figures.delay2, figures.slew2};
+    return edges;
+}
+
+// Set up the arcs from the reference corner's probe
+void setUp(Context& context) {
+    const auto& options = context.options;
+    auto& run = context.run;
+    run.options.corner = context.result.setupCorner;
+    run.options.cells = options.cells;
+    run.options.workers = options.workers;
+    run.options.runRoot = options.out + "/run";
+    run.options.cache = options.cache;
+    run.kit = options.pdkRoot.empty() ? kit::openKitFromEnvironment(options.pdk) : kit::openKit(options.pdkRoot, options.pdk);
+    run.corner = kit::cornerFromName(run.options.corner);
+    std::string libertyPath = run.kit.shippedLiberty(run.options.corner);
+    liberty::Group library = liberty::parseFile(libertyPath);
+    run.header = liberty::readHeader(library, libertyPath);
+    liberty::checkCorner(run.header, run.options.corner);
+    if (!options.cache.empty())
+        run.cache = std::make_shared<spice::ResultCache>(options.cache, run.kit, spice::ngspiceVersion());
+
+    // Probe every state at the reference corner
+    std::cout << "cevtqa: sweep: side states from the probe at " << run.corner.name << std::endl;
+    characterise::readCells(run, library);
+    characterise::operatingPoints(run);
+    characterise::buildArcs(run);
+    characterise::probeAndRank(run);
+
+    // Take the arcs and their slowest states at the reference point
+    std::set<std::string> wanted(options.arcs.begin(), options.arcs.end()), found;
+    for (std::size_t a = 0; a < run.arcs.size(); ++a) {
+        const auto& pin = run.arcs[a];
+        std::string kind = pin.kind.empty() ? "combinational" : pin.kind;
+        if (kind != "combinational" && kind != "three_state_enable") continue;
+        const auto& cell = run.cells[pin.cell];
+        std::string name = cell.setup.name + ":" + pin.related;
+        if (!wanted.empty() && !wanted.count(name)) continue;
+        found.insert(name);
+        if (!pin.probed)
+            throw std::runtime_error("sweep: " + name + " " + kind + " was not probed at " + run.corner.name +
+                                     (cell.leftOut.empty() ? "" : ": " + cell.leftOut.front()));
+
+        SweepArc arc{a, cell.setup.name, pin.related, kind, pin.index1[pin.index1.size() / 2],
+                     pin.index2[pin.index2.size() / 2], {}};
+        const auto* kindOf = characterise::arcKind(pin.kind);
+        for (int edge = 0; edge < 2; ++edge) {
+            bool rising = edge == 0;
+            double slowest = -1e300;
+            bool any = false;
+            for (const auto& state : pin.states) {
+                if (!kindOf->gives(run, pin, state.vector, rising)) continue;
+                const auto& point = run.points.at(characterise::keyOf(run, a, state.vector, arc.slew, arc.load));
+                if (!point.ok) throw std::runtime_error("sweep: probe point of " + name + " failed: " + point.message);
+                double delay = characterise::edgeOf(run, pin, state.vector, point.figures, rising).delay;
+                if (!any || delay > slowest) {
+                    slowest = delay;
+                    arc.side[edge] = state.vector;
+                    any = true;
+                }
+            }
+            if (!any) throw std::runtime_error("sweep: no state of " + name + " gives a " + kEdgeNames[edge] + " output");
+        }
+        context.arcs.push_back(arc);
+    }
+    for (const auto& name : wanted)
+        if (!found.count(name)) throw std::runtime_error("sweep: no combinational or enable arc " + name);
+    if (context.arcs.empty()) throw std::runtime_error("sweep: no arc to sweep");
+
+    // One series per side state, models section and temperature
+    for (std::size_t s = 0; s < context.arcs.size(); ++s) {
+        const auto& arc = context.arcs[s];
+        std::vector<std::uint32_t> sides{arc.side[0]};
+        if (arc.side[1] != arc.side[0]) sides.push_back(arc.side[1]);
+        for (std::uint32_t side : sides) {
+            const auto& point = run.points.at(characterise::keyOf(run, arc.arc, side, arc.slew, arc.load));
+            Edges seed = edgesOf(context, arc, side, point.figures);
+            for (const auto& models : options.models)
+                for (double temperature : options.temperatures) {
+                    Series series;
+                    series.sweepArc = s;
+                    series.side = side;
+                    series.serves = {arc.side[0] == side, arc.side[1] == side};
+                    series.models = models;
+                    series.temperature = temperature;
+                    series.seed = seed;
+                    context.series.push_back(series);
+                }
+        }
+        std::cout << "cevtqa: sweep: " << arc.cell << " " << arc.related << " " << arc.kind << " at "
+                  << arc.slew * 1e12 << " ps and " << arc.load * 1e15 << " fF, states " << arc.side[0] << " (rise) and "
+                  << arc.side[1] << " (fall)" << std::endl;
+    }
+}
+
+// Count a round of sessions
+void countRound(Context& context, const std::vector<spice::SessionResult>& results,
+                const std::vector<std::vector<std::size_t>>& members) {
+    auto& result = context.result;
+    for (std::size_t s = 0; s < results.size(); ++s) {
+        result.sessions++;
+        result.transients += static_cast<int>(members[s].size());
+        if (results[s].cached) {
+            result.cachedSessions++;
+            result.cachedTransients += static_cast<int>(members[s].size());
+            result.cachedSeconds += results[s].seconds;
+        } else {
+            result.sessionSeconds += results[s].seconds;
+        }
+    }
+}
+
+// Functional floors of every swept cell
+void measureFloors(Context& context) {
+    const auto& options = context.options;
+    auto& run = context.run;
+    std::set<std::string> swept;
+    for (const auto& arc : context.arcs) swept.insert(arc.cell);
+
+    // One session per cell, models section and supply, every temperature in it
+    struct FloorSession {
+        std::size_t cell;
+        std::string models;
+        double vdd;
+    };
+    std::vector<spice::Session> sessions;
+    std::vector<FloorSession> meta;
+    for (std::size_t c = 0; c < run.cells.size(); ++c) {
+        const auto& setup = run.cells[c].setup;
+        if (!swept.count(setup.name)) continue;
+        for (const auto& models : options.models)
+            for (double vdd : floorSupplies()) {
+                kit::Corner corner{models + "_" + supplyText(vdd), models, vdd, 25.0};
+                auto session = characterise::dcSession(setup, corner, options.temperatures);
+                session.name = setup.name + "_" + corner.name + "_floor";
+                sessions.push_back(session);
+                meta.push_back({c, models, vdd});
+            }
+    }
+    std::cout << "cevtqa: sweep: functional floors, " << sessions.size() << " sessions" << std::endl;
+    auto results = spice::runSessions(run.kit, run.options.runRoot, sessions, options.workers, run.cache.get(),
+                                      "sweep floors");
+    context.result.floorSessions = static_cast<int>(sessions.size());
+
+    // Judge every vector against the reference table
+    std::map<std::tuple<std::size_t, std::string, double>, std::vector<SupplyVerdict>> verdicts;
+    for (std::size_t s = 0; s < sessions.size(); ++s) {
+        const auto& result = results[s];
+        if (!result.ok) throw std::runtime_error("floor session " + sessions[s].name + ": " + result.message);
+        const auto& cell = run.cells[meta[s].cell];
+        std::size_t count = cell.dc.table.outputs.size();
+        for (std::size_t t = 0; t < options.temperatures.size(); ++t) {
+            std::vector<double> volts, held;
+            for (std::size_t vector = 0; vector < count; ++vector) {
+                std::size_t index = t * count + vector;
+                const auto& point = result.points.at(index);
+                for (const char* field : {"out", "i_held"}) {
+                    auto value = point.get(field);
+                    if (!value)
+                        throw std::runtime_error("floor session " + sessions[s].name + " point " + std::to_string(index) +
+                                                 ": no " + field);
+                    (std::string(field) == "out" ? volts : held).push_back(*value);
+                }
+            }
+            auto check = meetsTable(cell.dc.table, volts, held, meta[s].vdd);
+            verdicts[{meta[s].cell, meta[s].models, options.temperatures[t]}].push_back({meta[s].vdd, check});
+        }
+    }
+
+    // Take the floor of each pair
+    for (auto& [key, list] : verdicts) {
+        auto& [c, models, temperature] = key;
+        std::sort(list.begin(), list.end(), [](const SupplyVerdict& a, const SupplyVerdict& b) { return a.vdd > b.vdd; });
+        FloorRow row{run.cells[c].setup.name, models, temperature, functionalFloor(list)};
+        std::tuple<std::string, std::string, double> pair{row.cell, models, temperature};
+        context.floorVdd[pair] = row.floor.found ? row.floor.vdd : kFloorTop + kSweepStep;
+        context.floorNote[pair] = row.floor.found ? "functional floor " + std::to_string(row.floor.vdd).substr(0, 5) + " V"
+                                                  : "functional floor above " + std::to_string(kFloorTop).substr(0, 4) + " V";
+        context.result.floors.push_back(row);
+    }
+}
+
+// Expected figure from the two levels above
+double expectedFigure(double last, double previous, bool hasPrevious) {
+    if (hasPrevious && last > 0.0 && previous > 0.0) return last * (last / previous);
+    return std::max(last, 0.0);
+}
+
+// First window of a job from the levels above
+Window firstWindow(const Context& context, const Series& series, double vdd) {
+    const auto& arc = context.arcs[series.sweepArc];
+    Edges last = series.seed, previous;
+    bool hasPrevious = false;
+    auto above = series.figures.upper_bound(vdd + kVoltTolerance);
+    if (above != series.figures.end()) {
+        last = above->second;
+        auto next = std::next(above);
+        if (next != series.figures.end()) {
+            previous = next->second;
+            hasPrevious = true;
+        }
+    }
+    double delay = 0.0, slow = 0.0, fast = 1e300;
+    for (int edge = 0; edge < 2; ++edge) {
+        if (!last[edge].valid) continue;
+        bool both = hasPrevious && previous[edge].valid;
+        delay = std::max(delay, expectedFigure(last[edge].delay, previous[edge].delay, both));
+        double slew = expectedFigure(last[edge].slew, previous[edge].slew, both) * context.run.header.slewDerate;
+        slow = std::max(slow, slew);
+        fast = std::min(fast, slew);
+    }
+    return sweepWindow(rampOf(context, arc.slew, true), rampOf(context, arc.slew, false), delay, slow, fast);
+}
+
+// Side levels as printed
+std::vector<std::pair<std::string, double>> sideLevels(const Context& context, const SweepArc& arc, std::uint32_t side,
+                                                       double vdd) {
+    const auto& pin = pinArc(context, arc);
+    const auto& inputs = context.run.cells[pin.cell].setup.inputs;
+    std::vector<std::pair<std::string, double>> levels;
+    for (std::size_t k = 0; k < inputs.size(); ++k)
+        if (k != pin.pin) levels.push_back({"side_" + spice::nodeName(inputs[k]), (side >> k) & 1u ? vdd : 0.0});
+    return levels;
+}
+
+// Render one session of jobs that share an arc, models section and supply
+spice::Session renderJobs(const Context& context, const std::vector<Job>& jobs, const std::vector<std::size_t>& members,
+                          const std::string& name) {
+    const Series& first = context.series[jobs[members.front()].series];
+    const auto& arc = context.arcs[first.sweepArc];
+    const auto& pin = pinArc(context, arc);
+    const auto& setup = context.run.cells[pin.cell].setup;
+    double vdd = jobs[members.front()].vdd;
+    kit::Corner corner{first.models + "_" + supplyText(vdd), first.models, vdd, 25.0};
+    if (arc.kind == "three_state_enable") {
+        std::vector<characterise::ControlDeckPoint> points;
+        for (std::size_t j : members) {
+            const Series& series = context.series[jobs[j].series];
+            characterise::ControlDeckPoint point;
+            point.slew = arc.slew;
+            point.load = arc.load;
+            point.side = series.side;
+            point.controlRises = characterise::controlRises(pin, series.side);
+            point.outputRises = characterise::drivesHigh(context.run, pin, series.side);
+            point.window = jobs[j].window;
+            point.temperature = series.temperature;
+            points.push_back(point);
+        }
+        return characterise::enableSession(setup, pin.pin, corner, context.run.header, points, name);
+    }
+    std::vector<characterise::ArcDeckPoint> points;
+    for (std::size_t j : members) {
+        const Series& series = context.series[jobs[j].series];
+        characterise::ArcDeckPoint point;
+        point.slew = arc.slew;
+        point.load = arc.load;
+        point.side = series.side;
+        point.outputStartsHigh = characterise::outputStartsHigh(context.run, pin, series.side);
+        point.window = jobs[j].window;
+        point.temperature = series.temperature;
+        points.push_back(point);
+    }
+    return characterise::arcSession(setup, pin.pin, corner, context.run.header, points, name);
+}
+
+// Judge one job's output; the window rule follows the corner flow's and adds the delay's share
+void judgeJob(Context& context, Job& job, const spice::PointOutput& output, std::vector<std::size_t>& retry,
+              std::size_t index) {
+    const Series& series = context.series[job.series];
+    const auto& arc = context.arcs[series.sweepArc];
+    const auto& pin = pinArc(context, arc);
+    const auto& header = context.run.header;
+    double rampRise = rampOf(context, arc.slew, true), rampFall = rampOf(context, arc.slew, false);
+    auto sides = sideLevels(context, arc, series.side, job.vdd);
+
+    characterise::PointVerdict verdict;
+    std::vector<std::pair<double, double>> edgeWindows;  // delay and the edge's window
+    if (arc.kind == "three_state_enable") {
+        bool high = characterise::drivesHigh(context.run, pin, series.side);
+        bool rises = characterise::controlRises(pin, series.side);
+        double stop = rises ? job.window.second : job.window.stop;
+        characterise::PlannedEdge planned{job.vdd, high ? 0.0 : job.vdd, high ? job.vdd : 0.0, header.slewDerate,
+                                          arc.slew * header.slewDerate, arc.load, stop, sides};
+        verdict = characterise::judgeEnablePoint(output, planned);
+        edgeWindows.push_back({verdict.figures.delay1, stop});
+    } else {
+        characterise::Planned planned{job.vdd, characterise::outputStartsHigh(context.run, pin, series.side),
+                                      header.slewDerate, arc.slew * header.slewDerate, arc.load, job.window.stop, sides,
+                                      job.window.second};
+        verdict = characterise::judgeArcPoint(output, planned);
+        edgeWindows.push_back({verdict.figures.delay1, job.window.second});
+        edgeWindows.push_back({verdict.figures.delay2, job.window.stop});
+    }
+
+    // Step needed by the measured edges
+    double needed = job.window.step;
+    if (verdict.status == characterise::PointStatus::Ok) {
+        double fast = 1e300;
+        for (const auto& edge : edgesOf(context, arc, series.side, verdict.figures))
+            if (edge.valid) fast = std::min(fast, edge.slew * header.slewDerate);
+        needed = stepNeeded(fast);
+    }
+    auto next = characterise::nextAction(verdict.status, job.window.step, needed, job.attempts);
+
+    // Stop at once when an operating point is off its rail, because no window moves it
+    if (verdict.status == characterise::PointStatus::Unsettled && arc.kind != "three_state_enable") {
+        bool startsHigh = characterise::outputStartsHigh(context.run, pin, series.side);
+        double first = startsHigh ? job.vdd : 0.0, other = startsHigh ? 0.0 : job.vdd;
+        for (auto [field, rail] : {std::pair<const char*, double>{"lv1", first}, {"lv4", other}}) {
+            auto level = output.get(field);
+            if (level && !characterise::settled(*level, rail, job.vdd)) {
+                std::ostringstream text;
+                text << "operating point at " << *level << " V before an input edge (" << field << "), more than "
+                     << characterise::kSettleFraction * 100 << "% of vdd from " << rail << " V";
+                job.done = true;
+                job.belowSwing = true;
+                job.message = text.str();
+                return;
+            }
+        }
+    }
+
+    // Rerun a delay past a fifth of its window
+    std::string longDelay;
+    if (next == characterise::Next::Accept)
+        for (const auto& [delay, stop] : edgeWindows)
+            if (delayTooLong(delay, job.window.start, stop)) {
+                std::ostringstream text;
+                text << "delay " << delay << " s is more than a fifth of its window " << stop - job.window.start << " s";
+                longDelay = text.str();
+            }
+    if (!longDelay.empty())
+        next = job.attempts.doublings < characterise::kMostDoublings ? characterise::Next::DoubleWindow
+                                                                     : characterise::Next::Fail;
+
+    switch (next) {
+        case characterise::Next::Accept:
+            job.done = job.ok = true;
+            job.edges = edgesOf(context, arc, series.side, verdict.figures);
+            return;
+        case characterise::Next::RefineStep:
+            context.reruns["finer step"]++;
+            job.attempts.stepCorrections++;
+            job.window.step = needed;
+            break;
+        case characterise::Next::HalveStep:
+            context.reruns["aborted"]++;
+            job.attempts.aborts++;
+            job.window.step *= 0.5;
+            break;
+        case characterise::Next::DoubleWindow:
+            context.reruns[longDelay.empty() ? "doubled window, unsettled or no crossing" : "doubled window, long delay"]++;
+            job.attempts.doublings++;
+            job.window = characterise::doubled(job.window, rampRise, rampFall);
+            break;
+        case characterise::Next::Fail:
+            job.done = true;
+            job.ok = false;
+            if (!longDelay.empty()) {
+                job.message = longDelay + " after " + std::to_string(job.attempts.doublings) + " doublings";
+            } else if (verdict.status == characterise::PointStatus::Unsettled) {
+                job.belowSwing = true;
+                job.message = verdict.message + " after " + std::to_string(job.attempts.doublings) + " doublings";
+            } else if (verdict.status == characterise::PointStatus::Ok) {
+                job.message = "step still coarse for the point's own edges after " +
+                              std::to_string(characterise::kMostStepCorrections) + " corrections";
+            } else {
+                job.message = verdict.message;
+            }
+            return;
+    }
+    retry.push_back(index);
+}
+
+// Run jobs through the cache with reruns
+void runJobs(Context& context, std::vector<Job>& jobs, const std::string& label) {
+    std::vector<std::size_t> todo(jobs.size());
+    for (std::size_t j = 0; j < jobs.size(); ++j) todo[j] = j;
+    const auto& options = context.options;
+
+    for (int attempt = 0; !todo.empty(); ++attempt) {
+        // Stop before passing the cap; replayed transients count too
+        int planned = static_cast<int>(todo.size());
+        if (options.mostTransients > 0 && context.result.transients + planned > options.mostTransients)
+            throw std::runtime_error("sweep: " + label + ": " + std::to_string(planned) +
+                                     " more transients would pass the cap of " + std::to_string(options.mostTransients) +
+                                     " (" + std::to_string(context.result.transients) + " run so far)");
+
+        // One session per arc, models section and supply
+        std::map<std::tuple<std::size_t, std::string, double>, std::vector<std::size_t>> groups;
+        for (std::size_t j : todo) {
+            const Series& series = context.series[jobs[j].series];
+            groups[{series.sweepArc, series.models, jobs[j].vdd}].push_back(j);
+        }
+        std::vector<spice::Session> sessions;
+        std::vector<std::vector<std::size_t>> members;
+        for (const auto& [key, list] : groups) {
+            const auto& arc = context.arcs[std::get<0>(key)];
+            std::string name = arc.cell + "_" + arc.related + (arc.kind == "three_state_enable" ? "_enable" : "") + "_" +
+                               std::get<1>(key) + "_" + supplyText(std::get<2>(key)) +
+                               (attempt ? "_retry" + std::to_string(attempt) : "");
+            sessions.push_back(renderJobs(context, jobs, list, name));
+            members.push_back(list);
+        }
+        std::string round = label + (attempt ? " retry " + std::to_string(attempt) : "");
+        auto results = spice::runSessions(context.run.kit, context.run.options.runRoot, sessions, options.workers,
+                                          context.run.cache.get(), "sweep " + round);
+        countRound(context, results, members);
+
+        // Judge every point; a failed session fails its points by name
+        std::vector<std::size_t> retry;
+        for (std::size_t s = 0; s < sessions.size(); ++s) {
+            if (results[s].environment) throw std::runtime_error("session " + sessions[s].name + ": " + results[s].message);
+            for (std::size_t p = 0; p < members[s].size(); ++p) {
+                Job& job = jobs[members[s][p]];
+                job.session = sessions[s].name + " point " + std::to_string(p);
+                if (!results[s].ok) {
+                    job.done = true;
+                    job.message = "session " + sessions[s].name + " point " + std::to_string(p) + ": " + results[s].message;
+                    continue;
+                }
+                judgeJob(context, job, results[s].points.at(p), retry, members[s][p]);
+            }
+        }
+        todo = retry;
+    }
+}
+
+// Edge points of a series at one supply
+void record(Context& context, const Series& series, double vdd, PointState state, const Edges& edges,
+            const std::string& session, const std::string& message) {
+    const auto& arc = context.arcs[series.sweepArc];
+    for (int edge = 0; edge < 2; ++edge) {
+        if (!series.serves[edge]) continue;
+        EdgePoint point;
+        point.cell = arc.cell;
+        point.related = arc.related;
+        point.kind = arc.kind;
+        point.edge = kEdgeNames[edge];
+        point.models = series.models;
+        point.temperature = series.temperature;
+        point.vdd = vdd;
+        point.state = state;
+        if (state == PointState::Ok) {
+            point.delay = edges[edge].delay;
+            point.slew = edges[edge].slew;
+        }
+        point.session = session;
+        point.message = message;
+        context.result.points.push_back(point);
+    }
+}
+
+// Sweep from the top down, a level a round
+void sweepLevels(Context& context) {
+    const auto& options = context.options;
+    for (int level = 0;; ++level) {
+        double vdd = onGrid(options.top - level * kSweepStep);
+        if (vdd < std::max(options.bottom, kFloorBottom) - kVoltTolerance) break;
+        bool any = false;
+        for (const auto& series : context.series) any = any || series.active;
+        if (!any) break;
+
+        // Stop series below their functional floor
+        std::vector<Job> jobs;
+        for (std::size_t s = 0; s < context.series.size(); ++s) {
+            Series& series = context.series[s];
+            if (!series.active) continue;
+            std::tuple<std::string, std::string, double> pair{context.arcs[series.sweepArc].cell, series.models,
+                                                              series.temperature};
+            if (vdd < context.floorVdd.at(pair) - kVoltTolerance) {
+                series.active = false;
+                series.stopped = PointState::BelowFunctionalFloor;
+                series.stopNote = "not run: below its " + context.floorNote.at(pair);
+                continue;
+            }
+            Job job;
+            job.series = s;
+            job.vdd = vdd;
+            job.window = firstWindow(context, series, vdd);
+            jobs.push_back(job);
+        }
+        std::ostringstream label;
+        label << std::fixed << std::setprecision(3) << vdd << " V";
+        if (!jobs.empty()) {
+            std::cout << "cevtqa: sweep " << label.str() << ": " << jobs.size() << " transients, "
+                      << context.result.transients << " so far" << std::endl;
+            runJobs(context, jobs, label.str());
+        }
+
+        // Record the level and stop what fell short
+        std::set<std::size_t> run;
+        for (const auto& job : jobs) {
+            Series& series = context.series[job.series];
+            run.insert(job.series);
+            if (job.ok) {
+                series.figures[vdd] = job.edges;
+                record(context, series, vdd, PointState::Ok, job.edges, job.session, "");
+                continue;
+            }
+            series.active = false;
+            series.stopped = job.belowSwing ? PointState::BelowSwingFloor : PointState::Failed;
+            series.stopNote = "not run: the point at " + label.str() + " " +
+                              (job.belowSwing ? "did not swing to its rails" : "failed");
+            record(context, series, vdd, series.stopped, {}, job.session, job.message);
+        }
+        for (std::size_t s = 0; s < context.series.size(); ++s) {
+            const Series& series = context.series[s];
+            if (!series.active && !run.count(s)) record(context, series, vdd, series.stopped, {}, "", series.stopNote);
+        }
+    }
+}
+
+// Swing floors from the series
+void swingFloors(Context& context) {
+    for (const auto& series : context.series) {
+        const auto& arc = context.arcs[series.sweepArc];
+        for (int edge = 0; edge < 2; ++edge) {
+            if (!series.serves[edge]) continue;
+            SwingRow row{arc.cell, arc.related, arc.kind, kEdgeNames[edge], series.models, series.temperature,
+                         series.stopped == PointState::BelowSwingFloor,
+                         series.figures.empty() ? 0.0 : series.figures.begin()->first, ""};
+            if (row.reached) {
+                for (const auto& point : context.result.points)
+                    if (point.state == PointState::BelowSwingFloor && !point.session.empty() && point.cell == arc.cell &&
+                        point.related == arc.related && point.kind == arc.kind && point.edge == row.edge &&
+                        point.models == series.models && sameTemperature(point.temperature, series.temperature))
+                        row.message = point.message;
+            }
+            context.result.swings.push_back(row);
+        }
+    }
+}
+
+// Slowest pair at every supply where some pair worked or failed
+void pickPairs(Context& context) {
+    std::map<std::tuple<std::string, std::string, std::string, std::string, double>, std::vector<EdgePoint>> groups;
+    for (const auto& point : context.result.points)
+        groups[{point.cell, point.related, point.kind, point.edge, -point.vdd}].push_back(point);
+    for (const auto& [key, points] : groups) {
+        bool ran = std::any_of(points.begin(), points.end(), [](const EdgePoint& p) {
+            return p.state == PointState::Ok || p.state == PointState::Failed;
+        });
+        if (!ran) continue;
+        auto& [cell, related, kind, edge, negative] = key;
+        context.result.picks.push_back({cell, related, kind, edge, -negative, pickSlowest(points)});
+    }
+}
+
+// Crossings of -40 C and 125 C, each confirmed by a direct run
+void crossings(Context& context) {
+    const auto& options = context.options;
+    auto has = [&](double temperature) {
+        return std::any_of(options.temperatures.begin(), options.temperatures.end(),
+                           [&](double t) { return sameTemperature(t, temperature); });
+    };
+    bool swept = has(kConfirmCold) && has(kConfirmHot);
+
+    // Find the crossings on each unbroken run of the grid
+    std::vector<Job> jobs;
+    struct Pending {
+        std::size_t row, crossing, cold, hot;
+    };
+    std::vector<Pending> pending;
+    for (std::size_t s = 0; s < context.arcs.size(); ++s) {
+        const auto& arc = context.arcs[s];
+        for (int edge = 0; edge < 2; ++edge)
+            for (const auto& models : options.models) {
+                CrossingRow row{arc.cell, arc.related, arc.kind, kEdgeNames[edge], models, swept, {}, {}, {}, {}};
+                if (!swept) {
+                    context.result.crossings.push_back(row);
+                    continue;
+                }
+                std::size_t none = context.series.size(), cold = none, hot = none;
+                for (std::size_t k = 0; k < context.series.size(); ++k) {
+                    const auto& series = context.series[k];
+                    if (series.sweepArc != s || !series.serves[edge] || series.models != models) continue;
+                    if (sameTemperature(series.temperature, kConfirmCold)) cold = k;
+                    if (sameTemperature(series.temperature, kConfirmHot)) hot = k;
+                }
+                if (cold == none || hot == none)
+                    throw std::logic_error("sweep: no -40 C or 125 C series of " + arc.cell + " " + arc.related);
+                const auto& coldFigures = context.series[cold].figures;
+                const auto& hotFigures = context.series[hot].figures;
+                std::vector<std::vector<RatioPoint>> runs(1);
+                for (auto level = coldFigures.rbegin(); level != coldFigures.rend(); ++level) {
+                    auto other = hotFigures.find(level->first);
+                    double coldDelay = level->second[edge].delay;
+                    bool usable = other != hotFigures.end() && coldDelay >= kLeastRatioDelay &&
+                                  other->second[edge].delay >= kLeastRatioDelay;
+                    if (usable && !runs.back().empty() &&
+                        std::fabs(runs.back().back().vdd - level->first - kSweepStep) > kVoltTolerance)
+                        runs.emplace_back();
+                    if (usable) runs.back().push_back({level->first, coldDelay / other->second[edge].delay});
+                }
+                for (const auto& gridRun : runs) {
+                    row.ratios.insert(row.ratios.end(), gridRun.begin(), gridRun.end());
+                    if (gridRun.empty()) continue;
+                    for (const auto& crossing : findCrossings(gridRun)) row.crossings.push_back(crossing);
+                }
+                row.confirmation.assign(row.crossings.size(), NAN);
+                row.messages.assign(row.crossings.size(), "");
+                for (std::size_t c = 0; c < row.crossings.size(); ++c) {
+                    double vdd = onGrid(row.crossings[c].vdd);
+                    std::size_t first = jobs.size();
+                    for (std::size_t k : {cold, hot}) {
+                        Series& series = context.series[k];
+                        Job job;
+                        job.series = k;
+                        job.vdd = vdd;
+                        job.window = firstWindow(context, series, row.crossings[c].lower - kSweepStep / 2);
+                        jobs.push_back(job);
+                    }
+                    pending.push_back({context.result.crossings.size(), c, first, first + 1});
+                }
+                context.result.crossings.push_back(row);
+            }
+    }
+    if (jobs.empty()) return;
+
+    // Run both temperatures at each crossing
+    std::cout << "cevtqa: sweep: confirming " << pending.size() << " crossings, " << jobs.size() << " transients"
+              << std::endl;
+    runJobs(context, jobs, "crossings");
+    for (const auto& item : pending) {
+        auto& row = context.result.crossings[item.row];
+        int edge = row.edge == "rise" ? 0 : 1;
+        const Job& cold = jobs[item.cold];
+        const Job& hot = jobs[item.hot];
+        if (!cold.ok || !hot.ok) {
+            row.messages[item.crossing] = !cold.ok ? cold.message : hot.message;
+            continue;
+        }
+        if (!(hot.edges[edge].delay > 0.0)) {
+            row.messages[item.crossing] = "the 125 C delay is not positive";
+            continue;
+        }
+        row.confirmation[item.crossing] = cold.edges[edge].delay / hot.edges[edge].delay;
+    }
+}
+
+// Quote a field with a comma or quote
+std::string field(const std::string& text) {
+    if (text.find_first_of(",\"\n") == std::string::npos) return text;
+    std::string quoted = "\"";
+    for (char c : text) {
+        if (c == '"') quoted += '"';
+        quoted += c == '\n' ? ' ' : c;
+    }
+    return quoted + "\"";
+}
+
+void writeFile(const fs::path& path, const std::string& text) {
+    std::ofstream out(path);
+    out << text;
+    if (!out.flush()) throw std::runtime_error("cannot write " + path.string());
+}
+
+// Plain CSV files of the sweep
+void writeTables(const SweepResult& result, const fs::path& folder) {
+    writePoints((folder / "points.csv").string(), result.points);
+    std::ostringstream floors, swings, picks;
+    floors << std::setprecision(9) << "cell,models,temperature_c,found,floor_v,at_bottom,message\n";
+    for (const auto& row : result.floors)
+        floors << row.cell << "," << row.models << "," << row.temperature << "," << row.floor.found << ","
+               << row.floor.vdd << "," << row.floor.atBottom << "," << field(row.floor.message) << "\n";
+    swings << std::setprecision(9) << "cell,related,kind,edge,models,temperature_c,reached,floor_v,message\n";
+    for (const auto& row : result.swings)
+        swings << row.cell << "," << row.related << "," << row.kind << "," << row.edge << "," << row.models << ","
+               << row.temperature << "," << row.reached << "," << row.vdd << "," << field(row.message) << "\n";
+    picks << std::setprecision(9)
+          << "cell,related,kind,edge,vdd_v,ok,slowest_models,slowest_c,slowest_works,delay_s,flagged,margin,message\n";
+    for (const auto& row : result.picks)
+        picks << row.cell << "," << row.related << "," << row.kind << "," << row.edge << "," << row.vdd << ","
+              << row.pick.ok << "," << row.pick.slowest.models << "," << row.pick.slowest.temperature << ","
+              << row.pick.slowestWorks << "," << row.pick.delay << "," << row.pick.flagged << "," << row.pick.margin
+              << "," << field(row.pick.message) << "\n";
+    writeFile(folder / "floors.csv", floors.str());
+    writeFile(folder / "swing_floors.csv", swings.str());
+    writeFile(folder / "picks.csv", picks.str());
+}
+
+}  // namespace
+
+SweepResult runSweep(const SweepOptions& options) {
+    if (options.cells.empty()) throw std::invalid_argument("sweep: no cells");
+    if (options.models.empty() || options.temperatures.empty()) throw std::invalid_argument("sweep: no models or temperatures");
+    if (!(options.top >= kFloorTop)) throw std::invalid_argument("sweep: the top supply must be at least 0.40 V");
+    if (!(options.bottom <= options.top)) throw std::invalid_argument("sweep: the bottom supply lies above the top");
+    Context context;
+    context.options = options;
+    context.result.options = options;
+    fs::create_directories(options.out);
+
+    setUp(context);
+    measureFloors(context);
+    sweepLevels(context);
+    swingFloors(context);
+    pickPairs(context);
+    crossings(context);
+    for (const auto& [reason, count] : context.reruns)
+        context.result.reruns.push_back(std::to_string(count) + " " + reason);
+
+    fs::path folder(options.out);
+    writeTables(context.result, folder);
+    report::writeSweepReport(context.result, (folder / "supply_temperature.md").string(),
+                             (folder / "supply_temperature.csv").string());
+    std::cout << "cevtqa: sweep: " << context.result.transients << " transients in " << context.result.sessions
+              << " sessions, " << context.result.sessionSeconds << " s of ngspice; " << context.result.cachedTransients
+              << " transients replayed from the cache" << std::endl;
+    return context.result;
+}
+
+}  // namespace cevtqa::scaling

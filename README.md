@@ -18,11 +18,13 @@ The other cells, corners and analyses are listed in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make qa` | builds cevtqa, characterises the sample cells at the corner, merges the corner's library, runs sign-off's reference check and writes the comparison report under `build/report` |
-| `make test` | builds, runs the unit and integration tests, characterises the sample, runs sign-off, writes the comparison report and prints `signoff/pending` |
+| `make test` | builds, runs the unit and integration tests, characterises the sample, rebuilds the sweep sample, runs sign-off, writes the comparison report and prints `signoff/pending` |
 | `make report` | writes the comparison report and copies it to `reports/` (run it after `make test`) |
 | `make committed` | characterises sg13g2_a221oi_1 and sg13g2_mux4_1 and copies their cell files to `liberty/CORNER/cells` |
 | `make full` | characterises the six cells at the five other shipped corners, commits each library under `liberty/CORNER`, runs sign-off and writes `reports/CORNER.md` |
 | `make remake CORNER=C CELLS=...` | characterises some cells again and puts them in place of their groups in `liberty/C/cevtqa_C.lib` |
+| `make sweep` | sweeps every arc of the six cells over supply and temperature at the three models sections and writes `reports/supply_temperature.md` |
+| `make sweep-sample` | the sweep sample that `make test` rebuilds (inv_8 and nand3_1 A to Y at mos_tt, five temperatures, 1.20 V down to the floors) |
 
 Both commands start with `tools/setup.sh qa` or `tools/setup.sh test`, which installs the missing Debian
 packages with apt-get (as root) and stops when ngspice, signoff, sta, yosys or `$PDK_ROOT/ihp-sg13g2` is
@@ -63,10 +65,32 @@ Every session is stored in the result cache `build/cache.sqlite` (doc/method.rst
 that was stopped, or a second `make full`, replays the stored sessions and simulates only the rest. Each
 round prints its sessions done of those planned, with the cached ones counted apart.
 
+## Supply and temperature sweep
+
+`make sweep` runs `cevtqa sweep` on every combinational arc of the six cells and on ebufn_4's `TE_B`
+enable arc, at mos_tt, mos_ss and mos_ff and at -40, -25, -15, 0, 25, 40, 55, 85, 105 and 125 C, from
+1.65 V down to each cell's floors in 25 mV steps. It prints its progress level by level, as the corner
+flow does, uses all workers and the result cache, and resumes where a stopped run left off. It writes
+`build/sweep/points.csv` with every point and copies the report `supply_temperature.md` and its short
+summary `supply_temperature.csv` to `reports/`. The report gives, for each cell and arc:
+
+| section | content |
+|---|---|
+| functional floors | lowest supply at which every vector meets the truth table, per models section and temperature |
+| swing floors | lowest supply at which the output still swings within 2% of both rails |
+| slowest corner | supply ranges where (mos_ss, 125 C) is not the slowest pair, with the slowest pair and its largest margin |
+| temperature-insensitive supply | where the -40 C and 125 C delays cross, the band within 2% and the direct confirmation run |
+
+A point below a floor is reported with what was measured and is never used as a delay. doc/method.rst
+(Supply and temperature sweep) gives the rules. `cevtqa sweep` exits with status 3 when a point or a
+pick failed, after writing every file, and `make test` fails on any failed point of the sample.
+
 The program itself can be called directly:
 
     build/cmake/cevtqa characterise --corner typ_1p20V_25C --cells sg13g2_inv_8,sg13g2_nand3_1 -j 8
     build/cmake/cevtqa header --corner typ_1p20V_25C
+    build/cmake/cevtqa sweep --cells sg13g2_nand3_1 --arcs sg13g2_nand3_1:A --models mos_tt \
+      --temperatures -40,25,125 --top 1.20 --out build/sweep_nand3
     build/cmake/cevtqa compare --corner typ_1p50V_25C --library liberty/typ_1p50V_25C/cevtqa_typ_1p50V_25C.lib \
       --reference build/signoff/cevtqa/models/reference.typ_1p50V_25C.csv \
       --pin-capacitance liberty/typ_1p50V_25C/run/pin_capacitance.csv --out build/report/typ_1p50V_25C
