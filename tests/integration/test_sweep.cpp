@@ -213,9 +213,8 @@ int runCevtqa(const std::vector<std::string>& args, const fs::path& folder, cons
     return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
-}  // namespace
-
-TEST(SweepSecondSimulation, Nand3PointAtSlowColdLowSupply) {
+// One sweep point against a deck of the test's own with .temp -40
+void checkSlowColdPoint() {
     auto start = std::chrono::steady_clock::now();
     double cpu = testing_support::childSeconds();
     const auto& sweep = nand3Sweep();
@@ -323,7 +322,8 @@ TEST(SweepSecondSimulation, Nand3PointAtSlowColdLowSupply) {
               << std::setprecision(6) << std::endl;
 }
 
-TEST(SweepSecondSimulation, Nand3FunctionalFloorInOwnOperatingPoints) {
+// The functional floor against operating points of the test's own, at the floor and 25 mV below
+void checkFunctionalFloor() {
     auto start = std::chrono::steady_clock::now();
     double cpu = testing_support::childSeconds();
     const auto& sweep = nand3Sweep();
@@ -393,6 +393,14 @@ TEST(SweepSecondSimulation, Nand3FunctionalFloorInOwnOperatingPoints) {
     EXPECT_GT(misses[1], 0) << "every vector still meets 25 mV below the floor";
     std::cout << "test took " << std::setprecision(3) << secondsSince(start) << " s and "
               << testing_support::childSeconds() - cpu << " s of child CPU" << std::setprecision(6) << std::endl;
+}
+
+}  // namespace
+
+// Both checks share one sweep, because ctest runs every test in a process of its own
+TEST(SweepSecondSimulation, Nand3SlowColdPointAndFunctionalFloor) {
+    checkSlowColdPoint();
+    checkFunctionalFloor();
 }
 
 TEST(SweepResult, GarbledAndMissingCachedPointsFailWithSessionAndPoint) {

@@ -41,16 +41,17 @@ TEST(Temperature, LoopedPointMatchesDotTemp) {
     auto header = testing_support::shippedHeader(kit, "typ_1p20V_25C");
     auto points = testing_support::onePoint(header, 0.0966e-9, 23.4e-15, 0b110, true);
 
-    // Looped deck sets option temp after reset
+    // Looped deck sets option temp after reset, from the point's own temperature
     std::string looped = characterise::arcSession(cell, 0, cold, header, points, "looped").deck;
-    ASSERT_NE(looped.find("reset\n  option temp=-40"), std::string::npos);
+    ASSERT_NE(looped.find("reset\n  option temp=$&c_temp"), std::string::npos);
+    ASSERT_NE(looped.find("p_temp[0] = -40\n"), std::string::npos);
 
     // Separate deck states .temp -40 and sets nothing in the loop
-    std::string separate = replaced(looped, "  option temp=-40\n", "");
+    std::string separate = replaced(looped, "  option temp=$&c_temp\n", "");
     separate = replaced(separate, ".control\n", ".temp -40\n.control\n");
 
     // Hazard: option temp before reset runs at the default temperature
-    std::string before = replaced(looped, "  reset\n  option temp=-40\n", "  option temp=-40\n  reset\n");
+    std::string before = replaced(looped, "  reset\n  option temp=$&c_temp\n", "  option temp=$&c_temp\n  reset\n");
 
     std::string root = testing_support::runFolder("temperature");
     double loopDelay = fallDelay(kit, root + "/looped", looped);
