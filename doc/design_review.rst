@@ -526,8 +526,9 @@ R6-5   the cap counts points, not time steps, and a global level    medium    ke
        barrier leaves cores idle (1.17 busy cores in its runs)                asks; the level barrier is kept so that every
                                                                               window follows the level above
 R6-6   a 1% confirmation accepts a crossing 25 mV off (direct       medium    kept the plan's 1% bound; the band within 2%     unit ``ScalingCrossing.ConfirmedWithinOnePercent`` and
-       ratios 0.9963 and 1.0040 at 25 mV from the crossing, its               is reported beside it                            ``SweepReportCrossings.DirectRatioWithinOnePercentConfirms``
-       runs)
+       ratios 0.9963 and 1.0040 at 25 mV from the crossing, its               and the offset in mV that the direct ratio       ``SweepReportCrossings.DirectRatioWithinOnePercentConfirms``
+       runs)                                                                  implies along the grid's slope are reported      (the offset against a hand calculation)
+                                                                              beside it
 R6-7   a failed point leaves a gap, and a sign change across it     medium    a failed point stops its series; ratios are      report row "neither slower throughout" for mixed signs
        would read "none"                                                      bracketed only between neighbouring supplies,    (``SweepReportCrossings.NoCrossingNamesTheSlowerTemperature``)
                                                                               and a row with both signs is not reported as

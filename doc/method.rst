@@ -588,7 +588,9 @@ every supply where both worked and both delays are at least 10 ps. A crossing is
 ratio less one between two neighbouring grid supplies, placed linearly between them, or a grid supply
 where the ratio is exactly one. Both temperatures are then run at the crossing, rounded to 0.1 mV, and
 the crossing is confirmed when that direct ratio lies within 1% of one. The band is the unbroken run of
-grid supplies around the crossing whose ratio lies within 2% of one. An arc whose ratio keeps its sign
+grid supplies around the crossing whose ratio lies within 2% of one. The report also gives the offset
+that the direct ratio implies, the shift in mV along the grid's slope between the two bracketing
+supplies at which the ratio would be one. An arc whose ratio keeps its sign
 reads "none between the floor and the top supply", with the temperature that is slower throughout.
 
 Files

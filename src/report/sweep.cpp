@@ -386,6 +386,20 @@ void writeSlowestCorner(std::ostringstream& md, const SweepResult& result) {
     for (const auto& cells : failed) md << tableRow(cells);
 }
 
+// Supply shift that the direct ratio implies along the grid's slope between the bracketing supplies
+std::string offsetText(const CrossingRow& row, std::size_t index, double ratio) {
+    const auto& crossing = row.crossings[index];
+    if (!std::isfinite(ratio) || sameVolts(crossing.upper, crossing.lower)) return "n/a";
+    double upper = NAN, lower = NAN;
+    for (const auto& point : row.ratios) {
+        if (sameVolts(point.vdd, crossing.upper)) upper = point.ratio;
+        if (sameVolts(point.vdd, crossing.lower)) lower = point.ratio;
+    }
+    double slope = (upper - lower) / (crossing.upper - crossing.lower);
+    if (!std::isfinite(slope) || slope == 0.0) return "n/a";
+    return fixed(-(ratio - 1.0) / slope * 1e3, 1);
+}
+
 void writeInsensitive(std::ostringstream& md, const SweepResult& result) {
     md << "\n## Temperature-insensitive supply\n\n";
     bool swept = std::all_of(result.crossings.begin(), result.crossings.end(),
@@ -404,12 +418,15 @@ void writeInsensitive(std::ostringstream& md, const SweepResult& result) {
        << "grid supplies around the crossing whose ratio lies within " << fixed(scaling::kBandShare * 100.0, 0)
        << "% of one. Both temperatures are then run at the crossing itself, and a crossing is confirmed when that "
        << "direct ratio lies within " << fixed(scaling::kConfirmShare * 100.0, 0) << "% of one. A row without a "
-       << "crossing names the temperature that is slower at every supply with a ratio.\n\n"
-       << tableHead({"arc", "edge", "models", "crossing (V)", "band within 2% (V)", "direct ratio -40/125 C", "verdict"});
+       << "crossing names the temperature that is slower at every supply with a ratio. The offset is the shift of "
+       << "the supply, in mV, at which the grid's slope between the two bracketing supplies would give the direct "
+       << "ratio one.\n\n"
+       << tableHead({"arc", "edge", "models", "crossing (V)", "band within 2% (V)", "direct ratio -40/125 C",
+                     "offset (mV)", "verdict"});
     for (const auto& row : result.crossings) {
         const std::string arc = arcName({row.cell, row.related, row.kind});
         if (row.crossings.empty()) {
-            md << tableRow({arc, row.edge, row.models, noCrossingText(result), "", "", noCrossingVerdict(row)});
+            md << tableRow({arc, row.edge, row.models, noCrossingText(result), "", "", "", noCrossingVerdict(row)});
             continue;
         }
         for (std::size_t index = 0; index < row.crossings.size(); ++index) {
@@ -419,7 +436,7 @@ void writeInsensitive(std::ostringstream& md, const SweepResult& result) {
                                              : "none on the grid";
             std::string direct = std::isfinite(ratio) ? fixed(ratio, 4) : "run failed: " + runMessage(row, index);
             md << tableRow({arc, row.edge, row.models, fixed(crossing.vdd, 4), band, direct,
-                            scaling::confirmed(ratio) ? "confirmed" : "not confirmed"});
+                            offsetText(row, index, ratio), scaling::confirmed(ratio) ? "confirmed" : "not confirmed"});
         }
     }
 }

@@ -234,9 +234,9 @@ TEST(SweepReportRanges, FailedPickIsListedAndBreaksTheRange) {
 
 TEST(SweepReportCrossings, NoCrossingNamesTheSlowerTemperature) {
     const auto table = section(report::sweepMarkdown(sampleResult()), "Temperature-insensitive supply");
-    EXPECT_TRUE(holds(table, "| sg13g2_nand3_1 A | fall | mos_ss | none between the floor and 1.20 V |  |  | -40 C slower |"))
+    EXPECT_TRUE(holds(table, "| sg13g2_nand3_1 A | fall | mos_ss | none between the floor and 1.20 V |  |  |  | -40 C slower |"))
         << table;
-    EXPECT_TRUE(holds(table, "| sg13g2_nand3_1 A | fall | mos_tt | none between the floor and 1.20 V |  |  | 125 C slower |"))
+    EXPECT_TRUE(holds(table, "| sg13g2_nand3_1 A | fall | mos_tt | none between the floor and 1.20 V |  |  |  | 125 C slower |"))
         << table;
 
     auto empty = sampleResult();
@@ -247,9 +247,10 @@ TEST(SweepReportCrossings, NoCrossingNamesTheSlowerTemperature) {
 TEST(SweepReportCrossings, DirectRatioWithinOnePercentConfirms) {
     const auto result = sampleResult();
     const auto table = section(report::sweepMarkdown(result), "Temperature-insensitive supply");
-    EXPECT_TRUE(holds(table, "| sg13g2_nand3_1 A | rise | mos_ss | 0.6125 | 0.650 to 0.575 | 1.0110 | not confirmed |"))
+    // Offset by hand: the grid's slope is (1.004 - 0.996) / 25 mV, so 1.011 lies 0.011 / 0.32 V = 34.4 mV low
+    EXPECT_TRUE(holds(table, "| sg13g2_nand3_1 A | rise | mos_ss | 0.6125 | 0.650 to 0.575 | 1.0110 | -34.4 | not confirmed |"))
         << table;
-    EXPECT_TRUE(holds(table, "| sg13g2_nand3_1 A | rise | mos_tt | 0.6125 | 0.650 to 0.575 | 1.0090 | confirmed |"))
+    EXPECT_TRUE(holds(table, "| sg13g2_nand3_1 A | rise | mos_tt | 0.6125 | 0.650 to 0.575 | 1.0090 | -28.1 | confirmed |"))
         << table;
 
     const auto rows = csvRows(report::sweepSummaryCsv(result), "crossing");
