@@ -519,9 +519,9 @@ R6-3   a pair below its swing floor counted as slower than any      high      on
        that works: at 0.25 V (mos_ss, 125 C) sits 2.96% off its               as slower; a pair below its swing floor is left  (the review's 0.25 V figures) and
        rail and would hide mos_ss at -40 C, 797 times slower                  out of the pick and named                        ``ScalingPicker.PairBelowAFloorIsSlowerThanAnyThatWorks``
        (its runs)
-R6-4   an operating point off its rail never settles, so four       high      a combinational point whose level before an      sweep sample in CI (its transient count against the cap);
-       doublings were spent on every swing floor (about 135 s of              input edge is off its rail is below the swing    no unit test of its own
-       the sample's 273 s of CPU in its runs)                                 floor at once; enable points keep the doublings
+R6-4   an operating point off its rail never settles, so four       high      a combinational point whose level before an      unit ``SweepWindow.OperatingPointOffItsRailEndsTheSeriesAtOnce``
+       doublings were spent on every swing floor (about 135 s of              input edge is off its rail is below the swing    (1.9% and 2.1% of vdd before each edge); the sample's 422
+       the sample's 273 s of CPU in its runs)                                 floor at once; enable points keep the doublings  transients in CI against its cap of 600
 R6-5   the cap counts points, not time steps, and a global level    medium    kept: the cap counts transients as the plan      not covered; the stage times are in the closing note
        barrier leaves cores idle (1.17 busy cores in its runs)                asks; the level barrier is kept so that every
                                                                               window follows the level above

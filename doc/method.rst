@@ -460,7 +460,7 @@ Corner against corner
 
 For every pair of shipped corners and every entry of the shipped grid, the shipped ratio of the two
 corners is set against cevtqa's ratio at the same entry, and the report gives the median and 95th
-percentile of |shipped ratio / cevtqa ratio - 1| per pair. Entries are paired by their position in the
+percentile of ``|shipped ratio / cevtqa ratio - 1|`` per pair. Entries are paired by their position in the
 grid, and cevtqa's value is read as the table error reads it, so ebufn_4's Z tables (whose kit index
 differs between corners) pair each corner's own C. An entry enters only when all four values are at
 least 10 ps. It is a ``corner order`` finding when the shipped pair orders the corners one way by more
@@ -478,10 +478,12 @@ the end, and the first line names the command that wrote the file.
 =====================  ====================================================================
 finding                source
 =====================  ====================================================================
-related_pin, when,     the corner's ``arc_findings.csv`` (Arc-set findings)
-timing_sense, missing
-arc, unconditional
-group, load convention
+related_pin            the corner's ``arc_findings.csv`` (Arc-set findings)
+when                   the corner's ``arc_findings.csv`` (Arc-set findings)
+timing_sense           the corner's ``arc_findings.csv`` (Arc-set findings)
+missing arc            the corner's ``arc_findings.csv`` (Arc-set findings)
+unconditional group    the corner's ``arc_findings.csv`` (Arc-set findings)
+load convention        the corner's ``arc_findings.csv`` (Arc-set findings)
 function, three_state  the shipped expression against the written one, which is the
                        simulated truth table; ``function`` only where the written
                        ``three_state`` is false, ``three_state`` at every vector
@@ -514,8 +516,9 @@ A round is one supply level. It runs one session per arc and models section, whi
 temperature of that level and every side state of the arc (``reset`` then ``option temp`` before each
 transient, with the temperature taken from a per-point vector). Note that a session holds one arc and
 not the whole cell, because the arc deck drives one related pin. Model loading is therefore paid once
-per arc and level (about 3,500 sessions of 0.16 to 0.20 s in the full sweep). Every session goes
-through the result cache, so a stopped sweep resumes at the first level without rows.
+per arc and level. The ``make sweep`` run of step 6 took 3,649 sessions and 54,954 transients, with
+40,717 s of ngspice session time. Every session goes through the result cache, so a stopped sweep
+resumes at the first level without rows. That run was stopped once and resumed with more workers.
 
 The window and step of a point follow the level above. The expected delay and output transition of
 each edge are the figures one level up times their growth over the last step, and the top level starts
@@ -549,7 +552,8 @@ down to 0.100 V in 25 mV steps, of the unbroken run from the top at which every 
 operating point meets the typ_1p20V_25C truth table. Driven vectors must lie within 10% of their rail.
 A three-state vector must float by the corner flow's rule, its current with Z held at vdd/2 below 1% of
 the weakest enabled driver. The floor sessions use the operating-point deck, one session per cell,
-models section and supply with every temperature.
+models section and supply with every temperature. Every operating point reloads the circuit with
+``reset``, so the 39 floor sessions of mux4_1 (640 points each) took about 2 minutes each in that run.
 
 The swing floor of an arc, edge, models section and temperature is the lowest supply whose transient
 output reached within 2% of both rails. A combinational point whose operating point before an input

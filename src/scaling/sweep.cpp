@@ -431,19 +431,12 @@ void judgeJob(Context& context, Job& job, const spice::PointOutput& output, std:
 
     // Stop at once when an operating point is off its rail, because no window moves it
     if (verdict.status == characterise::PointStatus::Unsettled && arc.kind != "three_state_enable") {
-        bool startsHigh = characterise::outputStartsHigh(context.run, pin, series.side);
-        double first = startsHigh ? job.vdd : 0.0, other = startsHigh ? 0.0 : job.vdd;
-        for (auto [field, rail] : {std::pair<const char*, double>{"lv1", first}, {"lv4", other}}) {
-            auto level = output.get(field);
-            if (level && !characterise::settled(*level, rail, job.vdd)) {
-                std::ostringstream text;
-                text << "operating point at " << *level << " V before an input edge (" << field << "), more than "
-                     << characterise::kSettleFraction * 100 << "% of vdd from " << rail << " V";
-                job.done = true;
-                job.belowSwing = true;
-                job.message = text.str();
-                return;
-            }
+        auto offRail = offRailBeforeEdge(output, characterise::outputStartsHigh(context.run, pin, series.side), job.vdd);
+        if (!offRail.empty()) {
+            job.done = true;
+            job.belowSwing = true;
+            job.message = offRail;
+            return;
         }
     }
 

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <sstream>
 #include <stdexcept>
 
 namespace cevtqa::scaling {
@@ -38,6 +39,19 @@ characterise::Window sweepWindow(double rampRise, double rampFall, double delay,
     window.second = window.start + rampRise + window.settle;
     window.stop = window.start + rampFall + window.settle;
     return window;
+}
+
+std::string offRailBeforeEdge(const spice::PointOutput& output, bool outputStartsHigh, double vdd) {
+    double first = outputStartsHigh ? vdd : 0.0, other = outputStartsHigh ? 0.0 : vdd;
+    for (auto [field, rail] : {std::pair<const char*, double>{"lv1", first}, {"lv4", other}}) {
+        auto level = output.get(field);
+        if (!level || characterise::settled(*level, rail, vdd)) continue;
+        std::ostringstream text;
+        text << "operating point at " << *level << " V before an input edge (" << field << "), more than "
+             << characterise::kSettleFraction * 100 << "% of vdd from " << rail << " V";
+        return text.str();
+    }
+    return "";
 }
 
 bool delayTooLong(double delay, double start, double stop) { return delay > kMostDelayShare * (stop - start); }

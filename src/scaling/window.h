@@ -1,7 +1,10 @@
 // Sweep windows
 #pragma once
 
+#include <string>
+
 #include "char/measure.h"
+#include "spice/output.h"
 
 namespace cevtqa::scaling {
 
@@ -22,6 +25,10 @@ double expected(double above, double twoAbove);
 // Window of a point from the larger expected delay of its edges and its slower and faster expected transitions
 characterise::Window sweepWindow(double rampRise, double rampFall, double delay, double slowTransition,
                                  double fastTransition);
+
+// Output level before either input edge of a combinational point, which is its operating point, more than
+// the settle share of vdd off its rail; empty when both are on their rails or missing
+std::string offRailBeforeEdge(const spice::PointOutput& output, bool outputStartsHigh, double vdd);
 
 // A delay past a fifth of the edge's window, which runs from the input edge's start to the transient's stop
 bool delayTooLong(double delay, double start, double stop);

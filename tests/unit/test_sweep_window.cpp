@@ -81,3 +81,16 @@ TEST(SweepWindow, SlowOutputAfterAShortRampNeedsNoFinerStep) {
     EXPECT_EQ(characterise::nextAction(characterise::PointStatus::Ok, window.step, scaling::stepNeeded(5e-6), attempts),
               characterise::Next::RefineStep);
 }
+
+TEST(SweepWindow, OperatingPointOffItsRailEndsTheSeriesAtOnce) {
+    double vdd = 0.3;
+
+    // Output starts low: lv1 rests at ground and lv4 at vdd
+    EXPECT_EQ(scaling::offRailBeforeEdge(point(0.019 * vdd, vdd), false, vdd), "");
+    EXPECT_NE(scaling::offRailBeforeEdge(point(0.021 * vdd, vdd), false, vdd).find("(lv1)"), std::string::npos);
+    EXPECT_EQ(scaling::offRailBeforeEdge(point(0.0, vdd - 0.019 * vdd), false, vdd), "");
+    EXPECT_NE(scaling::offRailBeforeEdge(point(0.0, vdd - 0.021 * vdd), false, vdd).find("(lv4)"), std::string::npos);
+
+    // Output starts high: the same levels are off the other rails
+    EXPECT_NE(scaling::offRailBeforeEdge(point(0.0, vdd), true, vdd), "");
+}
