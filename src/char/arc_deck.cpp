@@ -75,7 +75,6 @@ spice::Session arcSession(const CellSetup& cell, std::size_t pin, const kit::Cor
 
     // Render the deck
     auto fields = spice::cornerFields(corner);
-    fields.erase("TEMP");
     fields.insert({{"CELL", cell.name},
                    {"RELATED", nodeName(cell.inputs.at(pin))},
                    {"OUTPUT", nodeName(cell.output)},

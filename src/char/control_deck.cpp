@@ -78,11 +78,11 @@ spice::Session controlSession(const std::string& kind, const CellSetup& cell, st
     for (const auto& point : points) {
         addControl(vectors, point, header, vdd);
         addSides(vectors, cell, pin, point.side, vdd);
+        vectors["p_temp"].push_back(
+            spice::deckTemperature(std::isnan(point.temperature) ? corner.temperature : point.temperature));
         if (!enable) continue;
         bool rises = point.outputRises;
         vectors["p_load"].push_back(point.load);
-        vectors["p_temp"].push_back(
-            spice::deckTemperature(std::isnan(point.temperature) ? corner.temperature : point.temperature));
         vectors["p_zstart"].push_back(rises ? 0.0 : vdd);
         vectors["p_out1"].push_back((rises ? t.outputRise : t.outputFall) * vdd);
         vectors["p_s1a"].push_back((rises ? t.slewLowerRise : t.slewUpperFall) * vdd);
@@ -93,7 +93,6 @@ spice::Session controlSession(const std::string& kind, const CellSetup& cell, st
     fields["RELATED"] = nodeName(cell.inputs.at(pin));
     fields["OUTPUT"] = nodeName(cell.output);
     fields["VECTORS"] = vectorText(vectors);
-    if (enable) fields.erase("TEMP");
 
     // Slew thresholds of a falling edge, applied to the disable current's share
     if (!enable) {
@@ -135,6 +134,7 @@ spice::Session chargeSession(const CellSetup& cell, const std::string& driven, c
     for (const auto& point : points) {
         vectors["p_ramp"].push_back(fullRamp(point.slew, t.slewLowerRise, t.slewUpperRise, header.slewDerate));
         vectors["p_rampf"].push_back(fullRamp(point.slew, t.slewLowerFall, t.slewUpperFall, header.slewDerate));
+        vectors["p_temp"].push_back(spice::deckTemperature(corner.temperature));
         vectors["p_ta"].push_back(point.window.start);
         vectors["p_tb"].push_back(point.window.second);
         vectors["p_tc"].push_back(point.window.stop);

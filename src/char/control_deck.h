@@ -21,7 +21,7 @@ struct ControlDeckPoint {
     bool controlRises = false;
     bool outputRises = false;  // enable: the driven edge
     Window window;
-    double temperature = NAN;  // C, enable only; NaN runs the point at the corner's temperature
+    double temperature = NAN;  // C; NaN runs the point at the corner's temperature
 };
 
 // Enable: control to its enabling level, output starting at the other rail

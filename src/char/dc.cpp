@@ -80,7 +80,6 @@ spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner, const
     held << "xheld " << ports << " " << cell.name;
 
     auto fields = spice::cornerFields(corner);
-    fields.erase("TEMP");
     fields.insert({{"CELL", cell.name},
                    {"INPUT_PARAMS", inputs.params},
                    {"INPUT_SOURCES", inputs.sources},

@@ -54,4 +54,17 @@ bool readNumber(const std::string& text, double& value) {
     return !text.empty() && used == text.size() && std::isfinite(value);
 }
 
+std::string csvField(const std::string& text) {
+    std::string flat = text;
+    for (char& c : flat)
+        if (c == '\n' || c == '\r') c = ' ';
+    if (flat.find_first_of(",\"") == std::string::npos) return flat;
+    std::string quoted = "\"";
+    for (char c : flat) {
+        if (c == '"') quoted += '"';
+        quoted += c;
+    }
+    return quoted + "\"";
+}
+
 }  // namespace cevtqa::compare

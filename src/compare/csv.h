@@ -11,6 +11,10 @@ namespace cevtqa::compare {
 // inside an unquoted field.
 std::vector<std::string> splitCsvRow(const std::string& line, const std::string& where);
 
+// Field for a CSV line: line breaks become spaces, and a field with a comma or a quote is quoted with its
+// quotes doubled
+std::string csvField(const std::string& text);
+
 // Whole text as a finite number; false on anything else
 bool readNumber(const std::string& text, double& value);
 

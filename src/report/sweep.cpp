@@ -9,6 +9,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "compare/csv.h"
+
 namespace cevtqa::report {
 
 namespace {
@@ -54,20 +56,6 @@ std::string cellText(const std::string& text) {
         else out += c == '\n' || c == '\r' ? ' ' : c;
     }
     return out;
-}
-
-// Quote a CSV field with a comma or a quote, and flatten its line breaks
-std::string csvField(const std::string& text) {
-    std::string flat = text;
-    for (char& c : flat)
-        if (c == '\n' || c == '\r') c = ' ';
-    if (flat.find_first_of(",\"") == std::string::npos) return flat;
-    std::string quoted = "\"";
-    for (char c : flat) {
-        if (c == '"') quoted += '"';
-        quoted += c;
-    }
-    return quoted + "\"";
 }
 
 std::string joined(const std::vector<std::string>& items, const std::string& separator) {
@@ -518,7 +506,7 @@ std::string sweepSummaryCsv(const scaling::SweepResult& result) {
     std::ostringstream csv;
     csv << "kind,cell,related,edge,models,temperature_c,from_v,to_v,value,detail\n";
     auto row = [&](const std::vector<std::string>& fields) {
-        for (std::size_t index = 0; index < fields.size(); ++index) csv << (index ? "," : "") << csvField(fields[index]);
+        for (std::size_t index = 0; index < fields.size(); ++index) csv << (index ? "," : "") << compare::csvField(fields[index]);
         csv << "\n";
     };
 

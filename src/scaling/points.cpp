@@ -28,24 +28,6 @@ const StateNaming kStateNames[] = {
     {PointState::BelowSwingFloor, "below_swing_floor"},
 };
 
-// Quote a field that holds a comma or a quote
-std::string csvField(const std::string& text) {
-    if (text.find_first_of(",\"") == std::string::npos) return text;
-    std::string quoted = "\"";
-    for (char c : text) {
-        if (c == '"') quoted += '"';
-        quoted += c;
-    }
-    return quoted + "\"";
-}
-
-// Flatten line breaks, because the reader takes one row a line
-std::string oneLine(std::string text) {
-    for (char& c : text)
-        if (c == '\n' || c == '\r') c = ' ';
-    return text;
-}
-
 }  // namespace
 
 const char* stateName(PointState state) {
@@ -81,11 +63,11 @@ void writePoints(const std::string& path, const std::vector<EdgePoint>& points) 
     if (!out) throw std::runtime_error(path + ": can't be written");
     out << kHeaderLine << "\n" << std::setprecision(9);
     for (const EdgePoint& point : points) {
-        out << csvField(oneLine(point.cell)) << "," << csvField(oneLine(point.related)) << ","
-            << csvField(oneLine(point.kind)) << "," << csvField(oneLine(point.edge)) << ","
-            << csvField(oneLine(point.models)) << "," << point.temperature << "," << point.vdd << ","
+        out << compare::csvField(point.cell) << "," << compare::csvField(point.related) << ","
+            << compare::csvField(point.kind) << "," << compare::csvField(point.edge) << ","
+            << compare::csvField(point.models) << "," << point.temperature << "," << point.vdd << ","
             << stateName(point.state) << "," << point.delay << "," << point.slew << ","
-            << csvField(oneLine(point.session)) << "," << csvField(oneLine(point.message)) << "\n";
+            << compare::csvField(point.session) << "," << compare::csvField(point.message) << "\n";
     }
     if (!out) throw std::runtime_error(path + ": write failed");
 }

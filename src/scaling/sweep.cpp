@@ -19,6 +19,7 @@
 #include "char/control_deck.h"
 #include "char/flow.h"
 #include "char/kinds.h"
+#include "compare/csv.h"
 #include "liberty/tree.h"
 #include "report/sweep.h"
 #include "scaling/window.h"
@@ -78,6 +79,7 @@ struct Series {
     bool active = true;
     PointState stopped = PointState::Ok;
     std::string stopNote;
+    std::string measured;  // what the point that stopped the series measured
     std::map<double, Edges> figures;  // by supply
 };
 
@@ -622,6 +624,7 @@ void sweepLevels(Context& context) {
             series.stopped = job.belowSwing ? PointState::BelowSwingFloor : PointState::Failed;
             series.stopNote = "not run: the point at " + label.str() + " " +
                               (job.belowSwing ? "did not swing to its rails" : "failed");
+            series.measured = job.message;
             record(context, series, vdd, series.stopped, {}, job.session, job.message);
         }
         for (std::size_t s = 0; s < context.series.size(); ++s) {
@@ -640,13 +643,7 @@ void swingFloors(Context& context) {
             SwingRow row{arc.cell, arc.related, arc.kind, kEdgeNames[edge], series.models, series.temperature,
                          series.stopped == PointState::BelowSwingFloor,
                          series.figures.empty() ? 0.0 : series.figures.begin()->first, ""};
-            if (row.reached) {
-                for (const auto& point : context.result.points)
-                    if (point.state == PointState::BelowSwingFloor && !point.session.empty() && point.cell == arc.cell &&
-                        point.related == arc.related && point.kind == arc.kind && point.edge == row.edge &&
-                        point.models == series.models && sameTemperature(point.temperature, series.temperature))
-                        row.message = point.message;
-            }
+            if (row.reached) row.message = series.measured;
             context.result.swings.push_back(row);
         }
     }
@@ -759,17 +756,6 @@ void crossings(Context& context) {
     }
 }
 
-// Quote a field with a comma or quote
-std::string field(const std::string& text) {
-    if (text.find_first_of(",\"\n") == std::string::npos) return text;
-    std::string quoted = "\"";
-    for (char c : text) {
-        if (c == '"') quoted += '"';
-        quoted += c == '\n' ? ' ' : c;
-    }
-    return quoted + "\"";
-}
-
 void writeFile(const fs::path& path, const std::string& text) {
     std::ofstream out(path);
     out << text;
@@ -783,18 +769,18 @@ void writeTables(const SweepResult& result, const fs::path& folder) {
     floors << std::setprecision(9) << "cell,models,temperature_c,found,floor_v,at_bottom,message\n";
     for (const auto& row : result.floors)
         floors << row.cell << "," << row.models << "," << row.temperature << "," << row.floor.found << ","
-               << row.floor.vdd << "," << row.floor.atBottom << "," << field(row.floor.message) << "\n";
+               << row.floor.vdd << "," << row.floor.atBottom << "," << compare::csvField(row.floor.message) << "\n";
     swings << std::setprecision(9) << "cell,related,kind,edge,models,temperature_c,reached,floor_v,message\n";
     for (const auto& row : result.swings)
         swings << row.cell << "," << row.related << "," << row.kind << "," << row.edge << "," << row.models << ","
-               << row.temperature << "," << row.reached << "," << row.vdd << "," << field(row.message) << "\n";
+               << row.temperature << "," << row.reached << "," << row.vdd << "," << compare::csvField(row.message) << "\n";
     picks << std::setprecision(9)
           << "cell,related,kind,edge,vdd_v,ok,slowest_models,slowest_c,slowest_works,delay_s,flagged,margin,message\n";
     for (const auto& row : result.picks)
         picks << row.cell << "," << row.related << "," << row.kind << "," << row.edge << "," << row.vdd << ","
               << row.pick.ok << "," << row.pick.slowest.models << "," << row.pick.slowest.temperature << ","
               << row.pick.slowestWorks << "," << row.pick.delay << "," << row.pick.flagged << "," << row.pick.margin
-              << "," << field(row.pick.message) << "\n";
+              << "," << compare::csvField(row.pick.message) << "\n";
     writeFile(folder / "floors.csv", floors.str());
     writeFile(folder / "swing_floors.csv", swings.str());
     writeFile(folder / "picks.csv", picks.str());

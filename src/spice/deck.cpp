@@ -75,8 +75,7 @@ double deckTemperature(double celsius) { return celsius; }
 std::map<std::string, std::string> cornerFields(const kit::Corner& corner) {
     return {{"CORNER", corner.name},
             {"VDD", number(corner.vdd)},
-            {"MODELS", corner.models},
-            {"TEMP", number(deckTemperature(corner.temperature))}};
+            {"MODELS", corner.models}};
 }
 
 std::string vectorLines(const std::string& name, const std::vector<double>& values) {

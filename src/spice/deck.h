@@ -22,10 +22,10 @@ std::string vectorLines(const std::string& name, const std::vector<double>& valu
 // Number text that ngspice reads back exactly enough (9 significant digits)
 std::string number(double value);
 
-// Temperature that a deck sets with option temp, in C; every deck and every point takes it from here
+// Temperature that a deck sets with option temp, in C; every point of every deck takes it from here
 double deckTemperature(double celsius);
 
-// CORNER, VDD, MODELS and TEMP of a corner, for every deck
+// CORNER, VDD and MODELS of a corner, for every deck; each point carries its own temperature
 std::map<std::string, std::string> cornerFields(const kit::Corner& corner);
 
 // Node name of a cell port in the decks: supplies to vdd and 0, signals lower-cased

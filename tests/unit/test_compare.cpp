@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "compare/capacitance.h"
+#include "compare/csv.h"
 #include "compare/errors.h"
 #include "compare/histogram.h"
 #include "compare/library.h"
@@ -327,4 +328,17 @@ TEST(CompareReport, CornerMedianSizeFromAHandCalculation) {
     auto md = report::comparisonMarkdown(errors, {});
     EXPECT_NE(md.find("| entries taken as a ratio | 16 |"), std::string::npos) << md;
     EXPECT_NE(md.find("| median of its size | 1.48% |"), std::string::npos) << md;
+}
+
+TEST(CompareCsv, FieldsAreQuotedOnlyWhenTheyMustBe) {
+    EXPECT_EQ(compare::csvField("plain"), "plain");
+    EXPECT_EQ(compare::csvField("a,b"), "\"a,b\"");
+    EXPECT_EQ(compare::csvField("say \"x\""), "\"say \"\"x\"\"\"");
+    EXPECT_EQ(compare::csvField("two\nlines"), "two lines");
+
+    // Read back through the reader
+    auto fields = compare::splitCsvRow(compare::csvField("a,\"b\"") + "," + compare::csvField("c"), "test");
+    ASSERT_EQ(fields.size(), 2u);
+    EXPECT_EQ(fields[0], "a,\"b\"");
+    EXPECT_EQ(fields[1], "c");
 }

@@ -1,6 +1,7 @@
 // Deck rendering
 #include <gtest/gtest.h>
 
+#include "char/dc.h"
 #include "spice/deck.h"
 
 using namespace cevtqa::spice;
@@ -27,7 +28,7 @@ TEST(Deck, NodeNames) {
 
 TEST(Deck, TemplatesExistAndSetTemperatureAfterReset) {
     // Each point carries its own temperature, so a sweep session holds every temperature of a supply
-    for (const char* name : {"arc", "dc", "enable"}) {
+    for (const char* name : {"arc", "dc", "enable", "disable", "charge"}) {
         std::string text = loadTemplate(name);
         auto reset = text.find("  reset\n");
         ASSERT_NE(reset, std::string::npos) << name;
@@ -40,11 +41,17 @@ TEST(Deck, TemplatesExistAndSetTemperatureAfterReset) {
     EXPECT_THROW(loadTemplate("nodeck"), std::runtime_error);
 }
 
-TEST(Deck, CornerFieldsKeepTheTemperatureSign) {
-    auto fields = cornerFields(cevtqa::kit::cornerFromName("fast_1p32V_m40C"));
-    EXPECT_EQ(fields.size(), 4u);
+TEST(Deck, PointsKeepTheTemperatureSign) {
+    auto corner = cevtqa::kit::cornerFromName("fast_1p32V_m40C");
+    auto fields = cornerFields(corner);
+    EXPECT_EQ(fields.size(), 3u);
     EXPECT_EQ(fields.at("CORNER"), "fast_1p32V_m40C");
     EXPECT_EQ(fields.at("VDD"), "1.32");
     EXPECT_EQ(fields.at("MODELS"), "mos_ff");
-    EXPECT_EQ(fields.at("TEMP"), "-40");
+
+    // Every point of an operating-point deck runs at the corner's -40 C
+    cevtqa::characterise::CellSetup cell{"sg13g2_inv_1", {"Y", "A", "VDD", "VSS"}, {"A"}, "Y", 0.0};
+    std::string deck = cevtqa::characterise::dcSession(cell, corner).deck;
+    EXPECT_NE(deck.find("let p_temp[0] = -40\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("let p_temp[1] = -40\n"), std::string::npos) << deck;
 }
