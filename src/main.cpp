@@ -1,4 +1,5 @@
 // cevtqa command line
+#include <algorithm>
 #include <cmath>
 #include <exception>
 #include <filesystem>
@@ -19,6 +20,7 @@
 #include "compare/reference.h"
 #include "report/comparison.h"
 #include "report/findings.h"
+#include "report/pending.h"
 #include "scaling/sweep.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
@@ -39,7 +41,9 @@ const char* kUsage =
     "                      --out DIR [--liberty FILE] [--pdk NAME]\n"
     "       cevtqa findings --out FILE [--pdk NAME] {--corner CORNER --library FILE --arc-findings FILE[,FILE...]}...\n"
     "       cevtqa sweep --cells CELL[,CELL...] [--arcs CELL:PIN[,...]] [--models M[,M...]] [--temperatures T[,T...]]\n"
-    "                    [--top VOLTS] [--bottom VOLTS] [--out DIR] [-j N] [--most-transients N] [--pdk NAME] [--cache FILE | --no-cache]\n";
+    "                    [--top VOLTS] [--bottom VOLTS] [--out DIR] [-j N] [--most-transients N] [--pdk NAME] [--cache FILE | --no-cache]\n"
+    "       cevtqa heldout [--fits FILE] [--pending FILE] [--out DIR] [-j N] [--most-transients N] [--pdk NAME]\n"
+    "                      [--cache FILE | --no-cache]\n";
 
 std::vector<std::string> split(const std::string& text) {
     std::vector<std::string> items;
@@ -230,6 +234,65 @@ int sweep(const std::vector<std::string>& args, const std::string& commandLine) 
     return failed ? cevtqa::scaling::kPointsFailed : 0;
 }
 
+// Fresh runs of points drawn from the committed fits; exit status 3 when one misses or fails
+int heldOut(const std::vector<std::string>& args, const std::string& commandLine) {
+    cevtqa::scaling::SweepOptions options;
+    options.commandLine = commandLine;
+    options.cache = "build/cache.sqlite";
+    options.out = "build/heldout";
+    options.workers = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    std::string fits = "reports/delay_fits.csv", pending = "signoff/pending";
+    for (std::size_t i = 1; i < args.size(); ++i) {
+        const std::string& arg = args[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= args.size()) throw UsageError(arg + " needs a value");
+            return args[++i];
+        };
+        if (arg == "--fits") fits = value();
+        else if (arg == "--pending") pending = value();
+        else if (arg == "--out") options.out = value();
+        else if (arg == "-j") options.workers = positive(value(), "-j");
+        else if (arg == "--most-transients") options.mostTransients = positive(value(), arg);
+        else if (arg == "--pdk") options.pdk = value();
+        else if (arg == "--cache") options.cache = value();
+        else if (arg == "--no-cache") options.cache.clear();
+        else throw UsageError("unknown option " + arg);
+    }
+
+    auto check = cevtqa::scaling::runFreshCheck(options, fits);
+
+    // A point in a left-out interval needs its fit on the pending list
+    auto rows = cevtqa::report::readPending(pending);
+    int uncovered = 0;
+    for (const auto& point : check.leftOut) {
+        std::string prefix = "fit:" + point.cell + "/" + point.related + "/";
+        bool listed = std::any_of(rows.begin(), rows.end(), [&](const cevtqa::report::PendingRow& row) {
+            return row.key.rfind(prefix, 0) == 0 && row.key.find("/" + point.models + "/") != std::string::npos;
+        });
+        std::cout << "cevtqa: held-out check: not judged, fit left out: " << point.message << " at " << point.temperature
+                  << " C" << (listed ? "" : " (no fit: row on " + pending + ")") << std::endl;
+        if (!listed) ++uncovered;
+    }
+
+    // Name every miss
+    for (const auto& point : check.points) {
+        if (!point.ok)
+            std::cerr << "cevtqa: held-out check: failed: " << point.cell << " " << point.related << " " << point.edge
+                      << " " << point.models << " " << point.temperature << " C " << point.vdd << " V: " << point.message
+                      << std::endl;
+        else if (point.share > 1.0)
+            std::cerr << "cevtqa: held-out check: missed: " << point.cell << " " << point.related << " " << point.edge
+                      << " " << point.models << " " << point.temperature << " C " << point.vdd << " V: "
+                      << (point.predicted / point.measured - 1.0) * 100.0 << "% (" << point.share << " of the bound)"
+                      << std::endl;
+    }
+    std::cout << "cevtqa: held-out check: " << check.gate.points << " edges judged, worst " << check.gate.worstLabel << " "
+              << check.gate.worstError * 100.0 << "% (" << check.gate.worstShare << " of the bound); "
+              << check.transients << " transients, " << check.sessionSeconds << " s of ngspice; wrote " << options.out
+              << "/fresh_check.csv" << std::endl;
+    return check.pass && !uncovered ? 0 : cevtqa::scaling::kPointsFailed;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -247,6 +310,7 @@ int main(int argc, char** argv) {
         if (args[0] == "compare") return compareCorner(args);
         if (args[0] == "findings") return findings(args, commandLine);
         if (args[0] == "sweep") return sweep(args, commandLine);
+        if (args[0] == "heldout") return heldOut(args, commandLine);
         cevtqa::characterise::Options options;
         options.commandLine = commandLine;
         options.cache = "build/cache.sqlite";

@@ -13,8 +13,8 @@ namespace cevtqa::scaling {
 
 namespace {
 
-const char* kHeaderLine = "cell,related,kind,edge,models,temperature_c,vdd_v,state,delay_s,slew_s,session,message";
-constexpr std::size_t kFields = 12;
+const char* kHeaderLine = "cell,related,kind,edge,side,models,temperature_c,vdd_v,state,delay_s,slew_s,session,message";
+constexpr std::size_t kFields = 13;
 
 struct StateNaming {
     PointState state;
@@ -64,7 +64,7 @@ void writePoints(const std::string& path, const std::vector<EdgePoint>& points) 
     out << kHeaderLine << "\n" << std::setprecision(9);
     for (const EdgePoint& point : points) {
         out << compare::csvField(point.cell) << "," << compare::csvField(point.related) << ","
-            << compare::csvField(point.kind) << "," << compare::csvField(point.edge) << ","
+            << compare::csvField(point.kind) << "," << compare::csvField(point.edge) << "," << point.side << ","
             << compare::csvField(point.models) << "," << point.temperature << "," << point.vdd << ","
             << stateName(point.state) << "," << point.delay << "," << point.slew << ","
             << compare::csvField(point.session) << "," << compare::csvField(point.message) << "\n";
@@ -91,7 +91,7 @@ std::vector<EdgePoint> readPoints(const std::string& path) {
                                      std::to_string(kFields) + ": " + line);
 
         EdgePoint point;
-        point.session = fields[10];
+        point.session = fields[11];
         auto garbled = [&](const std::string& why) {
             std::string place = point.session.empty() ? where : where + " (" + point.session + ")";
             return std::runtime_error(place + ": " + why + ": " + line);
@@ -107,23 +107,27 @@ std::vector<EdgePoint> readPoints(const std::string& path) {
         point.related = fields[1];
         point.kind = fields[2];
         point.edge = fields[3];
-        point.models = fields[4];
+        double side = figure(4, "side");
+        if (side < 0.0 || side != std::floor(side) || side > 4294967295.0)
+            throw garbled("side '" + fields[4] + "' is not a vector number");
+        point.side = static_cast<std::uint32_t>(side);
+        point.models = fields[5];
         if (point.cell.empty() || point.related.empty() || point.models.empty())
             throw garbled("empty cell, related or models");
         if (point.kind != "combinational" && point.kind != "three_state_enable")
             throw garbled("kind '" + point.kind + "' is neither combinational nor three_state_enable");
         if (point.edge != "rise" && point.edge != "fall") throw garbled("edge '" + point.edge + "' is neither rise nor fall");
 
-        point.temperature = figure(5, "temperature_c");
-        point.vdd = figure(6, "vdd_v");
+        point.temperature = figure(6, "temperature_c");
+        point.vdd = figure(7, "vdd_v");
         try {
-            point.state = stateFromName(fields[7]);
+            point.state = stateFromName(fields[8]);
         } catch (const std::invalid_argument& error) {
             throw garbled(error.what());
         }
-        point.delay = figure(8, "delay_s");
-        point.slew = figure(9, "slew_s");
-        point.message = fields[11];
+        point.delay = figure(9, "delay_s");
+        point.slew = figure(10, "slew_s");
+        point.message = fields[12];
 
         // Check the figures of a measured point
         if (point.state == PointState::Ok && (!(point.delay > 0.0) || !(point.slew > 0.0)))

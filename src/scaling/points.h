@@ -1,6 +1,7 @@
 // Sweep points and their files
 #pragma once
 
+#include <cstdint>
 #include <string>
 #include <vector>
 
@@ -18,6 +19,7 @@ struct EdgePoint {
     std::string related;
     std::string kind;  // combinational or three_state_enable
     std::string edge;  // rise or fall, of the output
+    std::uint32_t side = 0;  // input vector of the side pins, as the probe ranked it
     std::string models;
     double temperature = 0.0;  // C
     double vdd = 0.0;

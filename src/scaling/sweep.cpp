@@ -10,6 +10,7 @@
 #include <iostream>
 #include <map>
 #include <memory>
+#include <random>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -39,6 +40,13 @@ constexpr double kConfirmHot = 125.0;
 
 // Ratios of the crossing search need both delays at least this long, as the comparison does
 constexpr double kLeastRatioDelay = 10e-12;
+
+// Transitions of a fresh point from its predicted delay: the sweep's slews lie at 0.36 to 1.55 delays
+constexpr double kFastTransitionShare = 0.3;
+constexpr double kSlowTransitionShare = 2.0;
+
+// Supplies above the lowest fitted one where the second point of each group is drawn
+constexpr double kLowBand = 0.3;
 
 double onGrid(double vdd) { return std::round(vdd * 1e4) / 1e4; }
 
@@ -131,8 +139,8 @@ Edges edgesOf(const Context& context, const SweepArc& arc, std::uint32_t side, c
     return edges;
 }
 
-// Set up the arcs from the reference corner's probe
-void setUp(Context& context) {
+// Open the kit and read the cells, their operating points and arcs at the reference corner
+void openRun(Context& context) {
     const auto& options = context.options;
     auto& run = context.run;
     run.options.corner = context.result.setupCorner;
@@ -149,11 +157,19 @@ void setUp(Context& context) {
     if (!options.cache.empty())
         run.cache = std::make_shared<spice::ResultCache>(options.cache, run.kit, spice::ngspiceVersion());
 
-    // Probe every state at the reference corner
-    std::cout << "cevtqa: sweep: side states from the probe at " << run.corner.name << std::endl;
     characterise::readCells(run, library);
     characterise::operatingPoints(run);
     characterise::buildArcs(run);
+}
+
+// Set up the arcs from the reference corner's probe
+void setUp(Context& context) {
+    const auto& options = context.options;
+    auto& run = context.run;
+    openRun(context);
+
+    // Probe every state at the reference corner
+    std::cout << "cevtqa: sweep: side states from the probe at " << run.corner.name << std::endl;
     characterise::probeAndRank(run);
 
     // Take the arcs and their slowest states at the reference point
@@ -559,6 +575,7 @@ void record(Context& context, const Series& series, double vdd, PointState state
         point.related = arc.related;
         point.kind = arc.kind;
         point.edge = kEdgeNames[edge];
+        point.side = series.side;
         point.models = series.models;
         point.temperature = series.temperature;
         point.vdd = vdd;
@@ -815,6 +832,211 @@ SweepResult runSweep(const SweepOptions& options) {
               << " sessions, " << context.result.sessionSeconds << " s of ngspice; " << context.result.cachedTransients
               << " transients replayed from the cache" << std::endl;
     return context.result;
+}
+
+FreshCheck runFreshCheck(const SweepOptions& options, const std::string& fitsPath) {
+    auto rows = readFits(fitsPath);
+
+    // Index the rows by arc, edge and models section
+    using EdgeKey = std::tuple<std::string, std::string, std::string, std::string, std::string>;
+    std::map<EdgeKey, std::map<double, const FitRow*>> fitted, interpolated;
+    for (const auto& row : rows) {
+        EdgeKey key{row.cell, row.related, row.kind, row.edge, row.models};
+        (row.interpolated ? interpolated : fitted)[key][row.temperature] = &row;
+    }
+
+    // Group the edges that one transient serves: one arc, models section and side state
+    using GroupKey = std::tuple<std::string, std::string, std::string, std::string, std::uint32_t>;
+    std::map<GroupKey, std::vector<std::string>> groups;
+    std::set<std::string> cells;
+    for (const auto& [key, list] : fitted) {
+        const auto& [cell, related, kind, edge, models] = key;
+        std::uint32_t side = list.begin()->second->side;
+        for (const auto& [temperature, row] : list)
+            if (row->side != side)
+                throw std::runtime_error(fitsPath + ": " + arcLabel(*row) + " " + models + " has more than one side state");
+        groups[{cell, related, kind, models, side}].push_back(edge);
+        cells.insert(cell);
+    }
+
+    // Draw each group's points from its own stream of the fixed seed, over every fitted interval, so a row
+    // left out of the table moves no other point
+    FreshCheck check;
+    std::vector<double> design = FitOptions{}.fitTemperatures;
+    std::sort(design.begin(), design.end());
+    struct Draw {
+        GroupKey group;
+        double temperature, vdd, lower, upper;
+    };
+    std::vector<Draw> draws;
+    for (const auto& [group, edges] : groups) {
+        const auto& [cell, related, kind, models, side] = group;
+        auto rowAt = [&, &cell = cell, &related = related, &kind = kind, &models = models](
+                         const std::string& edge, double temperature, bool held) -> const FitRow* {
+            auto& table = held ? interpolated : fitted;
+            auto found = table.find({cell, related, kind, edge, models});
+            if (found == table.end()) return nullptr;
+            auto at = found->second.find(temperature);
+            return at == found->second.end() ? nullptr : at->second;
+        };
+        std::string name = cell + " " + related + (kind == "three_state_enable" ? " enable" : "") + " " + models +
+                           " state " + std::to_string(side);
+        std::seed_seq seed(name.begin(), name.end());
+        std::vector<std::uint32_t> words(1);
+        seed.generate(words.begin(), words.end());
+        std::mt19937 generator(words[0] ^ kHeldOutSeed);
+        auto uniform = [&] { return static_cast<double>(generator()) / 4294967296.0; };
+
+        for (int k = 0; k < kHeldOutPerGroup; ++k) {
+            double temperature = design.front() + uniform() * (design.back() - design.front());
+            double fraction = uniform();
+            std::size_t t = 0;
+            while (t + 2 < design.size() && temperature >= design[t + 1]) ++t;
+
+            // A point in an interval left out of the table is named, and its fits stand on the pending list
+            bool usable = true;
+            for (const auto& edge : edges) {
+                usable = usable && rowAt(edge, design[t], false) && rowAt(edge, design[t + 1], false);
+                for (double held : kHeldOutTemperatures)
+                    if (held > design[t] && held < design[t + 1]) usable = usable && rowAt(edge, held, true);
+            }
+            if (!usable) {
+                FreshPoint point;
+                point.cell = cell;
+                point.related = related;
+                point.kind = kind;
+                point.models = models;
+                point.temperature = std::round(temperature * 100.0) / 100.0;
+                point.lowerTemperature = design[t];
+                point.upperTemperature = design[t + 1];
+                point.message = name;
+                check.leftOut.push_back(point);
+                continue;
+            }
+
+            // The second point lies in the lowest 0.3 V, where the fits split
+            double low = 0.0, high = 1e300;
+            for (const auto& edge : edges)
+                for (double end : {design[t], design[t + 1]}) {
+                    low = std::max(low, rowAt(edge, end, false)->low);
+                    high = std::min(high, rowAt(edge, end, false)->high);
+                }
+            if (k == 1) high = std::min(high, low + kLowBand);
+            double vdd = onGrid(low + fraction * (high - low));
+            draws.push_back({group, std::round(temperature * 100.0) / 100.0, vdd, design[t], design[t + 1]});
+        }
+    }
+    if (draws.empty()) throw std::runtime_error(fitsPath + ": no point could be drawn");
+
+    // Set up the arcs without the probe, from the side states of the table
+    Context context;
+    context.options = options;
+    context.options.cells.assign(cells.begin(), cells.end());
+    context.result.options = context.options;
+    fs::create_directories(options.out);
+    openRun(context);
+    std::map<std::tuple<std::string, std::string, std::string, std::uint32_t>, std::size_t> arcIndex;
+    auto sweepArc = [&](const GroupKey& group) {
+        const auto& [cell, related, kind, models, side] = group;
+        auto found = arcIndex.find({cell, related, kind, side});
+        if (found != arcIndex.end()) return found->second;
+        for (std::size_t a = 0; a < context.run.arcs.size(); ++a) {
+            const auto& pin = context.run.arcs[a];
+            std::string pinKind = pin.kind.empty() ? "combinational" : pin.kind;
+            if (context.run.cells[pin.cell].setup.name != cell || pin.related != related || pinKind != kind) continue;
+            context.arcs.push_back({a, cell, related, kind, pin.index1[pin.index1.size() / 2],
+                                    pin.index2[pin.index2.size() / 2], {side, side}});
+            arcIndex[{cell, related, kind, side}] = context.arcs.size() - 1;
+            return context.arcs.size() - 1;
+        }
+        throw std::runtime_error(fitsPath + ": no arc " + cell + " " + related + " " + kind + " in the kit");
+    };
+
+    // One transient per draw, windowed from the predicted delays
+    std::vector<Job> jobs;
+    std::vector<std::vector<std::pair<std::string, double>>> predictions;
+    for (const auto& draw : draws) {
+        const auto& [cell, related, kind, models, side] = draw.group;
+        Series series;
+        series.sweepArc = sweepArc(draw.group);
+        series.side = side;
+        series.models = models;
+        series.temperature = draw.temperature;
+        std::vector<std::pair<std::string, double>> predicted;
+        double slowest = 0.0, fastest = 1e300;
+        for (const auto& edge : groups.at(draw.group)) {
+            series.serves[edge == "rise" ? 0 : 1] = true;
+            FitsAt fits{fitted.at({cell, related, kind, edge, models}).at(draw.lower),
+                        fitted.at({cell, related, kind, edge, models}).at(draw.upper)};
+            double delay = predictedDelay(fits, draw.vdd, draw.temperature);
+            predicted.push_back({edge, delay});
+            slowest = std::max(slowest, delay);
+            fastest = std::min(fastest, delay);
+        }
+        context.series.push_back(series);
+        const auto& arc = context.arcs[series.sweepArc];
+        Job job;
+        job.series = context.series.size() - 1;
+        job.vdd = draw.vdd;
+        job.window = sweepWindow(rampOf(context, arc.slew, true), rampOf(context, arc.slew, false), slowest,
+                                 kSlowTransitionShare * slowest, kFastTransitionShare * fastest);
+        jobs.push_back(job);
+        predictions.push_back(predicted);
+    }
+    std::cout << "cevtqa: held-out check: " << jobs.size() << " transients for " << groups.size()
+              << " arcs, side states and models sections, " << check.leftOut.size() << " points in left-out intervals"
+              << std::endl;
+    runJobs(context, jobs, "held-out check");
+
+    // Judge every edge of every draw
+    std::vector<GatePoint> judged;
+    check.pass = true;
+    for (std::size_t d = 0; d < draws.size(); ++d) {
+        const auto& draw = draws[d];
+        const auto& [cell, related, kind, models, side] = draw.group;
+        for (const auto& [edge, predicted] : predictions[d]) {
+            FreshPoint point{cell, related, kind, edge, models, draw.temperature, draw.vdd, draw.lower, draw.upper,
+                             predicted, jobs[d].ok, 0.0, 0.0, jobs[d].session, jobs[d].message};
+            if (point.ok) {
+                point.measured = jobs[d].edges[edge == "rise" ? 0 : 1].delay;
+                GatePoint gatePoint{predicted, point.measured, ""};
+                std::ostringstream label;
+                label << cell << " " << related << (kind == "three_state_enable" ? " enable " : " ") << edge << " "
+                      << models << " " << draw.temperature << " C " << std::fixed << std::setprecision(4) << draw.vdd
+                      << " V";
+                gatePoint.label = label.str();
+                point.share = boundShare(gatePoint);
+                judged.push_back(gatePoint);
+            } else {
+                check.pass = false;
+            }
+            check.points.push_back(point);
+        }
+    }
+    if (judged.empty()) throw std::runtime_error("held-out check: no drawn point ran");
+    check.gate = judge(judged);
+    check.pass = check.pass && check.gate.pass;
+    check.transients = context.result.transients;
+    check.cachedTransients = context.result.cachedTransients;
+    check.sessions = context.result.sessions;
+    check.sessionSeconds = context.result.sessionSeconds;
+
+    // Write every point
+    std::ofstream out(fs::path(options.out) / "fresh_check.csv");
+    out << "# Generated by " << options.commandLine << " from " << fitsPath << "\n";
+    out << "cell,related,kind,edge,models,temperature_c,vdd_v,lower_c,upper_c,predicted_s,measured_s,error_pct,"
+           "bound_share,session,message\n"
+        << std::setprecision(6);
+    for (const auto& point : check.points)
+        out << compare::csvField(point.cell) << "," << compare::csvField(point.related) << "," << point.kind << ","
+            << point.edge << "," << point.models << "," << point.temperature << "," << point.vdd << ","
+            << point.lowerTemperature << "," << point.upperTemperature << "," << point.predicted << ","
+            << (point.ok ? std::to_string(point.measured) : "") << ","
+            << (point.ok ? std::to_string((point.predicted / point.measured - 1.0) * 100.0) : "") << ","
+            << (point.ok ? std::to_string(point.share) : "") << "," << compare::csvField(point.session) << ","
+            << compare::csvField(point.message) << "\n";
+    if (!out) throw std::runtime_error((fs::path(options.out) / "fresh_check.csv").string() + ": write failed");
+    return check;
 }
 
 }  // namespace cevtqa::scaling

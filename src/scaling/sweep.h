@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "scaling/fits.h"
 #include "scaling/floors.h"
 #include "scaling/insensitive.h"
 #include "scaling/picker.h"
@@ -84,5 +85,37 @@ struct SweepResult {
 
 // Run the sweep, write its files to options.out and return the result
 SweepResult runSweep(const SweepOptions& options);
+
+// Held-out temperatures of the full sweep; a draw of the committed-fit check avoids an interval whose
+// held-out row was left out of the fit table
+inline const std::vector<double> kHeldOutTemperatures{-25, 40, 105};
+inline constexpr unsigned kHeldOutSeed = 7;
+inline constexpr int kHeldOutPerGroup = 2;
+
+// One drawn point of the committed fits, simulated afresh
+struct FreshPoint {
+    std::string cell, related, kind, edge, models;
+    double temperature = 0.0, vdd = 0.0;
+    double lowerTemperature = 0.0, upperTemperature = 0.0;  // fits it is predicted from
+    double predicted = 0.0;
+    bool ok = false;
+    double measured = 0.0;
+    double share = 0.0;
+    std::string session, message;
+};
+
+struct FreshCheck {
+    std::vector<FreshPoint> points;
+    std::vector<FreshPoint> leftOut;  // drawn in an interval whose fits were left out of the table
+    GateResult gate;
+    bool pass = false;  // every point ran and lies within its bound
+    int transients = 0, sessions = 0, cachedTransients = 0;
+    double sessionSeconds = 0.0;
+};
+
+// Draw kHeldOutPerGroup points for each arc, side state and models section of a delay_fits.csv from the
+// fixed seed, simulate them and judge them against the fits; options give the kit, workers, cache, cap and
+// run folder. A point that fails to run misses.
+FreshCheck runFreshCheck(const SweepOptions& options, const std::string& fitsPath);
 
 }  // namespace cevtqa::scaling

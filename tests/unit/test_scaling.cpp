@@ -58,7 +58,7 @@ std::string writeText(const std::string& name, const std::string& text) {
 }
 
 const std::string kPointsHeader =
-    "cell,related,kind,edge,models,temperature_c,vdd_v,state,delay_s,slew_s,session,message\n";
+    "cell,related,kind,edge,side,models,temperature_c,vdd_v,state,delay_s,slew_s,session,message\n";
 
 scaling::SupplyVerdict verdict(double vdd, bool meets) {
     scaling::TableCheck check;
@@ -97,6 +97,7 @@ TEST(ScalingPoints, ArcLabelsAndSameArc) {
 TEST(ScalingPoints, WrittenRowsReadBack) {
     auto ok = edgePoint("mos_ss", -40.0, 1.23456789e-10);
     ok.vdd = 0.875;
+    ok.side = 5;
     ok.session = "cevtqa_sweep_2 point 4";
     auto floored = edgePoint("mos_tt", 125.0, 0.0, PointState::BelowSwingFloor, "output stops at 0.61 V, 81%, of vdd");
     auto failed = edgePoint("mos_ff", 25.0, 0.0, PointState::Failed, "ngspice said \"timestep too small\", twice");
@@ -108,6 +109,7 @@ TEST(ScalingPoints, WrittenRowsReadBack) {
     EXPECT_EQ(points[0].models, "mos_ss");
     EXPECT_DOUBLE_EQ(points[0].temperature, -40.0);
     EXPECT_DOUBLE_EQ(points[0].vdd, 0.875);
+    EXPECT_EQ(points[0].side, 5u);
     EXPECT_DOUBLE_EQ(points[0].delay, 1.23456789e-10);
     EXPECT_DOUBLE_EQ(points[0].slew, 2.46913578e-10);
     EXPECT_EQ(points[0].session, "cevtqa_sweep_2 point 4");
@@ -119,18 +121,21 @@ TEST(ScalingPoints, WrittenRowsReadBack) {
 }
 
 TEST(ScalingPoints, GarbledMissingAndUnknownFail) {
-    const std::string good = "sg13g2_inv_1,A,combinational,fall,mos_tt,25,1.2,ok,2.5e-11,3e-11,cevtqa_sweep_1 point 0,\n";
+    const std::string good = "sg13g2_inv_1,A,combinational,fall,6,mos_tt,25,1.2,ok,2.5e-11,3e-11,cevtqa_sweep_1 point 0,\n";
     expectFailure([&] { scaling::readPoints(writeText("garbled.csv", kPointsHeader + good +
-        "sg13g2_inv_1,A,combinational,rise,mos_tt,25,1.2,ok,2.5x-11,3e-11,cevtqa_sweep_1 point 1,\n")); },
+        "sg13g2_inv_1,A,combinational,rise,6,mos_tt,25,1.2,ok,2.5x-11,3e-11,cevtqa_sweep_1 point 1,\n")); },
                   "cevtqa_scaling_garbled.csv:3 (cevtqa_sweep_1 point 1): delay_s");
     expectFailure([&] { scaling::readPoints(writeText("short.csv", kPointsHeader + good +
-        "sg13g2_inv_1,A,combinational,rise,mos_tt,25,1.2,ok,2.5e-11,cevtqa_sweep_1 point 1,\n")); },
-                  "short.csv:3: 11 fields, expected 12");
+        "sg13g2_inv_1,A,combinational,rise,6,mos_tt,25,1.2,ok,2.5e-11,cevtqa_sweep_1 point 1,\n")); },
+                  "short.csv:3: 12 fields, expected 13");
+    expectFailure([&] { scaling::readPoints(writeText("side.csv", kPointsHeader +
+        "sg13g2_inv_1,A,combinational,rise,1.5,mos_tt,25,1.2,ok,2.5e-11,3e-11,cevtqa_sweep_1 point 1,\n")); },
+                  "side.csv:2 (cevtqa_sweep_1 point 1): side '1.5' is not a vector number");
     expectFailure([&] { scaling::readPoints(writeText("state.csv", kPointsHeader +
-        "sg13g2_inv_1,A,combinational,rise,mos_tt,25,1.2,fine,2.5e-11,3e-11,cevtqa_sweep_1 point 1,\n")); },
+        "sg13g2_inv_1,A,combinational,rise,6,mos_tt,25,1.2,fine,2.5e-11,3e-11,cevtqa_sweep_1 point 1,\n")); },
                   "state.csv:2 (cevtqa_sweep_1 point 1): unknown point state 'fine'");
     expectFailure([&] { scaling::readPoints(writeText("zero.csv", kPointsHeader +
-        "sg13g2_inv_1,A,combinational,rise,mos_tt,25,1.2,ok,0,3e-11,cevtqa_sweep_1 point 1,\n")); },
+        "sg13g2_inv_1,A,combinational,rise,6,mos_tt,25,1.2,ok,0,3e-11,cevtqa_sweep_1 point 1,\n")); },
                   "zero.csv:2 (cevtqa_sweep_1 point 1): an ok point needs a positive delay");
     expectFailure([&] { scaling::readPoints(writeText("header.csv", "cell,related\n" + good)); }, "header.csv:1: header");
     expectFailure([] { scaling::readPoints("/nonexistent/cevtqa_points.csv"); }, "cevtqa_points.csv: can't be read");
