@@ -19,6 +19,7 @@
 #include "compare/reference.h"
 #include "report/comparison.h"
 #include "report/findings.h"
+#include "scaling/kfactor.h"
 #include "scaling/sweep.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
@@ -39,7 +40,8 @@ const char* kUsage =
     "                      --out DIR [--liberty FILE] [--pdk NAME]\n"
     "       cevtqa findings --out FILE [--pdk NAME] {--corner CORNER --library FILE --arc-findings FILE[,FILE...]}...\n"
     "       cevtqa sweep --cells CELL[,CELL...] [--arcs CELL:PIN[,...]] [--models M[,M...]] [--temperatures T[,T...]]\n"
-    "                    [--top VOLTS] [--bottom VOLTS] [--out DIR] [-j N] [--most-transients N] [--pdk NAME] [--cache FILE | --no-cache]\n";
+    "                    [--top VOLTS] [--bottom VOLTS] [--out DIR] [-j N] [--most-transients N] [--pdk NAME] [--cache FILE | --no-cache]\n"
+    "       cevtqa kfactor --points FILE [--library FILE] [--out DIR] [-j N] [--cache FILE | --no-cache]\n";
 
 std::vector<std::string> split(const std::string& text) {
     std::vector<std::string> items;
@@ -230,6 +232,34 @@ int sweep(const std::vector<std::string>& args, const std::string& commandLine) 
     return failed ? cevtqa::scaling::kPointsFailed : 0;
 }
 
+// Linear k-factors against the sweep, and as OpenSTA scales them; exit status 3 when a path point failed
+int kfactor(const std::vector<std::string>& args, const std::string& commandLine) {
+    cevtqa::scaling::KFactorOptions options;
+    options.commandLine = commandLine;
+    options.cache = "build/cache.sqlite";
+    options.workers = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    for (std::size_t i = 1; i < args.size(); ++i) {
+        const std::string& arg = args[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= args.size()) throw UsageError(arg + " needs a value");
+            return args[++i];
+        };
+        if (arg == "--points") options.points = value();
+        else if (arg == "--library") options.library = value();
+        else if (arg == "--out") options.out = value();
+        else if (arg == "-j") options.workers = positive(value(), "-j");
+        else if (arg == "--cache") options.cache = value();
+        else if (arg == "--no-cache") options.cache.clear();
+        else throw UsageError("unknown option " + arg);
+    }
+    if (options.points.empty()) throw UsageError("--points is required");
+
+    auto result = cevtqa::scaling::runKFactor(options);
+    for (const auto& failure : result.failures) std::cerr << "cevtqa: kfactor: failed: " << failure << std::endl;
+    std::cout << "cevtqa: wrote " << options.out << "/kfactor.md" << std::endl;
+    return result.failures.empty() ? 0 : cevtqa::scaling::kPointsFailed;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -247,6 +277,7 @@ int main(int argc, char** argv) {
         if (args[0] == "compare") return compareCorner(args);
         if (args[0] == "findings") return findings(args, commandLine);
         if (args[0] == "sweep") return sweep(args, commandLine);
+        if (args[0] == "kfactor") return kfactor(args, commandLine);
         cevtqa::characterise::Options options;
         options.commandLine = commandLine;
         options.cache = "build/cache.sqlite";
