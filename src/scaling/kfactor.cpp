@@ -459,6 +459,7 @@ std::vector<PathDelays> parseStaPath(const std::string& log, const std::vector<s
             throw std::runtime_error(at + ": input " + delays.input + " is neither rise nor fall");
         if (std::find(expected.begin(), expected.end(), delays.conditions) == expected.end())
             throw std::runtime_error(at + ": conditions " + delays.conditions + " were not asked for");
+        // OpenSTA keeps its scale in single precision, so the library's own unit scales the figures
         double scale = number("time_scale");
         if (std::fabs(scale / timeUnit - 1.0) > kSameScale)
             throw std::runtime_error(at + ": OpenSTA's time scale " + figure(scale) + " is not the library's " +
@@ -466,9 +467,9 @@ std::vector<PathDelays> parseStaPath(const std::string& log, const std::vector<s
         for (const auto& stage : kPathStages) {
             std::string key = stage;
             std::replace(key.begin(), key.end(), '/', '_');
-            delays.stages.push_back(number(key) * scale);
+            delays.stages.push_back(number(key) * timeUnit);
         }
-        delays.path = number("path") * scale;
+        delays.path = number("path") * timeUnit;
         if (values.size() != kPathStages.size() + 4) throw std::runtime_error(at + ": unexpected fields in: " + line);
         delays.ok = true;
         if (!found.insert({{delays.conditions, delays.input}, delays}).second)
