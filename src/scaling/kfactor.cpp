@@ -145,7 +145,7 @@ MeasuredSeries measuredSeries(const std::vector<EdgePoint>& points, const ArcEdg
         series.delays.push_back(point.delay);
     }
 
-    // Both k supplies must be measured
+    // Require both k supplies
     for (double vdd : {kNominalSupply, kUpperSupply}) {
         bool found = std::any_of(series.supplies.begin(), series.supplies.end(),
                                  [&](double supply) { return sameSupply(supply, vdd); });
@@ -477,7 +477,7 @@ std::vector<PathDelays> parseStaPath(const std::string& log, const std::vector<s
     }
     if (!done) throw std::runtime_error(where + ": OpenSTA did not finish the script");
 
-    // Every condition once for each edge, in the asked order
+    // Return every condition once per edge, in the asked order
     std::vector<PathDelays> ordered;
     for (const auto& name : expected)
         for (const char* input : {"rise", "fall"}) {
@@ -564,7 +564,7 @@ spice::Session pathSession(const PathSetup& setup, const std::vector<PathJob>& j
         const PathJob& job = jobs[j];
         bool up = job.rising;
 
-        // Nodes a, n1, n2 and y alternate from the input's edge
+        // Alternate the edges of nodes a, n1, n2 and y
         std::array<bool, 4> rises{up, !up, up, !up};
         auto input = [&](int node) { return (rises[node] ? t.inputRise : t.inputFall) * vdd; };
         auto output = [&](int node) { return (rises[node] ? t.outputRise : t.outputFall) * vdd; };
@@ -611,7 +611,7 @@ characterise::Next judgePath(PathJob& job, const spice::PointOutput& output,
     characterise::PointStatus status = characterise::PointStatus::Ok;
     std::ostringstream message;
 
-    // Every stage output on its rail before the edge and at the end
+    // Check every stage output's rail before the edge and at the end
     for (int node = 1; node <= 3; ++node) {
         auto before = output.get("b" + std::to_string(node));
         auto after = output.get("e" + std::to_string(node));
@@ -626,7 +626,7 @@ characterise::Next judgePath(PathJob& job, const spice::PointOutput& output,
         }
     }
 
-    // Delays and transitions
+    // Read the delays and transitions
     job.delays.stages.clear();
     for (const char* field : {"d1", "d2", "d3"}) {
         auto value = output.get(field);
@@ -654,7 +654,7 @@ characterise::Next judgePath(PathJob& job, const spice::PointOutput& output,
         return characterise::Next::Fail;
     }
 
-    // A path delay past a fifth of its window reruns like an unsettled one
+    // Rerun a path delay past a fifth of its window, as the sweep does
     double stop = up ? job.window.second : job.window.stop;
     if (status == characterise::PointStatus::Ok && delayTooLong(job.delays.path, job.window.start, stop)) {
         status = characterise::PointStatus::Unsettled;
@@ -735,9 +735,10 @@ std::vector<PathDelays> simulatePath(const PathSetup& setup, const std::vector<d
                 sessions.push_back(pathSession(setup, jobs, list, name));
                 members.push_back(list);
             }
-            std::cout << "cevtqa: kfactor: path from " << volts(-groups.begin()->first) << " to "
-                      << volts(-groups.rbegin()->first) << " V" << (attempt ? ", retry " + std::to_string(attempt) : "")
-                      << ", " << todo.size() << " transients" << std::endl;
+            std::string top = volts(-groups.begin()->first), bottom = volts(-groups.rbegin()->first);
+            std::cout << "cevtqa: kfactor: path " << (top == bottom ? "at " + top : "from " + top + " to " + bottom)
+                      << " V" << (attempt ? ", retry " + std::to_string(attempt) : "") << ", " << todo.size()
+                      << " transients" << std::endl;
             auto results = spice::runSessions(setup.kit, runRoot, sessions, workers, cache, "kfactor path");
 
             std::vector<std::size_t> retry;
@@ -899,7 +900,7 @@ KFactorResult runKFactor(const KFactorOptions& options) {
     auto timed = timePathInSta(result.writtenLibrary, conditions, result.slew, result.load, (folder / "sta").string());
     std::cout << "cevtqa: kfactor: OpenSTA timed the path at " << conditions.size() << " conditions" << std::endl;
 
-    // Simulate the path from the top down, seeded by OpenSTA's own delay at the top
+    // Simulate the path from the top down; OpenSTA's delays size the first windows
     PathSetup setup;
     setup.kit = kit;
     setup.header = liberty::readHeader(liberty::parseFile(result.writtenLibrary), result.writtenLibrary);
