@@ -14,6 +14,7 @@ ALL_CELLS := sg13g2_a221oi_1,sg13g2_mux4_1,sg13g2_xnor2_1,sg13g2_nand3_1,sg13g2_
 JOBS ?= $(shell nproc)
 BUILD := build/cmake
 CEVTQA ?= $(BUILD)/cevtqa
+FIT ?= $(BUILD)/cevtqa-fit
 LIB_ROOT ?= build/lib
 RUN_ROOT ?= build/run
 LIB := $(LIB_ROOT)/$(CORNER)
@@ -37,9 +38,16 @@ REFERENCE := build/signoff/cevtqa/models
 SWEEP_SAMPLE := --cells sg13g2_inv_8,sg13g2_nand3_1 --arcs sg13g2_inv_8:A,sg13g2_nand3_1:A --models mos_tt \
   --temperatures -40,25,40,55,125 --top 1.20
 SWEEP_SAMPLE_TRANSIENTS ?= 600
+# The sample's fits hold out 40 C and the 25 mV midpoints
+SAMPLE_FIT_TEMPERATURES := -40,25,55,125
+# Leakage sample of CI, and the cap on its operating points (2 and 8 states, 100 temperatures, 2 supplies)
+LEAKAGE_SAMPLE := --cells sg13g2_inv_8,sg13g2_nand3_1 --models mos_tt
+LEAKAGE_SAMPLE_POINTS ?= 2400
+# Fresh check of the committed fits: about 150 transients, capped with room for reruns
+HELDOUT_TRANSIENTS ?= 400
 
 .PHONY: all setup build lib merge committed full publish remake sample compare report qa test signoff pending clean \
-  sweep sweep-sample
+  sweep sweep-sample leakage-sample heldout
 
 all: build
 
@@ -159,17 +167,37 @@ report: compare
 	  cp $(REPORT)/arc_findings_$(corner).csv reports/arc_findings_$(corner).csv || exit 1;)
 	@echo "make: wrote reports/findings.md and reports/CORNER.md and arc_findings_CORNER.csv for $(SHIPPED_CORNERS)"
 
-# Every arc of the six cells at every models section and temperature, 1.65 V down to the floors, then the report
+# Every arc of the six cells at every models section and temperature, 1.65 V down to the floors, its fits, the
+# leakage fits and the k-factor study, then the committed report and tables; a fit or state that misses is
+# left out of its table and named, for signoff/pending
 sweep: build
-	@$(CEVTQA) sweep --cells $(ALL_CELLS) -j $(JOBS) --out build/sweep; status=$$?; \
+	@status=0; \
+	  $(CEVTQA) sweep --cells $(ALL_CELLS) -j $(JOBS) --out build/sweep || status=$$?; \
 	  test $$status -eq 0 -o $$status -eq 3 || exit $$status; \
-	  cp build/sweep/supply_temperature.md build/sweep/supply_temperature.csv reports/ || exit 1; \
-	  echo "make: wrote reports/supply_temperature.md"; \
-	  test $$status -eq 0 || { echo "make: sweep points failed; they are listed in the report"; exit 3; }
+	  $(FIT) --points build/sweep/points.csv --out build/sweep -j $(JOBS) || test $$? -eq 3 || exit 1; \
+	  $(CEVTQA) leakage --cells $(ALL_CELLS) -j $(JOBS) --out build/leakage || test $$? -eq 3 || exit 1; \
+	  $(CEVTQA) kfactor --points build/sweep/points.csv -j $(JOBS) --out build/kfactor || status=$$?; \
+	  cp build/sweep/delay_fits.csv build/leakage/leakage_fits.csv reports/ || exit 1; \
+	  $(CEVTQA) heldout --fits reports/delay_fits.csv -j $(JOBS) --out build/heldout || status=$$?; \
+	  cat build/sweep/supply_temperature.md build/sweep/delay_fits.md build/heldout/fresh_check.md \
+	    build/leakage/leakage.md build/kfactor/kfactor.md > reports/supply_temperature.md || exit 1; \
+	  cp build/sweep/supply_temperature.csv reports/ || exit 1; \
+	  echo "make: wrote reports/supply_temperature.md, reports/delay_fits.csv and reports/leakage_fits.csv"; \
+	  test $$status -eq 0 || { echo "make: sweep points, path points or fresh checks failed; see the report"; exit 3; }
 
-# The sweep sample under its transient cap; a failed point fails it
+# The sweep sample under its transient cap and its fits; a failed point or a missed held-out point fails it
 sweep-sample: build
 	$(CEVTQA) sweep $(SWEEP_SAMPLE) -j $(JOBS) --out build/sweep_sample --most-transients $(SWEEP_SAMPLE_TRANSIENTS)
+	$(FIT) --points build/sweep_sample/points.csv --fit-temperatures $(SAMPLE_FIT_TEMPERATURES) --out build/sweep_sample \
+	  -j $(JOBS)
+
+# Leakage of the sample cells over temperature, fitted and judged on the points between the grid
+leakage-sample: build
+	$(CEVTQA) leakage $(LEAKAGE_SAMPLE) -j $(JOBS) --out build/leakage_sample --most-points $(LEAKAGE_SAMPLE_POINTS)
+
+# Points drawn from the committed fits, simulated afresh
+heldout: build
+	$(CEVTQA) heldout --fits reports/delay_fits.csv -j $(JOBS) --out build/heldout --most-transients $(HELDOUT_TRANSIENTS)
 
 # Tests that read sign-off's report run after it: the own re-simulation of the items that stand on tool: rows
 AFTER_SIGNOFF := ThreeStateConvention
@@ -181,6 +209,8 @@ test:
 	@$(call timed,ctest,cd $(BUILD) && ctest --output-on-failure -j $(JOBS) -E '$(AFTER_SIGNOFF)')
 	@$(call timed,lib,$(MAKE) --no-print-directory lib)
 	@$(call timed,sweep,$(MAKE) --no-print-directory sweep-sample)
+	@$(call timed,leakage,$(MAKE) --no-print-directory leakage-sample)
+	@$(call timed,heldout,$(MAKE) --no-print-directory heldout)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	@$(call timed,standin,cd $(BUILD) && CEVTQA_WRITTEN_LIBRARY=$(CURDIR)/$(LIB)/cevtqa_$(CORNER).lib \
 	  CEVTQA_SIGNOFF_REPORT=$(CURDIR)/build/signoff/cevtqa/report.json ctest --output-on-failure -R '$(AFTER_SIGNOFF)' \

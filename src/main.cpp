@@ -21,6 +21,7 @@
 #include "report/comparison.h"
 #include "report/findings.h"
 #include "report/pending.h"
+#include "report/sweep.h"
 #include "scaling/kfactor.h"
 #include "scaling/sweep.h"
 #include "kit/kit.h"
@@ -292,6 +293,7 @@ int heldOut(const std::vector<std::string>& args, const std::string& commandLine
               << check.gate.worstError * 100.0 << "% (" << check.gate.worstShare << " of the bound); "
               << check.transients << " transients, " << check.sessionSeconds << " s of ngspice; wrote " << options.out
               << "/fresh_check.csv" << std::endl;
+    std::ofstream(options.out + "/fresh_check.md") << cevtqa::report::freshCheckMarkdown(check, commandLine);
     return check.pass && !uncovered ? 0 : cevtqa::scaling::kPointsFailed;
 }
 

@@ -6,6 +6,8 @@
 #include <cmath>
 #include <fstream>
 #include <iomanip>
+#include <map>
+#include <tuple>
 #include <sstream>
 #include <stdexcept>
 
@@ -550,6 +552,46 @@ std::string sweepSummaryCsv(const scaling::SweepResult& result) {
         }
     }
     return csv.str();
+}
+
+std::string freshCheckMarkdown(const scaling::FreshCheck& check, const std::string& commandLine) {
+    std::ostringstream md;
+    md << "## Fresh check of the committed fits\n\n";
+    md << "Two points are drawn for each arc, side state and models section of `reports/delay_fits.csv` from a fixed "
+          "seed, anywhere between the fitted temperatures and, for the second point, within 0.3 V of the lowest fitted "
+          "supply. Each is simulated afresh and judged against the fits within 5% or 2 ps. The check was run by `"
+       << commandLine << "`: " << check.transients << " transients in " << check.sessions << " sessions, "
+       << fixed(check.sessionSeconds, 0) << " s of ngspice (" << check.cachedTransients << " replayed from the cache).\n\n";
+    md << "All " << check.gate.points << " judged edges: worst " << percent(check.gate.worstError) << " ("
+       << fixed(check.gate.worstShare, 2) << " of the bound) at " << check.gate.worstLabel << ". The check "
+       << (check.pass ? "passes." : "misses.") << "\n\n";
+    md << tableHead({"cell", "models", "edges", "worst error", "worst share of the bound"});
+    std::map<std::pair<std::string, std::string>, std::tuple<int, double, double>> cells;
+    for (const auto& point : check.points) {
+        auto& [count, error, share] = cells[{point.cell, point.models}];
+        ++count;
+        if (point.ok && point.share >= share) {
+            share = point.share;
+            error = point.predicted / point.measured - 1.0;
+        }
+    }
+    for (const auto& [key, figures] : cells)
+        md << tableRow({key.first, key.second, std::to_string(std::get<0>(figures)), percent(std::get<1>(figures)),
+                        fixed(std::get<2>(figures), 2)});
+    md << "\n";
+    int failed = 0;
+    for (const auto& point : check.points)
+        if (!point.ok) {
+            if (!failed++) md << "Points that failed to run:\n\n";
+            md << "- " << point.cell << " " << point.related << " " << point.edge << " " << point.models << " "
+               << point.temperature << " C " << supply(point.vdd) << " V: " << point.message << "\n";
+        }
+    for (std::size_t i = 0; i < check.leftOut.size(); ++i) {
+        if (!i) md << (failed ? "\n" : "") << "Points drawn where a fit is left out of the table (not judged):\n\n";
+        md << "- " << check.leftOut[i].message << " at " << fixed(check.leftOut[i].temperature, 2) << " C\n";
+    }
+    if (failed || !check.leftOut.empty()) md << "\n";
+    return md.str();
 }
 
 void writeSweepReport(const scaling::SweepResult& result, const std::string& markdownPath, const std::string& csvPath) {
