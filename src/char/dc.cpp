@@ -94,6 +94,21 @@ spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner, const
     return spice::Session{cell.name + "_" + corner.name + "_dc", deck, static_cast<int>(pointTemps.size())};
 }
 
+double sourcePower(const CellSetup& cell, double vdd, std::uint32_t vector, const spice::PointOutput& point,
+                   const std::string& where) {
+    auto need = [&](const std::string& name) {
+        auto field = point.fields.find(name);
+        if (field == point.fields.end() || !field->second) throw std::runtime_error(where + " has no " + name);
+        return *field->second;
+    };
+    double power = -vdd * need("i_vdd");
+    for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
+        double level = (vector >> k) & 1u ? vdd : 0.0;
+        power -= level * need("i_" + nodeName(cell.inputs[k]));
+    }
+    return power;
+}
+
 DcResult readDc(const CellSetup& cell, const kit::Corner& corner, const spice::SessionResult& result) {
     if (!result.ok) throw std::runtime_error(cell.name + " operating points failed: " + result.message);
     DcResult dc;
@@ -112,12 +127,8 @@ DcResult readDc(const CellSetup& cell, const kit::Corner& corner, const spice::S
         // Keep the output level and held current, and add up the power of every source
         volts.push_back(need("out"));
         dc.heldCurrents.push_back(need("i_held"));
-        double power = -corner.vdd * need("i_vdd");
-        for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
-            double level = (vector >> k) & 1u ? corner.vdd : 0.0;
-            power -= level * need("i_" + nodeName(cell.inputs[k]));
-        }
-        dc.leakage.push_back(power);
+        dc.leakage.push_back(sourcePower(cell, corner.vdd, vector, point,
+                                         cell.name + " operating point " + std::to_string(vector)));
     }
     dc.table.outputs = cell::judgeLevels(volts, dc.heldCurrents, corner.vdd);
     return dc;

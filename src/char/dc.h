@@ -1,6 +1,7 @@
 // Operating points: truth table and leakage per full input state
 #pragma once
 
+#include <cstdint>
 #include <string>
 #include <vector>
 
@@ -31,6 +32,10 @@ CellSetup cellSetup(const kit::Kit& kit, const liberty::ShippedCell& shipped);
 
 // Every input vector at each temperature, vectors innermost; no temperatures runs the corner's
 spice::Session dcSession(const CellSetup& cell, const kit::Corner& corner, const std::vector<double>& temperatures = {});
+
+// Power of every source at one operating point of a vector; throws naming where when a field is missing
+double sourcePower(const CellSetup& cell, double vdd, std::uint32_t vector, const spice::PointOutput& point,
+                   const std::string& where);
 
 // Read truth table and leakage
 DcResult readDc(const CellSetup& cell, const kit::Corner& corner, const spice::SessionResult& result);
