@@ -19,6 +19,7 @@
 #include "compare/reference.h"
 #include "report/comparison.h"
 #include "report/findings.h"
+#include "scaling/leakage_sweep.h"
 #include "scaling/sweep.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
@@ -39,7 +40,9 @@ const char* kUsage =
     "                      --out DIR [--liberty FILE] [--pdk NAME]\n"
     "       cevtqa findings --out FILE [--pdk NAME] {--corner CORNER --library FILE --arc-findings FILE[,FILE...]}...\n"
     "       cevtqa sweep --cells CELL[,CELL...] [--arcs CELL:PIN[,...]] [--models M[,M...]] [--temperatures T[,T...]]\n"
-    "                    [--top VOLTS] [--bottom VOLTS] [--out DIR] [-j N] [--most-transients N] [--pdk NAME] [--cache FILE | --no-cache]\n";
+    "                    [--top VOLTS] [--bottom VOLTS] [--out DIR] [-j N] [--most-transients N] [--pdk NAME] [--cache FILE | --no-cache]\n"
+    "       cevtqa leakage --cells CELL[,CELL...] [--models M[,M...]] [--supplies V[,V...]] [--out DIR] [-j N]\n"
+    "                      [--most-points N] [--pdk NAME] [--cache FILE | --no-cache]\n";
 
 std::vector<std::string> split(const std::string& text) {
     std::vector<std::string> items;
@@ -230,6 +233,51 @@ int sweep(const std::vector<std::string>& args, const std::string& commandLine) 
     return failed ? cevtqa::scaling::kPointsFailed : 0;
 }
 
+// Leakage over temperature; exit status 3 when a state missed its fit or its gate
+int leakage(const std::vector<std::string>& args, const std::string& commandLine) {
+    cevtqa::scaling::LeakageSweepOptions options;
+    options.commandLine = commandLine;
+    options.cache = "build/cache.sqlite";
+    options.workers = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    for (std::size_t i = 1; i < args.size(); ++i) {
+        const std::string& arg = args[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= args.size()) throw UsageError(arg + " needs a value");
+            return args[++i];
+        };
+        if (arg == "--cells") options.cells = split(value());
+        else if (arg == "--models") options.models = split(value());
+        else if (arg == "--supplies") {
+            options.supplies.clear();
+            for (const auto& item : split(value())) options.supplies.push_back(number(item, arg));
+        } else if (arg == "--out") options.out = value();
+        else if (arg == "-j") options.workers = positive(value(), "-j");
+        else if (arg == "--most-points") options.mostPoints = positive(value(), arg);
+        else if (arg == "--pdk") options.pdk = value();
+        else if (arg == "--cache") options.cache = value();
+        else if (arg == "--no-cache") options.cache.clear();
+        else throw UsageError("unknown option " + arg);
+    }
+    if (options.cells.empty()) throw UsageError("--cells is required");
+    for (const auto& models : options.models)
+        if (models != "mos_tt" && models != "mos_ss" && models != "mos_ff")
+            throw UsageError("--models takes mos_tt, mos_ss and mos_ff, got " + models);
+    for (double vdd : options.supplies)
+        if (!(vdd > 0.0)) throw UsageError("--supplies takes positive volts");
+    if (options.supplies.empty()) throw UsageError("--supplies needs at least one supply");
+
+    // Name every state that missed
+    auto result = cevtqa::scaling::runLeakageSweep(options);
+    int missed = 0;
+    for (const auto& row : result.fits)
+        if (!row.passed()) {
+            std::cerr << "cevtqa: leakage: missed: " << cevtqa::scaling::missText(row) << std::endl;
+            ++missed;
+        }
+    std::cout << "cevtqa: wrote " << options.out << "/leakage.csv, leakage_fits.csv and leakage.md" << std::endl;
+    return missed ? cevtqa::scaling::kLeakageMissed : 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -247,6 +295,7 @@ int main(int argc, char** argv) {
         if (args[0] == "compare") return compareCorner(args);
         if (args[0] == "findings") return findings(args, commandLine);
         if (args[0] == "sweep") return sweep(args, commandLine);
+        if (args[0] == "leakage") return leakage(args, commandLine);
         cevtqa::characterise::Options options;
         options.commandLine = commandLine;
         options.cache = "build/cache.sqlite";
