@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "scaling/leakage.h"
+#include "scaling/leakage_sweep.h"
 
 using namespace cevtqa;
 using scaling::LeakageSample;
@@ -248,4 +249,65 @@ TEST(LeakageGarbled, FittedPointOutsideRange) {
 
 TEST(LeakageGarbled, EmptyHeldOutList) {
     expectInvalid([] { scaling::leakageGate(handFit({kNano, kNano}), {}); }, "no held-out points");
+}
+
+TEST(LeakageTemperatures, GridAndHeldOutPoints) {
+    auto temperatures = scaling::leakageTemperatures();
+    std::vector<double> fitted, heldOut;
+    for (const auto& item : temperatures)
+        (item.role == scaling::LeakageRole::Fitted ? fitted : heldOut).push_back(item.temperature);
+    ASSERT_EQ(fitted.size(), 34u);
+    ASSERT_EQ(heldOut.size(), 66u);
+    EXPECT_DOUBLE_EQ(fitted.front(), -40.0);
+    EXPECT_DOUBLE_EQ(fitted.back(), 125.0);
+    EXPECT_DOUBLE_EQ(heldOut.front(), -38.75);
+    EXPECT_DOUBLE_EQ(heldOut.back(), 122.5);
+    EXPECT_NE(std::find(heldOut.begin(), heldOut.end(), 81.25), heldOut.end());
+    EXPECT_NE(std::find(heldOut.begin(), heldOut.end(), 42.5), heldOut.end());
+    EXPECT_TRUE(std::is_sorted(temperatures.begin(), temperatures.end(),
+                               [](const auto& a, const auto& b) { return a.temperature < b.temperature; }));
+}
+
+TEST(LeakageStates, StateAsInALeakageWhen) {
+    EXPECT_EQ(scaling::leakageState({"A", "B", "C"}, 0b101), "A&!B&C");
+    EXPECT_EQ(scaling::leakageState({"A"}, 0), "!A");
+}
+
+TEST(LeakageStates, EachStateFittedOnItsGridAndGatedOnTheRest) {
+    // Two states on a line; the second is 20% high at 81.25 C
+    std::vector<scaling::LeakagePoint> points;
+    for (const auto& item : scaling::leakageTemperatures())
+        for (const char* state : {"!A", "A"}) {
+            double watts = 1 * kNano + 0.01 * kNano * item.temperature;
+            if (std::string(state) == "A" && item.temperature == 81.25) watts *= 1.2;
+            points.push_back({"sg13g2_inv_8", state, "mos_tt", 1.2, item.temperature, item.role, watts, "session", 0});
+        }
+    auto rows = scaling::fitStates(points);
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[0].state, "!A");
+    EXPECT_TRUE(rows[0].passed());
+    EXPECT_EQ(rows[0].fit.segments, 1);
+    EXPECT_EQ(rows[1].state, "A");
+    EXPECT_TRUE(rows[1].fit.ok);
+    EXPECT_FALSE(rows[1].passed());
+    EXPECT_DOUBLE_EQ(rows[1].gate.worst.temperature, 81.25);
+    auto text = scaling::missText(rows[1]);
+    EXPECT_NE(text.find("sg13g2_inv_8 A at mos_tt and 1.20 V"), std::string::npos) << text;
+    EXPECT_NE(text.find("-16.7%"), std::string::npos) << text;
+    EXPECT_NE(text.find("81.25 C"), std::string::npos) << text;
+}
+
+TEST(LeakageStates, GarbledPointNamesItsState) {
+    std::vector<scaling::LeakagePoint> points;
+    for (const auto& item : scaling::leakageTemperatures())
+        points.push_back({"sg13g2_inv_8", "!A", "mos_tt", 0.9, item.temperature, item.role,
+                          item.temperature == 0.0 ? -1 * kPico : 1 * kNano, "session", 0});
+    try {
+        scaling::fitStates(points);
+        FAIL() << "a negative leakage was fitted";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("sg13g2_inv_8 !A at mos_tt and 0.9 V"), std::string::npos)
+            << error.what();
+        EXPECT_NE(std::string(error.what()).find("negative leakage"), std::string::npos) << error.what();
+    }
 }
