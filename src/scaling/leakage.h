@@ -10,7 +10,8 @@ namespace cevtqa::scaling {
 inline constexpr double kLeakageShare = 0.05;
 inline constexpr double kLeakageFloor = 10e-12;
 
-// Fitted range and segment counts, as in the leakage-estimation paper's piecewise-linear model
+// Range and most segments of the piecewise-linear model (after "Temperature-dependent leakage estimation",
+// section Thermal Dependency Linearization)
 inline constexpr double kLeakageLow = -40.0;
 inline constexpr double kLeakageHigh = 125.0;
 inline constexpr int kMostSegments = 12;
