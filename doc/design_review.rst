@@ -439,8 +439,8 @@ R4-11  found by sign-off in the second make full: fast_1p32V_m40C   high      me
 Review of the Release 1 report and Release 2 plan
 -------------------------------------------------
 
-These findings were made on the plan before step 5. DR18 concerns the leakage fits of a later step,
-which will name its test.
+These findings were made on the plan before step 5. DR18 and DR19 name the tests of step 7, which
+built the leakage and delay fits.
 
 =====  ===========================================================  ========  ===============================================  ===========================================================
 id     failing case                                                 severity  fix                                              covered by
@@ -449,9 +449,15 @@ DR20   shipped over cevtqa less one flips its sign where cevtqa's   medium    ta
        value is negative: -467.2 ps against +40.1 ps at                       10 ps and count every other entry in             (-467.2 ps against +40.1 ps and 9.9 ps counted in ps, 10 ps
        fast_1p32V_m40C reads -108% although the kit is 507 ps                 picoseconds; corner order takes the same rule    kept as a ratio), ``CompareErrors.ArcFiguresFromAHandCalculation``
        slower                                                                                                                  (a -5 ps entry), ``CornerOrder.ValueBelowTenPicoseconds``
-DR19   the CI sweep sample held out 40 C between the fitted         high      the sample sweeps 55 C as well, so 40 C lies     ``make sweep-sample`` in ``make test`` (``SWEEP_SAMPLE``: -40,
-       25 C and 125 C; nand3_1 rise missed by -5.5% at 0.300 V                between 25 and 55 C as in the full sweep         25, 40, 55 and 125 C), run in CI; the fit gate that uses it
-       and -6.7% at 0.25 V on a correct fit                                                                                    comes with the fits
+DR18   the leakage segment count was chosen on the gate's own       high      segments meet at their knots; the count is       unit ``LeakageGate.DR18KnotAndOffGridPointsAreChecked`` and
+       2.5 C points: nand3_1 state 000 at 1.2 V took 4 segments               chosen on the fitted 5 C points, each within     ``LeakageGate.DR18MissBetweenFittedPointsIsCaught``,
+       and missed by 12.2% at 83.75 C                                         half the bound; the 2.5 C and 1.25 C points      ``LeakageChoice.KeepsTryingPastAMiss``; integration
+                                                                              serve the gate only                              ``LeakageSweep.Nand3HeldOutPointAgainstPlainDeck`` (81.25 C);
+                                                                                                                               ``make leakage-sample`` in CI
+DR19   the CI sweep sample held out 40 C between the fitted         high      the sample sweeps 55 C as well, so 40 C lies     ``make sweep-sample`` in ``make test``: fits at -40, 25, 55 and
+       25 C and 125 C; nand3_1 rise missed by -5.5% at 0.300 V                between 25 and 55 C as in the full sweep         125 C, 40 C and the midpoints held out, any miss fails CI
+       and -6.7% at 0.25 V on a correct fit                                                                                    (worst 0.54 of the bound in this step's sample run); the
+                                                                                                                               slope-factor [[fault]] must miss it
 DR22   the corner budget claimed 5,300 transients against 11,600    medium    restate the rows from measurements, budget CI    CI stage times in each closing note; the sample's cap
        to 15,200 measured, and the Release 2 CI rows used 14 of               at twice the fastest machine's figure, cut the   (``SWEEP_SAMPLE_TRANSIENTS``, 600) fails CI before it is passed,
        the 15 minutes left                                                    sweep sample to inv_8 and nand3_1 from 1.20 V,   shown by ``cli.sweep_cap``

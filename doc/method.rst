@@ -618,8 +618,134 @@ cache. ``cevtqa sweep`` exits with status 3 when a point or a pick failed, after
 
 ``make test`` rebuilds the sweep sample (``make sweep-sample``): inv_8 and nand3_1 A to Y at mos_tt,
 -40, 25, 40, 55 and 125 C, from 1.20 V down to the floors, under a cap of 600 transients. Any failed
-point fails it. 55 C is in the sample because the fits of the next step hold out 40 C, which must lie
-between two fitted temperatures as in the full sweep.
+point fails it. 55 C is in the sample because its fits hold out 40 C, which must lie between two fitted
+temperatures as in the full sweep.
+
+Delay fits
+----------
+
+``cevtqa-fit`` fits the delay of every arc, edge and models section of a sweep's ``points.csv`` at each
+fitted temperature as
+
+.. code-block:: text
+
+   d(V) = K V / I(V),   I(V) = (n ln(1 + exp((V - Vt) / n)))^alpha,   n = alpha m vT
+
+with vT = kT/q. Well above threshold I(V) tends to (V - Vt)^alpha, and well below it to an exponential
+whose slope is set by m alone ("Limits of dynamic voltage scaling", section on the alpha-power model).
+The fit runs Eigen's Levenberg-Marquardt on the log of the delay, from 16 starting shapes (Vt 0.15, 0.3,
+0.45 and 0.6 V, alpha 1.3 and 2.0, m 1.2 and 1.6), with log K, Vt, log alpha and log m as the unknowns.
+The delay is evaluated in the log domain, so a part with a tiny alpha stays finite.
+
+=======================  ====================================================================
+item                     rule
+=======================  ====================================================================
+fitted points            the points of state ``ok`` on the 50 mV grid, from the top down to the
+                         swing floor
+fitted temperatures      -40, -15, 0, 25, 55, 85 and 125 C (``--fit-temperatures``)
+leave-one-out error      the worst \|prediction / measured - 1\| over the fitted points, each
+                         predicted by the fit with the same knees made without it, started from
+                         the whole fit
+split                    when the leave-one-out error passes 4%, at the fitted supply that
+                         leaves the lowest leave-one-out error; a second knee by the same rule
+                         when the split still passes 4%
+parts                    the top part fits K, Vt, alpha and m; each part below a knee takes K so
+                         that it meets the part above at the knee, and fits Vt, alpha and m;
+                         every part holds its parameters and one point more
+held-out temperatures    the log of the two neighbouring fits' delays at the supply,
+                         interpolated linearly in 1/T
+=======================  ====================================================================
+
+The log of the delay is interpolated rather than the parameters, because a part fitted on four to six
+points takes parameters that describe its own range only (nand3_1 A rise, mos_tt, -40 C below 0.35 V:
+alpha 2.4e-5 and Vt 1.41 V), and neighbouring temperatures split at different knees. On the step 6 sweep,
+interpolating the parameters missed 1,617 of 19,886 held-out points at -25, 40 and 105 C, the log delay
+linear in T missed 27, and linear in 1/T none (design review R7-4). Below threshold the log of the delay
+goes as 1/T, which this interpolation follows exactly.
+
+A fit fails with its reason when it has fewer than five points, a repeated supply, or a delay that is not
+a positive number.
+
+Held-out gate
+~~~~~~~~~~~~~
+
+A held-out point passes when the fit is within 5% of the measured delay or 2 ps, whichever is larger.
+The held-out points of a sweep are its 25 mV midpoints between two fitted supplies at the fitted
+temperatures, and every swept supply between fitted ones at the other temperatures (-25, 40 and 105 C
+in the full sweep). ``cevtqa-fit`` writes the files below into ``--out`` and exits with status 3 when a
+fit is missing or a held-out point misses its bound.
+
+=================  ==========================================================================
+file               content
+=================  ==========================================================================
+delay_fits.csv     one row per arc, edge, models section and temperature that passed: side
+                   state, fitted range, knees, leave-one-out and held-out errors, and K, Vt,
+                   alpha and m of up to three parts
+delay_heldout.csv  every held-out point with its prediction and share of the bound
+delay_fits.md      fit quality per cell, slope factors, the temperature-insensitive supply
+                   from the fits beside the measured one, and every miss
+=================  ==========================================================================
+
+``make test`` fits the sweep sample at -40, 25, 55 and 125 C and holds out 40 C and the midpoints, so 40 C
+lies between 25 and 55 C as in the full sweep (design review DR19). Any miss fails CI.
+
+``make test`` also runs ``cevtqa heldout`` on the committed ``reports/delay_fits.csv``. It draws two
+points for each arc, side state and models section from its own stream of a fixed seed: the temperature
+anywhere from -40 to 125 C, the first supply anywhere between the fits' lowest supply and the top, and
+the second within 0.3 V of the lowest, where the fits split. Each point is one transient that serves
+every edge of its side state, windowed from the predicted delay and rerun by the sweep's own rules. A
+point that fails to run misses. A point drawn where a fit was left out of the table is named and needs
+its ``fit:`` row on ``signoff/pending``.
+
+The slope-factor fault (``tests/faults/slope_factor.patch``) holds m at 1. Its command builds
+``cevtqa-fit`` alone in a fresh CMake folder of sign-off's copy and refits the sample's ``points.csv``.
+It must print "delay gate missed".
+
+Leakage fits
+------------
+
+``cevtqa leakage`` measures the leakage of every full input state, the power of every source as the
+corner flow adds it, with the operating-point deck at 100 temperatures in one run per cell, models
+section and supply (at most 400 operating points a session). It fits each state at 1.20 V and 0.90 V as
+a piecewise-linear function of temperature with uniform segments that meet at their knots
+("Temperature-dependent leakage estimation", section on piecewise-linear models). The knot values are
+fitted by least squares, each residual divided by its point's bound.
+
+=====================  ====================================================================
+item                   rule
+=====================  ====================================================================
+fitted points          -40 to 125 C every 5 C (34 points)
+held-out points        the 2.5 C midpoints and the points 1.25 C above each grid point
+                       (66 points)
+segment count          the smallest of 1 to 12 for which every fitted point lies within half
+                       its bound; every count is tried, because the result is not monotonic
+bound                  5% of the simulated leakage or 10 pW, whichever is larger
+=====================  ====================================================================
+
+The count is chosen on the fitted points alone. Choosing it on the gate's own points passed a gate that
+missed elsewhere (design review DR18). A state for which no count meets half the bound is a miss, as is
+a state with a held-out point past its bound. ``make test`` runs the leakage of inv_8 and nand3_1 at
+mos_tt (``make leakage-sample``). ``make sweep`` runs all six cells at the three models sections and
+copies ``leakage_fits.csv`` to ``reports/``. ``cevtqa leakage`` exits with status 3 when a state misses.
+
+k-factors
+---------
+
+``cevtqa kfactor`` takes the linear k-factor of each swept arc and edge at mos_tt and 25 C,
+k = (d(1.5) / d(1.2) - 1) / 0.3 V, from the sweep's own delays and from the shipped typ_1p20V_25C and
+typ_1p50V_25C tables at the reference point (the group without ``when``). Both predictions,
+d(1.2) (1 + k (V - 1.2)), start from the measured delay at 1.20 V and are set against the measured delay
+at every swept supply.
+
+It then writes the typ_1p20V_25C library of ``liberty/`` with ``k_volt_cell_rise``,
+``k_volt_cell_fall``, ``k_volt_rise_transition`` and ``k_volt_fall_transition`` from the shipped tables.
+Each swept cell gets a ``scaling_factors`` group with the median over its swept arcs, which OpenSTA
+applies ahead of the library's own factors, and the library keeps the median over every swept arc. It
+adds one ``operating_conditions`` group per supply from 1.65 V down (``V0p900`` for 0.90 V), with the
+nominal one as the default. ``sta/time_kfactor_path.tcl`` times the path of ``sta/kfactor_path.v``
+(inv_8, nand3_1 A with B and C high, inv_8, at inv_8's reference slew and load) with
+``set_operating_conditions`` at each supply from 1.65 V to 0.50 V in 50 mV steps, and the same path is
+run in ngspice at each supply.
 
 Stages
 ------

@@ -141,7 +141,6 @@ FitResult fitSweep(const std::vector<EdgePoint>& points, const FitOptions& optio
         const auto& row = rows[r];
         index[{{row.cell, row.related, row.kind, row.edge, row.models}, row.temperature}] = r;
     }
-    std::size_t fittedRows = rows.size();
 
     // Judge the held-out points of each arc
     std::vector<std::vector<GatePoint>> perRow;
@@ -221,7 +220,6 @@ FitResult fitSweep(const std::vector<EdgePoint>& points, const FitOptions& optio
     }
     if (all.empty()) throw std::runtime_error("fit: no held-out point lies between fitted supplies and temperatures");
     result.gate = judge(all);
-    (void)fittedRows;
     result.rows = std::move(rows);
     return result;
 }
@@ -235,7 +233,7 @@ void writeFits(const std::string& path, const std::vector<FitRow>& rows, const s
     for (int p = 1; p <= kMostParts; ++p) out << ",k" << p << ",vt" << p << ",alpha" << p << ",m" << p;
     out << "\n" << std::setprecision(9);
     for (const auto& row : rows) {
-        if (!row.ok) continue;
+        if (!row.ok || (row.hasHeldOut && !row.gate.pass)) continue;
         std::string knees;
         for (double knee : row.fit.knees) knees += (knees.empty() ? "" : " ") + number(knee, 4);
         out << compare::csvField(row.cell) << "," << compare::csvField(row.related) << "," << row.kind << ","

@@ -66,7 +66,8 @@ struct FitsAt {
 };
 double predictedDelay(const FitsAt& fits, double vdd, double temperature);
 
-// delay_fits.csv: one row per arc, edge, models section and temperature that passed, with up to three parts;
+// delay_fits.csv: one row per arc, edge, models section and temperature that was fitted and passed its
+// held-out points, with up to three parts;
 // the reader throws naming the file and line of a garbled row
 void writeFits(const std::string& path, const std::vector<FitRow>& rows, const std::string& madeBy);
 std::vector<FitRow> readFits(const std::string& path);
