@@ -547,3 +547,53 @@ R6-9   the sample from 1.20 V sees one of four crossings (nand3_1   low       ke
 R6-10  states ranked within 0.5% of each other are lumped, so the   low       the slowest state at the reference point is      not covered by a test
        state a sweep runs was not defined                                     taken, a tie to the first in vector order
 =====  ===========================================================  ========  ===============================================  ===========================================================
+
+Review of the step 7 changes
+----------------------------
+
+The reviewer was given the issue, the architecture and the proposed change: the log delay interpolated
+between neighbouring fits in place of their parameters, and the rules of parts, leave-one-out, the fit
+table, the fresh check of the committed fits and the slope-factor fault. Figures marked as estimated are
+the reviewer's own hand estimates.
+
+=====  ===========================================================  ========  ===============================================  ===========================================================
+id     failing case                                                 severity  fix                                              covered by
+=====  ===========================================================  ========  ===============================================  ===========================================================
+R7-1   the slope-factor fault would count as caught when its        high      the fault counts only when cevtqa-fit prints     sign-off's ``slope_factor`` [[fault]]; re-measured under the
+       command fails for a missing or stale ``points.csv``, and               "delay gate missed", which only a gate miss      step 7 rules on the sample: 8 fits miss, worst 17.6%
+       its planning figures came from other split rules                       prints; a missing file prints "can't be read"    (inv_8 A fall, -40 C, 0.425 V), 27 s with the build
+R7-2   the check of the committed fits could pass without judging   high      a point that fails to run misses; an empty       integration ``FreshCheck.CommittedRowsPassAndTenfoldKMisses``;
+       anything                                                               table, a table with no rows or no drawn point    unit ``DelayFits.GarbledTableFails``; ``cli.heldout_missing_fits``
+                                                                              fails
+R7-3   drawing only in intervals kept in the table lets the         high      each arc, side state and models section draws    not covered by a test; the check names every point drawn
+       commit move the points, and a uniform draw seldom reaches              from its own stream of the fixed seed over the   where a fit is left out, and fails when no ``fit:`` row
+       the lowest supplies where the fits miss (about 3% a point,             whole range; a point where a fit is left out is  covers it
+       estimated)                                                             named and needs its pending row; the second
+                                                                              point lies within 0.3 V of the lowest supply
+R7-4   below threshold the log delay goes as 1/T, so interpolating  medium    interpolate in 1/T                               unit ``DelayFit.TemperatureBetweenFitsByHand`` (weight 0.52395
+       it linearly in T reads 1.2 to 3.0% high at 0.2 V                                                                        at 40 C between 25 and 55 C); on the step 6 sweep the held-out
+       (estimated); 27 of 19,886 held-out points missed, all at                                                                temperatures' misses went from 27 to none
+       0.175 to 0.225 V
+R7-5   a lower part with alpha 2.4e-5 and Vt 1.41 V makes I(V)      medium    evaluate the log of the delay with both tails    unit ``DelayFit.SteepLowerPartStaysFinite`` (0.4986 us at
+       underflow in a plain evaluation; only ln K + Vt/(m vT) is              of the softplus in closed form; the              0.35 V and 2.197 us at 0.30 V); flagging parts whose K and Vt
+       identified in such a part                                              report gives m of the lowest part                are not identified is not built
+R7-6   a part of its parameters plus one point leaves an exact      medium    kept: parts of parameters plus three points      the full-sweep comparison of this step; not covered by a test
+       fit, and warm-started leave-one-out can read low                       raised the misses at fitted temperatures from
+                                                                              6 to 11; leave-one-out from all 16 starts gave
+                                                                              the same knees in 719 of 798 fits, a median
+                                                                              difference of 0.000 points, and a worst
+                                                                              held-out point of 1.59 of the bound against
+                                                                              1.10 warm
+R7-7   two points per arc, edge and models section are 240          medium    one transient per draw serves every edge of its  ``cli.heldout_cap``; the stage time in the closing note
+       transients with no cap                                                 side state; the check has its own transient
+                                                                              cap that counts reruns (400 in CI)
+R7-8   each lower part inherits the error of the part above at its  low       kept: parts are fitted top down, each lower one  unit ``DelayFit.FindsTheKneeOfTwoParts`` (knee at 0.60 V, the
+       knee, and the order with two knees is open                             meeting the one above at its knee                lower part within 1% at 0.375 V)
+R7-9   misses at held-out temperatures need pending rows too, and   medium    every row left out of the table, fitted or       ``make sweep`` runs ``cevtqa heldout`` with the seed of CI;
+       three fitted intervals have no held-out temperature                    interpolated, stands on pending by name; make    unit ``Pending.ProjectListHoldsNoAccuracyGate``
+                                                                              sweep runs the fresh check before committing
+R7-10  the fresh decks rest on figures that the table does not      low       slew and load come from the kit's grid by the    not covered by a test; reruns are counted in the check's
+       hold, and the step assumes a slew of at least 0.36 delays              sweep's own expression; a step too coarse for    output
+                                                                              the measured edges is rerun by the sweep's
+                                                                              step rule
+=====  ===========================================================  ========  ===============================================  ===========================================================

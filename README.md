@@ -18,13 +18,15 @@ The other cells, corners and analyses are listed in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make qa` | builds cevtqa, characterises the sample cells at the corner, merges the corner's library, runs sign-off's reference check and writes the comparison report under `build/report` |
-| `make test` | builds, runs the unit and integration tests, characterises the sample, rebuilds the sweep sample, runs sign-off, writes the comparison report and prints `signoff/pending` |
+| `make test` | builds, runs the unit and integration tests, characterises the sample, rebuilds the sweep sample with its fits, runs the leakage sample and the fresh check of the committed fits, runs sign-off, writes the comparison report and prints `signoff/pending` |
 | `make report` | writes the comparison report and copies it to `reports/` (run it after `make test`) |
 | `make committed` | characterises sg13g2_a221oi_1 and sg13g2_mux4_1 and copies their cell files to `liberty/CORNER/cells` |
 | `make full` | characterises the six cells at the five other shipped corners, commits each library under `liberty/CORNER`, runs sign-off and writes `reports/CORNER.md` |
 | `make remake CORNER=C CELLS=...` | characterises some cells again and puts them in place of their groups in `liberty/C/cevtqa_C.lib` |
-| `make sweep` | sweeps every arc of the six cells over supply and temperature at the three models sections and writes `reports/supply_temperature.md` |
-| `make sweep-sample` | the sweep sample that `make test` rebuilds (inv_8 and nand3_1 A to Y at mos_tt, five temperatures, 1.20 V down to the floors) |
+| `make sweep` | sweeps every arc of the six cells over supply and temperature at the three models sections, fits the delays and the leakage, runs the k-factor study and the fresh check, and writes `reports/supply_temperature.md`, `reports/delay_fits.csv` and `reports/leakage_fits.csv` |
+| `make sweep-sample` | the sweep sample that `make test` rebuilds (inv_8 and nand3_1 A to Y at mos_tt, five temperatures, 1.20 V down to the floors) and its fits at -40, 25, 55 and 125 C |
+| `make leakage-sample` | leakage of inv_8 and nand3_1 at mos_tt over temperature at 1.20 V and 0.90 V, fitted and judged |
+| `make heldout` | points drawn from `reports/delay_fits.csv` with a fixed seed, simulated afresh and judged against the fits |
 
 Both commands start with `tools/setup.sh qa` or `tools/setup.sh test`, which installs the missing Debian
 packages with apt-get (as root) and stops when ngspice, signoff, sta, yosys or `$PDK_ROOT/ihp-sg13g2` is
@@ -85,12 +87,29 @@ A point below a floor is reported with what was measured and is never used as a 
 (Supply and temperature sweep) gives the rules. `cevtqa sweep` exits with status 3 when a point or a
 pick failed, after writing every file, and `make test` fails on any failed point of the sample.
 
+`make sweep` then fits the delays and the leakage and measures the k-factors. The report goes on with
+these sections, and the fit tables go to `reports/`:
+
+| section | content |
+|---|---|
+| delay fits | fit quality per cell (worst leave-one-out and held-out error, knees), slope factors and their spread over temperature, the temperature-insensitive supply from the fits beside the measured one, and every miss |
+| fresh check of the committed fits | points drawn from `reports/delay_fits.csv`, simulated afresh |
+| leakage fits | segment counts and worst held-out error per cell, models section and supply |
+| k-factors | k per arc and edge from the sweep and from the shipped tables, what they predict at every supply, and a path timed in OpenSTA with `set_operating_conditions` against ngspice |
+
+A delay fit is held to 5% or 2 ps and a leakage fit to 5% or 10 pW, whichever is larger, on points that
+it was not fitted on. A fit or state that misses is left out of its table and listed on
+`signoff/pending` by name with its measured error. doc/method.rst (Delay fits, Leakage fits,
+k-factors) gives the rules.
+
 The program itself can be called directly:
 
     build/cmake/cevtqa characterise --corner typ_1p20V_25C --cells sg13g2_inv_8,sg13g2_nand3_1 -j 8
     build/cmake/cevtqa header --corner typ_1p20V_25C
     build/cmake/cevtqa sweep --cells sg13g2_nand3_1 --arcs sg13g2_nand3_1:A --models mos_tt \
       --temperatures -40,25,125 --top 1.20 --out build/sweep_nand3
+    build/cmake/cevtqa-fit --points build/sweep_nand3/points.csv --fit-temperatures -40,125 --out build/sweep_nand3
+    build/cmake/cevtqa leakage --cells sg13g2_nand3_1 --models mos_tt --supplies 1.20 --out build/leakage_nand3
     build/cmake/cevtqa compare --corner typ_1p50V_25C --library liberty/typ_1p50V_25C/cevtqa_typ_1p50V_25C.lib \
       --reference build/signoff/cevtqa/models/reference.typ_1p50V_25C.csv \
       --pin-capacitance liberty/typ_1p50V_25C/run/pin_capacitance.csv --out build/report/typ_1p50V_25C
