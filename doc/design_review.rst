@@ -566,7 +566,7 @@ R7-2   the check of the committed fits could pass without judging   high      a 
        anything                                                               table, a table with no rows or no drawn point    unit ``DelayFits.GarbledTableFails``; ``cli.heldout_missing_fits``
                                                                               fails
 R7-3   drawing only in intervals kept in the table lets the         high      each arc, side state and models section draws    not covered by a test; the check names every point drawn
-       commit move the points, and a uniform draw seldom reaches              from its own stream of the fixed seed over the   where a fit is left out, and fails when no ``fit:`` row
+       commit move the points, and a uniform draw seldom reaches              from its own stream of the fixed seed over the   where a fit is left out, and fails when no ``fits:delay:`` row
        the lowest supplies where the fits miss (about 3% a point,             whole range; a point where a fit is left out is  covers it
        estimated)                                                             named and needs its pending row; the second
                                                                               point lies within 0.3 V of the lowest supply

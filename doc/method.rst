@@ -695,7 +695,7 @@ anywhere from -40 to 125 C, the first supply anywhere between the fits' lowest s
 the second within 0.3 V of the lowest, where the fits split. Each point is one transient that serves
 every edge of its side state, windowed from the predicted delay and rerun by the sweep's own rules. A
 point that fails to run misses. A point drawn where a fit was left out of the table is named and needs
-its ``fit:`` row on ``signoff/pending``.
+its ``fits:delay:`` row on ``signoff/pending``.
 
 The slope-factor fault (``tests/faults/slope_factor.patch``) holds m at 1. Its command builds
 ``cevtqa-fit`` alone in a fresh CMake folder of sign-off's copy and refits the sample's ``points.csv``.

@@ -265,18 +265,18 @@ int heldOut(const std::vector<std::string>& args, const std::string& commandLine
         else throw UsageError("unknown option " + arg);
     }
 
+    auto rows = cevtqa::report::readPending(pending);
     auto check = cevtqa::scaling::runFreshCheck(options, fits);
 
     // A point in a left-out interval needs its fit on the pending list
-    auto rows = cevtqa::report::readPending(pending);
     int uncovered = 0;
     for (const auto& point : check.leftOut) {
-        std::string prefix = "fit:" + point.cell + "/" + point.related + "/";
+        std::string prefix = "fits:delay:" + point.cell + "/" + point.related + "/";
         bool listed = std::any_of(rows.begin(), rows.end(), [&](const cevtqa::report::PendingRow& row) {
             return row.key.rfind(prefix, 0) == 0 && row.key.find("/" + point.models + "/") != std::string::npos;
         });
         std::cout << "cevtqa: held-out check: not judged, fit left out: " << point.message << " at " << point.temperature
-                  << " C" << (listed ? "" : " (no fit: row on " + pending + ")") << std::endl;
+                  << " C" << (listed ? "" : " (no fits:delay: row on " + pending + ")") << std::endl;
         if (!listed) ++uncovered;
     }
 
