@@ -726,7 +726,9 @@ The count is chosen on the fitted points alone. Choosing it on the gate's own po
 missed elsewhere (design review DR18). A state for which no count meets half the bound is a miss, as is
 a state with a held-out point past its bound. ``make test`` runs the leakage of inv_8 and nand3_1 at
 mos_tt (``make leakage-sample``). ``make sweep`` runs all six cells at the three models sections and
-copies ``leakage_fits.csv`` to ``reports/``. ``cevtqa leakage`` exits with status 3 when a state misses.
+copies ``leakage_fits.csv``, which holds the states that passed, to ``reports/``. The states that missed
+are in ``leakage_misses.csv`` and on ``signoff/pending``. ``cevtqa leakage`` exits with status 3 when a
+state misses.
 
 k-factors
 ---------

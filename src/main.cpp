@@ -369,7 +369,7 @@ int leakage(const std::vector<std::string>& args, const std::string& commandLine
             std::cerr << "cevtqa: leakage: missed: " << cevtqa::scaling::missText(row) << std::endl;
             ++missed;
         }
-    std::cout << "cevtqa: wrote " << options.out << "/leakage.csv, leakage_fits.csv and leakage.md" << std::endl;
+    std::cout << "cevtqa: wrote " << options.out << "/leakage.csv, leakage_fits.csv, leakage_misses.csv and leakage.md" << std::endl;
     return missed ? cevtqa::scaling::kLeakageMissed : 0;
 }
 

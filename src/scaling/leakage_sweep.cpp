@@ -74,23 +74,27 @@ void writeTables(const LeakageSweepResult& result, const fs::path& folder) {
                << point.temperature << "," << point.watts << "," << roleName(point.role) << ","
                << compare::csvField(point.session) << "," << point.point << "\n";
 
-    // One fit per state, models section and supply
-    fits << comment << std::setprecision(9)
-         << "cell,state,models,vdd_v,segments,knots_w,fitted_ok,fitted_worst_share,fitted_worst_c,"
-            "held_out_error_pct,held_out_share,held_out_c,held_out_simulated_w,held_out_fitted_w,result,message\n";
+    // One fit per state, models section and supply; a state that missed goes to its own file, so the fit
+    // table holds only fits that passed
+    std::ostringstream misses;
+    const char* header = "cell,state,models,vdd_v,segments,knots_w,fitted_ok,fitted_worst_share,fitted_worst_c,"
+                         "held_out_error_pct,held_out_share,held_out_c,held_out_simulated_w,held_out_fitted_w,message\n";
+    fits << comment << std::setprecision(9) << header;
+    misses << comment << std::setprecision(9) << header;
     for (const auto& row : result.fits) {
         std::ostringstream knots;
         knots << std::setprecision(9);
         for (std::size_t k = 0; k < row.fit.knots.size(); ++k) knots << (k ? " " : "") << row.fit.knots[k];
-        fits << row.cell << "," << compare::csvField(row.state) << "," << row.models << "," << row.vdd << ","
-             << row.fit.segments << "," << knots.str() << "," << row.fit.ok << "," << row.fit.worstShare << ","
-             << row.fit.worstTemperature << "," << 100.0 * row.gate.worstError << "," << row.gate.worstShare << ","
-             << row.gate.worst.temperature << "," << row.gate.worst.watts << "," << row.gate.fittedValue << ","
-             << (row.passed() ? "pass" : "miss") << "," << compare::csvField(row.passed() ? "" : missText(row))
-             << "\n";
+        auto& out = row.passed() ? fits : misses;
+        out << row.cell << "," << compare::csvField(row.state) << "," << row.models << "," << row.vdd << ","
+            << row.fit.segments << "," << knots.str() << "," << row.fit.ok << "," << row.fit.worstShare << ","
+            << row.fit.worstTemperature << "," << 100.0 * row.gate.worstError << "," << row.gate.worstShare << ","
+            << row.gate.worst.temperature << "," << row.gate.worst.watts << "," << row.gate.fittedValue << ","
+            << compare::csvField(row.passed() ? "" : missText(row)) << "\n";
     }
     writeFile(folder / "leakage.csv", points.str());
     writeFile(folder / "leakage_fits.csv", fits.str());
+    writeFile(folder / "leakage_misses.csv", misses.str());
 }
 
 }  // namespace

@@ -79,7 +79,8 @@ std::vector<LeakageFitRow> fitStates(const std::vector<LeakagePoint>& points);
 // One line naming a state that missed, with its measured error
 std::string missText(const LeakageFitRow& row);
 
-// Run the sessions, fit every state, write leakage.csv, leakage_fits.csv and leakage.md to options.out
+// Run the sessions, fit every state, write leakage.csv, leakage_fits.csv (states that passed),
+// leakage_misses.csv and leakage.md to options.out
 LeakageSweepResult runLeakageSweep(const LeakageSweepOptions& options);
 
 }  // namespace cevtqa::scaling
