@@ -122,9 +122,16 @@ std::string fitMarkdown(const scaling::FitResult& result, const std::vector<scal
           "fitted supplies and every point of the other swept temperatures are held out. At those temperatures the "
           "parameters are interpolated between the two fitted neighbours. A held-out point passes within 5% or 2 ps, "
           "whichever is larger. The fits were made by `" << commandLine << "`.\n\n";
+    int missed = 0;
+    for (const auto& row : result.rows)
+        if (!row.ok || (row.hasHeldOut && !row.gate.pass)) ++missed;
     md << "All " << result.gate.points << " held-out points: worst " << percent(result.gate.worstError) << " ("
-       << fixed(result.gate.worstShare, 2) << " of the bound) at " << result.gate.worstLabel << ". The gate "
-       << (result.pass ? "passes." : "misses.") << "\n\n";
+       << fixed(result.gate.worstShare, 2) << " of the bound) at " << result.gate.worstLabel << ". ";
+    if (missed)
+        md << missed << " of " << result.rows.size() << " rows miss. They are left out of `delay_fits.csv` and listed "
+           << "under Misses below.\n\n";
+    else
+        md << "Every row passes.\n\n";
 
     // Quality per cell and models section
     struct Quality {
