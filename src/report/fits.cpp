@@ -120,7 +120,7 @@ std::string fitMarkdown(const scaling::FitResult& result, const std::vector<scal
     md << " on the 50 mV supplies down to its swing floor, as d(V) = K V / I(V) with I(V) = (n ln(1 + exp((V - Vt)/n)))^alpha "
           "and n = alpha m vT. A fit whose leave-one-out error passes 4% is split at a knee. The 25 mV midpoints between "
           "fitted supplies and every point of the other swept temperatures are held out. At those temperatures the "
-          "parameters are interpolated between the two fitted neighbours. A held-out point passes within 5% or 2 ps, "
+          "log of the delay is interpolated in 1/T between the two fitted neighbours. A held-out point passes within 5% or 2 ps, "
           "whichever is larger. The fits were made by `" << commandLine << "`.\n\n";
     int missed = 0;
     for (const auto& row : result.rows)
