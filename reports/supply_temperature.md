@@ -926,7 +926,7 @@ None.
 | reruns, finer step | 765 |
 ## Delay fits
 
-Each arc, edge and models section is fitted at -40 C, -15 C, 0 C, 25 C, 55 C, 85 C, 125 C on the 50 mV supplies down to its swing floor, as d(V) = K V / I(V) with I(V) = (n ln(1 + exp((V - Vt)/n)))^alpha and n = alpha m vT. A fit whose leave-one-out error passes 4% is split at a knee. The 25 mV midpoints between fitted supplies and every point of the other swept temperatures are held out. At those temperatures the parameters are interpolated between the two fitted neighbours. A held-out point passes within 5% or 2 ps, whichever is larger. The fits were made by `cevtqa-fit --points build/sweep/points.csv --out build/sweep -j 6`.
+Each arc, edge and models section is fitted at -40 C, -15 C, 0 C, 25 C, 55 C, 85 C, 125 C on the 50 mV supplies down to its swing floor, as d(V) = K V / I(V) with I(V) = (n ln(1 + exp((V - Vt)/n)))^alpha and n = alpha m vT. A fit whose leave-one-out error passes 4% is split at a knee. The 25 mV midpoints between fitted supplies and every point of the other swept temperatures are held out. At those temperatures the log of the delay is interpolated in 1/T between the two fitted neighbours. A held-out point passes within 5% or 2 ps, whichever is larger. The fits were made by `cevtqa-fit --points build/sweep/points.csv --out build/sweep -j 6`.
 
 All 42834 held-out points: worst -5.5% (1.10 of the bound) at sg13g2_a221oi_1 A2 fall mos_ss -40 C 0.225 V. 6 of 1140 rows miss. They are left out of `delay_fits.csv` and listed under Misses below.
 
@@ -1506,4 +1506,4 @@ The path is inv_8, nand3_1 A (B and C high) and inv_8, driven by a 329.4 ps inpu
 | 0.500 | rise | 617.2 | 9873.5 | 0.063 | 0.188 | 0.115 | 0.046 |
 | 0.500 | fall | 975.8 | 19768.7 | 0.049 | 0.187 | 0.049 | 0.045 |
 
-The run took 0.0 s of ngspice in 33 sessions (33 replayed from the cache) and 0.5 s of wall time.
+The run took 0.0 s of ngspice in 33 sessions (33 replayed from the cache) and 0.6 s of wall time.
