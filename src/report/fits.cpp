@@ -23,6 +23,9 @@ using scaling::FitRow;
 constexpr double kLeastRatioDelay = 10e-12;
 constexpr double kScanStep = 0.001;
 
+// A lowest part this steep is a power law above its own threshold, not a subthreshold exponential
+constexpr double kSteepAlpha = 4.0;
+
 std::string fixed(double value, int digits) {
     std::ostringstream text;
     text << std::fixed << std::setprecision(digits) << value;
@@ -178,8 +181,15 @@ std::string fitMarkdown(const scaling::FitResult& result, const std::vector<scal
     for (const auto& row : result.rows)
         if (row.ok && !row.interpolated) byEdge[{{row.cell, row.related, row.kind, row.edge}, row.models}][row.temperature] = &row;
     md << "### Slope factors\n\n";
+    int steep = 0;
+    for (const auto& [key, rows] : byEdge)
+        for (const auto& [t, row] : rows)
+            if (row->fit.parts.back().model.alpha > kSteepAlpha) ++steep;
     md << "The slope factor m of the lowest part sets the subthreshold slope. Its spread is the largest less the "
-          "smallest over the fitted temperatures.\n\n";
+          "smallest over the fitted temperatures. A lowest part with alpha above " << fixed(kSteepAlpha, 0)
+       << " follows a steep power law above its own Vt, and its m sets no slope. Its m is shown in parentheses and "
+          "left out of the spread ("
+       << steep << " of the fits).\n\n";
     std::vector<std::string> columns{"arc", "models"};
     for (double t : temperatures) columns.push_back("m at " + degrees(t));
     columns.push_back("spread");
@@ -193,10 +203,14 @@ std::string fitMarkdown(const scaling::FitResult& result, const std::vector<scal
                 cells.push_back("none");
                 continue;
             }
-            double m = found->second->fit.parts.back().model.m;
-            least = std::min(least, m);
-            most = std::max(most, m);
-            cells.push_back(fixed(m, 2));
+            const auto& model = found->second->fit.parts.back().model;
+            if (model.alpha > kSteepAlpha) {
+                cells.push_back("(" + fixed(model.m, 2) + ")");
+                continue;
+            }
+            least = std::min(least, model.m);
+            most = std::max(most, model.m);
+            cells.push_back(fixed(model.m, 2));
         }
         cells.push_back(most >= least ? fixed(most - least, 2) : "none");
         md << tableRow(cells);
