@@ -728,7 +728,7 @@ a state with a held-out point past its bound. ``make test`` runs the leakage of 
 mos_tt (``make leakage-sample``). ``make sweep`` runs all six cells at the three models sections and
 copies ``leakage_fits.csv``, which holds the states that passed, to ``reports/``. In the make sweep of
 step 7, 60 of 684 states missed, all at mos_ss. For each of them no count up to 12 holds every fitted
-point within half the bound, and the best count leaves a point 0.501 to 0.684 of the bound off. The states that missed
+point within half the bound, and the best count leaves a point 0.500 to 0.684 of the bound off. The states that missed
 are in ``leakage_misses.csv`` and on ``signoff/pending``. ``cevtqa leakage`` exits with status 3 when a
 state misses.
 
