@@ -9,6 +9,7 @@
 #include <thread>
 #include <vector>
 
+#include "command_line.h"
 #include "report/fits.h"
 #include "scaling/fits.h"
 #include "scaling/points.h"
@@ -20,30 +21,10 @@ const char* kUsage =
     "Fits every arc, edge and models section of a sweep's points.csv at the fitted temperatures and judges the\n"
     "fits on the held-out points. Exit status 3 when a fit is missing or a held-out point misses its bound.\n";
 
-struct UsageError : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
-
-std::vector<std::string> split(const std::string& text) {
-    std::vector<std::string> items;
-    std::stringstream stream(text);
-    for (std::string item; std::getline(stream, item, ',');)
-        if (!item.empty()) items.push_back(item);
-    return items;
-}
-
-double number(const std::string& text, const std::string& option) {
-    std::size_t used = 0;
-    double value = 0.0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size() || !std::isfinite(value))
-        throw UsageError(option + " needs a number, got '" + text + "'");
-    return value;
-}
+using cevtqa::cli::number;
+using cevtqa::cli::positive;
+using cevtqa::cli::split;
+using cevtqa::cli::UsageError;
 
 }  // namespace
 
@@ -68,11 +49,8 @@ int main(int argc, char** argv) {
             else if (arg == "--fit-temperatures") {
                 options.fitTemperatures.clear();
                 for (const auto& item : split(value())) options.fitTemperatures.push_back(number(item, arg));
-            } else if (arg == "-j") {
-                double workers = number(value(), arg);
-                if (workers < 1 || workers != std::floor(workers)) throw UsageError("-j needs a positive whole number");
-                options.workers = static_cast<int>(workers);
-            } else throw UsageError("unknown option " + arg);
+            } else if (arg == "-j") options.workers = positive(value(), arg);
+            else throw UsageError("unknown option " + arg);
         }
         if (pointsPath.empty() || out.empty()) throw UsageError("--points and --out are required");
 

@@ -12,6 +12,7 @@
 #include <vector>
 
 #include "char/corner.h"
+#include "command_line.h"
 #include "compare/capacitance.h"
 #include "compare/corners.h"
 #include "compare/errors.h"
@@ -31,9 +32,10 @@
 
 namespace {
 
-struct UsageError : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
+using cevtqa::cli::number;
+using cevtqa::cli::positive;
+using cevtqa::cli::split;
+using cevtqa::cli::UsageError;
 
 const char* kUsage =
     "usage: cevtqa characterise --corner CORNER --cells CELL[,CELL...] [-j N] [--lib-root DIR]\n"
@@ -50,27 +52,6 @@ const char* kUsage =
     "       cevtqa kfactor --points FILE [--library FILE] [--out DIR] [-j N] [--cache FILE | --no-cache]\n"
     "       cevtqa leakage --cells CELL[,CELL...] [--models M[,M...]] [--supplies V[,V...]] [--out DIR] [-j N]\n"
     "                      [--most-points N] [--pdk NAME] [--cache FILE | --no-cache]\n";
-
-std::vector<std::string> split(const std::string& text) {
-    std::vector<std::string> items;
-    std::stringstream stream(text);
-    std::string item;
-    while (std::getline(stream, item, ','))
-        if (!item.empty()) items.push_back(item);
-    return items;
-}
-
-int positive(const std::string& text, const std::string& option) {
-    std::size_t used = 0;
-    int value = 0;
-    try {
-        value = std::stoi(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != text.size() || value < 1) throw UsageError(option + " needs a positive whole number");
-    return value;
-}
 
 namespace fs = std::filesystem;
 
@@ -179,18 +160,6 @@ int findings(const std::vector<std::string>& args, const std::string& commandLin
     return 0;
 }
 
-double number(const std::string& text, const std::string& option) {
-    std::size_t used = 0;
-    double value = 0.0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != text.size() || !std::isfinite(value)) throw UsageError(option + " needs a number, got '" + text + "'");
-    return value;
-}
-
 // Supply and temperature sweep; exit status 3 when a point or a pick failed
 int sweep(const std::vector<std::string>& args, const std::string& commandLine) {
     cevtqa::scaling::SweepOptions options;
@@ -296,7 +265,7 @@ int heldOut(const std::vector<std::string>& args, const std::string& commandLine
               << check.gate.worstError * 100.0 << "% (" << check.gate.worstShare << " of the bound); "
               << check.transients << " transients, " << check.sessionSeconds << " s of ngspice; wrote " << options.out
               << "/fresh_check.csv" << std::endl;
-    std::ofstream(options.out + "/fresh_check.md") << cevtqa::report::freshCheckMarkdown(check, commandLine);
+    writeText(options.out + "/fresh_check.md", cevtqa::report::freshCheckMarkdown(check, commandLine));
     return check.pass && !uncovered ? 0 : cevtqa::scaling::kPointsFailed;
 }
 

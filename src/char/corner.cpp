@@ -51,6 +51,19 @@ void writeSummary(const Run& run, const std::string& folder, const std::vector<s
               << " transients) replayed from the cache" << std::endl;
 }
 
+liberty::Group openCorner(Run& run) {
+    const auto& options = run.options;
+    run.kit = options.pdkRoot.empty() ? kit::openKitFromEnvironment(options.pdk) : kit::openKit(options.pdkRoot, options.pdk);
+    run.corner = kit::cornerFromName(options.corner);
+    std::string libertyPath = options.shippedLiberty.empty() ? run.kit.shippedLiberty(options.corner) : options.shippedLiberty;
+    liberty::Group library = liberty::parseFile(libertyPath);
+    run.header = liberty::readHeader(library, libertyPath);
+    liberty::checkCorner(run.header, options.corner);
+    if (!options.cache.empty())
+        run.cache = std::make_shared<spice::ResultCache>(options.cache, run.kit, spice::ngspiceVersion());
+    return library;
+}
+
 int characteriseCorner(const Options& options) {
     Run run;
     run.options = options;
@@ -60,14 +73,7 @@ int characteriseCorner(const Options& options) {
     fs::remove_all(folder);
 
     // Check the corner's header
-    run.kit = options.pdkRoot.empty() ? kit::openKitFromEnvironment(options.pdk) : kit::openKit(options.pdkRoot, options.pdk);
-    run.corner = kit::cornerFromName(options.corner);
-    std::string libertyPath = options.shippedLiberty.empty() ? run.kit.shippedLiberty(options.corner) : options.shippedLiberty;
-    liberty::Group library = liberty::parseFile(libertyPath);
-    run.header = liberty::readHeader(library, libertyPath);
-    liberty::checkCorner(run.header, options.corner);
-    if (!options.cache.empty())
-        run.cache = std::make_shared<spice::ResultCache>(options.cache, run.kit, spice::ngspiceVersion());
+    liberty::Group library = openCorner(run);
     std::cout << "cevtqa: corner " << run.corner.name << ": " << run.corner.models << ", " << run.corner.vdd << " V, "
               << run.corner.temperature << " C, " << options.cells.size() << " cells, " << options.workers
               << " workers" << std::endl;

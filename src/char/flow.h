@@ -158,6 +158,10 @@ public:
 inline const std::vector<std::string> kTableNames = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
 
 // Stages in run order
+// Open the kit, the corner, its shipped header (checked against the corner's name) and the result cache from
+// run.options; returns the shipped library
+liberty::Group openCorner(Run& run);
+
 void readCells(Run& run, const liberty::Group& library);
 void operatingPoints(Run& run);
 void buildArcs(Run& run);

@@ -1,11 +1,13 @@
 // Kit paths, corners, ports and areas
 #include "kit/kit.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iomanip>
 #include <regex>
 #include <sstream>
 
@@ -91,6 +93,14 @@ Kit openKitFromEnvironment(const std::string& pdk) {
     const char* root = std::getenv("PDK_ROOT");
     if (root == nullptr || *root == '\0') throw Error("PDK_ROOT is not set");
     return openKit(root, pdk);
+}
+
+std::string supplyText(double vdd) {
+    std::ostringstream text;
+    text << std::fixed << std::setprecision(4) << vdd;
+    std::string value = text.str();
+    std::replace(value.begin(), value.end(), '.', 'p');
+    return value + "V";
 }
 
 Corner cornerFromName(const std::string& name) {

@@ -41,6 +41,9 @@ struct Corner {
 };
 Corner cornerFromName(const std::string& name);  // throws Error for an unknown prefix or garbled name
 
+// Supply as the sweeps write it in corner and session names, to 0.1 mV (1p2000V)
+std::string supplyText(double vdd);
+
 // Subcircuit ports in netlist order; throws Error when the cell is missing
 std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::string& cell);
 

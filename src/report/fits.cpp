@@ -11,6 +11,7 @@
 #include <stdexcept>
 #include <tuple>
 
+#include "report/markdown.h"
 #include "scaling/insensitive.h"
 
 namespace cevtqa::report {
@@ -26,29 +27,12 @@ constexpr double kScanStep = 0.001;
 // A lowest part this steep is a power law above its own threshold, not a subthreshold exponential
 constexpr double kSteepAlpha = 4.0;
 
-std::string fixed(double value, int digits) {
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(digits) << value;
-    return text.str();
-}
+using markdown::fixed;
+using markdown::tableHead;
+using markdown::tableRow;
 
 std::string percent(double share) { return fixed(share * 100.0, 1) + "%"; }
 std::string degrees(double temperature) { return std::to_string(std::lround(temperature)) + " C"; }
-
-std::string tableHead(const std::vector<std::string>& columns) {
-    std::string head = "|", rule = "|";
-    for (const auto& column : columns) {
-        head += " " + column + " |";
-        rule += "---|";
-    }
-    return head + "\n" + rule + "\n";
-}
-
-std::string tableRow(const std::vector<std::string>& cells) {
-    std::string row = "|";
-    for (const auto& cell : cells) row += " " + cell + " |";
-    return row + "\n";
-}
 
 using EdgeKey = std::tuple<std::string, std::string, std::string, std::string>;
 

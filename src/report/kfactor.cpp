@@ -5,6 +5,8 @@
 #include <iomanip>
 #include <sstream>
 
+#include "report/markdown.h"
+
 namespace cevtqa::report {
 
 namespace {
@@ -14,11 +16,7 @@ using scaling::PathDelays;
 
 constexpr double kSameVolts = 1e-6;
 
-std::string fixed(double value, int digits) {
-    std::ostringstream out;
-    out << std::fixed << std::setprecision(digits) << value;
-    return out.str();
-}
+using markdown::fixed;
 
 std::string picoseconds(double seconds) { return fixed(seconds * 1e12, 1); }
 

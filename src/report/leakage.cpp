@@ -6,17 +6,17 @@
 #include <sstream>
 #include <vector>
 
+#include "report/markdown.h"
+
 namespace cevtqa::report {
 
 namespace {
 
 using scaling::LeakageFitRow;
 
-std::string fixed(double value, int digits) {
-    std::ostringstream out;
-    out << std::fixed << std::setprecision(digits) << value;
-    return out.str();
-}
+using markdown::fixed;
+using markdown::tableHead;
+using markdown::tableRow;
 
 std::string degrees(double temperature) {
     std::ostringstream out;
@@ -25,18 +25,6 @@ std::string degrees(double temperature) {
 }
 
 std::string signedPercent(double share) { return (share >= 0.0 ? "+" : "") + fixed(100.0 * share, 1) + "%"; }
-
-std::string tableRow(const std::vector<std::string>& cells) {
-    std::string row = "|";
-    for (const auto& cell : cells) row += " " + cell + " |";
-    return row + "\n";
-}
-
-std::string tableHead(const std::vector<std::string>& columns) {
-    std::string rule = "|";
-    for (std::size_t k = 0; k < columns.size(); ++k) rule += "---|";
-    return tableRow(columns) + rule + "\n";
-}
 
 bool sameGroup(const LeakageFitRow& a, const LeakageFitRow& b) {
     return a.cell == b.cell && a.models == b.models && a.vdd == b.vdd;

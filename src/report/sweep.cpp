@@ -12,6 +12,7 @@
 #include <stdexcept>
 
 #include "compare/csv.h"
+#include "report/markdown.h"
 
 namespace cevtqa::report {
 
@@ -25,12 +26,8 @@ using scaling::SweepResult;
 constexpr double kSameVolts = 1e-6;
 constexpr double kSameDegrees = 1e-9;
 
-// Numbers as the report writes them
-std::string fixed(double value, int digits) {
-    std::ostringstream out;
-    out << std::fixed << std::setprecision(digits) << value;
-    return out.str();
-}
+using markdown::fixed;
+using markdown::tableHead;
 
 std::string supply(double vdd) { return fixed(vdd, 3); }
 
@@ -220,20 +217,10 @@ std::string noCrossingText(const SweepResult& result) {
     return "none between the floor and " + fixed(result.options.top, 2) + " V";
 }
 
-// Table heading row and its rule
-std::string tableHead(const std::vector<std::string>& columns) {
-    std::string head = "|", rule = "|";
-    for (const auto& column : columns) {
-        head += " " + column + " |";
-        rule += "---|";
-    }
-    return head + "\n" + rule + "\n";
-}
-
-std::string tableRow(const std::vector<std::string>& cells) {
-    std::string row = "|";
-    for (const auto& cell : cells) row += " " + cellText(cell) + " |";
-    return row + "\n";
+// Row with every cell escaped for a table
+std::string tableRow(std::vector<std::string> cells) {
+    for (auto& cell : cells) cell = cellText(cell);
+    return markdown::tableRow(cells);
 }
 
 void writeIntroduction(std::ostringstream& md, const SweepResult& result) {

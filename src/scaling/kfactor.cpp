@@ -100,7 +100,7 @@ double kFactor(double nominalDelay, double upperDelay) {
     return (upperDelay / nominalDelay - 1.0) / (kUpperSupply - kNominalSupply);
 }
 
-double predictedDelay(double nominalDelay, double k, double vdd) {
+double linearDelay(double nominalDelay, double k, double vdd) {
     return nominalDelay * (1.0 + k * (vdd - kNominalSupply));
 }
 
@@ -200,8 +200,8 @@ ArcStudy studyArc(const MeasuredSeries& series, const ShippedFactor& shipped) {
     study.measuredK = kFactor(study.nominalDelay, study.upperDelay);
     for (std::size_t k = 0; k < series.supplies.size(); ++k) {
         double vdd = series.supplies[k], measured = series.delays[k];
-        study.supplies.push_back({vdd, measured, predictedDelay(study.nominalDelay, study.measuredK, vdd) / measured,
-                                  predictedDelay(study.nominalDelay, shipped.k, vdd) / measured});
+        study.supplies.push_back({vdd, measured, linearDelay(study.nominalDelay, study.measuredK, vdd) / measured,
+                                  linearDelay(study.nominalDelay, shipped.k, vdd) / measured});
     }
     return study;
 }

@@ -17,7 +17,7 @@ inline constexpr double kUpperSupply = 1.50;
 double kFactor(double nominalDelay, double upperDelay);
 
 // d(1.2) (1 + k (V - 1.2))
-double predictedDelay(double nominalDelay, double k, double vdd);
+double linearDelay(double nominalDelay, double k, double vdd);
 
 // One arc and output edge
 struct ArcEdge {

@@ -31,13 +31,6 @@ namespace {
 
 const std::string kSetupCorner = "typ_1p20V_25C";
 
-std::string supplyText(double vdd) {
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(4) << vdd;
-    std::string value = text.str();
-    std::replace(value.begin(), value.end(), '.', 'p');
-    return value + "V";
-}
 
 std::string figure(double value, int digits) {
     std::ostringstream out;
@@ -178,15 +171,11 @@ LeakageSweepResult runLeakageSweep(const LeakageSweepOptions& options) {
     characterise::Run run;
     run.options.corner = kSetupCorner;
     run.options.cells = options.cells;
-    run.kit = options.pdkRoot.empty() ? kit::openKitFromEnvironment(options.pdk) : kit::openKit(options.pdkRoot, options.pdk);
-    run.corner = kit::cornerFromName(kSetupCorner);
-    std::string libertyPath = run.kit.shippedLiberty(kSetupCorner);
-    liberty::Group library = liberty::parseFile(libertyPath);
-    run.header = liberty::readHeader(library, libertyPath);
+    run.options.pdkRoot = options.pdkRoot;
+    run.options.pdk = options.pdk;
+    run.options.cache = options.cache;
+    liberty::Group library = characterise::openCorner(run);
     characterise::readCells(run, library);
-    std::shared_ptr<spice::ResultCache> cache;
-    if (!options.cache.empty())
-        cache = std::make_shared<spice::ResultCache>(options.cache, run.kit, spice::ngspiceVersion());
 
     // Share each cell's temperatures out over sessions of at most kMostSessionPoints
     auto temperatures = leakageTemperatures();
@@ -204,7 +193,7 @@ LeakageSweepResult runLeakageSweep(const LeakageSweepOptions& options) {
                                              temperatures.begin() + (part + 1) * temperatures.size() / parts);
                     std::vector<double> list;
                     for (const auto& temperature : item.temperatures) list.push_back(temperature.temperature);
-                    kit::Corner corner{models + "_" + supplyText(vdd), models, vdd, 25.0};
+                    kit::Corner corner{models + "_" + kit::supplyText(vdd), models, vdd, 25.0};
                     auto session = characterise::dcSession(setup, corner, list);
                     session.name = setup.name + "_" + corner.name + "_leakage" +
                                    (parts > 1 ? "_" + std::to_string(part + 1) + "of" + std::to_string(parts) : "");
@@ -220,7 +209,7 @@ LeakageSweepResult runLeakageSweep(const LeakageSweepOptions& options) {
                                  " operating points would pass the cap of " + std::to_string(options.mostPoints));
     std::cout << "cevtqa: leakage: " << sessions.size() << " sessions, " << result.operatingPoints
               << " operating points at " << temperatures.size() << " temperatures" << std::endl;
-    auto results = spice::runSessions(run.kit, options.out + "/run", sessions, options.workers, cache.get(), "leakage");
+    auto results = spice::runSessions(run.kit, options.out + "/run", sessions, options.workers, run.cache.get(), "leakage");
 
     // Add up every source of every point; a failed session or a missing field stops the run
     for (std::size_t s = 0; s < sessions.size(); ++s) {

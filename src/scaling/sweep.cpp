@@ -50,13 +50,6 @@ constexpr double kLowBand = 0.3;
 
 double onGrid(double vdd) { return std::round(vdd * 1e4) / 1e4; }
 
-std::string supplyText(double vdd) {
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(4) << vdd;
-    std::string value = text.str();
-    std::replace(value.begin(), value.end(), '.', 'p');
-    return value + "V";
-}
 
 bool sameTemperature(double a, double b) { return std::fabs(a - b) < 1e-9; }
 
@@ -148,15 +141,9 @@ void openRun(Context& context) {
     run.options.workers = options.workers;
     run.options.runRoot = options.out + "/run";
     run.options.cache = options.cache;
-    run.kit = options.pdkRoot.empty() ? kit::openKitFromEnvironment(options.pdk) : kit::openKit(options.pdkRoot, options.pdk);
-    run.corner = kit::cornerFromName(run.options.corner);
-    std::string libertyPath = run.kit.shippedLiberty(run.options.corner);
-    liberty::Group library = liberty::parseFile(libertyPath);
-    run.header = liberty::readHeader(library, libertyPath);
-    liberty::checkCorner(run.header, run.options.corner);
-    if (!options.cache.empty())
-        run.cache = std::make_shared<spice::ResultCache>(options.cache, run.kit, spice::ngspiceVersion());
-
+    run.options.pdkRoot = options.pdkRoot;
+    run.options.pdk = options.pdk;
+    liberty::Group library = characterise::openCorner(run);
     characterise::readCells(run, library);
     characterise::operatingPoints(run);
     characterise::buildArcs(run);
@@ -275,7 +262,7 @@ void measureFloors(Context& context) {
         if (!swept.count(setup.name)) continue;
         for (const auto& models : options.models)
             for (double vdd : floorSupplies()) {
-                kit::Corner corner{models + "_" + supplyText(vdd), models, vdd, 25.0};
+                kit::Corner corner{models + "_" + kit::supplyText(vdd), models, vdd, 25.0};
                 auto session = characterise::dcSession(setup, corner, options.temperatures);
                 session.name = setup.name + "_" + corner.name + "_floor";
                 sessions.push_back(session);
@@ -376,7 +363,7 @@ spice::Session renderJobs(const Context& context, const std::vector<Job>& jobs, 
     const auto& pin = pinArc(context, arc);
     const auto& setup = context.run.cells[pin.cell].setup;
     double vdd = jobs[members.front()].vdd;
-    kit::Corner corner{first.models + "_" + supplyText(vdd), first.models, vdd, 25.0};
+    kit::Corner corner{first.models + "_" + kit::supplyText(vdd), first.models, vdd, 25.0};
     if (arc.kind == "three_state_enable") {
         std::vector<characterise::ControlDeckPoint> points;
         for (std::size_t j : members) {
@@ -535,7 +522,7 @@ void runJobs(Context& context, std::vector<Job>& jobs, const std::string& label)
         for (const auto& [key, list] : groups) {
             const auto& arc = context.arcs[std::get<0>(key)];
             std::string name = arc.cell + "_" + arc.related + (arc.kind == "three_state_enable" ? "_enable" : "") + "_" +
-                               std::get<1>(key) + "_" + supplyText(std::get<2>(key)) +
+                               std::get<1>(key) + "_" + kit::supplyText(std::get<2>(key)) +
                                (attempt ? "_retry" + std::to_string(attempt) : "");
             sessions.push_back(renderJobs(context, jobs, list, name));
             members.push_back(list);

@@ -80,9 +80,9 @@ TEST(KFactor, HandCalculation) {
     std::printf("k from 100 ps at 1.2 V and 70 ps at 1.5 V\n");
     double k = scaling::kFactor(100e-12, 70e-12);
     EXPECT_NEAR(k, -1.0, 1e-12);
-    EXPECT_NEAR(scaling::predictedDelay(100e-12, k, 0.9), 130e-12, 1e-24);
-    EXPECT_NEAR(scaling::predictedDelay(100e-12, k, 1.5), 70e-12, 1e-24);
-    EXPECT_NEAR(scaling::predictedDelay(100e-12, k, 1.2), 100e-12, 1e-24);
+    EXPECT_NEAR(scaling::linearDelay(100e-12, k, 0.9), 130e-12, 1e-24);
+    EXPECT_NEAR(scaling::linearDelay(100e-12, k, 1.5), 70e-12, 1e-24);
+    EXPECT_NEAR(scaling::linearDelay(100e-12, k, 1.2), 100e-12, 1e-24);
 }
 
 TEST(KFactor, RefusesDelaysThatAreNotPositive) {
