@@ -3,7 +3,6 @@
 #include <sys/wait.h>
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -17,6 +16,7 @@
 #include "char/measure.h"
 #include "compare/csv.h"
 #include "scaling/fits.h"
+#include "spice/deck.h"
 #include "spice/session.h"
 #include "support.h"
 
@@ -31,14 +31,6 @@ std::string figure(double value) {
     std::ostringstream text;
     text << std::setprecision(10) << value;
     return text.str();
-}
-
-std::string node(const std::string& port) {
-    if (port == "VDD") return "vdd";
-    if (port == "VSS") return "0";
-    std::string name = port;
-    for (char& letter : name) letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
-    return name;
 }
 
 const scaling::FitRow& rowOf(const std::vector<scaling::FitRow>& rows, const std::string& cell, const std::string& edge,
@@ -113,10 +105,9 @@ TEST(FitSecondSimulation, HeldOutDelayAgainstOwnDeck) {
          << "va a 0 pwl(0 0 " << figure(first) << " 0 " << figure(first + rampUp) << " " << figure(vdd) << " "
          << figure(second) << " " << figure(vdd) << " " << figure(second + rampDown) << " 0)\n";
     for (const auto& input : setup.inputs)
-        if (input != "A") deck << "v" << node(input) << " " << node(input) << " 0 " << figure(vdd) << "\n";
-    deck << "xdut";
-    for (const auto& port : setup.ports) deck << " " << node(port);
-    deck << " " << setup.name << "\ncload y 0 " << figure(load) << "\n"
+        if (input != "A")
+            deck << "v" << spice::nodeName(input) << " " << spice::nodeName(input) << " 0 " << figure(vdd) << "\n";
+    deck << "xdut " << spice::portNodes(setup.ports) << " " << setup.name << "\ncload y 0 " << figure(load) << "\n"
          << ".control\nset num_threads=1\necho \"cevtqa ready\"\n"
          << "tran " << figure(step) << " " << figure(stop) << " 0 " << figure(step) << "\n"
          << "meas tran m_lv2 find v(y) at=" << figure(second) << "\n"

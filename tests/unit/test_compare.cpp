@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "expect_failure.h"
 #include "compare/capacitance.h"
 #include "compare/csv.h"
 #include "compare/errors.h"
@@ -26,16 +27,6 @@ const std::string kCases = std::string(CEVTQA_CASES) + "/compare/";
 // Entry with shipped over cevtqa less one equal to error
 Entry withError(double own, double error, double slew = 1e-10, double load = 1e-14) {
     return {slew, load, own * (1.0 + error), own};
-}
-
-template <typename F>
-void expectFailure(F body, const std::string& part) {
-    try {
-        body();
-        FAIL() << "expected a failure naming " << part;
-    } catch (const std::exception& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
 }
 
 compare::Library written() { return compare::readLibrary(kCases + "written.lib", "typ_1p20V_25C", {}); }

@@ -9,6 +9,7 @@
 #include <string>
 #include <vector>
 
+#include "expect_failure.h"
 #include "scaling/fit.h"
 #include "scaling/fits.h"
 #include "scaling/gate.h"
@@ -18,16 +19,6 @@ using scaling::DelayModel;
 using scaling::SupplyDelay;
 
 namespace {
-
-template <typename F>
-void expectFailure(F body, const std::string& part) {
-    try {
-        body();
-        FAIL() << "expected a failure naming " << part;
-    } catch (const std::exception& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
-}
 
 // Delay by the formula, written out apart from the fit's own code
 double formula(const DelayModel& model, double vdd, double temperature) {

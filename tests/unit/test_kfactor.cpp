@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "expect_failure.h"
 #include "compare/library.h"
 #include "liberty/header.h"
 #include "liberty/tree.h"
@@ -23,16 +24,6 @@ namespace {
 
 const std::string kCases = std::string(CEVTQA_CASES) + "/kfactor/";
 const ArcEdge kArc{"kf_nand2", "A", "combinational", "rise"};
-
-template <typename F>
-void expectFailure(F body, const std::string& part) {
-    try {
-        body();
-        FAIL() << "expected a failure naming " << part;
-    } catch (const std::exception& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
-}
 
 EdgePoint point(double vdd, double delay, PointState state = PointState::Ok) {
     EdgePoint p;

@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "expect_failure.h"
 #include "cell/logic.h"
 #include "scaling/floors.h"
 #include "scaling/insensitive.h"
@@ -22,16 +23,6 @@ using scaling::PointState;
 namespace fs = std::filesystem;
 
 namespace {
-
-template <typename F>
-void expectFailure(F body, const std::string& part) {
-    try {
-        body();
-        FAIL() << "expected a failure naming " << part;
-    } catch (const std::exception& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-    }
-}
 
 // NAND3 A to Y rise at 0.9 V for one pair
 EdgePoint edgePoint(const std::string& models, double temperature, double delay,
