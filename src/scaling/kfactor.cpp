@@ -488,10 +488,10 @@ std::vector<PathDelays> parseStaPath(const std::string& log, const std::vector<s
     return ordered;
 }
 
-std::vector<PathDelays> timePathInSta(const std::string& library, const std::vector<std::string>& conditions,
-                                      double slew, double load, const std::string& folder) {
+std::vector<PathDelays> timePathInSta(const std::string& library, const liberty::Header& header,
+                                      const std::vector<std::string>& conditions, double slew, double load,
+                                      const std::string& folder) {
     if (std::system("command -v sta > /dev/null 2>&1") != 0) throw std::runtime_error("OpenSTA (sta) is not on PATH");
-    auto header = liberty::readHeader(liberty::parseFile(library), library);
     fs::create_directories(folder);
 
     // Write the settings and run the script
@@ -897,13 +897,14 @@ KFactorResult runKFactor(const KFactorOptions& options) {
     result.load = reference.load;
     std::vector<std::string> conditions;
     for (double vdd : pathSupplies) conditions.push_back(conditionsName(vdd));
-    auto timed = timePathInSta(result.writtenLibrary, conditions, result.slew, result.load, (folder / "sta").string());
+    PathSetup setup;
+    setup.header = liberty::readHeader(liberty::parseFile(result.writtenLibrary), result.writtenLibrary);
+    auto timed = timePathInSta(result.writtenLibrary, setup.header, conditions, result.slew, result.load,
+                               (folder / "sta").string());
     std::cout << "cevtqa: kfactor: OpenSTA timed the path at " << conditions.size() << " conditions" << std::endl;
 
     // Simulate the path from the top down; OpenSTA's delays size the first windows
-    PathSetup setup;
     setup.kit = kit;
-    setup.header = liberty::readHeader(liberty::parseFile(result.writtenLibrary), result.writtenLibrary);
     const auto& t = setup.header.thresholds;
     setup.slew = result.slew;
     setup.load = result.load;

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "compare/library.h"
+#include "liberty/header.h"
 #include "scaling/points.h"
 
 namespace cevtqa::scaling {
@@ -142,10 +143,11 @@ extern const std::vector<std::string> kPathStages;
 std::vector<PathDelays> parseStaPath(const std::string& log, const std::vector<std::string>& conditions,
                                      double timeUnit, const std::string& where);
 
-// Runs OpenSTA on the path with the library at each condition, in folder. Throws std::runtime_error when sta
-// is missing or fails.
-std::vector<PathDelays> timePathInSta(const std::string& library, const std::vector<std::string>& conditions,
-                                      double slew, double load, const std::string& folder);
+// Runs OpenSTA on the path with the library, whose header gives the units, at each condition, in folder.
+// Throws std::runtime_error when sta is missing or fails.
+std::vector<PathDelays> timePathInSta(const std::string& library, const liberty::Header& header,
+                                      const std::vector<std::string>& conditions, double slew, double load,
+                                      const std::string& folder);
 
 struct KFactorOptions {
     std::string points;

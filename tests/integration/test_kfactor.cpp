@@ -76,7 +76,8 @@ TEST(KFactorOpenSta, InverterStageScalesByItsOwnFactor) {
     std::string low = scaling::conditionsName(kLowSupply);
     std::vector<scaling::PathDelays> delays;
     try {
-        delays = scaling::timePathInSta(library, {header.operating.name, low}, reference.slew, reference.load, folder);
+        delays = scaling::timePathInSta(library, header, {header.operating.name, low}, reference.slew, reference.load,
+                                        folder);
     } catch (const std::exception& error) {
         FAIL() << error.what();
     }
