@@ -844,6 +844,27 @@ std::string pathCsv(const KFactorResult& result) {
 
 }  // namespace
 
+std::vector<PathDelays> simulatePathInSpice(const kit::Kit& kit, const liberty::Header& header, double slew, double load,
+                                            const std::vector<double>& supplies,
+                                            const std::map<std::pair<double, bool>, double>& seeds, int workers,
+                                            spice::ResultCache* cache, const std::string& runRoot,
+                                            KFactorResult& result) {
+    PathSetup setup;
+    setup.kit = kit;
+    setup.header = header;
+    const auto& t = header.thresholds;
+    setup.slew = slew;
+    setup.load = load;
+    setup.rampRise = characterise::fullRamp(slew, t.slewLowerRise, t.slewUpperRise, header.slewDerate);
+    setup.rampFall = characterise::fullRamp(slew, t.slewLowerFall, t.slewUpperFall, header.slewDerate);
+    setup.first = instancePorts(kit, "sg13g2_inv_8", {{"A", "a"}, {"Y", "n1"}, {"VDD", "vdd"}, {"VSS", "0"}});
+    setup.second = instancePorts(kit, "sg13g2_nand3_1",
+                                 {{"A", "n1"}, {"B", "side"}, {"C", "side"}, {"Y", "n2"}, {"VDD", "vdd"}, {"VSS", "0"}});
+    setup.third = instancePorts(kit, "sg13g2_inv_8", {{"A", "n2"}, {"Y", "y"}, {"VDD", "vdd"}, {"VSS", "0"}});
+    return simulatePath(setup, supplies, seeds, workers, cache, runRoot, result);
+}
+
+
 KFactorResult runKFactor(const KFactorOptions& options) {
     auto start = std::chrono::steady_clock::now();
     if (options.points.empty()) throw std::invalid_argument("kfactor: no points file");
@@ -897,30 +918,20 @@ KFactorResult runKFactor(const KFactorOptions& options) {
     result.load = reference.load;
     std::vector<std::string> conditions;
     for (double vdd : pathSupplies) conditions.push_back(conditionsName(vdd));
-    PathSetup setup;
-    setup.header = liberty::readHeader(liberty::parseFile(result.writtenLibrary), result.writtenLibrary);
-    auto timed = timePathInSta(result.writtenLibrary, setup.header, conditions, result.slew, result.load,
+    auto header = liberty::readHeader(liberty::parseFile(result.writtenLibrary), result.writtenLibrary);
+    auto timed = timePathInSta(result.writtenLibrary, header, conditions, result.slew, result.load,
                                (folder / "sta").string());
     std::cout << "cevtqa: kfactor: OpenSTA timed the path at " << conditions.size() << " conditions" << std::endl;
 
     // Simulate the path from the top down; OpenSTA's delays size the first windows
-    setup.kit = kit;
-    const auto& t = setup.header.thresholds;
-    setup.slew = result.slew;
-    setup.load = result.load;
-    setup.rampRise = characterise::fullRamp(result.slew, t.slewLowerRise, t.slewUpperRise, setup.header.slewDerate);
-    setup.rampFall = characterise::fullRamp(result.slew, t.slewLowerFall, t.slewUpperFall, setup.header.slewDerate);
-    setup.first = instancePorts(kit, "sg13g2_inv_8", {{"A", "a"}, {"Y", "n1"}, {"VDD", "vdd"}, {"VSS", "0"}});
-    setup.second = instancePorts(kit, "sg13g2_nand3_1",
-                                 {{"A", "n1"}, {"B", "side"}, {"C", "side"}, {"Y", "n2"}, {"VDD", "vdd"}, {"VSS", "0"}});
-    setup.third = instancePorts(kit, "sg13g2_inv_8", {{"A", "n2"}, {"Y", "y"}, {"VDD", "vdd"}, {"VSS", "0"}});
     std::map<std::pair<double, bool>, double> seeds;
     for (const auto& delays : timed)
         for (double vdd : pathSupplies)
             if (delays.conditions == conditionsName(vdd)) seeds[{vdd, delays.input == "rise"}] = delays.path;
     std::unique_ptr<spice::ResultCache> cache;
     if (!options.cache.empty()) cache = std::make_unique<spice::ResultCache>(options.cache, kit, spice::ngspiceVersion());
-    auto simulated = simulatePath(setup, pathSupplies, seeds, options.workers, cache.get(), (folder / "run").string(), result);
+    auto simulated = simulatePathInSpice(kit, header, result.slew, result.load, pathSupplies, seeds, options.workers,
+                                         cache.get(), (folder / "run").string(), result);
 
     // Pair the tools by supply and input edge
     for (const auto& spiceDelays : simulated) {

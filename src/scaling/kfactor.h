@@ -1,12 +1,16 @@
 // Linear k-factor study
 #pragma once
 
+#include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "compare/library.h"
+#include "kit/kit.h"
 #include "liberty/header.h"
 #include "scaling/points.h"
+#include "spice/cache.h"
 
 namespace cevtqa::scaling {
 
@@ -186,6 +190,15 @@ struct KFactorResult {
     double wallSeconds = 0.0;
     std::vector<std::string> failures;
 };
+
+// The path of sta/kfactor_path.v in ngspice at mos_tt and 25 C at each supply, driven at slew and loaded with
+// load, with the thresholds of header; seeds give the expected path delay per supply and input edge (true for a
+// rising input). Sessions are counted into result.
+std::vector<PathDelays> simulatePathInSpice(const kit::Kit& kit, const liberty::Header& header, double slew, double load,
+                                            const std::vector<double>& supplies,
+                                            const std::map<std::pair<double, bool>, double>& seeds, int workers,
+                                            spice::ResultCache* cache, const std::string& runRoot,
+                                            KFactorResult& result);
 
 // Study, library, OpenSTA and ngspice; writes kfactor.csv, kfactor_path.csv, the library and kfactor.md to
 // options.out
