@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "expect_failure.h"
+#include "report/fits.h"
 #include "scaling/fit.h"
 #include "scaling/fits.h"
 #include "scaling/gate.h"
@@ -216,4 +217,25 @@ TEST(DelayFits, GarbledTableFails) {
     std::ofstream(path) << "# made by hand\ncell,related,kind,edge,side,models,temperature_c,role,lower_c\n";
     expectFailure([&] { scaling::readFits(path); }, "no fit rows");
     expectFailure([] { scaling::readFits("/nonexistent/cevtqa_fits.csv"); }, "cevtqa_fits.csv: can't be read");
+}
+
+TEST(DelayFits, FittedCrossingByHand) {
+    // Single-part fits at -40 C and 125 C whose delays are equal at 1.16683 V (bisection of the formula)
+    scaling::FitRow cold, hot;
+    cold.ok = hot.ok = true;
+    cold.low = hot.low = 0.3;
+    cold.high = hot.high = 1.65;
+    cold.fit.temperature = -40.0;
+    cold.fit.parts.push_back({{2.0e-10, 0.45, 1.5, 1.4}, 0.3, 1.65});
+    hot.fit.temperature = 125.0;
+    hot.fit.parts.push_back({{2.3e-10, 0.38, 1.5, 1.4}, 0.3, 1.65});
+    auto crossings = report::fittedCrossings(cold, hot);
+    ASSERT_EQ(crossings.size(), 1u);
+    EXPECT_NEAR(crossings[0], 1.1668342, 2e-5);
+
+    // The hot fit 2% slower everywhere has no crossing
+    hot.fit.parts[0].model.k *= 1.02;
+    hot.fit.parts[0].model.vt = 0.45;
+    hot.fit.temperature = -40.0;
+    EXPECT_TRUE(report::fittedCrossings(cold, hot).empty());
 }
