@@ -127,7 +127,7 @@ when its operating conditions disagree with the corner's name.
 |---|---|
 | ngspice 45 | every simulation, one thread per session |
 | signoff | the project's sign-off; `make test` runs `signoff run signoff/cevtqa.toml` |
-| OpenSTA (`sta`) and Yosys | read the written libraries inside sign-off; `sta` also times ebufn_4 in `ThreeStateLoad.OpenStaAgainstNgspice` |
+| OpenSTA (`sta`) and Yosys | read the written libraries inside sign-off, Yosys with its own Liberty reader; ABC, which Yosys maps with, cannot read them yet (`todo:yosys-mapping`); `sta` also times ebufn_4 in `ThreeStateLoad.OpenStaAgainstNgspice` |
 | cmake, g++, flex, bison, Eigen 3, SQLite 3, OpenSSL (SHA-256), GoogleTest | build and unit tests |
 | gnuplot, jq | the histogram plots and the corner reports |
 
