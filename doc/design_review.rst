@@ -391,8 +391,8 @@ R3-16  16 by 16 tables over a 7 by 7 template and negative enable   low       ad
                                                                                                                                written 16 by 16 tables within 0.0001 ps; Yosys reads the
                                                                                                                                library in sign-off's liberty check
 R3-17  found after the review: ABC's Liberty reader aborts on       high      name a template of each table's size             not built (todo:yosys-mapping)
-       every written library, whose refined tables name the 7 by 7
-       template over indices of other sizes
+       every written library, so Yosys with ABC maps no design
+       with them
 =====  ===========================================================  ========  ===============================================  ===========================================================
 
 Review of the step 4 changes
